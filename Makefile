@@ -1,0 +1,47 @@
+# cielo-match: main job (`make`), tests (`make test`), benchmark (`make bench`).
+# Python: .venv (made here from pyproject.toml) unless PY is given.
+PY      ?= .venv/bin/python
+CELLS   := build/cells
+SIGNOFF ?= signoff
+
+# sample cells of signoff/primitives.toml: name, primitive and sizes
+SAMPLES := cm_pair_n cm_pair_p cm_mos_n cm_mos_p
+cm_pair_n_ARGS := pair --device nfet_01v8 --w-um 2 --l-um 1 --units 4
+cm_pair_p_ARGS := pair --device pfet_01v8 --w-um 2 --l-um 1 --units 4
+cm_mos_n_ARGS  := mos --device nfet_01v8 --w-um 2 --l-um 0.5 --units 1
+cm_mos_p_ARGS  := mos --device pfet_01v8 --w-um 2 --l-um 0.5 --units 1
+
+.PHONY: all cells test pytest signoff pending bench clean
+all: cells
+
+.venv/stamp: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+$(if $(filter .venv/bin/python,$(PY)),$(PY): .venv/stamp)
+
+cells: $(if $(filter .venv/bin/python,$(PY)),.venv/stamp)
+	@mkdir -p $(CELLS)
+	@$(foreach c,$(SAMPLES),$(PY) -m cielo_match.cli gds $($(c)_ARGS) --name $(c) --out $(CELLS) || exit 1;)
+
+pytest: cells
+	$(PY) -m pytest -q tests
+
+# signoff exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR, which stops make; OPEN exits 0
+signoff: cells
+	$(SIGNOFF) run signoff/primitives.toml
+	$(SIGNOFF) run signoff/fdota.toml
+
+pending:
+	@echo "== signoff/pending: unmet figures and unbuilt parts =="
+	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"
+
+test: pytest signoff pending
+
+bench: cells
+	$(PY) benchmarks/draw.py
+
+clean:
+	rm -rf build

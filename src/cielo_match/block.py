@@ -1,0 +1,45 @@
+"""Block: what every primitive returns (cell, ports, SPICE subcircuit, placement record)."""
+from __future__ import annotations
+
+import json
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+
+@dataclass
+class Block:
+    name: str
+    layout: db.Layout
+    cell: db.Cell
+    ports: list[str]
+    subckt: str          # .subckt ... .ends text
+    record: dict
+
+    def write(self, out_dir: str | os.PathLike) -> dict[str, Path]:
+        """Write NAME.gds, NAME.place.json and NAME.spice into out_dir.
+
+        Each file goes to a temporary name first and is renamed when complete, so a failure
+        leaves no half-written file behind.
+        """
+        out = Path(out_dir)
+        out.mkdir(parents=True, exist_ok=True)
+        paths = {"gds": out / f"{self.name}.gds",
+                 "record": out / f"{self.name}.place.json",
+                 "spice": out / f"{self.name}.spice"}
+        tmp = {k: p.with_name(p.name + ".part") for k, p in paths.items()}
+        try:
+            opts = db.SaveLayoutOptions()
+            opts.format = "GDS2"
+            self.layout.write(str(tmp["gds"]), opts)
+            tmp["record"].write_text(json.dumps(self.record, indent=1) + "\n")
+            tmp["spice"].write_text(self.subckt)
+            for k in paths:
+                os.replace(tmp[k], paths[k])
+        finally:
+            for t in tmp.values():
+                if t.exists():
+                    t.unlink()
+        return paths

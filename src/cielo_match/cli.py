@@ -1,0 +1,53 @@
+"""cielo-match command line: `cielo-match gds pair|mos ...` draws a primitive into a folder.
+
+Every size is checked before drawing; a bad value prints the parameter, the value and the
+rule, exits 2 and writes nothing.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+
+from .primitives import DiffPair, Mos
+
+
+def _parser() -> argparse.ArgumentParser:
+    p = argparse.ArgumentParser(prog="cielo-match",
+                                description="Draw matched SKY130 structures with klayout.db.")
+    sub = p.add_subparsers(dest="cmd", required=True)
+    g = sub.add_parser("gds", help="draw a primitive: GDS, placement record and subcircuit")
+    gs = g.add_subparsers(dest="prim", required=True)
+    for name, helptext in (("pair", "a matched pair (DiffPair)"), ("mos", "one device (Mos)")):
+        q = gs.add_parser(name, help=helptext)
+        q.add_argument("--device", default="nfet_01v8", help="nfet_01v8 or pfet_01v8")
+        q.add_argument("--w-um", type=float, required=True, help="finger width, um")
+        q.add_argument("--l-um", type=float, required=True, help="gate length, um")
+        q.add_argument("--units", type=int, required=True,
+                       help="units per device; a unit is two fingers")
+        if name == "pair":
+            q.add_argument("--style", default="cc2d")
+        q.add_argument("--name", default=None, help="cell name (default: from the sizes)")
+        q.add_argument("--out", required=True, help="output folder")
+    return p
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = _parser().parse_args(argv)
+    try:
+        if args.prim == "pair":
+            blk = DiffPair(args.device, args.w_um, args.l_um, args.units, args.style, args.name)
+        else:
+            blk = Mos(args.device, args.w_um, args.l_um, args.units, args.name)
+    except ValueError as e:
+        print(f"cielo-match: error: {e}", file=sys.stderr)
+        return 2
+    paths = blk.write(args.out)
+    n_fingers = len(blk.record["fingers"])
+    bb = blk.cell.dbbox()
+    print(f"{blk.name}: {n_fingers} fingers, {bb.width():.2f} x {bb.height():.2f} um, "
+          f"ports {' '.join(blk.ports)} -> {paths['gds']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,20 @@
+"""Mos: one MOS device of two-finger units in a row, row-end dummies, inside its guard ring."""
+from __future__ import annotations
+
+from ..block import Block
+from . import params
+from .group import Dev, build_group
+
+
+def Mos(device: str = "nfet_01v8", w_um: float = 2.0, l_um: float = 1.0, units: int = 1,
+        name: str | None = None) -> Block:
+    kind, w, l = params.mos_size(device, w_um, l_um)
+    units = params.count("units", units, 1, params.MAX_UNITS, even=False,
+                         why="one unit is two fingers")
+    f = lambda v: f"{v:g}".replace(".", "p")
+    name = params.cell_name(name or f"mos_{device}_w{f(w_um)}_l{f(l_um)}_u{units}")
+    body = "VSS" if kind.polarity == "n" else "VDD"
+    return build_group(name, kind, w, l, ["M" * units], [Dev("M", "D", "G", "S")], body,
+                       dummy_rows=False, style="single", group_kind="mos",
+                       ports=["D", "G", "S", body],
+                       about=f"{kind.short}, {units} units of w={w_um:g} l={l_um:g} um (2 fingers each)")

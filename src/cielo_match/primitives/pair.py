@@ -1,0 +1,52 @@
+"""DiffPair: two matched MOS devices A and B sharing a source, in a guard ring.
+
+style "cc2d": two-dimensional common centroid.  A row pattern P of u units (u even, half A
+and half B) is "ABBA" repeated and cut to length; the rows alternate P and its complement
+(A and B exchanged).  Every column then holds as many A as B units and every row half of
+each, so the centroids of A and B coincide in x and y.  When u is a multiple of 4 the
+pattern also maps A onto B under a 180 degree rotation about the centre.  Rows hold at most
+MAX_ROW_UNITS units; more units take more row pairs ("ABBA over BAAB, repeated").
+"""
+from __future__ import annotations
+
+from ..block import Block
+from . import params
+from .group import Dev, build_group
+
+STYLES = ("cc2d",)
+MAX_ROW_UNITS = 16
+
+
+def cc2d_rows(units: int) -> list[str]:
+    """Row patterns for `units` units per device: k row pairs of units/k units a row."""
+    k = -(-units // MAX_ROW_UNITS)
+    while units % k or (units // k) % 2:
+        k += 1
+    per_row = units // k
+    pattern = ("ABBA" * (per_row // 4 + 1))[:per_row]
+    comp = pattern.translate(str.maketrans("AB", "BA"))
+    return [pattern, comp] * k
+
+
+def default_name(dev: str, style: str, w_um: float, l_um: float, units: int) -> str:
+    f = lambda v: f"{v:g}".replace(".", "p")
+    return f"pair_{style}_{dev}_w{f(w_um)}_l{f(l_um)}_u{units}"
+
+
+def DiffPair(device: str = "nfet_01v8", w_um: float = 2.0, l_um: float = 1.0, units: int = 4,
+             style: str = "cc2d", name: str | None = None) -> Block:
+    """Draw a matched pair; every size is checked before anything is drawn."""
+    if style not in STYLES:
+        raise ValueError(f"style={style!r}: DiffPair draws {', '.join(STYLES)} "
+                         f"(the other styles of architecture §5 are listed in signoff/pending)")
+    kind, w, l = params.mos_size(device, w_um, l_um)
+    units = params.count("units", units, 2, params.MAX_UNITS, even=True,
+                         why="cc2d puts half of each device's units in each row of a pair")
+    name = params.cell_name(name or default_name(device, style, w_um, l_um, units))
+    body = "VSS" if kind.polarity == "n" else "VDD"
+    devs = [Dev("A", "DA", "GA", "S"), Dev("B", "DB", "GB", "S")]
+    ports = ["DA", "DB", "GA", "GB", "S", body]
+    return build_group(name, kind, w, l, cc2d_rows(units), devs, body, dummy_rows=True,
+                       style=style, group_kind="diffpair", ports=ports,
+                       about=f"{kind.short} pair, {style}, {units} units of w={w_um:g} l={l_um:g} um "
+                             f"(2 fingers each) per device")

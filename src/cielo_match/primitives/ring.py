@@ -1,0 +1,71 @@
+"""GuardRing: a closed ring of tap, implant, licon, li1, mcon and met1 around a box.
+
+kind "ptap": p+ tap in the substrate (psdm), the ring of an n-device group, net VSS.
+kind "ntap": n+ tap (nsdm) inside an n-well box that covers the ring and all it holds,
+the ring of a p-device group, net VDD.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from ..devices import tap_strip_contacts
+from ..shapes import Canvas
+from ..tech import rule
+
+KINDS = ("ptap", "ntap")
+
+
+def ring_width() -> int:
+    """Tap strip width: one licon with licon.7 on both sides."""
+    return rule("licon.1") + 2 * rule("licon.7")
+
+
+@dataclass
+class GuardRing:
+    kind: str
+    inner: tuple[int, int, int, int]     # x1, y1, x2, y2 of the hole, nm
+    net: str
+
+    def __post_init__(self):
+        if self.kind not in KINDS:
+            raise ValueError(f"kind={self.kind!r}: a guard ring is one of {', '.join(KINDS)}")
+        x1, y1, x2, y2 = self.inner
+        if x2 <= x1 or y2 <= y1:
+            raise ValueError(f"inner={self.inner}: the ring's hole must have positive size")
+
+    @property
+    def outer(self) -> tuple[int, int, int, int]:
+        r = ring_width()
+        x1, y1, x2, y2 = self.inner
+        return x1 - r, y1 - r, x2 + r, y2 + r
+
+    def draw(self, cv: Canvas) -> None:
+        x1, y1, x2, y2 = self.inner
+        X1, Y1, X2, Y2 = self.outer
+        hole = db.Region(db.Box(x1, y1, x2, y2))
+        ring = db.Region(db.Box(X1, Y1, X2, Y2)) - hole
+        e = rule("nsd.5a")
+        imp_ring = db.Region(db.Box(X1 - e, Y1 - e, X2 + e, Y2 + e)) - \
+            db.Region(db.Box(x1 + e, y1 + e, x2 - e, y2 - e))
+        for name in ("tap", "li", "m1"):
+            for p in ring.each():
+                cv.polygon(name, p)
+        implant = "psdm" if self.kind == "ptap" else "nsdm"
+        for p in imp_ring.each():
+            cv.polygon(implant, p)
+        if self.kind == "ntap":
+            n = rule("diff/tap.10")
+            cv.box("nwell", X1 - n, Y1 - n, X2 + n, Y2 + n)
+        tap_strip_contacts(cv, X1, y2, X2, Y2, horizontal=True)     # top
+        tap_strip_contacts(cv, X1, Y1, X2, y1, horizontal=True)     # bottom
+        tap_strip_contacts(cv, X1, y1, x1, y2, horizontal=False)    # left
+        tap_strip_contacts(cv, x2, y1, X2, y2, horizontal=False)    # right
+        r = ring_width()
+        cv.label("m1", self.net, X1 + r // 2 // 5 * 5, (Y1 + Y2) // 2 // 5 * 5)
+
+    def record(self) -> dict:
+        return {"kind": self.kind, "net": self.net,
+                "box_um": [v / 1000 for v in self.outer],
+                "hole_um": [v / 1000 for v in self.inner]}

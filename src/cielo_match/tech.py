@@ -1,0 +1,164 @@
+"""sky130A layer map, design rules and device limits: the one source of kit numbers.
+
+Layer/datatype pairs are those of the kit's KLayout deck
+($PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc, its `polygons(L, D)` lines) and,
+for label purposes, of its layer map (libs.tech/klayout/tech/sky130A.map, the NAME rows).
+Rule values are those of the same deck; where the deck has no such rule they are those of
+Magic's DRC section (libs.tech/magic/sky130A.tech), which signoff's drc also runs.  Each value
+carries its rule name.  Device limits come from the model bins of
+libs.tech/combined/continuous/models_fet.spice.  All lengths are in database units (1 nm).
+tests/test_tech.py reads the deck and the Magic file and compares the values written here.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+DBU_UM = 0.001          # database unit, µm
+GRID = 5                # x.1b: every vertex on the 5 nm grid
+
+# ---- layers: (layer, datatype) ----
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "m1": (68, 20),
+    "via": (68, 44),
+    "m2": (69, 20),
+    "via2": (69, 44),
+    "m3": (70, 20),
+    "via3": (70, 44),
+    "m4": (71, 20),
+    "capm": (89, 44),
+}
+# label purposes (NAME rows of sky130A.map): text on these is a net name on the metal below
+LABELS = {
+    "li": (67, 5),
+    "m1": (68, 5),
+    "m2": (69, 5),
+    "m3": (70, 5),
+    "m4": (71, 5),
+}
+
+# ---- design rules (nm, nm² for areas) ----
+RULES = {
+    # diffusion and tap
+    "difftap.1": 150,        # min diff/tap width
+    "diff/tap.2": 420,       # min transistor width (Magic)
+    "difftap.3": 270,        # min diff/tap spacing
+    "diff/tap.8": 180,       # nwell enclosure of p-diffusion (Magic)
+    "diff/tap.9": 340,       # n-diffusion spacing to nwell (Magic)
+    "diff/tap.10": 180,      # nwell enclosure of n-tap (Magic)
+    "diff/tap.11": 130,      # p-tap spacing to nwell (Magic)
+    "nsd.10b": 70110,        # min tap area, nm² (Magic)
+    # poly
+    "poly.1a": 150,          # min poly width
+    "poly.2": 210,           # min poly spacing
+    "poly.4": 75,            # poly (not gate) spacing to diffusion (Magic)
+    "poly.5": 55,            # poly spacing to tap (Magic)
+    "poly.7": 250,           # diffusion extension beyond gate (Magic)
+    "poly.8": 130,           # poly extension beyond diffusion (endcap) (Magic)
+    # contacts
+    "licon.1": 170,          # licon size (licon.3 width)
+    "licon.2": 170,          # licon spacing
+    "licon.4": 90,           # licon on diff spacing to npc
+    "licon.5a": 40,          # diff enclosure of licon (Magic)
+    "licon.5c": 60,          # diff enclosure of licon, one direction (Magic)
+    "licon.7": 120,          # tap enclosure of licon, one direction (Magic)
+    "licon.8": 50,           # poly enclosure of poly licon (Magic)
+    "licon.8a": 80,          # poly enclosure of poly licon, one direction (Magic)
+    "licon.11": 55,          # diff licon spacing to gate (Magic)
+    "licon.14": 190,         # poly licon spacing to diffusion (Magic)
+    "npc.1": 270,            # min npc width
+    "npc.2": 270,            # min npc spacing
+    "npc.enc": 100,          # npc around a poly licon (Magic's NPC generation: `grow 100`)
+    # local interconnect
+    "li.1": 170,             # min li width
+    "li.3": 170,             # min li spacing
+    "li.5": 80,              # li enclosure of licon, one direction
+    "li.6": 56100,           # min li area, nm²
+    "ct.1": 170,             # mcon size
+    "ct.2": 190,             # mcon spacing
+    # metal 1, via, metal 2
+    "m1.1": 140,
+    "m1.2": 140,
+    "m1.4": 30,              # m1 enclosure of mcon
+    "m1.5": 60,              # m1 enclosure of mcon, two adjacent edges
+    "m1.6": 83000,           # min m1 area, nm² (Magic)
+    "via.1a": 150,           # via size
+    "via.2": 170,            # via spacing
+    "via.4a": 55,            # m1 enclosure of via
+    "via.5a": 85,            # m1 enclosure of via, two adjacent edges
+    "m2.1": 140,
+    "m2.2": 140,
+    "m2.4": 55,              # m2 enclosure of via
+    "m2.5": 85,              # m2 enclosure of via, two adjacent edges
+    "m2.6": 67600,           # min m2 area, nm²
+    # implants and wells
+    "nsdm.1": 380,           # nsdm spacing
+    "nsdm.2": 380,           # nsdm width
+    "nsd.5a": 125,           # implant enclosure of diffusion (Magic's butting-junction rule value)
+    "nwell.1": 840,
+    "nwell.2a": 1270,
+}
+
+
+def rule(name: str) -> int:
+    """A rule value in nm (nm² for areas); unknown names are an error."""
+    try:
+        return RULES[name]
+    except KeyError:
+        raise KeyError(f"tech: no rule named {name!r}") from None
+
+
+@dataclass(frozen=True)
+class MosKind:
+    """One MOS device of the kit as the library draws it."""
+    name: str          # the kit's device, e.g. sky130_fd_pr__nfet_01v8
+    short: str         # nfet_01v8
+    polarity: str      # "n" or "p"
+    l_min: int         # nm, the model's smallest bin lmin
+    l_max: int         # nm
+    w_min: int         # nm per finger: larger of the model's wmin and diff/tap.2
+    w_max: int         # nm per finger, the library's own cap (the model reaches 1 mm)
+    source: str        # where the limits come from
+
+
+_BINS = "model bins in libs.tech/combined/continuous/models_fet.spice"
+DEVICES = {
+    "nfet_01v8": MosKind("sky130_fd_pr__nfet_01v8", "nfet_01v8", "n",
+                         150, 20000, 420, 100000, _BINS + " (lmin 0.15 um, wmin 0.42 um)"),
+    "pfet_01v8": MosKind("sky130_fd_pr__pfet_01v8", "pfet_01v8", "p",
+                         150, 20000, 420, 100000, _BINS + " (lmin 0.15 um, wmin 0.42 um)"),
+}
+
+
+def device(name: str) -> MosKind:
+    if name not in DEVICES:
+        raise ValueError(f"device={name!r}: not a device of the kit that cielo-match draws "
+                         f"(known: {', '.join(sorted(DEVICES))})")
+    return DEVICES[name]
+
+
+def um(value_um: float) -> int:
+    """µm to database units, rounded (never truncated) to the nearest nm."""
+    return int(round(value_um / DBU_UM))
+
+
+def on_grid(v_nm: int) -> bool:
+    return v_nm % GRID == 0
+
+
+def snap_down(v_nm: int) -> int:
+    return (v_nm // GRID) * GRID
+
+
+def snap_up(v_nm: int) -> int:
+    return -((-v_nm) // GRID) * GRID

@@ -1,0 +1,45 @@
+# cielo-match
+
+A Python library on `klayout.db` that draws matched SKY130 (sky130A) structures from its own
+layer map — common-centroid pairs, guard rings, and in later steps ratioed mirrors, cascodes,
+MIM arrays and resistors — and `fdota`, a fully differential folded-cascode OTA drawn with it
+(not built yet: see `signoff/pending`).
+
+## On a fresh machine
+
+    make          # main job: draws every sample cell into build/cells (GDS, record, subcircuit)
+    make test     # the tests: pytest, signoff of both configurations, the pending list
+
+Both make a Python environment in `.venv` from `pyproject.toml` on first use (klayout, numpy,
+pytest from PyPI). `make bench` prints drawing time and peak memory of the cc2d pair.
+
+## Tools the project needs
+
+- `signoff`, the project's sign-off (`signoff help`). `make test` runs
+  `signoff run signoff/primitives.toml` and `signoff run signoff/fdota.toml`.
+  **Only its last line `SIGNOFF PASS` is signed off**; `SIGNOFF OPEN` means every failure is
+  listed in `signoff/pending`, and `SIGNOFF FAIL`/`ERROR` fails the build.
+- The sky130A kit under `$PDK_ROOT`, ngspice, Magic, Netgen and KLayout, which signoff drives.
+- `make`, `rsync`, Python ≥ 3.10.
+
+## Drawing a cell
+
+    cielo-match gds pair --device nfet_01v8 --w-um 2 --l-um 1 --units 4 --out DIR
+    cielo-match gds mos  --device pfet_01v8 --w-um 2 --l-um 0.5 --units 1 --out DIR
+
+Each writes `NAME.gds`, `NAME.place.json` (placement record) and `NAME.spice` (subcircuit).
+A unit is two fingers (source, gate, drain, gate, source). Sizes are checked before drawing:
+a bad value prints the parameter, the value and the rule, and nothing is written.
+
+## Layout of the repository
+
+    src/cielo_match/   tech.py (kit numbers), shapes.py, devices.py, primitives/, record.py,
+                       spice.py, cli.py
+    benches/           ngspice decks of the primitives' sample cells
+    signoff/           primitives.toml, fdota.toml, fdota.limits.toml (locked copy), pending
+    tests/             pytest; tests/cases/ inputs written here, tests/fixtures/ from elsewhere
+    docs/              review table, primitives report
+    benchmarks/        `make bench`
+
+The specification is `signoff/fdota.limits.toml`, an equal copy of the locked file; refresh
+it with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
