@@ -1,12 +1,13 @@
 """Block: what every primitive returns (cell, ports, SPICE subcircuit, placement record)."""
 from __future__ import annotations
 
-import json
 import os
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
+
+from . import record as recordmod
 
 
 @dataclass
@@ -30,11 +31,12 @@ class Block:
                  "record": out / f"{self.name}.place.json",
                  "spice": out / f"{self.name}.spice"}
         tmp = {k: p.with_name(p.name + ".part") for k, p in paths.items()}
+        rec_text = recordmod.dumps(self.record)
         try:
             opts = db.SaveLayoutOptions()
             opts.format = "GDS2"
             self.layout.write(str(tmp["gds"]), opts)
-            tmp["record"].write_text(json.dumps(self.record, indent=1) + "\n")
+            tmp["record"].write_text(rec_text)
             tmp["spice"].write_text(self.subckt)
             for k in paths:
                 os.replace(tmp[k], paths[k])

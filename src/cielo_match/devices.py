@@ -70,11 +70,12 @@ def profile(w: int) -> Profile:
     mys = cut_positions(li_lo, li_hi, mc, rule("ct.2"), 0)
     m1_lo, m1_hi = mys[0] - rule("m1.5"), mys[-1] + mc + rule("m1.5")
     # the strap's contact sits far enough out that its li1 pad and m1 pad clear the
-    # contact columns' li1 (li.3) and m1 (m1.2), and at least licon.14 from the diffusion
+    # contact columns' li1 (li.3) and m1 (m1.2), and at least licon.14 from n-diffusion and
+    # licon.9+psdm.5a from p-diffusion (the larger serves both polarities)
     pad_half = strap_pad_half()
     over_li = max(li_hi - w, -li_lo)
     over_m1 = max(m1_hi - w, -m1_lo)
-    gap = max(rule("licon.14"),
+    gap = max(rule("licon.14"), rule("licon.9+psdm.5a"),
               over_li + rule("li.3") + pad_half - lc // 2,
               over_m1 + rule("m1.2") + rule("m1.5"))
     gap = -(-gap // GRID) * GRID

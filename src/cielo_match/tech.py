@@ -76,6 +76,7 @@ RULES = {
     "licon.8a": 80,          # poly enclosure of poly licon, one direction (Magic)
     "licon.11": 55,          # diff licon spacing to gate (Magic)
     "licon.14": 190,         # poly licon spacing to diffusion (Magic)
+    "licon.9+psdm.5a": 235,  # poly licon spacing to p-diffusion (Magic)
     "npc.1": 270,            # min npc width
     "npc.2": 270,            # min npc spacing
     "npc.enc": 100,          # npc around a poly licon (Magic's NPC generation: `grow 100`)

@@ -23,6 +23,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from .. import record as recordmod
 from .. import spice
 from ..block import Block
 from ..devices import (Row, draw_row, gate_pitch, m1_col_half, profile, region_x, row_length,
@@ -31,7 +32,6 @@ from ..shapes import Canvas, via_landing
 from ..tech import GRID, MosKind, rule, snap_up
 from .ring import GuardRing, ring_width
 
-SCHEMA = 1
 TRACK_W = rule("via.1a") + 2 * rule("m2.4")          # met2 track: one via with m2.4 each side
 TRACK_PITCH = TRACK_W + rule("m2.2")
 LANDING_H = rule("via.1a") + 2 * rule("via.5a")      # m1 landing of a via, along the column
@@ -263,7 +263,7 @@ def build_group(name: str, kind: MosKind, w: int, l: int, rows: list[str],
             dev_lines.append(spice.mos_line(f"XDUM{k}", src, body, src, body, kind, w, l, 1))
     subckt = spice.subckt(name, ports, dev_lines, about)
     record = {
-        "schema": SCHEMA, "cell": name, "dbu_um": 0.001, "grid_um": GRID / 1000,
+        "schema": recordmod.SCHEMA, "cell": name, "dbu_um": 0.001, "grid_um": GRID / 1000,
         "groups": [{
             "name": "g0", "kind": group_kind, "style": style, "device_type": kind.short,
             "devices": {d.name: {"gate": d.gate, "drain": d.drain, "source": d.source,

@@ -1,0 +1,106 @@
+"""Placement record (<cell>.place.json): write, read and validate (architecture §5).
+
+The record says where every finger is: the checks read it only to know which groups, devices
+and fingers to look for, and take all geometry from the GDS.  read() validates: a missing key,
+an unknown device, a duplicate finger, a non-number or an unknown direction fails with a
+RecordError naming the place.
+"""
+from __future__ import annotations
+
+import json
+import math
+from pathlib import Path
+
+from .tech import GRID
+
+SCHEMA = 1
+GATE_DIRS = ("vertical", "horizontal")
+CURRENT_DIRS = ("+x", "-x", "+y", "-y", "none")
+TOP_KEYS = ("schema", "cell", "dbu_um", "grid_um", "groups", "fingers", "ports")
+GROUP_KEYS = ("name", "kind", "style", "devices", "ring")
+DEVICE_NETS = ("gate", "drain", "source", "body")
+RING_KEYS = ("kind", "net", "box_um")
+FINGER_KEYS = ("id", "device", "x_um", "y_um", "w_um", "l_um", "gate_dir", "current_dir")
+NUMBERS = ("x_um", "y_um", "w_um", "l_um")
+
+
+class RecordError(ValueError):
+    pass
+
+
+def _need(obj: dict, keys, where: str) -> None:
+    if not isinstance(obj, dict):
+        raise RecordError(f"{where}: expected an object, found {type(obj).__name__}")
+    for k in keys:
+        if k not in obj:
+            raise RecordError(f"{where}: missing key '{k}'")
+
+
+def _number(v, where: str) -> float:
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise RecordError(f"{where}: {v!r} is not a number")
+    return float(v)
+
+
+def validate(rec: dict) -> dict:
+    _need(rec, TOP_KEYS, "record")
+    if rec["schema"] != SCHEMA:
+        raise RecordError(f"record: schema {rec['schema']!r}, this reader knows {SCHEMA}")
+    _number(rec["dbu_um"], "record.dbu_um")
+    if abs(_number(rec["grid_um"], "record.grid_um") - GRID / 1000) > 1e-12:
+        raise RecordError(f"record.grid_um: {rec['grid_um']} is not the {GRID} nm grid (x.1b)")
+    if not isinstance(rec["groups"], list) or not rec["groups"]:
+        raise RecordError("record.groups: expected a non-empty list")
+    devices: set[str] = set()
+    for gi, g in enumerate(rec["groups"]):
+        where = f"record.groups[{gi}]"
+        _need(g, GROUP_KEYS, where)
+        if not isinstance(g["devices"], dict) or not g["devices"]:
+            raise RecordError(f"{where}.devices: expected a non-empty object")
+        for dname, nets in g["devices"].items():
+            _need(nets, DEVICE_NETS, f"{where}.devices.{dname}")
+            devices.add(dname)
+        _need(g["ring"], RING_KEYS, f"{where}.ring")
+        box = g["ring"]["box_um"]
+        if not isinstance(box, list) or len(box) != 4:
+            raise RecordError(f"{where}.ring.box_um: expected four numbers")
+        for i, v in enumerate(box):
+            _number(v, f"{where}.ring.box_um[{i}]")
+    if not isinstance(rec["fingers"], list):
+        raise RecordError("record.fingers: expected a list")
+    seen: set[str] = set()
+    for fi, f in enumerate(rec["fingers"]):
+        where = f"record.fingers[{fi}]"
+        _need(f, FINGER_KEYS, where)
+        if f["id"] in seen:
+            raise RecordError(f"{where}: duplicate finger id {f['id']!r}")
+        seen.add(f["id"])
+        if f["device"] != "dummy" and f["device"] not in devices:
+            raise RecordError(f"{where}: unknown device {f['device']!r} "
+                              f"(the groups list {', '.join(sorted(devices))})")
+        for k in NUMBERS:
+            _number(f[k], f"{where}.{k}")
+        if f["gate_dir"] not in GATE_DIRS:
+            raise RecordError(f"{where}.gate_dir: {f['gate_dir']!r} is not one of {GATE_DIRS}")
+        if f["current_dir"] not in CURRENT_DIRS:
+            raise RecordError(f"{where}.current_dir: {f['current_dir']!r} is not one of "
+                              f"{CURRENT_DIRS}")
+    return rec
+
+
+def read(path: str | Path) -> dict:
+    p = Path(path)
+    try:
+        text = p.read_text()
+    except OSError as e:
+        raise RecordError(f"{p}: cannot read ({e.strerror})") from None
+    try:
+        rec = json.loads(text)
+    except json.JSONDecodeError as e:
+        raise RecordError(f"{p}: not JSON ({e.msg} at line {e.lineno})") from None
+    return validate(rec)
+
+
+def dumps(rec: dict) -> str:
+    """The record as written: validated first, so a bad record is never written."""
+    return json.dumps(validate(rec), indent=1) + "\n"
