@@ -8,8 +8,10 @@ count, `w = nf * w_finger  nf = nf`, never an `m` multiplier.  Why this form:
   `m = 8` would draw one sample for eight fingers and overstate their mismatch by sqrt(8);
 - signoff's lvs merges parallel devices before it compares sizes ("Only `m` multiplies",
   `signoff help drawn`), so the drawn fingers, extracted one by one, sum to this w.
-  The sample cells of signoff/primitives.toml pass lvs with this form (run recorded in
-  docs/primitives.md).
+  A probe (tests/cases/lvs_forms/make_forms.py, run 2026-12-25) matched two drawn fingers of
+  2 um against `w=4 nf=2`, against two lines `w=2 nf=1` and against `w=2 m=2`, and failed
+  `w=2 nf=2` (nf does not multiply w).  So lvs would also pass the `m` form; the mismatch
+  argument above is what rules it out, and nothing but review keeps it out.
 Row-end dummies on a shared diffusion are listed one line each (nf = 1); dummies with every
 terminal on the rail are omitted, since LVS drops shorted dummies (architecture §5).
 """
