@@ -42,7 +42,7 @@ def DiffPair(device: str = "nfet_01v8", w_um: float = 2.0, l_um: float = 1.0, un
     kind, w, l = params.mos_size(device, w_um, l_um)
     units = params.count("units", units, 2, params.MAX_UNITS, even=True,
                          why="cc2d puts half of each device's units in each row of a pair")
-    name = params.cell_name(name or default_name(device, style, w_um, l_um, units))
+    name = params.cell_name(name if name is not None else default_name(device, style, w_um, l_um, units))
     body = "VSS" if kind.polarity == "n" else "VDD"
     devs = [Dev("A", "DA", "GA", "S"), Dev("B", "DB", "GB", "S")]
     ports = ["DA", "DB", "GA", "GB", "S", body]

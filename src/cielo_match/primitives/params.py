@@ -4,6 +4,7 @@ Each failure raises ValueError naming the parameter, the value and the rule it b
 """
 from __future__ import annotations
 
+import math
 import re
 
 from ..tech import GRID, MosKind, device
@@ -15,6 +16,8 @@ MAX_UNITS = 1024
 def length_nm(param: str, value_um, lo_nm: int, hi_nm: int, lo_rule: str, hi_rule: str) -> int:
     if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
         raise ValueError(f"{param}={value_um!r}: must be a number of micrometres")
+    if not math.isfinite(value_um):
+        raise ValueError(f"{param}={value_um!r}: must be a finite positive number of micrometres")
     if not value_um > 0:
         raise ValueError(f"{param}={value_um!r}: must be positive")
     nm = value_um * 1000

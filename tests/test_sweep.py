@@ -1,0 +1,85 @@
+"""Size sweep: DiffPair and Mos over the corners of their size range, each drawn into a
+temporary folder and checked as the sample cells are (record against GDS, centroid, current
+direction, dummies, ports).  Every W {0.42, 1, 2.5, 5} um, L {0.15, 0.155, 0.5, 1, 4} um and
+pair unit count {2, 4, 6, 8, 18, 34} occurs for both nfet_01v8 and pfet_01v8.
+L = 0.155 um is the odd multiple of 5 nm whose gate centre falls on half a database unit.
+"""
+from __future__ import annotations
+
+import pytest
+
+from cielo_match.primitives import DiffPair, Mos
+from cielo_match.spice import read_subckt_ports
+
+from conftest import (check_centroid, check_current_dirs, check_dummies, check_record_vs_gds,
+                      draw, gds_gates, gds_labels)
+
+# (device, w_um, l_um, units); the first three are test_signoff.py's sweep_a, sweep_b, sweep_c
+PAIRS = [
+    ("nfet_01v8", 0.42, 0.15, 2),
+    ("pfet_01v8", 5, 4, 6),
+    ("nfet_01v8", 1, 0.5, 18),
+    ("pfet_01v8", 0.42, 0.155, 4),
+    ("nfet_01v8", 2.5, 1, 8),
+    ("pfet_01v8", 1, 0.15, 34),
+    ("nfet_01v8", 5, 0.155, 34),
+    ("pfet_01v8", 2.5, 0.5, 2),
+    ("nfet_01v8", 0.42, 4, 6),
+    ("pfet_01v8", 0.42, 1, 18),
+    ("nfet_01v8", 1, 4, 4),
+    ("pfet_01v8", 5, 0.15, 8),
+    ("nfet_01v8", 2.5, 0.155, 6),
+    ("pfet_01v8", 1, 1, 2),
+]
+MOS = [
+    ("nfet_01v8", 0.42, 0.15, 1),
+    ("pfet_01v8", 5, 4, 3),
+    ("nfet_01v8", 1, 0.5, 2),
+    ("pfet_01v8", 2.5, 0.155, 7),
+    ("nfet_01v8", 5, 1, 16),
+    ("pfet_01v8", 0.42, 4, 1),
+    ("nfet_01v8", 2.5, 0.15, 4),
+    ("pfet_01v8", 1, 0.5, 33),
+    ("nfet_01v8", 0.42, 0.155, 5),
+    ("pfet_01v8", 5, 0.15, 2),
+    ("nfet_01v8", 1, 4, 8),
+    ("pfet_01v8", 2.5, 1, 1),
+]
+
+
+def _id(c):
+    return f"{c[0][0]}_w{c[1]:g}_l{c[2]:g}_u{c[3]}"
+
+
+def test_sweep_covers_every_size():
+    for dev in ("nfet_01v8", "pfet_01v8"):
+        pairs = [c for c in PAIRS if c[0] == dev]
+        assert {c[1] for c in pairs} == {0.42, 1, 2.5, 5}
+        assert {c[2] for c in pairs} == {0.15, 0.155, 0.5, 1, 4}
+        assert {c[3] for c in pairs} == {2, 4, 6, 8, 18, 34}
+        mos = [c for c in MOS if c[0] == dev]
+        assert {c[1] for c in mos} == {0.42, 1, 2.5, 5}
+        assert {c[2] for c in mos} == {0.15, 0.155, 0.5, 1, 4}
+    assert len(PAIRS) >= 12 and len(MOS) >= 12
+
+
+def _check(blk, tmp_path, units, pair):
+    rec, paths = draw(blk, tmp_path)
+    check_record_vs_gds(rec, gds_gates(paths["gds"]))
+    check_current_dirs(rec)
+    check_dummies(rec, dummy_rows=pair)
+    if pair:
+        check_centroid(rec)
+    for d in rec["groups"][0]["devices"]:
+        assert sum(f["device"] == d for f in rec["fingers"]) == 2 * units
+    assert set(read_subckt_ports(paths["spice"].read_text(), blk.name)) == gds_labels(paths["gds"])
+
+
+@pytest.mark.parametrize("dev,w,l,u", PAIRS, ids=[_id(c) for c in PAIRS])
+def test_pair_sweep(dev, w, l, u, tmp_path):
+    _check(DiffPair(dev, w, l, u), tmp_path, u, pair=True)
+
+
+@pytest.mark.parametrize("dev,w,l,u", MOS, ids=[_id(c) for c in MOS])
+def test_mos_sweep(dev, w, l, u, tmp_path):
+    _check(Mos(dev, w, l, u), tmp_path, u, pair=False)

@@ -1,0 +1,219 @@
+"""tech.py against the kit: the KLayout deck (libs.tech/klayout/drc/sky130A_mr.drc) and Magic's
+rules (libs.tech/magic/sky130A.tech) under $PDK_ROOT/sky130A.
+
+A rule of tech.RULES that the deck outputs (`.output("RULE"`) must agree with the deck's value
+on that line; a rule whose comment in tech.py says Magic must also appear, with its value, on
+the Magic statement whose message ends in `(RULE)`.  A rule found in neither file fails,
+except those in NOT_IN_DECK_OR_MAGIC below, each with its reason and its own check.
+"""
+from __future__ import annotations
+
+import inspect
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from cielo_match import tech
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
+DECK = PDK / "klayout" / "drc" / "sky130A_mr.drc"
+MAGIC = PDK / "magic" / "sky130A.tech"
+
+# rules whose deck line carries no number: the deck checks that value under another name
+DECK_ALIAS = {
+    "licon.1": "licon.3",     # deck licon.1 checks rectangles only; licon.3 is the 0.17 um width
+    "ct.1": "ct.1_a",         # deck ct.1 checks rectangles only; ct.1_a is the 0.17 um width
+    "via.1a": "via.1a_a",     # deck via.1a checks rectangles only; via.1a_a is the 0.15 um width
+    "m1.4": "791_m1.4",       # deck m1.4 checks presence only; 791_m1.4 is the 0.03 um enclosure
+}
+# Magic's messages name metal rules metN.x where tech.py (and the deck) write mN.x
+MAGIC_ALIAS = {"m1.6": "met1.6"}
+# rules in neither file under their name, each checked its own way below
+NOT_IN_DECK_OR_MAGIC = {
+    "npc.enc": "not a kit rule: Magic generates NPC around a poly contact by `grow 100` "
+               "(cifoutput, `layer NPC pc`); checked by test_npc_enclosure_is_magic_grow",
+}
+
+
+def _tech_comments() -> dict[str, str]:
+    """The comment after each RULES entry in tech.py's source."""
+    src = inspect.getsource(tech)
+    return {m.group(1): m.group(2) for m in
+            re.finditer(r'^\s*"([^"]+)":\s*\d+,\s*#\s*(.*)$', src, re.M)}
+
+
+MAGIC_RULES = sorted(r for r, c in _tech_comments().items() if "Magic" in c)
+
+
+# ---- deck ----
+def deck_lines() -> dict[str, list[str]]:
+    """Source lines of the deck by the rule name they output (a rule may be output twice)."""
+    out: dict[str, list[str]] = {}
+    for line in DECK.read_text().splitlines():
+        if line.lstrip().startswith("#"):
+            continue
+        for m in re.finditer(r'\.output\("([^"]+)"', line):
+            out.setdefault(m.group(1), []).append(line)
+    return out
+
+
+NUM = r"(\d+(?:\.\d+)?|\.\d+)"
+
+
+def deck_value_um(line: str) -> float | None:
+    """The value a deck line checks, in um (um² for areas).
+
+    The first distance argument of the check on the line (`width(0.15, euclidian)`,
+    `with_area(nil, 0.0561)`, the upper end of `with_area(0..0.083)`, `drc(width < 0.17)`);
+    a line whose code holds none (an output of a layer computed on earlier lines) gives the
+    value its message states (`... : 0.08um`).  A line with neither gives None.
+    """
+    code, _, msg = line.partition('.output(')
+    m = re.search(NUM + r"\s*,\s*(?:euclidian|projection)", code)
+    if m:
+        return float(m.group(1))
+    m = re.search(r"with_area\(\s*(?:nil|" + NUM + r"\s*\.\.)\s*,?\s*" + NUM, code)
+    if m:
+        return float(m.group(2))
+    m = re.search(r"drc\(\s*\w+\s*[<>=]+\s*" + NUM, code)
+    if m:
+        return float(m.group(1))
+    m = re.search(r":\s*" + NUM + r"\s*um", msg)
+    return float(m.group(1)) if m else None
+
+
+AREA_RULES = {"li.6", "m1.6", "m2.6", "nsd.10b"}       # nm² in tech.py, um² in the deck
+
+
+def to_db(rule: str, v_um: float) -> int:
+    return round(v_um * (1e6 if rule in AREA_RULES else 1e3))
+
+
+# ---- Magic ----
+def magic_statements(rule: str) -> list[str]:
+    """Magic DRC statements whose message names (RULE), with the message cut off.
+
+    A statement may run over lines joined by a trailing backslash; the rule name in the
+    message is compared with its spaces removed ("licon.9 + psdm.5a" -> "licon.9+psdm.5a").
+    """
+    lines = MAGIC.read_text().splitlines()
+    found = []
+    for i, line in enumerate(lines):
+        for m in re.finditer(r'"[^"]*\(([^()"]+)\)"', line):
+            if m.group(1).replace(" ", "") != rule:
+                continue
+            j = i
+            while j > 0 and lines[j - 1].rstrip().endswith("\\"):
+                j -= 1
+            text = " ".join(l.rstrip().rstrip("\\") for l in lines[j:i + 1])
+            found.append(re.sub(r'"[^"]*"', "", text))
+    return found
+
+
+def magic_ints(statement: str) -> set[int]:
+    return {int(t) for t in re.findall(r"(?<![\w.*/])(\d+)(?![\w.])", statement)}
+
+
+# ---- tests ----
+def test_kit_files_present():
+    assert DECK.is_file(), f"{DECK} missing"
+    assert MAGIC.is_file(), f"{MAGIC} missing"
+
+
+def test_every_rule_has_a_source():
+    deck = deck_lines()
+    for r in tech.RULES:
+        in_deck = r in deck or r in DECK_ALIAS
+        in_magic = r in MAGIC_RULES
+        assert in_deck or in_magic or r in NOT_IN_DECK_OR_MAGIC, \
+            f"{r}: not output by the deck and not marked Magic in tech.py"
+
+
+@pytest.mark.parametrize("rule", sorted(r for r in tech.RULES if r in deck_lines() or r in DECK_ALIAS))
+def test_rule_equals_deck(rule):
+    deck = deck_lines()
+    name = rule if rule in deck and any(deck_value_um(l) is not None for l in deck[rule]) \
+        else DECK_ALIAS.get(rule)
+    assert name in deck, f"{rule}: the deck has no value under {rule!r} or an alias"
+    values = {to_db(rule, v) for v in (deck_value_um(l) for l in deck[name]) if v is not None}
+    assert values, f"{rule}: no value on the deck's {name!r} lines"
+    assert values == {tech.RULES[rule]}, \
+        f"{rule}: tech.py {tech.RULES[rule]}, deck {name} {sorted(values)}"
+
+
+@pytest.mark.parametrize("rule", [r for r in MAGIC_RULES if r not in NOT_IN_DECK_OR_MAGIC])
+def test_rule_equals_magic(rule):
+    name = MAGIC_ALIAS.get(rule, rule)
+    stmts = magic_statements(name)
+    assert stmts, f"{rule}: no Magic statement names ({name})"
+    assert any(tech.RULES[rule] in magic_ints(s) for s in stmts), \
+        f"{rule}: tech.py {tech.RULES[rule]}, Magic ({name}) has {[sorted(magic_ints(s)) for s in stmts]}"
+
+
+def test_npc_enclosure_is_magic_grow():
+    # cifoutput: `layer NPC pc` then its operations; the first grow is the enclosure
+    lines = MAGIC.read_text().splitlines()
+    start = next(i for i, l in enumerate(lines) if re.match(r"\s*layer\s+NPC\s+pc\s*$", l))
+    grows = []
+    for l in lines[start + 1:]:
+        if not l.strip() or re.match(r"\s*(layer|templayer)\b", l):
+            break
+        m = re.match(r"\s*grow\s+(\d+)", l)
+        if m:
+            grows.append(int(m.group(1)))
+    assert grows and grows[0] == tech.RULES["npc.enc"]
+
+
+def deck_layers() -> dict[str, tuple[int, int]]:
+    """`name = polygons(L, D)` / `input(L, D)` of the deck, wildcard strings resolved."""
+    text = DECK.read_text()
+    wild = {m.group(1): (int(m.group(2)), int(m.group(3))) for m in
+            re.finditer(r'^\s*(\w+)\s*=\s*"(\d+)/(\d+)"', text, re.M)}
+    out = {}
+    for m in re.finditer(r"^\s*(\w+)\s*=\s*(?:polygons|input)\(([^)]*)\)", text, re.M):
+        args = m.group(2).strip()
+        nums = re.fullmatch(r"(\d+)\s*,\s*(\d+)", args)
+        if nums:
+            out[m.group(1)] = (int(nums.group(1)), int(nums.group(2)))
+        elif args in wild:
+            out[m.group(1)] = wild[args]
+    return out
+
+
+@pytest.mark.parametrize("name", sorted(tech.LAYERS))
+def test_layer_equals_deck(name):
+    layers = deck_layers()
+    assert name in layers, f"{name}: no `{name} = polygons(...)` or `input(...)` in the deck"
+    assert tuple(tech.LAYERS[name]) == layers[name], f"{name}: tech.py {tech.LAYERS[name]}, deck {layers[name]}"
+
+
+@pytest.mark.parametrize("line,want", [
+    ('m1.width(0.14, euclidian).output("m1.1", "m1.1 : min. m1 width : 0.14um")', 0.14),
+    ('m1.edges.enclosing(rectVIA.drc(width == 0.15), 0.055, euclidian).output("via.4a", "x : 0.055um")', 0.055),
+    ('m1.with_area(0..0.083).output("m1.6", "m1.6 : min. m1 area : 0.083um²")', 0.083),
+    ('li.with_area(nil, 0.0561).output("li.6", "li.6 : min. li area : 0.0561um²")', 0.0561),
+    ('li_interact.output("li.5", "li.5 : min. li enclosure of licon of 2 adjacent edges : 0.08um")', 0.08),
+    ('rectLICON.non_rectangles.output("licon.1", "licon.1 : licon should be rectangle")', None),
+])
+def test_deck_value_parser(line, want):
+    # the parser's own cases, each a form the deck uses
+    assert deck_value_um(line) == want
+
+
+MAP = PDK / "klayout" / "tech" / "sky130A.map"
+MAP_NAMES = {"li": "li1", "m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4"}
+
+
+@pytest.mark.parametrize("name", sorted(tech.LABELS))
+def test_label_layer_equals_map(name):
+    # NAME rows of the layer map: `NAME  met1/LABEL,met1/LEFPIN  68  5`
+    rows = {}
+    for line in MAP.read_text().splitlines():
+        m = re.match(r"\s*NAME\s+(\w+)/LABEL\S*\s+(\d+)\s+(\d+)", line)
+        if m:
+            rows[m.group(1)] = (int(m.group(2)), int(m.group(3)))
+    kit = MAP_NAMES[name]
+    assert kit in rows, f"{name}: no NAME row for {kit} in {MAP}"
+    assert tuple(tech.LABELS[name]) == rows[kit]
