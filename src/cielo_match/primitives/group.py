@@ -26,7 +26,7 @@ import klayout.db as db
 from .. import record as recordmod
 from .. import spice
 from ..block import Block
-from ..devices import (Row, draw_row, gate_pitch, m1_col_half, profile, region_x, row_length,
+from ..devices import (Row, draw_row, m1_col_half, profile, region_x, row_length,
                        strap_li_pad, strap_span)
 from ..shapes import Canvas, via_landing
 from ..tech import GRID, MosKind, rule, snap_up
@@ -112,7 +112,6 @@ def build_group(name: str, kind: MosKind, w: int, l: int, rows: list[str],
     groups = [(0, 0)] + [(1 + 2 * u, 2 + 2 * u) for u in range(n_units)] + [(n_gates - 1, n_gates - 1)]
 
     drawn: list[tuple[str, Row, str | None]] = []
-    fingers: list[dict] = []
     ai = 0
     for ri, (what, y) in enumerate(placed):
         if what == "active":
@@ -139,11 +138,14 @@ def build_group(name: str, kind: MosKind, w: int, l: int, rows: list[str],
     spines = len(rows) > 1
     spine_nets_left = [src, devs[0].drain, devs[0].gate]
     spine_nets_right = [src] + ([devs[1].drain, devs[1].gate] if len(devs) > 1 else [])
-    spine_off = m1_col_half() + rule("m1.2") + TRACK_W // 2 + 2 * GRID   # first spine centre from the row's outer column
+    # spine centres: the first one m1.2 (plus a grid margin) clear of the row's outer columns
     col_left = region_x(x0, l, 0) - m1_col_half()
     col_right = region_x(x0, l, n_gates) + m1_col_half()
-    left_spines = [col_left - spine_off + m1_col_half() - k * TRACK_PITCH for k in range(len(spine_nets_left))] if spines else []
-    right_spines = [col_right + spine_off - m1_col_half() + k * TRACK_PITCH for k in range(len(spine_nets_right))] if spines else []
+    spine_gap = rule("m1.2") + TRACK_W // 2 + 2 * GRID
+    left_spines = [col_left - spine_gap - k * TRACK_PITCH
+                   for k in range(len(spine_nets_left))] if spines else []
+    right_spines = [col_right + spine_gap + k * TRACK_PITCH
+                    for k in range(len(spine_nets_right))] if spines else []
     m1_left = min([col_left] + [x - TRACK_W // 2 for x in left_spines])
     m1_right = max([col_right] + [x + TRACK_W // 2 for x in right_spines])
     gap_x = max(rule("m1.2"), rule("difftap.3")) + 10 * GRID
