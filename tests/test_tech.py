@@ -34,6 +34,8 @@ MAGIC_ALIAS = {"m1.6": "met1.6"}
 NOT_IN_DECK_OR_MAGIC = {
     "npc.enc": "not a kit rule: Magic generates NPC around a poly contact by `grow 100` "
                "(cifoutput, `layer NPC pc`); checked by test_npc_enclosure_is_magic_grow",
+    "lvtn.4b": "Magic generates LVTN around a low-VT FET by `grow 180` (cifoutput, "
+               "`layer LVTN pfetlvt,...`); checked by test_lvtn_enclosure_is_magic_grow",
 }
 
 
@@ -150,6 +152,23 @@ def test_rule_equals_magic(rule):
     assert stmts, f"{rule}: no Magic statement names ({name})"
     assert any(tech.RULES[rule] in magic_ints(s) for s in stmts), \
         f"{rule}: tech.py {tech.RULES[rule]}, Magic ({name}) has {[sorted(magic_ints(s)) for s in stmts]}"
+
+
+def first_grow(layer_re: str) -> int | None:
+    """The first `grow` of a cifoutput layer statement of Magic's tech file."""
+    lines = MAGIC.read_text().splitlines()
+    start = next(i for i, l in enumerate(lines) if re.match(layer_re, l))
+    for l in lines[start + 1:]:
+        if not l.strip() or re.match(r"\s*(layer|templayer)\b", l):
+            return None
+        m = re.match(r"\s*grow\s+(\d+)", l)
+        if m:
+            return int(m.group(1))
+    return None
+
+
+def test_lvtn_enclosure_is_magic_grow():
+    assert first_grow(r"\s*layer\s+LVTN\s+pfetlvt,") == tech.RULES["lvtn.4b"]
 
 
 def test_npc_enclosure_is_magic_grow():

@@ -121,12 +121,14 @@ class Row:
 
 def draw_row(cv: Canvas, kind: MosKind, w: int, l: int, x0: int, y0: int,
              regions: list[str], gates: list[str], gate_side: str,
-             groups: list[tuple[int, int]], strap_li_only: bool = False) -> Row:
+             groups: list[tuple[int, int]], strap_li_only: bool = False,
+             npc: bool = True) -> Row:
     """Draw one finger row.
 
     regions: len(gates) + 1 nets; groups: (first, last) gate index ranges strapped together
     (each with one poly contact at its centre, or a contact on every gate when
-    strap_li_only, for rows whose gates all go to one rail through li1).
+    strap_li_only, for rows whose gates all go to one rail through li1).  npc=False leaves
+    the npc strip to the caller (draw_npc), for rows drawn in several segments.
     """
     assert len(regions) == len(gates) + 1
     if gate_side not in ("top", "bottom"):
@@ -179,12 +181,22 @@ def draw_row(cv: Canvas, kind: MosKind, w: int, l: int, x0: int, y0: int,
         for xc in xs:
             cv.box("licon", xc - lc // 2, c_lo, xc + lc // 2, c_lo + lc)
             row.strap_contacts.append((xc, c_lo + lc // 2, gates[first]))
-    # one npc strip over every poly contact of the row (Magic's NPC: poly licon grown 100 nm)
-    if row.strap_contacts:
-        e = rule("npc.enc")
-        xs = [c[0] for c in row.strap_contacts]
-        cv.box("npc", min(xs) - lc // 2 - e, c_lo - e, max(xs) + lc // 2 + e, c_lo + lc + e)
+    if npc:
+        draw_npc(cv, row.strap_contacts)
     return row
+
+
+def draw_npc(cv: Canvas, contacts: list[tuple[int, int, str]]) -> None:
+    """One npc strip over poly contacts that share a centre line (Magic's NPC: licon grown
+    by npc.enc); a single strip never breaks npc.2."""
+    if not contacts:
+        return
+    lc, e = rule("licon.1"), rule("npc.enc")
+    xs = [c[0] for c in contacts]
+    ys = {c[1] for c in contacts}
+    assert len(ys) == 1, "npc strip: contacts on one centre line"
+    yc = ys.pop()
+    cv.box("npc", min(xs) - lc // 2 - e, yc - lc // 2 - e, max(xs) + lc // 2 + e, yc + lc // 2 + e)
 
 
 def m1_col_half() -> int:

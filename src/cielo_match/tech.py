@@ -108,6 +108,12 @@ RULES = {
     "nsd.5a": 125,           # implant enclosure of diffusion (Magic's butting-junction rule value)
     "nwell.1": 840,
     "nwell.2a": 1270,
+    # low-VT implant
+    "lvtn.1a": 380,          # min lvtn width
+    "lvtn.2": 380,           # min lvtn spacing
+    "lvtn.4b": 180,          # lvtn around a low-VT gate (Magic's LVTN generation: `grow 180`)
+    "lvtn.3b": 415,          # low-VT FET to other FET, source/drain direction (Magic)
+    "poly.1b": 350,          # min gate length of pfet_01v8_lvt (Magic)
 }
 
 
@@ -130,6 +136,8 @@ class MosKind:
     w_min: int         # nm per finger: larger of the model's wmin and diff/tap.2
     w_max: int         # nm per finger, the library's own cap (the model reaches 1 mm)
     source: str        # where the limits come from
+    lvt_layer: str | None = None   # marker layer over the device's rows (low-VT)
+    lvt_rule: str | None = None    # its enclosure of the gates
 
 
 _BINS = "model bins in libs.tech/combined/continuous/models_fet.spice"
@@ -138,6 +146,10 @@ DEVICES = {
                          150, 20000, 420, 100000, _BINS + " (lmin 0.15 um, wmin 0.42 um)"),
     "pfet_01v8": MosKind("sky130_fd_pr__pfet_01v8", "pfet_01v8", "p",
                          150, 20000, 420, 100000, _BINS + " (lmin 0.15 um, wmin 0.42 um)"),
+    "pfet_01v8_lvt": MosKind("sky130_fd_pr__pfet_01v8_lvt", "pfet_01v8_lvt", "p",
+                             350, 20000, 420, 100000,
+                             _BINS + " (lmin 0.35 um, wmin 0.42 um) and poly.1b",
+                             lvt_layer="lvtn", lvt_rule="lvtn.4b"),
 }
 
 

@@ -2,20 +2,22 @@
 
 A unit is two fingers S-G-D-G-S: the drain in the middle, the source on both sides, so each
 unit carries one finger with current towards +x and one towards -x (architecture §5, unit
-finger).  Neighbouring units share their source diffusion, so every device of a group must
-share one source net.  Each active row is
+finger).  A row is one or more segments of diffusion, separated by diffusion breaks; the units
+of a segment share their source diffusion, so all devices of a segment share one source net.
+Each segment is
 
     [S] dummy [S] unit [S] unit ... [S] dummy [S]
 
-with the row-end dummies on the shared source diffusion: gate on the rail, source and drain
-both on the source net, so LVS keeps them and the subcircuit lists them (design review DR-4).
-Dummy rows above and below the group have gate, source and drain on the rail; LVS drops them
-as shorted dummies and the subcircuit omits them.
+with the end dummies on the shared source diffusion: gate on the rail, source and drain both on
+the segment's source net, so LVS keeps them and the subcircuit lists them (design review DR-4).
+A dummy unit inside a segment is tied the same way.  Dummy rows above and below the group have
+gate, source and drain on the rail; LVS drops them as shorted dummies and the subcircuit omits
+them.
 
-Vertical order inside the ring, bottom to top: a dummy row (strap facing the ring), each
-active row with its source/drain tracks (met2) below and its gate tracks (met2) above, and a
-dummy row (strap facing the ring).  Tracks run the ring's full width; nets met in more than
-one row are joined by met1 spines between the rows' ends and the ring.
+Vertical order inside the ring, bottom to top: a dummy row (strap facing the ring), each active
+row with its source/drain tracks (met2) below and its gate tracks and rail track (met2) above,
+and a dummy row (strap facing the ring).  Tracks run the ring's full width; a net met in more
+than one row is joined by a met1 spine between the rows' ends and the ring.
 """
 from __future__ import annotations
 
@@ -26,7 +28,7 @@ import klayout.db as db
 from .. import record as recordmod
 from .. import spice
 from ..block import Block
-from ..devices import (Row, draw_row, m1_col_half, profile, region_x, row_length,
+from ..devices import (Row, draw_npc, draw_row, m1_col_half, profile, region_x, row_length,
                        strap_li_pad, strap_span)
 from ..shapes import Canvas, via_landing
 from ..tech import GRID, MosKind, rule, snap_up
@@ -36,162 +38,237 @@ TRACK_W = rule("via.1a") + 2 * rule("m2.4")          # met2 track: one via with 
 TRACK_PITCH = TRACK_W + rule("m2.2")
 LANDING_H = rule("via.1a") + 2 * rule("via.5a")      # m1 landing of a via, along the column
 SD_TRACK0 = 300                                       # first s/d track centre below the diffusion
+SEG_GAP = snap_up(rule("difftap.3") + 3 * GRID)       # diffusion break between segments
+SPACE = {"diff": rule("difftap.3"), "poly": rule("poly.2"), "li": rule("li.3"),
+         "m1": rule("m1.2"), "m2": rule("m2.2")}
 
 
 @dataclass(frozen=True)
 class Dev:
-    name: str      # device name in the subcircuit and the record (A, B, M)
+    name: str      # device name in the subcircuit and the record
     drain: str
     gate: str
     source: str
 
 
-def _span(a: tuple[int, int] | None, b: tuple[int, int]) -> tuple[int, int]:
-    return b if a is None else (min(a[0], b[0]), max(a[1], b[1]))
+@dataclass(frozen=True)
+class RowSpec:
+    kind: MosKind
+    w: int
+    l: int
+    segments: tuple[tuple[str | None, ...], ...]     # units: device name, or None (dummy unit)
 
 
-SPACE = {"diff": rule("difftap.3"), "poly": rule("poly.2"), "li": rule("li.3"),
-         "m1": rule("m1.2"), "m2": rule("m2.2")}
+@dataclass
+class _Seg:
+    x0: int
+    source: str
+    regions: list[str]
+    gates: list[str]
+    groups: list[tuple[int, int]]
+    meta: list[tuple[str, str, str | None]]          # per finger: device, current_dir, tie
+    row: Row | None = None
 
 
-def build_group(name: str, kind: MosKind, w: int, l: int, rows: list[str],
-                devs: list[Dev], body: str, dummy_rows: bool, style: str,
-                group_kind: str, ports: list[str], about: str) -> Block:
-    letters = {d.name[-1]: d for d in devs}
-    sources = {d.source for d in devs}
-    assert len(sources) == 1, "devices of one group share their source"
-    src = sources.pop()
-    ring_kind = "ptap" if kind.polarity == "n" else "ntap"
+def _segment(units: tuple[str | None, ...], devs: dict[str, Dev], body: str, x0: int) -> _Seg:
+    named = [devs[u] for u in units if u is not None]
+    sources = {d.source for d in named}
+    assert len(sources) == 1, f"the units of a segment share one source net, found {sources}"
+    s = sources.pop()
+    regions, gates, meta = [s, s], [body], [("dummy", "none", "shared")]
+    groups = [(0, 0)]
+    for u in units:
+        gi = len(gates)
+        if u is None:
+            regions += [s, s]
+            gates += [body, body]
+            meta += [("dummy", "none", "shared")] * 2
+        else:
+            d = devs[u]
+            regions += [d.drain, s]
+            gates += [d.gate, d.gate]
+            # current_dir: from source to drain; the first finger of a unit has its drain right
+            meta += [(d.name, "+x", None), (d.name, "-x", None)]
+        groups.append((gi, gi + 1))
+    regions.append(s)
+    gates.append(body)
+    meta.append(("dummy", "none", "shared"))
+    groups.append((len(gates) - 1, len(gates) - 1))
+    return _Seg(x0, s, regions, gates, groups, meta)
+
+
+def _ordered(nets):
+    out = []
+    for n in nets:
+        if n not in out:
+            out.append(n)
+    return out
+
+
+def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dummy_rows: bool,
+                style: str, group_kind: str, ports: list[str], about: str,
+                spine_sides: dict[str, str] | None = None) -> Block:
+    """Draw the group; spine_sides maps a net to "left", "right" or "both" (default: nets
+    alternate left and right in the order they first appear)."""
+    polarity = {r.kind.polarity for r in rows}
+    assert len(polarity) == 1, "one group holds devices of one polarity"
+    pol = polarity.pop()
+    devmap = {d.name: d for d in devs}
+    ring_kind = "ptap" if pol == "n" else "ntap"
+    lc = rule("licon.1")
+    half = m1_col_half()
+    half_land = LANDING_H // 2
 
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
     cv = Canvas(layout, cell)
-    pr = profile(w)
-    near, far = strap_span(pr)
-    lc = rule("licon.1")
 
-    sd_nets = [src] + [d.drain for d in devs]
-    g_nets = [d.gate for d in devs] + [body]
-    c_mid = pr.gap + lc // 2                                  # strap contact centre above w
-    sd_y = {n: -SD_TRACK0 - k * TRACK_PITCH for k, n in enumerate(sd_nets)}
-    g_y = {n: w + c_mid + k * TRACK_PITCH for k, n in enumerate(g_nets)}
-    half_land = LANDING_H // 2
-    active_ext = {"diff": (0, w), "poly": (-rule("poly.8"), w + far),
-                  "li": (pr.li[0], w + c_mid + (lc // 2 + rule("li.5") + 2 * GRID)),
-                  "m1": (min(sd_y.values()) - half_land, max(g_y.values()) + half_land),
-                  "m2": (min(sd_y.values()) - TRACK_W // 2, max(g_y.values()) + TRACK_W // 2)}
-    dummy_top_ext = {"diff": (0, w), "poly": (-rule("poly.8"), w + far),
-                     "li": (pr.li[0], pr.li[1]), "m1": (pr.m1[0], pr.m1[1])}
-    dummy_bot_ext = {"diff": (0, w), "poly": (-far, w + rule("poly.8")),
-                     "li": (pr.li[0], pr.li[1]), "m1": (pr.m1[0], pr.m1[1])}
+    # segments of every active row, laid out left to right from x = 0
+    row_segs: list[list[_Seg]] = []
+    for r in rows:
+        segs, x = [], 0
+        for units in r.segments:
+            sg = _segment(units, devmap, body, x)
+            segs.append(sg)
+            x += row_length(r.l, len(sg.gates)) + SEG_GAP
+        row_segs.append(segs)
+    row_x1 = [sg[-1].x0 + row_length(r.l, len(sg[-1].gates)) for r, sg in zip(rows, row_segs)]
+
+    # tracks of each active row: sources then drains below, gates then the rail above
+    plan = []
+    for r, segs in zip(rows, row_segs):
+        pr = profile(r.w)
+        _near, far = strap_span(pr)
+        c_mid = pr.gap + lc // 2
+        regions = [n for sg in segs for n in sg.regions]
+        sd_nets = _ordered([sg.source for sg in segs] + regions)
+        g_nets = _ordered([g for sg in segs for g in sg.gates if g != body] + [body])
+        sd_y = {n: -SD_TRACK0 - k * TRACK_PITCH for k, n in enumerate(sd_nets)}
+        g_y = {n: r.w + c_mid + k * TRACK_PITCH for k, n in enumerate(g_nets)}
+        ext = {"diff": (0, r.w), "poly": (-rule("poly.8"), r.w + far),
+               "li": (pr.li[0], r.w + c_mid + lc // 2 + rule("li.5") + 2 * GRID),
+               "m1": (min(sd_y.values()) - half_land, max(g_y.values()) + half_land),
+               "m2": (min(sd_y.values()) - TRACK_W // 2, max(g_y.values()) + TRACK_W // 2)}
+        plan.append(("active", r, ext, sd_y, g_y))
+
+    def dummy_plan(r: RowSpec, top: bool):
+        pr = profile(r.w)
+        _near, far = strap_span(pr)
+        poly = (-rule("poly.8"), r.w + far) if top else (-far, r.w + rule("poly.8"))
+        ext = {"diff": (0, r.w), "poly": poly, "li": pr.li, "m1": pr.m1}
+        return ("dummy_top" if top else "dummy_bottom", r, ext, None, None)
+
+    if dummy_rows:
+        plan = [dummy_plan(rows[0], False)] + plan + [dummy_plan(rows[-1], True)]
 
     # stack the rows bottom-up, each as low as the spacing rules allow
-    stack: list[tuple[str, dict]] = []
-    if dummy_rows:
-        stack.append(("dummy_bottom", dummy_bot_ext))
-    stack += [("active", active_ext) for _ in rows]
-    if dummy_rows:
-        stack.append(("dummy_top", dummy_top_ext))
-    placed = []
-    prev_abs: dict[str, tuple[int, int]] = {}
-    for what, ext in stack:
+    ys, prev, prev_lvt = [], {}, None
+    for what, r, ext, _sd, _g in plan:
         y = 0
+        lvt = r.kind.lvt_layer is not None
         for lay, (lo, _hi) in ext.items():
-            if lay in prev_abs:
-                y = max(y, prev_abs[lay][1] + SPACE[lay] - lo)
-        y = snap_up(y) if placed else 0
-        placed.append((what, y))
+            if lay in prev:
+                space = SPACE[lay]
+                if lay == "diff" and prev_lvt is not None and prev_lvt != lvt:
+                    space = max(space, rule("lvtn.3b"))     # low-VT FET to other FET
+                y = max(y, prev[lay][1] + space - lo)
+        prev_lvt = lvt
+        y = snap_up(y) if ys else 0
+        ys.append(y)
         for lay, (lo, hi) in ext.items():
-            prev_abs[lay] = (y + lo, y + hi)
+            prev[lay] = (y + lo, y + hi)
 
-    n_units = len(rows[0])
-    n_gates = 2 * n_units + 2
-    x0 = 0
-    x1 = row_length(l, n_gates)
-    groups = [(0, 0)] + [(1 + 2 * u, 2 + 2 * u) for u in range(n_units)] + [(n_gates - 1, n_gates - 1)]
-
-    drawn: list[tuple[str, Row, str | None]] = []
+    # draw the rows
+    width = max(row_x1)
+    drawn = []          # (what, RowSpec, y, segs or dummy Row, sd_y, g_y)
     ai = 0
-    for ri, (what, y) in enumerate(placed):
+    for (what, r, ext, sd_y, g_y), y in zip(plan, ys):
         if what == "active":
-            pattern = rows[ai]
+            segs = row_segs[ai]
             ai += 1
-            regions = [src, src]
-            gates = [body]
-            for ch in pattern:
-                d = letters[ch]
-                regions += [d.drain, src]
-                gates += [d.gate, d.gate]
-            regions.append(src)
-            gates.append(body)
-            row = draw_row(cv, kind, w, l, x0, y, regions, gates, "top", groups)
-            drawn.append((what, row, pattern))
+            for sg in segs:
+                sg.row = draw_row(cv, r.kind, r.w, r.l, sg.x0, y, sg.regions, sg.gates, "top",
+                                  sg.groups, npc=False)
+            draw_npc(cv, [c for sg in segs for c in sg.row.strap_contacts])
+            drawn.append((what, r, y, segs, sd_y, g_y))
         else:
-            n = n_gates
-            row = draw_row(cv, kind, w, l, x0, y, [body] * (n + 1), [body] * n,
+            # a dummy row long enough to cover the widest active row
+            n = 1
+            while row_length(r.l, n) < width:
+                n += 1
+            row = draw_row(cv, r.kind, r.w, r.l, 0, y, [body] * (n + 1), [body] * n,
                            "top" if what == "dummy_top" else "bottom", [(0, n - 1)],
                            strap_li_only=True)
-            drawn.append((what, row, None))
+            drawn.append((what, r, y, row, None, None))
+
+    # spines for nets met in more than one active row
+    rows_of: dict[str, int] = {}
+    for what, r, y, segs, sd_y, g_y in drawn:
+        if what == "active":
+            for n in set(sd_y) | set(g_y):
+                if n != body:
+                    rows_of[n] = rows_of.get(n, 0) + 1
+    spine_nets = [n for n in _ordered([n for what, r, y, segs, sd_y, g_y in drawn
+                                       if what == "active" for n in list(sd_y) + list(g_y)])
+                  if rows_of.get(n, 0) > 1]
+    sides: dict[str, list[str]] = {"left": [], "right": []}
+    for k, n in enumerate(spine_nets):
+        side = (spine_sides or {}).get(n, "left" if k % 2 == 0 else "right")
+        for sd in (("left", "right") if side == "both" else (side,)):
+            sides[sd].append(n)
+    col_left = min(region_x(0, r.l, 0) for r in rows) - half
+    col_right = max(sg[-1].x0 + region_x(0, r.l, len(sg[-1].gates)) for r, sg in zip(rows, row_segs)) + half
+    col_right = max(col_right, width)
+    spine_gap = rule("m1.2") + TRACK_W // 2 + 2 * GRID
+    spine_x = {("left", n): col_left - spine_gap - k * TRACK_PITCH for k, n in enumerate(sides["left"])}
+    spine_x.update({("right", n): col_right + spine_gap + k * TRACK_PITCH
+                    for k, n in enumerate(sides["right"])})
 
     # ring: clear of every drawn shape by the tap rules and the m1 rule
-    spines = len(rows) > 1
-    spine_nets_left = [src, devs[0].drain, devs[0].gate]
-    spine_nets_right = [src] + ([devs[1].drain, devs[1].gate] if len(devs) > 1 else [])
-    # spine centres: the first one m1.2 (plus a grid margin) clear of the row's outer columns
-    col_left = region_x(x0, l, 0) - m1_col_half()
-    col_right = region_x(x0, l, n_gates) + m1_col_half()
-    spine_gap = rule("m1.2") + TRACK_W // 2 + 2 * GRID
-    left_spines = [col_left - spine_gap - k * TRACK_PITCH
-                   for k in range(len(spine_nets_left))] if spines else []
-    right_spines = [col_right + spine_gap + k * TRACK_PITCH
-                    for k in range(len(spine_nets_right))] if spines else []
-    m1_left = min([col_left] + [x - TRACK_W // 2 for x in left_spines])
-    m1_right = max([col_right] + [x + TRACK_W // 2 for x in right_spines])
-    gap_x = max(rule("m1.2"), rule("difftap.3")) + 10 * GRID
-    ix1 = min(m1_left - gap_x, x0 - rule("difftap.3"))
-    ix2 = max(m1_right + gap_x, x1 + rule("difftap.3"))
-    ix1, ix2 = (ix1 // GRID) * GRID, snap_up(ix2)
-    # bottom/top of the hole
-    lo_abs = min(y + min(lo for lo, _ in ext.values()) for (what, y), (_, ext) in zip(placed, stack))
-    hi_abs = max(y + max(hi for _, hi in ext.values()) for (what, y), (_, ext) in zip(placed, stack))
-    iy1 = ((lo_abs - max(rule("difftap.3"), rule("m1.2")) - 10 * GRID) // GRID) * GRID
-    iy2 = snap_up(hi_abs + max(rule("difftap.3"), rule("m1.2")) + 10 * GRID)
+    m1_left = min([col_left] + [x - TRACK_W // 2 for (sd, _n), x in spine_x.items() if sd == "left"])
+    m1_right = max([col_right] + [x + TRACK_W // 2 for (sd, _n), x in spine_x.items() if sd == "right"])
+    clear = max(rule("m1.2"), rule("difftap.3")) + 10 * GRID
+    ix1 = (min(m1_left - clear, -rule("difftap.3")) // GRID) * GRID
+    ix2 = snap_up(max(m1_right + clear, width + rule("difftap.3")))
+    lo_abs = min(y + min(lo for lo, _ in p[2].values()) for p, y in zip(plan, ys))
+    hi_abs = max(y + max(hi for _, hi in p[2].values()) for p, y in zip(plan, ys))
+    iy1 = ((lo_abs - clear) // GRID) * GRID
+    iy2 = snap_up(hi_abs + clear)
     ring = GuardRing(ring_kind, (ix1, iy1, ix2, iy2), body)
     ring.draw(cv)
-    ox1, oy1, ox2, oy2 = ring.outer
+    ox1, _oy1, ox2, _oy2 = ring.outer
     rw = ring_width()
+    ring_mid_l = ox1 + rw // 2 // GRID * GRID
+    ring_mid_r = ox2 - rw // 2 // GRID * GRID
 
-    half = m1_col_half()
-    track_spans: dict[str, list[int]] = {}
-    for what, row, pattern in drawn:
-        y0 = row.y0
+    track_ys: dict[str, list[int]] = {}
+    for what, r, y0, segs, sd_y, g_y in drawn:
         if what == "active":
             for net, yc in list(sd_y.items()) + list(g_y.items()):
-                track_spans.setdefault(net, []).append(y0 + yc)
-            for net, yc in sd_y.items():
+                track_ys.setdefault(net, []).append(y0 + yc)
                 cv.box("m2", ox1, y0 + yc - TRACK_W // 2, ox2, y0 + yc + TRACK_W // 2)
-            for net, yc in g_y.items():
-                cv.box("m2", ox1, y0 + yc - TRACK_W // 2, ox2, y0 + yc + TRACK_W // 2)
-            # s/d columns down to their track
-            for xc, net in zip(row.region_xs, row.regions):
-                yt = y0 + sd_y[net]
-                cv.box("m1", xc - half, yt - half_land, xc + half, row.m1_span[0])
-                via_landing(cv, xc, yt)
-            # gate contacts up to their track
-            for xc, yc, net in row.strap_contacts:
-                strap_li_pad(cv, xc, yc)
+            for sg in segs:
+                row = sg.row
+                # s/d columns down to their track
+                for xc, net in zip(row.region_xs, row.regions):
+                    yt = y0 + sd_y[net]
+                    cv.box("m1", xc - half, yt - half_land, xc + half, row.m1_span[0])
+                    via_landing(cv, xc, yt)
+                # gate contacts up to their track
                 mc = rule("ct.1")
-                cv.box("mcon", xc - mc // 2, yc - mc // 2, xc + mc // 2, yc + mc // 2)
-                yt = y0 + g_y[net]
-                cv.box("m1", xc - half, yc - mc // 2 - rule("m1.5"), xc + half, yt + half_land)
-                via_landing(cv, xc, yt)
+                for xc, yc, net in row.strap_contacts:
+                    strap_li_pad(cv, xc, yc)
+                    cv.box("mcon", xc - mc // 2, yc - mc // 2, xc + mc // 2, yc + mc // 2)
+                    yt = y0 + g_y[net]
+                    cv.box("m1", xc - half, yc - mc // 2 - rule("m1.5"), xc + half, yt + half_land)
+                    via_landing(cv, xc, yt)
             # the rail track lands on the ring's met1 at both sides
-            yt = y0 + g_y[body]
-            via_landing(cv, ox1 + rw // 2 // GRID * GRID, yt)
-            via_landing(cv, ox2 - rw // 2 // GRID * GRID, yt)
+            via_landing(cv, ring_mid_l, y0 + g_y[body])
+            via_landing(cv, ring_mid_r, y0 + g_y[body])
         else:
             # dummy row: every terminal to the ring, s/d on met1, gates on li1
+            row = segs
             to_top = what == "dummy_top"
             for xc in row.region_xs:
                 if to_top:
@@ -205,76 +282,81 @@ def build_group(name: str, kind: MosKind, w: int, l: int, rows: list[str],
                 else:
                     cv.box("li", xc - lc // 2, iy1 - rw // 2, xc + lc // 2, hi)
 
-    if spines:
-        for xs, nets in ((left_spines, spine_nets_left), (right_spines, spine_nets_right)):
-            for xc, net in zip(xs, nets):
-                ys = track_spans[net]
-                cv.box("m1", xc - TRACK_W // 2, min(ys) - half_land, xc + TRACK_W // 2, max(ys) + half_land)
-                for yt in ys:
-                    via_landing(cv, xc, yt)
+    for (side, net), xc in spine_x.items():
+        yl = track_ys[net]
+        cv.box("m1", xc - TRACK_W // 2, min(yl) - half_land, xc + TRACK_W // 2, max(yl) + half_land)
+        for yt in yl:
+            via_landing(cv, xc, yt)
 
-    # implant over the core diffusion, n-well for p devices is drawn by the ring
+    # implant over the core diffusion (the ring draws its own, and the n-well of p groups);
+    # lvtn over the rows of low-VT devices
     e = rule("nsd.5a")
-    core_imp = "nsdm" if kind.polarity == "n" else "psdm"
-    dy_lo = min(r.y0 for _, r, _ in drawn)
-    dy_hi = max(r.y1 for _, r, _ in drawn)
-    cv.box(core_imp, x0 - e, dy_lo - e, x1 + e, dy_hi + e)
+    core_imp = "nsdm" if pol == "n" else "psdm"
+    y_lo = min(y for y in ys)
+    y_hi = max(y + p[1].w for p, y in zip(plan, ys))
+    cv.box(core_imp, -e, y_lo - e, width + e, y_hi + e)
+    for what, r, y0, segs, _sd, _g in drawn:
+        if r.kind.lvt_layer:
+            m = rule(r.kind.lvt_rule)
+            cv.box(r.kind.lvt_layer, -m, y0 - m, width + m, y0 + r.w + m)
 
     # labels: each port once, on its first met2 track near the left end of the ring
     for net in ports:
-        if net == body:
-            continue
-        yt = track_spans[net][0]
-        cv.label("m2", net, ox1 + rw // 2 // GRID * GRID, yt)
+        if net != body:
+            cv.label("m2", net, ring_mid_l, track_ys[net][0])
 
     # record and subcircuit
-    rec_fingers = []
-    dev_lines = []
-    dummy_count = 0
-    for ri, (what, row, pattern) in enumerate(drawn):
-        yc_um = (row.y0 + w / 2) / 1000
-        for gi, gnet in enumerate(row.gates):
-            gl = region_x(x0, l, gi) + lc // 2 + rule("licon.11")
-            xc_um = (gl + l / 2) / 1000
-            if what == "active" and 1 <= gi <= n_gates - 2:
-                u = (gi - 1) // 2
-                d = letters[pattern[u]]
-                cur = "+x" if gi % 2 == 1 else "-x"    # first finger of a unit: drain to its right
-                dev = d.name
-                tie = None
-            else:
-                dev = "dummy"
-                cur = "none"
-                tie = "shared" if what == "active" else "rail"
-                if what == "active":
-                    dummy_count += 1
-            f = {"id": f"r{ri}g{gi}", "device": dev, "row": ri, "x_um": round(xc_um, 4),
-                 "y_um": round(yc_um, 4), "w_um": w / 1000, "l_um": l / 1000,
+    fingers, dummies = [], []
+    rec_rows = []
+    for ri, (what, r, y0, segs, _sd, _g) in enumerate(drawn):
+        yc_um = round((y0 + r.w / 2) / 1000, 4)
+        if what == "active":
+            entries = []
+            for sg in segs:
+                for gi, m in enumerate(sg.meta):
+                    entries.append((sg.x0, gi, m))
+            rec_rows.append({"index": ri, "what": what, "y_um": y0 / 1000,
+                             "device_type": r.kind.short,
+                             "segments": [["dummy" if u is None else u for u in units]
+                                          for units in r.segments]})
+        else:
+            entries = [(0, gi, ("dummy", "none", "rail")) for gi in range(len(segs.gates))]
+            rec_rows.append({"index": ri, "what": what, "y_um": y0 / 1000,
+                             "device_type": r.kind.short})
+        for k, (x0, gi, (dev, cur, tie)) in enumerate(entries):
+            gl = region_x(x0, r.l, gi) + lc // 2 + rule("licon.11")
+            f = {"id": f"r{ri}f{k}", "device": dev, "row": ri,
+                 "x_um": round((gl + r.l / 2) / 1000, 4), "y_um": yc_um,
+                 "w_um": r.w / 1000, "l_um": r.l / 1000, "device_type": r.kind.short,
                  "gate_dir": "vertical", "current_dir": cur}
             if tie:
                 f["tie"] = tie
-            rec_fingers.append(f)
+            fingers.append(f)
+            if what == "active" and tie == "shared":
+                seg = next(sg for sg in segs if sg.x0 == x0)
+                dummies.append((r, seg.source))
+    lines = []
     for d in devs:
-        nf = sum(1 for f in rec_fingers if f["device"] == d.name)
-        dev_lines.append(spice.mos_line(f"X{d.name}", d.drain, d.gate, d.source, body, kind,
-                                        w * nf, l, nf))
-    k = 0
-    for f in rec_fingers:
-        if f.get("tie") == "shared":
-            k += 1
-            dev_lines.append(spice.mos_line(f"XDUM{k}", src, body, src, body, kind, w, l, 1))
-    subckt = spice.subckt(name, ports, dev_lines, about)
+        fs = [f for f in fingers if f["device"] == d.name]
+        kinds = {(f["device_type"], f["w_um"], f["l_um"]) for f in fs}
+        assert len(kinds) == 1, f"device {d.name}: one type and size"
+        r = next(r for r in rows if r.kind.short == fs[0]["device_type"]
+                 and r.w == round(fs[0]["w_um"] * 1000) and r.l == round(fs[0]["l_um"] * 1000))
+        lines.append(spice.mos_line(f"X{d.name}", d.drain, d.gate, d.source, body, r.kind,
+                                    r.w * len(fs), r.l, len(fs)))
+    for k, (r, s) in enumerate(dummies, 1):
+        lines.append(spice.mos_line(f"XDUM{k}", s, body, s, body, r.kind, r.w, r.l, 1))
+    subckt = spice.subckt(name, ports, lines, about)
     record = {
         "schema": recordmod.SCHEMA, "cell": name, "dbu_um": 0.001, "grid_um": GRID / 1000,
         "groups": [{
-            "name": "g0", "kind": group_kind, "style": style, "device_type": kind.short,
+            "name": "g0", "kind": group_kind, "style": style,
             "devices": {d.name: {"gate": d.gate, "drain": d.drain, "source": d.source,
                                  "body": body} for d in devs},
             "ring": ring.record(),
-            "rows": [{"index": ri, "what": what, "y_um": row.y0 / 1000, "pattern": pattern}
-                     for ri, (what, row, pattern) in enumerate(drawn)],
+            "rows": rec_rows,
         }],
-        "fingers": rec_fingers,
+        "fingers": fingers,
         "ports": ports,
     }
     return Block(name, layout, cell, ports, subckt, record)

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from ..block import Block
 from . import params
-from .group import Dev, build_group
+from .group import Dev, RowSpec, build_group
 
 
 def Mos(device: str = "nfet_01v8", w_um: float = 2.0, l_um: float = 1.0, units: int = 1,
@@ -14,7 +14,7 @@ def Mos(device: str = "nfet_01v8", w_um: float = 2.0, l_um: float = 1.0, units: 
     f = lambda v: f"{v:g}".replace(".", "p")
     name = params.cell_name(name if name is not None else f"mos_{device}_w{f(w_um)}_l{f(l_um)}_u{units}")
     body = "VSS" if kind.polarity == "n" else "VDD"
-    return build_group(name, kind, w, l, ["M" * units], [Dev("M", "D", "G", "S")], body,
-                       dummy_rows=False, style="single", group_kind="mos",
+    return build_group(name, [RowSpec(kind, w, l, (("M",) * units,))], [Dev("M", "D", "G", "S")],
+                       body, dummy_rows=False, style="single", group_kind="mos",
                        ports=["D", "G", "S", body],
                        about=f"{kind.short}, {units} units of w={w_um:g} l={l_um:g} um (2 fingers each)")

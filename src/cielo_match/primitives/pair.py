@@ -11,7 +11,7 @@ from __future__ import annotations
 
 from ..block import Block
 from . import params
-from .group import Dev, build_group
+from .group import Dev, RowSpec, build_group
 
 STYLES = ("cc2d",)
 MAX_ROW_UNITS = 16
@@ -46,7 +46,10 @@ def DiffPair(device: str = "nfet_01v8", w_um: float = 2.0, l_um: float = 1.0, un
     body = "VSS" if kind.polarity == "n" else "VDD"
     devs = [Dev("A", "DA", "GA", "S"), Dev("B", "DB", "GB", "S")]
     ports = ["DA", "DB", "GA", "GB", "S", body]
-    return build_group(name, kind, w, l, cc2d_rows(units), devs, body, dummy_rows=True,
-                       style=style, group_kind="diffpair", ports=ports,
+    rows = [RowSpec(kind, w, l, (tuple(p),)) for p in cc2d_rows(units)]
+    return build_group(name, rows, devs, body, dummy_rows=True, style=style,
+                       group_kind="diffpair", ports=ports,
+                       spine_sides={"S": "both", "DA": "left", "GA": "left",
+                                    "DB": "right", "GB": "right"},
                        about=f"{kind.short} pair, {style}, {units} units of w={w_um:g} l={l_um:g} um "
                              f"(2 fingers each) per device")
