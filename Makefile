@@ -5,11 +5,19 @@ CELLS   := build/cells
 SIGNOFF ?= signoff
 
 # sample cells of signoff/primitives.toml: name, primitive and sizes
-SAMPLES := cm_pair_n cm_pair_p cm_mos_n cm_mos_p
-cm_pair_n_ARGS := pair --device nfet_01v8 --w-um 2 --l-um 1 --units 4
-cm_pair_p_ARGS := pair --device pfet_01v8 --w-um 2 --l-um 1 --units 4
-cm_mos_n_ARGS  := mos --device nfet_01v8 --w-um 2 --l-um 0.5 --units 1
-cm_mos_p_ARGS  := mos --device pfet_01v8 --w-um 2 --l-um 0.5 --units 1
+SAMPLES := cm_pair_n cm_pair_p cm_mos_n cm_mos_p cm_pairid_n cm_mirror_n cm_mirror_p \
+           cm_casc_n cm_casc_p
+cm_pair_n_ARGS   := pair --device nfet_01v8 --w-um 2 --l-um 1 --units 4
+cm_pair_p_ARGS   := pair --device pfet_01v8 --w-um 2 --l-um 1 --units 4
+cm_mos_n_ARGS    := mos --device nfet_01v8 --w-um 2 --l-um 0.5 --units 1
+cm_mos_p_ARGS    := mos --device pfet_01v8 --w-um 2 --l-um 0.5 --units 1
+cm_pairid_n_ARGS := pair --style interdigitated --device nfet_01v8 --w-um 2 --l-um 1 --units 4
+cm_mirror_n_ARGS := mirror --ratios 1,2,4 --device nfet_01v8 --w-um 2 --l-um 1
+cm_mirror_p_ARGS := mirror --ratios 1,1,3 --device pfet_01v8 --w-um 2 --l-um 1
+cm_casc_n_ARGS   := cascode --branches 1,1 --mirror-device nfet_01v8 --mirror-w-um 2 \
+                    --mirror-l-um 1 --cascode-device nfet_01v8 --cascode-w-um 2 --cascode-l-um 0.5
+cm_casc_p_ARGS   := cascode --branches 1,1 --mirror-device pfet_01v8 --mirror-w-um 2 \
+                    --mirror-l-um 1 --cascode-device pfet_01v8_lvt --cascode-w-um 2 --cascode-l-um 0.5
 
 .PHONY: all cells test pytest signoff pending bench clean
 all: cells

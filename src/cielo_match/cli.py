@@ -8,7 +8,7 @@ from __future__ import annotations
 import argparse
 import sys
 
-from .primitives import DiffPair, Mos
+from .primitives import CascodeStack, DiffPair, MirrorArray, Mos, Unit
 
 
 def _parser() -> argparse.ArgumentParser:
@@ -28,7 +28,31 @@ def _parser() -> argparse.ArgumentParser:
             q.add_argument("--style", default="cc2d")
         q.add_argument("--name", default=None, help="cell name (default: from the sizes)")
         q.add_argument("--out", required=True, help="output folder")
+    q = gs.add_parser("mirror", help="a ratioed common-centroid mirror (MirrorArray)")
+    q.add_argument("--ratios", required=True, help="reference and outputs in units, e.g. 1,2,4")
+    q.add_argument("--device", default="nfet_01v8")
+    q.add_argument("--w-um", type=float, required=True, help="unit finger width, um")
+    q.add_argument("--l-um", type=float, required=True, help="unit gate length, um")
+    q.add_argument("--units-per-ratio", type=int, default=None)
+    q.add_argument("--name", default=None)
+    q.add_argument("--out", required=True)
+    q = gs.add_parser("cascode", help="matched cascode branches (CascodeStack)")
+    q.add_argument("--branches", required=True, help="branch ratios in units, e.g. 1,1")
+    for part in ("mirror", "cascode"):
+        q.add_argument(f"--{part}-device", default="nfet_01v8")
+        q.add_argument(f"--{part}-w-um", type=float, required=True)
+        q.add_argument(f"--{part}-l-um", type=float, required=True)
+    q.add_argument("--units-per-ratio", type=int, default=None)
+    q.add_argument("--name", default=None)
+    q.add_argument("--out", required=True)
     return p
+
+
+def _ints(param: str, text: str) -> list[int]:
+    try:
+        return [int(t) for t in text.split(",")]
+    except ValueError:
+        raise ValueError(f"{param}={text!r}: a comma-separated list of whole unit counts") from None
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -36,8 +60,16 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if args.prim == "pair":
             blk = DiffPair(args.device, args.w_um, args.l_um, args.units, args.style, args.name)
-        else:
+        elif args.prim == "mos":
             blk = Mos(args.device, args.w_um, args.l_um, args.units, args.name)
+        elif args.prim == "mirror":
+            blk = MirrorArray(_ints("ratios", args.ratios), Unit(args.device, args.w_um, args.l_um),
+                              args.units_per_ratio, args.name)
+        else:
+            blk = CascodeStack(_ints("branches", args.branches),
+                               Unit(args.mirror_device, args.mirror_w_um, args.mirror_l_um),
+                               Unit(args.cascode_device, args.cascode_w_um, args.cascode_l_um),
+                               args.units_per_ratio, args.name)
     except ValueError as e:
         print(f"cielo-match: error: {e}", file=sys.stderr)
         return 2

@@ -1,17 +1,24 @@
 """SPICE subcircuit writer.
 
-Device form.  A matched device is one instance line with its total width and its finger
-count, `w = nf * w_finger  nf = nf`, never an `m` multiplier.  Why this form:
-- the kit's models draw one mismatch sample per instance with sigma proportional to
+Device form.  A matched device is written one line a finger, `w = w_finger  nf = 1`, never
+with an `m` multiplier.  Why this form:
+- mismatch: the kit's models draw one sample per instance with sigma proportional to
   1/sqrt(l*w*mult) (the swx_vth line of sky130_fd_pr__nfet_01v8 in
-  libs.tech/combined/continuous/models_fet.spice), so w must be the device's whole width;
-  `m = 8` would draw one sample for eight fingers and overstate their mismatch by sqrt(8);
-- signoff's lvs merges parallel devices before it compares sizes ("Only `m` multiplies",
-  `signoff help drawn`), so the drawn fingers, extracted one by one, sum to this w.
-  A probe (tests/cases/lvs_forms/make_forms.py, run 2026-12-25) matched two drawn fingers of
-  2 um against `w=4 nf=2`, against two lines `w=2 nf=1` and against `w=2 m=2`, and failed
-  `w=2 nf=2` (nf does not multiply w).  So lvs would also pass the `m` form; the mismatch
-  argument above is what rules it out, and nothing but review keeps it out.
+  libs.tech/combined/continuous/models_fet.spice); nf fingers drawn one by one average to the
+  sigma of the whole device, while `m = 8` would draw one sample for eight fingers and
+  overstate their mismatch by sqrt(8);
+- corners: the same line scales the corner shift of vth with 1/w, w being the instance's
+  width; written as one line of total width `w = nf * w_finger`, devices of equal fingers but
+  unequal finger counts get unequal shifts, which read as ratio errors of a mirror that the
+  drawn fingers do not have (a 1:2:4 array drawn that way read -0.8 % and -1.2 % at ff_cold,
+  `signoff sim signoff/primitives.toml mirror_n --schematic`, 2026-12-25); one line a finger
+  gives every finger the shift of its own width, as Magic's extraction does (one device a
+  gate), so the schematic and the extracted netlist agree;
+- lvs: signoff merges parallel devices before it compares sizes ("Only `m` multiplies",
+  `signoff help drawn`).  A probe (tests/cases/lvs_forms/make_forms.py, run 2026-12-25)
+  matched two drawn fingers of 2 um against two lines `w=2 nf=1`, against `w=4 nf=2` and
+  against `w=2 m=2`, and failed `w=2 nf=2` (nf does not multiply w).  lvs would pass the `m`
+  form too; the mismatch argument above is what rules it out.
 Row-end dummies on a shared diffusion are listed one line each (nf = 1); dummies with every
 terminal on the rail are omitted, since LVS drops shorted dummies (architecture §5).
 """

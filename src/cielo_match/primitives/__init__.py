@@ -1,6 +1,8 @@
 """Primitives: each returns a Block (cell, ports, subcircuit, placement record)."""
+from .cascode import CascodeStack
+from .mirror import MirrorArray, Unit
 from .mos import Mos
 from .pair import DiffPair
 from .ring import GuardRing
 
-__all__ = ["DiffPair", "GuardRing", "Mos"]
+__all__ = ["CascodeStack", "DiffPair", "GuardRing", "MirrorArray", "Mos", "Unit"]

@@ -73,16 +73,17 @@ class _Seg:
 def _segment(units: tuple[str | None, ...], devs: dict[str, Dev], body: str, x0: int) -> _Seg:
     named = [devs[u] for u in units if u is not None]
     sources = {d.source for d in named}
-    assert len(sources) == 1, f"the units of a segment share one source net, found {sources}"
-    s = sources.pop()
-    regions, gates, meta = [s, s], [body], [("dummy", "none", "shared")]
+    assert len(sources) <= 1, f"the units of a segment share one source net, found {sources}"
+    # a segment of dummy units only has every terminal on the rail
+    s, tie = (sources.pop(), "shared") if sources else (body, "rail")
+    regions, gates, meta = [s, s], [body], [("dummy", "none", tie)]
     groups = [(0, 0)]
     for u in units:
         gi = len(gates)
         if u is None:
             regions += [s, s]
             gates += [body, body]
-            meta += [("dummy", "none", "shared")] * 2
+            meta += [("dummy", "none", tie)] * 2
         else:
             d = devs[u]
             regions += [d.drain, s]
@@ -92,7 +93,7 @@ def _segment(units: tuple[str | None, ...], devs: dict[str, Dev], body: str, x0:
         groups.append((gi, gi + 1))
     regions.append(s)
     gates.append(body)
-    meta.append(("dummy", "none", "shared"))
+    meta.append(("dummy", "none", tie))
     groups.append((len(gates) - 1, len(gates) - 1))
     return _Seg(x0, s, regions, gates, groups, meta)
 
@@ -195,8 +196,9 @@ def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dumm
         else:
             # a dummy row long enough to cover the widest active row
             n = 1
-            while row_length(r.l, n) < width:
+            while row_length(r.l, n) < max(row_x1):
                 n += 1
+            width = max(width, row_length(r.l, n))
             row = draw_row(cv, r.kind, r.w, r.l, 0, y, [body] * (n + 1), [body] * n,
                            "top" if what == "dummy_top" else "bottom", [(0, n - 1)],
                            strap_li_only=True)
@@ -263,9 +265,11 @@ def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dumm
                     yt = y0 + g_y[net]
                     cv.box("m1", xc - half, yc - mc // 2 - rule("m1.5"), xc + half, yt + half_land)
                     via_landing(cv, xc, yt)
-            # the rail track lands on the ring's met1 at both sides
-            via_landing(cv, ring_mid_l, y0 + g_y[body])
-            via_landing(cv, ring_mid_r, y0 + g_y[body])
+            # rail tracks land on the ring's met1 at both sides
+            for yc in (g_y[body], sd_y.get(body)):
+                if yc is not None:
+                    via_landing(cv, ring_mid_l, y0 + yc)
+                    via_landing(cv, ring_mid_r, y0 + yc)
         else:
             # dummy row: every terminal to the ring, s/d on met1, gates on li1
             row = segs
@@ -342,8 +346,9 @@ def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dumm
         assert len(kinds) == 1, f"device {d.name}: one type and size"
         r = next(r for r in rows if r.kind.short == fs[0]["device_type"]
                  and r.w == round(fs[0]["w_um"] * 1000) and r.l == round(fs[0]["l_um"] * 1000))
-        lines.append(spice.mos_line(f"X{d.name}", d.drain, d.gate, d.source, body, r.kind,
-                                    r.w * len(fs), r.l, len(fs)))
+        for k in range(1, len(fs) + 1):
+            lines.append(spice.mos_line(f"X{d.name}_{k}", d.drain, d.gate, d.source, body, r.kind,
+                                        r.w, r.l, 1))
     for k, (r, s) in enumerate(dummies, 1):
         lines.append(spice.mos_line(f"XDUM{k}", s, body, s, body, r.kind, r.w, r.l, 1))
     subckt = spice.subckt(name, ports, lines, about)

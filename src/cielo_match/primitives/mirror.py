@@ -1,0 +1,146 @@
+"""MirrorArray: a reference device and ratioed outputs in a common-centroid array.
+
+The order is computed (cc_order).  The array is R rows of C units.  Its cells are taken in
+point-symmetric pairs about the array's centre, so every device that gets only whole pairs has
+its centroid on the centre; a device with an odd unit count also takes the centre unit itself,
+which exists only when R and C are both odd, so at most one device may have an odd count.
+Pairs are handed out from the centre outwards, each to the device with the largest share of
+its pairs still to place (ties to the lower index), so the devices interleave; the outermost
+pairs left over are dummy units (gate on the rail, drain and source on the source net).
+
+Units: each device gets ratio x m units, m = units_per_ratio.  By default m is the smaller of
+1 and 2 that leaves at most one odd count (1:1:3 is drawn as 2:2:6 units); the ratios stay
+exact in units, and the record and the subcircuit's comment carry m.
+
+Ports: DREF D1 .. Dk G S and the rail; one gate net G, one source net S.  The reference's
+drain is not tied to G inside, so the same array serves a cascoded mirror.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from ..block import Block
+from . import params
+from .group import Dev, RowSpec, build_group
+
+MAX_ROW_UNITS = 16
+MAX_DEVICES = 8
+MAX_RATIO = 16
+
+
+def cc_order(counts: list[int], max_row_units: int = MAX_ROW_UNITS) -> list[list[int | None]]:
+    """Grid (rows of device indices, None for a dummy unit) with every centroid on the centre."""
+    total = sum(counts)
+    odd = [k for k, c in enumerate(counts) if c % 2]
+    if len(odd) > 1:
+        raise ValueError(f"unit counts {tuple(counts)}: {len(odd)} devices have an odd count; "
+                         f"common centroid puts an odd device on the array's centre unit, so at "
+                         f"most one may be odd")
+    shape = None
+    for n_rows in range(1, total + 1):
+        n_cols = -(-total // n_rows)
+        while n_cols <= max_row_units:
+            fill = n_rows * n_cols - total
+            centre = n_rows % 2 == 1 and n_cols % 2 == 1
+            if (centre and ((odd and fill % 2 == 0) or (not odd and fill % 2 == 1))) or \
+                    (not centre and not odd and fill % 2 == 0):
+                shape = (n_rows, n_cols)
+                break
+            n_cols += 1
+        if shape:
+            break
+    if shape is None:
+        raise ValueError(f"unit counts {tuple(counts)}: no array of at most {max_row_units} "
+                         f"units a row places them in common centroid")
+    n_rows, n_cols = shape
+    cr, cc = (n_rows - 1) / 2, (n_cols - 1) / 2
+    grid: list[list[int | None]] = [[None] * n_cols for _ in range(n_rows)]
+    if odd:
+        grid[int(cr)][int(cc)] = odd[0]
+
+    def dist(cell):
+        r, c = cell
+        return ((2 * (r - cr)) ** 2 + (c - cc) ** 2, r, c)    # a row is about two units tall
+
+    pairs = []
+    for r in range(n_rows):
+        for c in range(n_cols):
+            m = (n_rows - 1 - r, n_cols - 1 - c)
+            if (r, c) < m:
+                pairs.append(((r, c), m))
+    pairs.sort(key=lambda p: dist(p[0]))
+    need = [c // 2 for c in counts]
+    left = list(need)
+    for a, b in pairs:
+        cand = [k for k in range(len(counts)) if left[k] > 0]
+        if not cand:
+            break
+        k = max(cand, key=lambda k: (left[k] / need[k], -k))
+        left[k] -= 1
+        grid[a[0]][a[1]] = grid[b[0]][b[1]] = k
+    return grid
+
+
+def check_ratios(ratios, limit_devices: int = MAX_DEVICES, what: str = "ratios") -> list[int]:
+    if not isinstance(ratios, (list, tuple)):
+        raise ValueError(f"{what}={ratios!r}: a list of whole unit counts")
+    if len(ratios) < 2:
+        raise ValueError(f"{what}={tuple(ratios)!r}: a reference and at least one output")
+    if len(ratios) > limit_devices:
+        raise ValueError(f"{what}={tuple(ratios)!r}: at most {limit_devices} devices in one array")
+    out = []
+    for k, r in enumerate(ratios):
+        if isinstance(r, bool) or not isinstance(r, int):
+            raise ValueError(f"{what}[{k}]={r!r}: a ratio is a whole number of units")
+        if r < 1:
+            raise ValueError(f"{what}[{k}]={r}: at least 1 unit")
+        if r > MAX_RATIO:
+            raise ValueError(f"{what}[{k}]={r}: at most {MAX_RATIO} units a device "
+                             f"(the array's limit)")
+        out.append(r)
+    return out
+
+
+@dataclass(frozen=True)
+class Unit:
+    """The unit device of an array: two fingers of w_um each, length l_um."""
+    device: str = "nfet_01v8"
+    w_um: float = 2.0
+    l_um: float = 1.0
+
+
+def units_per_ratio_for(ratios: list[int], m: int | None) -> int:
+    """m as given (checked), or the smallest of 1 and 2 with at most one odd unit count."""
+    if m is None:
+        return 1 if sum(r % 2 for r in ratios) <= 1 else 2
+    return params.count("units_per_ratio", m, 1, 2, even=False,
+                        why="each device gets ratio x units_per_ratio units")
+
+
+def MirrorArray(ratios=(1, 2, 4), unit: Unit = Unit(), units_per_ratio: int | None = None,
+                name: str | None = None) -> Block:
+    ratios = check_ratios(ratios)
+    kind, w, l = params.mos_size(unit.device, unit.w_um, unit.l_um)
+    m = units_per_ratio_for(ratios, units_per_ratio)
+    counts = [r * m for r in ratios]
+    try:
+        grid = cc_order(counts)
+    except ValueError as e:
+        raise ValueError(f"ratios={tuple(ratios)}, units_per_ratio={m}: {e}") from None
+    f = lambda v: f"{v:g}".replace(".", "p")
+    name = params.cell_name(name if name is not None else
+                            f"mirror_{unit.device}_w{f(unit.w_um)}_l{f(unit.l_um)}_"
+                            + "_".join(str(r) for r in ratios))
+    body = "VSS" if kind.polarity == "n" else "VDD"
+    devs = [Dev("REF", "DREF", "G", "S")] + [Dev(f"OUT{k}", f"D{k}", "G", "S")
+                                            for k in range(1, len(counts))]
+    rows = [RowSpec(kind, w, l, (tuple(None if k is None else devs[k].name for k in row),))
+            for row in grid]
+    ports = [d.drain for d in devs] + ["G", "S", body]
+    blk = build_group(name, rows, devs, body, dummy_rows=True, style="cc",
+                       group_kind="mirror", ports=ports,
+                       about=f"{kind.short} mirror array, ratios {':'.join(map(str, ratios))} "
+                             f"as {':'.join(map(str, counts))} units of w={unit.w_um:g} "
+                             f"l={unit.l_um:g} um (2 fingers each)")
+    blk.record["groups"][0].update({"ratios": ratios, "units_per_ratio": m})
+    return blk
