@@ -3,7 +3,7 @@
 A cc2d pair of 4, 16, 64 and 256 units a device, and a mirror array of 8, 32 and 128 units in
 all (ratios 2:2:4, 8:8:16 and eight devices of 16), nfet_01v8, w = 2 um, l = 1 um; each is
 drawn and its GDS, record and subcircuit written into build/bench/.  Wall time from time.perf_counter and
-peak Python heap from tracemalloc (klayout's own C++ heap is not in that figure; the process's
+peak Python heap from tracemalloc in a second run (klayout's own C++ heap is not in that figure; the process's
 peak resident size from getrusage is printed beside it).  Budget, architecture §17: all sample
 cells in <= 30 s; 256 units in <= 2 s is the aim.  A benchmark, not a test: it gates nothing.
 """
@@ -19,11 +19,14 @@ OUT = "build/bench"
 
 
 def one(make) -> tuple[float, float, int]:
-    tracemalloc.start()
+    """Time of one untraced run, then peak heap of a second run under tracemalloc (which
+    slows Python down, so the two are taken apart)."""
     t0 = time.perf_counter()
     blk = make()
     blk.write(OUT)
     dt = time.perf_counter() - t0
+    tracemalloc.start()
+    make().write(OUT)
     _, peak = tracemalloc.get_traced_memory()
     tracemalloc.stop()
     return dt, peak / 2**20, len(blk.record["fingers"])
