@@ -1,77 +1,108 @@
 # Primitives: report
 
-What the library draws so far, and what the sign-off runs printed. Figures below come from
-`signoff run signoff/primitives.toml` (signoff 1.6c) on 2026-12-25 at commit dcba02a, cells
-from `make cells`, verdict `SIGNOFF PASS primitives`; and from `make bench` on 2026-12-25 at
-commit cfcded8 (8-core machine). Each figure says which.
+What the library draws so far, and what the sign-off runs printed. Unless a line says
+otherwise, figures come from `signoff run signoff/primitives.toml` (signoff 1.6c) on 2026-12-25
+at commit 3531702 with cells from `make cells`, verdict `SIGNOFF PASS primitives`, and from
+`make bench` on 2026-12-25 at commit 3fd5e4c (8-core machine, other jobs running beside it).
 
 ## What is drawn
 
 - **Unit**: two fingers, source-gate-drain-gate-source; the drain in the middle, so each unit has
   one finger with current towards +x and one towards −x (architecture §5, unit finger).
-  Neighbouring units share their source diffusion.
-- **Row**: `[S] dummy [S] unit [S] unit … [S] dummy [S]`, one diffusion strip, vertical gates.
-  Row-end dummies sit on the shared source diffusion, gate on the rail (DR-4): the subcircuit
-  lists them (`XDUMk S VSS S VSS …`).
-- **cc2d pair**: rows ABBA… over its complement BAAB…, at most 16 units a row, more row pairs for
-  more units; a dummy row above and below with every terminal on the rail (omitted from the
-  subcircuit; LVS drops them). Per row: source/drain tracks on met2 below the row, gate tracks
-  and the rail track on met2 above; met1 spines at both sides join the rows' tracks.
-- **Guard ring**: closed tap ring (ptap in psdm for n devices, net VSS; ntap in nsdm inside an
-  n-well covering the group, net VDD), licon/li1/mcon/met1 all round.
-- **Pins**: labels on met2 tracks (DA DB GA GB S) and on the ring's met1 (VSS or VDD).
+- **Segment**: units of devices that share one source net, on one diffusion, between two end
+  dummies whose gate is on the rail and whose source and drain sit on the segment's source
+  (DR-4: LVS keeps them, the subcircuit lists them). A row is one or more segments with
+  diffusion breaks between them.
+- **Group**: rows stacked with met2 source/drain tracks below each row and met2 gate tracks and
+  the rail track above it; met1 spines join a net's tracks across rows; a dummy row above and
+  below with every terminal on the rail (LVS drops them, the subcircuit omits them); a closed
+  guard ring (ptap in psdm, net VSS, for n devices; ntap in nsdm inside an n-well, net VDD, for p
+  devices). Pins are labels on the met2 tracks and on the ring's met1.
+- **DiffPair cc2d**: rows ABBA… over the complement BAAB…, at most 16 units a row.
+- **DiffPair interdigitated**: one row ABAB…BABA that reads the same from both ends (two equal
+  rows above 16 units a device).
+- **MirrorArray**: reference and outputs in a computed common-centroid array (cells handed out in
+  point-symmetric pairs from the centre; an odd device on the centre unit); ratios exact in units;
+  1:1:3 is drawn as 2:2:6 units (`units_per_ratio` 2, recorded).
+- **CascodeStack**: mirror rows in the same order as MirrorArray; above each, the cascode row in
+  the same column order, one segment a run of one branch, since branch sources differ.
+- **pfet_01v8_lvt**: any row of it carries lvtn 0.18 µm around its gates (Magic's LVTN
+  generation); minimum L 0.35 µm (poly.1b, the model's bins).
 
-## Sample cells (signoff/primitives.toml)
+## Sample cells (signoff/primitives.toml): drc, lvs and pex all pass
 
-| cell | device | per device | area µm² | wiring fF | drc | lvs | pex |
-|---|---|---|---|---|---|---|---|
-| cm_pair_n | nfet_01v8 cc2d pair | 4 units, w 2 µm, l 1 µm (8 fingers, 16 µm) | 282.43 | 40.5 | pass | pass | pass |
-| cm_pair_p | pfet_01v8 cc2d pair | same | 286.14 | 77.1 | pass | pass | pass |
-| cm_mos_n | nfet_01v8 | 1 unit, w 2 µm, l 0.5 µm | 27.94 | 4.7 | pass | pass | pass |
-| cm_mos_p | pfet_01v8 | same | 29.12 | 9.8 | pass | pass | pass |
+| cell | what | area µm² | wiring fF |
+|---|---|---|---|
+| cm_pair_n | nfet_01v8 cc2d pair, 4 units of w 2 µm, l 1 µm a device | 282.68 | 40.52 |
+| cm_pair_p | pfet_01v8 cc2d pair, same sizes | 286.39 | 77.12 |
+| cm_pairid_n | nfet_01v8 interdigitated pair, same sizes | 293.04 | 29.18 |
+| cm_mos_n | nfet_01v8, 1 unit of w 2 µm, l 0.5 µm | 28.03 | 4.72 |
+| cm_mos_p | pfet_01v8, same sizes | 29.20 | 9.86 |
+| cm_mirror_n | nfet_01v8 mirror 1:2:4, unit w 2 µm, l 1 µm | 263.07 | 25.45 |
+| cm_mirror_p | pfet_01v8 mirror 1:1:3 (2:2:6 units), same unit | 357.61 | 76.30 |
+| cm_casc_n | nfet_01v8 l 0.5 µm cascodes over nfet_01v8 l 1 µm, 2 branches of 2 units | 257.52 | 36.09 |
+| cm_casc_p | pfet_01v8_lvt l 0.5 µm cascodes over pfet_01v8 l 1 µm, 2 branches of 2 units | 261.06 | 69.09 |
 
-Area and wiring capacitance: signoff's `CELL.area_um2` and `CELL.wiring_fF` of the run above.
+Area and wiring capacitance are signoff's `CELL.area_um2` and `CELL.wiring_fF`.
 
 ## Rows (extracted R+C netlists, corners tt, ss_hot, ff_cold)
 
-| row | limit | worst | where | least |
-|---|---|---|---|---|
-| pair_n_offset: σ(ΔVGS), 30 samples, 10 µA | ≤ 2.35 mV | 1.4233 mV | ss_hot | 1.4165 mV |
-| pair_p_offset: σ(ΔVSG), 30 samples, 10 µA | ≤ 4.15 mV | 2.4035 mV | ss_hot | 2.3943 mV |
-| pair_n_systematic: ΔVGS without mismatch | ±0.05 mV | −0.000146 mV | ss_hot | −0.000139 mV |
-| pair_p_systematic: ΔVSG without mismatch | ±0.05 mV | 0.0000518 mV | tt | 0.0000477 mV |
-| mos_n_vgs: VGS at 10 µA | 200 to 1350 mV | 704.25 mV | ss_hot | 711.3 mV |
-| mos_p_vsg: VSG at 10 µA | 200 to 1350 mV | 1144.2 mV | ff_cold | 1057 mV |
+| row | limit | worst | where |
+|---|---|---|---|
+| pair_n_offset: σ(ΔVGS), 30 samples, 10 µA | ≤ 2.35 mV | 1.4233 mV | ss_hot |
+| pair_p_offset: σ(ΔVSG), 30 samples, 10 µA | ≤ 4.15 mV | 2.4035 mV | ss_hot |
+| pairid_n_offset: σ(ΔVGS), 30 samples, 10 µA | ≤ 2.35 mV | 1.4213 mV | ss_hot |
+| pair_n_systematic: ΔVGS without mismatch | ±0.05 mV | −0.00015 mV | ss_hot |
+| pair_p_systematic | ±0.05 mV | 0.00005 mV | tt |
+| pairid_n_systematic | ±0.05 mV | −0.0240 mV | ss_hot |
+| mos_n_vgs: VGS at 10 µA | 200 to 1350 mV | 704.25 mV | ss_hot |
+| mos_p_vsg: VSG at 10 µA | 200 to 1350 mV | 1144.2 mV | ff_cold |
+| mirror_n_ratio_1 / _2: output against ratio × IREF | ±0.5 % | 0.0097 % / 0.153 % | ff_cold |
+| mirror_p_ratio_1 / _2 | ±0.5 % | 0.0078 % / 0.114 % | ff_cold |
+| casc_n_match: branch 1 against branch 2 | ±0.5 % | −0.252 % | ff_cold |
+| casc_p_match | ±0.5 % | −0.216 % | ss_hot |
 
-Pelgrom, next to the σ: the decks print the kit's vth-only estimate AVT/√(WL) with
+Read from them: the interdigitated pair's systematic offset (−0.024 mV) is about 160 times the
+cc2d pair's; the cascode stacks' branches differ by about 0.2 % after extraction, though the
+schematic gives 0.00001 % (`signoff sim signoff/primitives.toml casc_n --schematic`, same day);
+the wiring is what differs, and no run here has yet split which part of it.
+
+Pelgrom, next to the σ: the pair decks print the kit's vth-only estimate AVT/√(WL) with
 AVT = sw_mm_vth0·√2 (4.7 mV·µm nfet, 8.3 mV·µm pfet, architecture §10): 1.175 mV and 2.075 mV
 for 16 µm × 1 µm. The simulated σ(ΔVGS) is 1.21× (nfet) and 1.16× (pfet) of it, that is
 σ·√(WL) = 5.7 mV·µm (nfet) and 9.6 mV·µm (pfet) at 10 µA: the excess of the ΔVGS coefficient over
 the vth one that the design review reported (DR-9), at this one geometry and current. This is
 no AVT fit (pending `cielo:sizing:avt`).
 
-## Subcircuit form and LVS
+## Subcircuit form
 
-A probe (tests/cases/lvs_forms/make_forms.py, `signoff run build/lvsform/lvsform.toml --only lvs`,
-2026-12-25) drew the lone nfet (two fingers of w 2 µm) four times with four device lines:
-`w=4 nf=2` passed, two lines `w=2 nf=1` passed, `w=2 m=2` passed, `w=2 nf=2` failed (W=2 in the
-schematic, W=4 in the layout). The library writes the first form: one line a device with its
-total width and finger count, never `m` (src/cielo_match/spice.py gives the reason: the kit's
-mismatch is one draw an instance, σ ∝ 1/√(l·w·mult)).
+One line a finger (`w` the finger width, `nf=1`), never `m`; src/cielo_match/spice.py gives the
+reasons. Two runs decided it:
+- lvs, a probe (tests/cases/lvs_forms/make_forms.py, `signoff run build/lvsform/lvsform.toml
+  --only lvs`, 2026-12-25): two drawn fingers of 2 µm matched `w=4 nf=2`, two lines `w=2 nf=1`
+  and `w=2 m=2`, and failed `w=2 nf=2`;
+- corners: with one line of total width a device, the 1:2:4 mirror's schematic read ratio errors
+  of +0.67 % and +1.01 % at ss_hot and −0.80 % and −1.20 % at ff_cold, and 0 at tt (`signoff sim
+  signoff/primitives.toml mirror_n --schematic`, 2026-12-25): the kit scales each instance's
+  corner shift of vth with its width. One line a finger gives 0 at every corner, as the
+  extracted netlist (one device a gate) does.
 
-## Benchmark (`make bench`, commit cfcded8)
+## Benchmark (`make bench`, commit 3fd5e4c)
 
-| units a device | fingers | time s | Python peak MiB | RSS peak MiB |
-|---|---|---|---|---|
-| 4 | 40 | 0.039 | 0.1 | 88.9 |
-| 16 | 136 | 0.116 | 0.3 | 89.0 |
-| 64 | 340 | 0.423 | 0.7 | 89.9 |
-| 256 | 1156 | 0.958 | 2.4 | 94.9 |
+| primitive | units | fingers | time s | Python peak MiB | RSS peak MiB |
+|---|---|---|---|---|---|
+| cc2d pair, units a device | 4 | 40 | 0.030 | 0.1 | 85.0 |
+| | 16 | 136 | 0.058 | 0.3 | 85.1 |
+| | 64 | 340 | 0.142 | 0.8 | 86.4 |
+| | 256 | 1156 | 0.503 | 2.7 | 92.6 |
+| mirror array, units in all | 8 | 54 | 0.017 | 0.1 | 92.6 |
+| | 32 | 136 | 0.076 | 0.3 | 92.6 |
+| | 128 | 340 | 0.177 | 0.8 | 92.6 |
 
 Budget (architecture §17): all sample cells ≤ 30 s; 256 units ≤ 2 s is the aim, met in that run.
 
 ## Not done here
 
 No layout checker (architecture §7) runs on these cells yet; the tests compare the record with
-the GDS's gates and labels (tests/test_layout.py, tests/test_sweep.py). Only three sweep cells go
-through signoff's drc and lvs (signoff/sweep.toml); the Mos cells of the sweep do not.
+the GDS's gates and labels. Only the sweep cells of signoff/sweep.toml go through signoff's drc
+and lvs; the other sweep sizes are drawn and compared with their records only.
