@@ -11,7 +11,7 @@ import klayout.db as db
 import pytest
 
 from cielo_match import record as recordmod
-from cielo_match.tech import LABELS, LAYERS
+from cielo_match.tech import DEVICES, LABELS, LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
 TOL_UM = 0.005                      # one grid step (x.1b, tech.GRID)
@@ -116,8 +116,9 @@ def check_dummies(rec: dict, dummy_rows: bool = True) -> None:
     """Dummies on every side of group 0.
 
     Every active row's first and last finger along x is a dummy; with dummy_rows, an
-    all-dummy row spanning the active rows lies below the lowest and above the highest
-    active row.  Rows and fingers are taken in whatever order the record lists them.
+    all-dummy row spanning the active rows' gates (centre +- l/2, so rows of unequal L
+    compare by their gate edges) lies below the lowest and above the highest active row.
+    Rows and fingers are taken in whatever order the record lists them.
     """
     rows = rec["groups"][0]["rows"]
     assert {r["what"] for r in rows} <= {"active", "dummy_top", "dummy_bottom"}
@@ -137,12 +138,159 @@ def check_dummies(rec: dict, dummy_rows: bool = True) -> None:
         return sum(f["y_um"] for f in by_row[r["index"]]) / len(by_row[r["index"]])
 
     act_f = [f for r in active for f in by_row[r["index"]]]
-    x_lo, x_hi = min(f["x_um"] for f in act_f), max(f["x_um"] for f in act_f)
+    x_lo = min(f["x_um"] - f["l_um"] / 2 for f in act_f)
+    x_hi = max(f["x_um"] + f["l_um"] / 2 for f in act_f)
     y_lo, y_hi = min(y_of(r) for r in active), max(y_of(r) for r in active)
     for what, beyond in (("dummy_bottom", lambda y: y < y_lo), ("dummy_top", lambda y: y > y_hi)):
         ok = [r for r in rows if r["what"] == what and by_row.get(r["index"])
               and all(f["device"] == "dummy" for f in by_row[r["index"]])
               and beyond(y_of(r))
-              and min(f["x_um"] for f in by_row[r["index"]]) <= x_lo + TOL_UM
-              and max(f["x_um"] for f in by_row[r["index"]]) >= x_hi - TOL_UM]
+              and min(f["x_um"] - f["l_um"] / 2 for f in by_row[r["index"]]) <= x_lo + TOL_UM
+              and max(f["x_um"] + f["l_um"] / 2 for f in by_row[r["index"]]) >= x_hi - TOL_UM]
         assert ok, f"no all-dummy {what} row beyond the active rows"
+
+
+# ---- helpers for groups of several devices (MirrorArray, CascodeStack, interdigitated pairs) ----
+def gds_region(path: Path, name: str) -> db.Region:
+    """Merged shapes of one drawing layer (tech.LAYERS) of the top cell and its children."""
+    ly, top = read_gds(path)
+    idx = ly.find_layer(*LAYERS[name])
+    if idx is None:
+        return db.Region()
+    reg = db.Region(top.begin_shapes_rec(idx))
+    reg.merge()
+    return reg
+
+
+def gate_of_finger(rec: dict, gates: list[dict]) -> dict[str, dict]:
+    """Finger id -> its GDS gate (centre within TOL_UM); every gate matches one finger."""
+    out: dict[str, dict] = {}
+    for g in gates:
+        hits = [f for f in rec["fingers"]
+                if abs(f["x_um"] - g["x_um"]) <= TOL_UM and abs(f["y_um"] - g["y_um"]) <= TOL_UM]
+        assert len(hits) == 1, f"gate at ({g['x_um']:.4f}, {g['y_um']:.4f}) um matches {len(hits)} fingers"
+        assert hits[0]["id"] not in out, f"finger {hits[0]['id']} matched twice"
+        out[hits[0]["id"]] = g
+    return out
+
+
+def gds_centroids(rec: dict, gates: list[dict]) -> dict[str, tuple[float, float]]:
+    """Per device of group 0: mean GDS gate centre weighted by gate area w*l (the gates as
+    drawn, the record only names the device of each)."""
+    by_id = gate_of_finger(rec, gates)
+    out = {}
+    for d in rec["groups"][0]["devices"]:
+        gs = [by_id[f["id"]] for f in rec["fingers"] if f["device"] == d]
+        assert gs, f"device {d}: no gate in the GDS"
+        out[d] = centroid(gs)
+    return out
+
+
+def check_same_centroid(cents: dict[str, tuple[float, float]], ref: str, others: list[str]) -> None:
+    """Each device of `others` has its centroid on ref's within TOL_UM, in x and in y."""
+    for d in others:
+        for axis, k in (("x", 0), ("y", 1)):
+            assert abs(cents[d][k] - cents[ref][k]) <= TOL_UM, \
+                f"{axis} centroid {d} {cents[d][k]:.4f} um, {ref} {cents[ref][k]:.4f} um"
+
+
+def check_segment_dummies(rec: dict, gates: list[dict], diff: db.Region, dbu: float = 0.001) -> None:
+    """Every diffusion polygon of the GDS (one segment of a row) begins and ends with a dummy
+    finger along x, and each active row has as many diffusion polygons as the record lists
+    segments."""
+    by_id = gate_of_finger(rec, gates)
+    fingers = {f["id"]: f for f in rec["fingers"]}
+    segs_of_row: dict[int, int] = {}
+    for poly in diff.each():
+        b = poly.bbox()
+        inside = [(g["x_um"], fingers[fid]) for fid, g in by_id.items()
+                  if b.left * dbu < g["x_um"] < b.right * dbu and b.bottom * dbu < g["y_um"] < b.top * dbu]
+        assert inside, f"diffusion at {b} um/1000 holds no gate"
+        inside.sort(key=lambda t: t[0])
+        rows = {f["row"] for _x, f in inside}
+        assert len(rows) == 1, f"diffusion at {b} spans rows {sorted(rows)}"
+        row = rows.pop()
+        segs_of_row[row] = segs_of_row.get(row, 0) + 1
+        for end, (_x, f) in (("first", inside[0]), ("last", inside[-1])):
+            assert f["device"] == "dummy", \
+                f"row {row}: {end} finger {f['id']} of the segment at x {b.left * dbu:.3f} um is {f['device']}"
+    for r in rec["groups"][0]["rows"]:
+        if r["what"] == "active":
+            assert segs_of_row.get(r["index"]) == len(r["segments"]), \
+                f"row {r['index']}: {segs_of_row.get(r['index'])} diffusions in the GDS, " \
+                f"{len(r['segments'])} segments in the record"
+
+
+def check_lvt_marker(rec: dict, gates: list[dict], gate_region: db.Region, lvtn: db.Region,
+                     lvt_types: tuple[str, ...] = ("pfet_01v8_lvt",)) -> int:
+    """lvtn covers every gate of a low-VT finger and touches no gate of another finger.
+    Returns the number of low-VT gates seen."""
+    by_id = gate_of_finger(rec, gates)
+    fingers = {f["id"]: f for f in rec["fingers"]}
+    n_lvt = 0
+    for p in gate_region.each():
+        b = p.bbox()
+        xc, yc = (b.left + b.right) / 2000, (b.bottom + b.top) / 2000
+        fid = next(k for k, g in by_id.items()
+                   if abs(g["x_um"] - xc) <= TOL_UM and abs(g["y_um"] - yc) <= TOL_UM)
+        f = fingers[fid]
+        gate = db.Region(p)
+        if f["device_type"] in lvt_types:
+            n_lvt += 1
+            assert (gate - lvtn).is_empty(), f"finger {fid} ({f['device_type']}): gate not covered by lvtn"
+        else:
+            assert (gate & lvtn).is_empty(), f"finger {fid} ({f['device_type']}): gate under lvtn"
+    return n_lvt
+
+
+def subckt_lines(text: str, name: str) -> list[dict]:
+    """Instance lines of the named .subckt: inst, nets (d g s b), model and its k=v params."""
+    out, inside = [], False
+    for raw in text.splitlines():
+        parts = raw.split()
+        if not parts or parts[0].startswith("*"):
+            continue
+        key = parts[0].lower()
+        if key == ".subckt" and parts[1] == name:
+            inside = True
+        elif key == ".ends":
+            inside = False
+        elif inside:
+            nets = [p for p in parts[1:] if "=" not in p]
+            params = dict(p.split("=", 1) for p in parts[1:] if "=" in p)
+            out.append({"inst": parts[0], "nets": nets[:-1], "model": nets[-1], "params": params})
+    return out
+
+
+def check_subckt_form(rec: dict, text: str, name: str) -> None:
+    """One line a finger (src/cielo_match/spice.py): every device line has nf=1, no m, w and l
+    of the finger; device D has as many lines X<D>_k as the record has fingers of D, on the
+    record's nets; shared-diffusion dummies one line each, rail dummies none."""
+    lines = subckt_lines(text, name)
+    assert lines, f"no device line in .subckt {name}"
+    devs = rec["groups"][0]["devices"]
+    kit = {k: v.name for k, v in DEVICES.items()}
+    for ln in lines:
+        p = ln["params"]
+        assert p.get("nf") == "1", f"{ln['inst']}: nf={p.get('nf')}"
+        assert "m" not in p and "mult" not in p, f"{ln['inst']}: a multiplier {p}"
+        assert set(p) == {"w", "l", "nf"}, f"{ln['inst']}: parameters {sorted(p)}"
+    for d, nets in devs.items():
+        fs = [f for f in rec["fingers"] if f["device"] == d]
+        mine = [ln for ln in lines if ln["inst"].startswith(f"X{d}_")]
+        assert len(mine) == len(fs), f"device {d}: {len(mine)} lines, {len(fs)} fingers"
+        assert sorted(ln["inst"] for ln in mine) == sorted(f"X{d}_{k}" for k in range(1, len(fs) + 1))
+        for ln, f in zip(mine, fs):
+            assert ln["nets"] == [nets["drain"], nets["gate"], nets["source"], nets["body"]], ln["inst"]
+            assert float(ln["params"]["w"]) == pytest.approx(f["w_um"], abs=1e-9), f"{ln['inst']}: w"
+            assert float(ln["params"]["l"]) == pytest.approx(f["l_um"], abs=1e-9), f"{ln['inst']}: l"
+            assert ln["model"] == kit[f["device_type"]], f"{ln['inst']}: model {ln['model']}"
+    shared = [f for f in rec["fingers"] if f["device"] == "dummy" and f.get("tie") == "shared"]
+    dum = [ln for ln in lines if ln["inst"].startswith("XDUM")]
+    assert len(dum) == len(shared), f"{len(dum)} dummy lines, {len(shared)} shared-diffusion dummies"
+    for ln in dum:
+        d, g, s, b = ln["nets"]
+        assert d == s and g == b, f"{ln['inst']}: a dummy has drain on source and gate on the rail"
+    assert sorted((ln["model"], float(ln["params"]["w"]), float(ln["params"]["l"])) for ln in dum) == \
+        sorted((kit[f["device_type"]], f["w_um"], f["l_um"]) for f in shared), "dummy lines' sizes"
+    assert len(lines) == sum(len([f for f in rec["fingers"] if f["device"] == d]) for d in devs) + len(dum)

@@ -1,4 +1,4 @@
-"""Sign-off of three sweep cells (slow, about 10 s): drawn into build/sweep/, then
+"""Sign-off of six sweep cells (slow, about 10 s): drawn into build/sweep/, then
 `signoff run signoff/sweep.toml --only drc,lvs` must pass both checks.
 
 Run alone with `pytest -m signoff`; a missing signoff command fails the test.
@@ -10,15 +10,21 @@ import subprocess
 
 import pytest
 
-from cielo_match.primitives import DiffPair
+from cielo_match.primitives import CascodeStack, DiffPair, MirrorArray, Unit
 
 from conftest import ROOT
 
-CELLS = [
-    ("sweep_a", ("nfet_01v8", 0.42, 0.15, 2)),
-    ("sweep_b", ("pfet_01v8", 5, 4, 6)),
-    ("sweep_c", ("nfet_01v8", 1, 0.5, 18)),
-]
+# name: builder; sweep_a..c are tests/test_sweep.py's first PAIRS, sweep_d..f the first rows of
+# tests/test_group_sweep.py's MIRRORS, CASCODES and PAIRS
+CELLS = {
+    "sweep_a": lambda n: DiffPair("nfet_01v8", 0.42, 0.15, 2, name=n),
+    "sweep_b": lambda n: DiffPair("pfet_01v8", 5, 4, 6, name=n),
+    "sweep_c": lambda n: DiffPair("nfet_01v8", 1, 0.5, 18, name=n),
+    "sweep_d": lambda n: MirrorArray((16, 1), Unit("pfet_01v8", 1, 0.5), name=n),
+    "sweep_e": lambda n: CascodeStack((1, 1, 1, 1), Unit("pfet_01v8", 1, 0.5),
+                                      Unit("pfet_01v8_lvt", 1, 0.35), name=n),
+    "sweep_f": lambda n: DiffPair("nfet_01v8", 1, 0.5, 32, "interdigitated", name=n),
+}
 
 
 @pytest.mark.signoff
@@ -26,8 +32,8 @@ def test_sweep_drc_lvs():
     exe = shutil.which("signoff")
     assert exe, "signoff is not on PATH (the project's sign-off tool; see README)"
     out = ROOT / "build" / "sweep"
-    for name, args in CELLS:
-        DiffPair(*args, name=name).write(out)
+    for name, build in CELLS.items():
+        build(name).write(out)
     p = subprocess.run([exe, "run", "signoff/sweep.toml", "--only", "drc,lvs"], cwd=ROOT,
                        capture_output=True, text=True, timeout=600)
     lines = [l for l in p.stdout.splitlines() if l.strip()]
@@ -36,5 +42,10 @@ def test_sweep_drc_lvs():
     assert lines[-1].startswith("SIGNOFF PARTIAL"), report
     assert any(l.startswith("PASS  lvs") for l in lines), report
     assert any(l.startswith("PASS  drc") for l in lines), report
+    # every cell judged, none left out of signoff/sweep.toml's list
+    n = len(CELLS)
+    for check in ("lvs", "drc"):
+        assert any(l.startswith(f"PASS  {check}") and f"{n} of {n} items passed" in l
+                   for l in lines), report
     assert "FAIL" not in report, report
     assert p.returncode == 0, report

@@ -1,4 +1,4 @@
-"""cielo-match command line: `cielo-match gds pair|mos ...` draws a primitive into a folder.
+"""cielo-match command line: `cielo-match gds pair|mos|mirror|cascode ...` draws a primitive.
 
 Every size is checked before drawing; a bad value prints the parameter, the value and the
 rule, exits 2 and writes nothing.
@@ -19,7 +19,7 @@ def _parser() -> argparse.ArgumentParser:
     gs = g.add_subparsers(dest="prim", required=True)
     for name, helptext in (("pair", "a matched pair (DiffPair)"), ("mos", "one device (Mos)")):
         q = gs.add_parser(name, help=helptext)
-        q.add_argument("--device", default="nfet_01v8", help="nfet_01v8 or pfet_01v8")
+        q.add_argument("--device", default="nfet_01v8", help="nfet_01v8, pfet_01v8 or pfet_01v8_lvt")
         q.add_argument("--w-um", type=float, required=True, help="finger width, um")
         q.add_argument("--l-um", type=float, required=True, help="gate length, um")
         q.add_argument("--units", type=int, required=True,

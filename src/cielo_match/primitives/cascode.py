@@ -33,8 +33,14 @@ def _runs(row: list[str | None]) -> tuple[tuple[str | None, ...], ...]:
 def CascodeStack(branches=(1, 1), mirror: Unit = Unit(), cascode: Unit = Unit(),
                  units_per_ratio: int | None = None, name: str | None = None) -> Block:
     ratios = check_ratios(branches, what="branches")
-    km, wm, lm = params.mos_size(mirror.device, mirror.w_um, mirror.l_um)
-    kc, wc, lc = params.mos_size(cascode.device, cascode.w_um, cascode.l_um)
+    try:
+        km, wm, lm = params.mos_size(mirror.device, mirror.w_um, mirror.l_um)
+    except ValueError as e:
+        raise ValueError(f"mirror.{e}") from None
+    try:
+        kc, wc, lc = params.mos_size(cascode.device, cascode.w_um, cascode.l_um)
+    except ValueError as e:
+        raise ValueError(f"cascode.{e}") from None
     if km.polarity != kc.polarity:
         raise ValueError(f"cascode.device={cascode.device!r}: the cascode and the mirror device "
                          f"({mirror.device}) must be of one polarity")

@@ -153,6 +153,12 @@ def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dumm
                "m2": (min(sd_y.values()) - TRACK_W // 2, max(g_y.values()) + TRACK_W // 2)}
         plan.append(("active", r, ext, sd_y, g_y))
 
+    # every active row takes the same extents, so the rows stand at one pitch and a grid's
+    # common centroid holds in y as well as in x (a row with one more track would stand taller)
+    same = {lay: (min(p[2][lay][0] for p in plan), max(p[2][lay][1] for p in plan))
+            for lay in plan[0][2]}
+    plan = [(what, r, dict(same), sd_y, g_y) for what, r, _ext, sd_y, g_y in plan]
+
     def dummy_plan(r: RowSpec, top: bool):
         pr = profile(r.w)
         _near, far = strap_span(pr)

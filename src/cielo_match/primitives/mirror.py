@@ -5,8 +5,9 @@ point-symmetric pairs about the array's centre, so every device that gets only w
 its centroid on the centre; a device with an odd unit count also takes the centre unit itself,
 which exists only when R and C are both odd, so at most one device may have an odd count.
 Pairs are handed out from the centre outwards, each to the device with the largest share of
-its pairs still to place (ties to the lower index), so the devices interleave; the outermost
-pairs left over are dummy units (gate on the rail, drain and source on the source net).
+its pairs still to place; among equal shares, to the device with fewer units already placed
+beside the pair's cells in their rows, then to the lower index.  The outermost pairs left over
+are dummy units (gate on the rail, drain and source on the source net).
 
 Units: each device gets ratio x m units, m = units_per_ratio.  By default m is the smaller of
 1 and 2 that leaves at most one odd count (1:1:3 is drawn as 2:2:6 units); the ratios stay
@@ -71,11 +72,21 @@ def cc_order(counts: list[int], max_row_units: int = MAX_ROW_UNITS) -> list[list
     pairs.sort(key=lambda p: dist(p[0]))
     need = [c // 2 for c in counts]
     left = list(need)
+
+    def beside(k, cells):
+        """Units of device k already placed left or right of these cells."""
+        n = 0
+        for r, c in cells:
+            for cc_ in (c - 1, c + 1):
+                if 0 <= cc_ < n_cols and grid[r][cc_] == k:
+                    n += 1
+        return n
+
     for a, b in pairs:
         cand = [k for k in range(len(counts)) if left[k] > 0]
         if not cand:
             break
-        k = max(cand, key=lambda k: (left[k] / need[k], -k))
+        k = max(cand, key=lambda k: (round(left[k] / need[k], 9), -beside(k, (a, b)), -k))
         left[k] -= 1
         grid[a[0]][a[1]] = grid[b[0]][b[1]] = k
     return grid
@@ -113,8 +124,14 @@ def units_per_ratio_for(ratios: list[int], m: int | None) -> int:
     """m as given (checked), or the smallest of 1 and 2 with at most one odd unit count."""
     if m is None:
         return 1 if sum(r % 2 for r in ratios) <= 1 else 2
-    return params.count("units_per_ratio", m, 1, 2, even=False,
-                        why="each device gets ratio x units_per_ratio units")
+    if isinstance(m, bool) or not isinstance(m, int):
+        raise ValueError(f"units_per_ratio={m!r}: must be a whole number")
+    if m < 1:
+        raise ValueError(f"units_per_ratio={m}: at least 1 (one unit a ratio step)")
+    if m > 2:
+        raise ValueError(f"units_per_ratio={m}: at most 2 (two units a ratio step already leave "
+                         f"at most one odd count, which common centroid needs)")
+    return m
 
 
 def MirrorArray(ratios=(1, 2, 4), unit: Unit = Unit(), units_per_ratio: int | None = None,

@@ -4,3 +4,8 @@ Inputs written for the tests (cielo-match's own, not from elsewhere).
   row-end dummies, written to schema 1 of src/cielo_match/record.py; test_record.py
   breaks copies of it one key at a time.
 - record_garbled.place.json: a record cut off mid-object (not JSON).
+- mirror_standin.spice: square-law stand-ins for cm_mirror_n and cm_mirror_p (B sources,
+  k_unit 100 uA/V^2 a unit, vt 0.4 V / 0.45 V, lambda 0; numbers chosen for the test, not
+  the kit's), with an output gain error set by the deck; test_mirror_bench.py runs
+  benches/mirror_n.sp and benches/mirror_p.sp on them with ngspice and compares the printed
+  ratio errors and currents with a hand calculation.
