@@ -40,10 +40,12 @@ at commit 3531702 with cells from `make cells`, verdict `SIGNOFF PASS primitives
 | cm_mos_p | pfet_01v8, same sizes | 29.20 | 9.86 |
 | cm_mirror_n | nfet_01v8 mirror 1:2:4, unit w 2 µm, l 1 µm | 263.07 | 25.45 |
 | cm_mirror_p | pfet_01v8 mirror 1:1:3 (2:2:6 units), same unit | 357.61 | 76.30 |
-| cm_casc_n | nfet_01v8 l 0.5 µm cascodes over nfet_01v8 l 1 µm, 2 branches of 2 units | 257.52 | 36.09 |
-| cm_casc_p | pfet_01v8_lvt l 0.5 µm cascodes over pfet_01v8 l 1 µm, 2 branches of 2 units | 261.06 | 69.09 |
+| cm_casc_n | nfet_01v8 l 0.5 µm cascodes over nfet_01v8 l 1 µm, 2 branches of 2 units | 263.95 | 35.91 |
+| cm_casc_p | pfet_01v8_lvt l 0.5 µm cascodes over pfet_01v8 l 1 µm, 2 branches of 2 units | 267.53 | 69.77 |
 
-Area and wiring capacitance are signoff's `CELL.area_um2` and `CELL.wiring_fF`.
+Area and wiring capacitance are signoff's `CELL.area_um2` and `CELL.wiring_fF`; the two cascode
+cells' figures are of a later run at commit 6fe987d (rows at one pitch), which left every row's
+figure as it was.
 
 ## Rows (extracted R+C netlists, corners tt, ss_hot, ff_cold)
 
