@@ -1,9 +1,10 @@
 """Placement record (<cell>.place.json): write, read and validate (architecture §5).
 
-The record says where every finger is: the checks read it only to know which groups, devices
-and fingers to look for, and take all geometry from the GDS.  read() validates: a missing key,
-an unknown device, a duplicate finger, a non-number or an unknown direction fails with a
-RecordError naming the place.
+The record says where every finger (MOS) and every unit (a MIM unit or a resistor segment) is:
+the checks read it only to know which groups, devices, fingers and units to look for, and take
+all geometry from the GDS.  A group's kind says which nets its devices name (KIND_NETS).
+read() validates: a missing key, an unknown kind or device, a duplicate finger or unit, a
+non-number or an unknown direction fails with a RecordError naming the place.
 """
 from __future__ import annotations
 
@@ -18,9 +19,12 @@ GATE_DIRS = ("vertical", "horizontal")
 CURRENT_DIRS = ("+x", "-x", "+y", "-y", "none")
 TOP_KEYS = ("schema", "cell", "dbu_um", "grid_um", "groups", "fingers", "ports")
 GROUP_KEYS = ("name", "kind", "style", "devices", "ring")
-DEVICE_NETS = ("gate", "drain", "source", "body")
+MOS_NETS = ("gate", "drain", "source", "body")
+KIND_NETS = {"diffpair": MOS_NETS, "mirror": MOS_NETS, "cascode": MOS_NETS, "mos": MOS_NETS,
+             "caparray": ("top", "bottom"), "resistor": ("r0", "r1", "body")}
 RING_KEYS = ("kind", "net", "box_um")
 FINGER_KEYS = ("id", "device", "x_um", "y_um", "w_um", "l_um", "gate_dir", "current_dir")
+UNIT_KEYS = ("id", "device", "x_um", "y_um", "w_um", "l_um")
 NUMBERS = ("x_um", "y_um", "w_um", "l_um")
 
 
@@ -55,10 +59,12 @@ def validate(rec: dict) -> dict:
     for gi, g in enumerate(rec["groups"]):
         where = f"record.groups[{gi}]"
         _need(g, GROUP_KEYS, where)
+        if g["kind"] not in KIND_NETS:
+            raise RecordError(f"{where}.kind: {g['kind']!r} is not one of {tuple(KIND_NETS)}")
         if not isinstance(g["devices"], dict) or not g["devices"]:
             raise RecordError(f"{where}.devices: expected a non-empty object")
         for dname, nets in g["devices"].items():
-            _need(nets, DEVICE_NETS, f"{where}.devices.{dname}")
+            _need(nets, KIND_NETS[g["kind"]], f"{where}.devices.{dname}")
             devices.add(dname)
         _need(g["ring"], RING_KEYS, f"{where}.ring")
         box = g["ring"]["box_um"]
@@ -85,6 +91,20 @@ def validate(rec: dict) -> dict:
         if f["current_dir"] not in CURRENT_DIRS:
             raise RecordError(f"{where}.current_dir: {f['current_dir']!r} is not one of "
                               f"{CURRENT_DIRS}")
+    units = rec.get("units", [])
+    if not isinstance(units, list):
+        raise RecordError("record.units: expected a list")
+    for ui, u in enumerate(units):
+        where = f"record.units[{ui}]"
+        _need(u, UNIT_KEYS, where)
+        if u["id"] in seen:
+            raise RecordError(f"{where}: duplicate id {u['id']!r}")
+        seen.add(u["id"])
+        if u["device"] != "dummy" and u["device"] not in devices:
+            raise RecordError(f"{where}: unknown device {u['device']!r} "
+                              f"(the groups list {', '.join(sorted(devices))})")
+        for k in NUMBERS:
+            _number(u[k], f"{where}.{k}")
     return rec
 
 
