@@ -36,6 +36,15 @@ NOT_IN_DECK_OR_MAGIC = {
                "(cifoutput, `layer NPC pc`); checked by test_npc_enclosure_is_magic_grow",
     "lvtn.4b": "Magic generates LVTN around a low-VT FET by `grow 180` (cifoutput, "
                "`layer LVTN pfetlvt,...`); checked by test_lvtn_enclosure_is_magic_grow",
+    "res.poly.2": "Magic's 'Distance between precision resistors' (poly.2 on xhrpoly); "
+                  "checked by test_res_rules_are_magic's",
+    "res.head.polyres": "Magic's POLYRES output `grow 80` into the head; test_res_rules_are_magic's",
+    "res.slot.w": "Magic's CONT `slots` line for resistor heads; test_res_rules_are_magic's",
+    "res.slot.l": "same slots line",
+    "res.slot.border": "same slots line",
+    "res.slot.space": "same slots line",
+    "res.rpm.enc": "Magic's RPM output `grow 200`; test_res_rules_are_magic's",
+    "res.npc.enc": "Magic's NPC output for xpc/xhrpoly `grow 95`; test_res_rules_are_magic's",
 }
 
 
@@ -165,6 +174,25 @@ def first_grow(layer_re: str) -> int | None:
         if m:
             return int(m.group(1))
     return None
+
+
+def test_res_rules_are_magic():
+    text = MAGIC.read_text()
+    lines = text.splitlines()
+    # precision resistor to precision resistor
+    stmt = next(l for l in lines if re.search(r"spacing\s+xhrpoly,uhrpoly,xpc\s+xhrpoly,uhrpoly,xpc", l))
+    assert tech.RULES["res.poly.2"] in magic_ints(stmt)
+    # POLYRES grows into the head: `layer POLYRES xhrpoly,uhrpoly` then `grow 80`
+    assert first_grow(r"\s*layer\s+POLYRES\s+xhrpoly,uhrpoly") == tech.RULES["res.head.polyres"]
+    # RPM and NPC around the resistors
+    assert first_grow(r"\s*layer\s+RPM\s*$") == tech.RULES["res.rpm.enc"]
+    assert first_grow(r"\s*layer\s+NPC\s+xpc,xhrpoly,uhrpoly") == tech.RULES["res.npc.enc"]
+    # the slots of a head narrower than 2 um: `slots border w space border l space`
+    m = re.search(r"slots\s+(\d+)\s+(\d+)\s+(\d+)\s+(\d+)\s+(\d+)\s+(\d+)", text)
+    b1, w, sp, b2, l, _sp2 = map(int, m.groups())
+    assert (b1, w, sp, l) == (tech.RULES["res.slot.border"], tech.RULES["res.slot.w"],
+                              tech.RULES["res.slot.space"], tech.RULES["res.slot.l"])
+    assert b2 == b1
 
 
 def test_lvtn_enclosure_is_magic_grow():

@@ -9,6 +9,7 @@ import argparse
 import sys
 
 from .primitives import CascodeStack, DiffPair, MirrorArray, Mos, Unit
+from .primitives.resistor import HighPoResistor, ResistorPair
 
 
 def _parser() -> argparse.ArgumentParser:
@@ -45,6 +46,14 @@ def _parser() -> argparse.ArgumentParser:
     q.add_argument("--units-per-ratio", type=int, default=None)
     q.add_argument("--name", default=None)
     q.add_argument("--out", required=True)
+    for prim, helptext in (("res", "one res_high_po resistor (HighPoResistor)"),
+                           ("respair", "a matched res_high_po pair (ResistorPair)")):
+        q = gs.add_parser(prim, help=helptext)
+        q.add_argument("--w-um", type=float, required=True, help="a model width of res_high_po")
+        q.add_argument("--l-um", type=float, required=True, help="body length a segment, um")
+        q.add_argument("--segments", type=int, default=1, help="segments in series a resistor")
+        q.add_argument("--name", default=None)
+        q.add_argument("--out", required=True)
     return p
 
 
@@ -62,6 +71,10 @@ def main(argv: list[str] | None = None) -> int:
             blk = DiffPair(args.device, args.w_um, args.l_um, args.units, args.style, args.name)
         elif args.prim == "mos":
             blk = Mos(args.device, args.w_um, args.l_um, args.units, args.name)
+        elif args.prim == "res":
+            blk = HighPoResistor(args.w_um, args.l_um, args.segments, args.name)
+        elif args.prim == "respair":
+            blk = ResistorPair(args.w_um, args.l_um, args.segments, args.name)
         elif args.prim == "mirror":
             blk = MirrorArray(_ints("ratios", args.ratios), Unit(args.device, args.w_um, args.l_um),
                               args.units_per_ratio, args.name)
@@ -74,9 +87,10 @@ def main(argv: list[str] | None = None) -> int:
         print(f"cielo-match: error: {e}", file=sys.stderr)
         return 2
     paths = blk.write(args.out)
-    n_fingers = len(blk.record["fingers"])
+    n_fingers = len(blk.record["fingers"]) + len(blk.record.get("units", []))
     bb = blk.cell.dbbox()
-    print(f"{blk.name}: {n_fingers} fingers, {bb.width():.2f} x {bb.height():.2f} um, "
+    what = "fingers" if blk.record["fingers"] else "units"
+    print(f"{blk.name}: {n_fingers} {what}, {bb.width():.2f} x {bb.height():.2f} um, "
           f"ports {' '.join(blk.ports)} -> {paths['gds']}")
     return 0
 

@@ -27,6 +27,8 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "lvtn": (125, 44),
+    "poly_rs": (66, 13),     # the deck's poly_rs, Magic's POLYRES (resistor body)
+    "rpm": (86, 20),
     "li": (67, 20),
     "mcon": (67, 44),
     "m1": (68, 20),
@@ -114,6 +116,19 @@ RULES = {
     "lvtn.4b": 180,          # lvtn around a low-VT gate (Magic's LVTN generation: `grow 180`)
     "lvtn.3b": 415,          # low-VT FET to other FET, source/drain direction (Magic)
     "poly.1b": 350,          # min gate length of pfet_01v8_lvt (Magic)
+    # p+ poly resistor (res_high_po)
+    "rpm.1a": 1270,          # min rpm width
+    "rpm.2": 840,            # min rpm spacing
+    "res.poly.2": 210,       # precision resistor spacing to another (Magic: poly.2 on xhrpoly)
+    "poly.9": 480,           # poly resistor spacing to diffusion (Magic)
+    "licon.1c+li.5": 2160,   # resistor contact head length along the resistor (Magic)
+    "res.head.polyres": 80,  # POLYRES into the head (Magic's POLYRES output: `grow 80 and xpc`)
+    "res.slot.w": 190,       # resistor contact slot width (Magic's CONT `slots 80 190 520 ...`)
+    "res.slot.l": 2000,      # resistor contact slot length (same line; licon.1c)
+    "res.slot.border": 80,   # slot to head edge (same line)
+    "res.slot.space": 520,   # slot spacing across the head (same line)
+    "res.rpm.enc": 200,      # rpm around the resistor and heads (Magic's RPM: `grow 200`)
+    "res.npc.enc": 95,       # npc around the resistor and heads (Magic's NPC: `grow 95`)
 }
 
 
@@ -175,3 +190,24 @@ def snap_down(v_nm: int) -> int:
 
 def snap_up(v_nm: int) -> int:
     return -((-v_nm) // GRID) * GRID
+
+
+@dataclass(frozen=True)
+class ResKind:
+    """A res_high_po model width of the kit."""
+    name: str          # the kit's subcircuit, e.g. sky130_fd_pr__res_high_po_0p35
+    w: int             # nm
+
+
+# res_high_po: the kit models five widths (subcircuits sky130_fd_pr__res_high_po_0pNN in
+# libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice), and Magic extracts a
+# resistor by its width into one of them (device lines of its tech file, +-10 nm windows).
+RES_HIGH_PO = {w: ResKind(f"sky130_fd_pr__res_high_po_{w // 1000}p{w % 1000 // 10:02d}", w)
+               for w in (350, 690, 1410, 2850, 5730)}
+RES_SOURCE = "res_high_po model widths in libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice"
+# The model of libs.tech/combined/continuous/models_resistors.spice (sky130_fd_pr__res_high_po),
+# typical values from parameters_res_nom.spice: body sheet 325 ohm/sq on weff and l + 0.247 um,
+# one head of 345.8 ohm*um on weff + 0.1558 um, weff = w - 0.001 - 0.0672 * max(0.69 - w, 0) um
+RES_SHEET_OHM = 325.0
+RES_HEAD_OHM_UM = 345.8312
+RES_MIN_BODY = 500        # nm: the kit's device table lmin 0.50 um (libs.tech/magic/sky130A.tcl)

@@ -1,0 +1,183 @@
+"""res_high_po primitives: bad inputs, record against GDS, ports, and the resistor benches'
+figures against a hand calculation.
+
+Hand values come from the kit's model (sky130_fd_pr__res_high_po in
+libs.tech/combined/continuous/models_resistors.spice, typical parameters): a segment of model
+width w and POLYRES length l is rhead + rbody with weff = w - 0.001 - 0.0672 * max(0.69 - w, 0),
+rhead = 345.8312 / (weff + 0.1558) and rbody = 325 * (l + 0.247) / weff (ohm, um).
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+
+import klayout.db as db
+import pytest
+
+from cielo_match import cli
+from cielo_match.primitives.resistor import HighPoResistor, ResistorPair
+from cielo_match.spice import read_subckt_ports
+
+from conftest import ROOT, gds_labels
+from test_mirror_bench import measures
+
+
+def hand_segment_ohm(w_um: float, l_um: float) -> float:
+    weff = w_um - 0.001 - 0.0672 * max(0.69 - w_um, 0)
+    return 345.8312 / (weff + 0.1558) + 325.0 * (l_um + 0.247) / weff
+
+
+# ---- bad inputs ----
+BAD = [
+    ({"w_um": 0.5}, ["w_um", "0.5", "0.35", "res_high_po"]),
+    ({"w_um": 0.36}, ["w_um", "0.36", "model"]),
+    ({"w_um": 0}, ["w_um", "0"]),
+    ({"w_um": "0.35"}, ["w_um", "number"]),
+    ({"l_um": 0.4}, ["l_um", "0.4", "0.5"]),
+    ({"l_um": 0}, ["l_um", "positive"]),
+    ({"l_um": -3.0}, ["l_um", "-3.0", "positive"]),
+    ({"l_um": 2.0025}, ["l_um", "1 nm"]),
+    ({"segments": 0}, ["segments", "0", "at least"]),
+    ({"segments": 65}, ["segments", "65", "at most"]),
+    ({"segments": 2.0}, ["segments", "whole number"]),
+    ({"name": "r-1"}, ["name", "r-1"]),
+]
+
+
+@pytest.mark.parametrize("build", [HighPoResistor, ResistorPair], ids=["res", "respair"])
+@pytest.mark.parametrize("kw,words", BAD, ids=[str(i) for i in range(len(BAD))])
+def test_bad_inputs(build, kw, words, tmp_path):
+    out = tmp_path / "out"
+    with pytest.raises(ValueError) as e:
+        build(**kw).write(out)
+    for w in words:
+        assert w in str(e.value), (w, str(e.value))
+    assert not out.exists()
+
+
+def test_cli_bad_width(tmp_path, capsys):
+    out = tmp_path / "out"
+    rc = cli.main(["gds", "respair", "--w-um", "0.5", "--l-um", "4", "--segments", "2",
+                   "--out", str(out)])
+    assert rc == 2 and "error" in capsys.readouterr().err and not out.exists()
+
+
+# ---- record against GDS ----
+CELLS = [lambda: ResistorPair(0.35, 24, 20, name="t_respair"),
+         lambda: ResistorPair(0.69, 4, 3, name="t_respair_odd"),
+         lambda: HighPoResistor(1.41, 5, 1, name="t_rz"),
+         lambda: HighPoResistor(2.85, 3, 2, name="t_res_wide")]
+
+
+def polyres_boxes(gds) -> list[db.Box]:
+    ly = db.Layout()
+    ly.read(str(gds))
+    reg = db.Region(ly.top_cell().begin_shapes_rec(ly.layer(66, 13))).merged()
+    return [p.bbox() for p in reg.each()]
+
+
+@pytest.mark.parametrize("make", CELLS, ids=["pair", "pair_odd", "rz", "wide"])
+def test_record_against_gds(make, tmp_path):
+    blk = make()
+    paths = blk.write(tmp_path)
+    units = blk.record["units"]
+    boxes = polyres_boxes(paths["gds"])
+    assert len(boxes) == len(units)
+    left = list(boxes)
+    for u in units:
+        hit = [b for b in left if abs(b.center().x / 1000 - u["x_um"]) <= 0.005
+               and abs(b.center().y / 1000 - u["y_um"]) <= 0.005]
+        assert len(hit) == 1, u
+        b = hit[0]
+        assert abs(b.width() / 1000 - u["w_um"]) < 1e-9 and abs(b.height() / 1000 - u["l_um"]) < 1e-9
+        left.remove(b)
+    assert not left
+    assert set(read_subckt_ports(paths["spice"].read_text(), blk.name)) == gds_labels(paths["gds"])
+    # dummies at both ends
+    assert units[0]["device"] == "dummy" and units[-1]["device"] == "dummy"
+
+
+def test_pair_centroids_even_count():
+    rec = ResistorPair(0.35, 4, 6).record
+    xs = {d: [u["x_um"] for u in rec["units"] if u["device"] == d] for d in ("A", "B")}
+    assert abs(sum(xs["A"]) / len(xs["A"]) - sum(xs["B"]) / len(xs["B"])) <= 0.005
+
+
+# ---- benches against the hand calculation ----
+def run_deck(deck: str, include: str, tmp_path, models: bool) -> str:
+    exe = shutil.which("ngspice")
+    assert exe, "ngspice is not on PATH"
+    lines = (ROOT / deck).read_text().splitlines()
+    head = [lines[0], ".param vdd=1.8", f".include {include}"]
+    if models:
+        pdk = os.environ.get("PDK_ROOT")
+        assert pdk, "PDK_ROOT is not set"
+        head.append(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt")
+        shutil.copy(f"{pdk}/sky130A/libs.tech/combined/spinit", tmp_path / ".spiceinit")
+    (tmp_path / "deck.sp").write_text("\n".join(head + lines[1:]) + "\n")
+    p = subprocess.run([exe, "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                       timeout=300)
+    return p.stdout + p.stderr
+
+
+def test_respair_bench_against_hand(tmp_path):
+    blk = ResistorPair(0.35, 24, 20, name="cm_respair")
+    paths = blk.write(tmp_path)
+    out = run_deck("benches/respair.sp", paths["spice"], tmp_path, models=True)
+    m = measures(out, ["r_a_kohm", "r_b_kohm", "r_mismatch_pct"])
+    hand = 20 * hand_segment_ohm(0.35, 24.16) / 1000
+    assert abs(hand - 500.8) < 0.5                       # the figure signoff/primitives.toml cites
+    assert abs(m["r_a_kohm"] / hand - 1) < 0.01, (m, hand)
+    assert abs(m["r_b_kohm"] / hand - 1) < 0.01, (m, hand)
+    assert abs(m["r_mismatch_pct"]) < 1e-6
+
+
+def test_rz_bench_against_hand(tmp_path):
+    paths = HighPoResistor(1.41, 5, 1, name="cm_rz").write(tmp_path)
+    out = run_deck("benches/rz.sp", paths["spice"], tmp_path, models=True)
+    m = measures(out, ["r_ohm"])
+    hand = hand_segment_ohm(1.41, 5.16)
+    assert abs(hand - 1468) < 1
+    assert abs(m["r_ohm"] / hand - 1) < 0.01, (m, hand)
+
+
+def standin(tmp_path, r_a: float | None, r_b: float | None):
+    lines = ["* stand-in for cm_respair: ideal resistors of known value (test only)",
+             ".subckt cm_respair A1 A2 B1 B2 VSS"]
+    if r_a is not None:
+        lines.append(f"RA A1 A2 {r_a}")
+    if r_b is not None:
+        lines.append(f"RB B1 B2 {r_b}")
+    lines.append(".ends cm_respair")
+    p = tmp_path / "standin.spice"
+    p.write_text("\n".join(lines) + "\n")
+    return p
+
+
+def mismatch_for(m_pct: float, r_b: float = 100e3) -> float:
+    """R_A that gives (R_A - R_B) / mean = m_pct."""
+    return r_b * (200 + m_pct) / (200 - m_pct)
+
+
+@pytest.mark.parametrize("r_a,r_b,expect", [
+    (101e3, 100e3, 100 * 1e3 / 100.5e3),        # larger first
+    (100e3, 101e3, -100 * 1e3 / 100.5e3),       # larger second
+    (mismatch_for(0.499), 100e3, 0.499),        # just inside the row's 0.5 %
+    (mismatch_for(0.501), 100e3, 0.501),        # just past it
+    (100e3, mismatch_for(0.501), -0.501),      # just past it, the other sign
+])
+def test_mismatch_figure_on_standin(r_a, r_b, expect, tmp_path):
+    out = run_deck("benches/respair.sp", standin(tmp_path, r_a, r_b), tmp_path, models=False)
+    m = measures(out, ["r_a_kohm", "r_b_kohm", "r_mismatch_pct"])
+    assert abs(m["r_a_kohm"] - r_a / 1000) < 1e-6 * r_a
+    assert abs(m["r_b_kohm"] - r_b / 1000) < 1e-6 * r_b
+    exact = 100 * (r_a - r_b) / ((r_a + r_b) / 2)
+    assert abs(m["r_mismatch_pct"] - exact) < 1e-6
+    assert (abs(m["r_mismatch_pct"]) > 0.5) == (abs(expect) > 0.5)
+
+
+def test_mismatch_figure_missing_device_fails(tmp_path):
+    out = run_deck("benches/respair.sp", standin(tmp_path, 100e3, None), tmp_path, models=False)
+    with pytest.raises(AssertionError):
+        measures(out, ["r_a_kohm", "r_b_kohm", "r_mismatch_pct"])
