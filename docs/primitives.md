@@ -28,6 +28,13 @@ at commit 3531702 with cells from `make cells`, verdict `SIGNOFF PASS primitives
   the same column order, one segment a run of one branch, since branch sources differ.
 - **pfet_01v8_lvt**: any row of it carries lvtn 0.18 µm around its gates (Magic's LVTN
   generation); minimum L 0.35 µm (poly.1b, the model's bins).
+- **HighPoResistor / ResistorPair**: res_high_po segments of a model width (0.35, 0.69, 1.41,
+  2.85, 5.73 µm: the kit's five subcircuits) in series, each with a 2.16 µm contact head at both
+  ends (licon.1c + li.5) carrying the kit's 0.19 × 2.0 µm slot contacts; POLYRES 0.08 µm into each
+  head, so the subcircuit's l is the body plus 0.16 µm, as Magic extracts it. A pair interleaves
+  its segments A B … B A (an even count reads the same from both ends); a dummy segment at both
+  ends with both heads on VSS (LVS drops it); series jumpers and pins on met2 lanes, one lane a
+  resistor, across the heads; a ptap ring.
 
 ## Sample cells (signoff/primitives.toml): drc, lvs and pex all pass
 
@@ -43,9 +50,20 @@ at commit 3531702 with cells from `make cells`, verdict `SIGNOFF PASS primitives
 | cm_casc_n | nfet_01v8 l 0.5 µm cascodes over nfet_01v8 l 1 µm, 2 branches of 2 units | 263.95 | 35.91 |
 | cm_casc_p | pfet_01v8_lvt l 0.5 µm cascodes over pfet_01v8 l 1 µm, 2 branches of 2 units | 267.53 | 69.77 |
 
+| cm_respair | res_high_po pair, 20 segments of 0.35 × 24 µm each (about 500 kΩ) | 1184.6 | 49.29 |
+| cm_rz | res_high_po, one segment of 1.41 × 5 µm (about 1.5 kΩ, fdota's Rz) | 97.93 | 3.15 |
+
 Area and wiring capacitance are signoff's `CELL.area_um2` and `CELL.wiring_fF`; the two cascode
 cells' figures are of a later run at commit 6fe987d (rows at one pitch), which left every row's
-figure as it was.
+figure as it was; the resistor cells' and rows' of a run at commit a22487d. The resistor cells
+keep `parasitics = "c"` (architecture §18: Magic's resistance extraction can fail on cells
+without MOS), so their wiring has no resistance in these runs.
+
+Rz's width: the head is a fixed 345.8 Ω·µm / (weff + 0.156 µm) whatever the length
+(models_resistors.spice), with its own corner (±12.5 %) and mismatch (6.3 %/√w). At 0.35 µm a
+1.5 kΩ resistor would be a 0.8 µm body beside a 718 Ω head, half the value in the head and the
+body near the device table's 0.5 µm minimum; at 1.41 µm the head is 221 Ω, 15 % of 1468 Ω, on a
+5 µm body; 2.85 µm would double the area for no gain.
 
 ## Rows (extracted R+C netlists, corners tt, ss_hot, ff_cold)
 
@@ -63,6 +81,10 @@ figure as it was.
 | mirror_p_ratio_1 / _2 | ±0.5 % | 0.0078 % / 0.114 % | ff_cold |
 | casc_n_match: branch 1 against branch 2 | ±0.5 % | −0.252 % | ff_cold |
 | casc_p_match | ±0.5 % | −0.216 % | ss_hot |
+| respair_value: R_A (hand 500.8 kΩ tt, 426 low, 569 high) | 405 to 598 kΩ | 568.6 kΩ | ss_hot |
+| rz_value (hand 1468 Ω tt, 1256 low, 1668 high) | 1193 to 1751 Ω | 1700.8 Ω | ss_hot |
+| respair_systematic: (R_A − R_B)/mean | ±0.5 % | 0 % | tt |
+| respair_mismatch: σ over 30 samples (kit estimate 0.238 %) | ≤ 0.48 % | 0.285 % | ff_cold |
 
 Read from them: the interdigitated pair's systematic offset (−0.024 mV) is about 160 times the
 cc2d pair's; the cascode stacks' branches differ by about 0.2 % after extraction, though the
@@ -75,6 +97,11 @@ for 16 µm × 1 µm. The simulated σ(ΔVGS) is 1.21× (nfet) and 1.16× (pfet) 
 σ·√(WL) = 5.7 mV·µm (nfet) and 9.6 mV·µm (pfet) at 10 µA: the excess of the ΔVGS coefficient over
 the vth one that the design review reported (DR-9), at this one geometry and current. This is
 no AVT fit (pending `cielo:sizing:avt`).
+
+The resistor values are compared once with the hand calculation from the kit's model at tt
+(tests/test_resistor.py runs benches/respair.sp and benches/rz.sp on the schematic with the
+kit's models; both within 1 %), and the mismatch figure on ideal stand-ins (larger value first
+and second, ±0.499 % and ±0.501 %, and a stand-in without B, whose run must fail).
 
 ## Subcircuit form
 
