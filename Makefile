@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 
 # sample cells of signoff/primitives.toml: name, primitive and sizes
 SAMPLES := cm_pair_n cm_pair_p cm_mos_n cm_mos_p cm_pairid_n cm_mirror_n cm_mirror_p \
-           cm_casc_n cm_casc_p cm_respair cm_rz
+           cm_casc_n cm_casc_p cm_respair cm_rz cm_caparray
 cm_pair_n_ARGS   := pair --device nfet_01v8 --w-um 2 --l-um 1 --units 4
 cm_pair_p_ARGS   := pair --device pfet_01v8 --w-um 2 --l-um 1 --units 4
 cm_mos_n_ARGS    := mos --device nfet_01v8 --w-um 2 --l-um 0.5 --units 1
@@ -21,6 +21,8 @@ cm_casc_p_ARGS   := cascode --branches 1,1 --mirror-device pfet_01v8 --mirror-w-
 # about 500 kOhm each: 20 segments of 0.35 x 24 um; Rz about 1.5 kOhm: one 1.41 x 5 um segment
 cm_respair_ARGS  := respair --w-um 0.35 --l-um 24 --segments 20
 cm_rz_ARGS       := res --w-um 1.41 --l-um 5 --segments 1
+# two capacitors of 8 units of 5 x 5 um: about 0.43 pF each, the Cc of architecture §11.3
+cm_caparray_ARGS := caparray --units 8 --side-um 5
 
 .PHONY: all cells test pytest signoff pending bench clean
 all: cells

@@ -1,4 +1,4 @@
-"""Sign-off of six sweep cells (slow, about 10 s): drawn into build/sweep/, then
+"""Sign-off of eight sweep cells (slow, about 10 s): drawn into build/sweep/, then
 `signoff run signoff/sweep.toml --only drc,lvs` must pass both checks.
 
 Run alone with `pytest -m signoff`; a missing signoff command fails the test.
@@ -10,7 +10,7 @@ import subprocess
 
 import pytest
 
-from cielo_match.primitives import CascodeStack, DiffPair, MirrorArray, Unit
+from cielo_match.primitives import CascodeStack, DiffPair, MirrorArray, Mos, Unit
 
 from conftest import ROOT
 
@@ -24,6 +24,9 @@ CELLS = {
     "sweep_e": lambda n: CascodeStack((1, 1, 1, 1), Unit("pfet_01v8", 1, 0.5),
                                       Unit("pfet_01v8_lvt", 1, 0.35), name=n),
     "sweep_f": lambda n: DiffPair("nfet_01v8", 1, 0.5, 32, "interdigitated", name=n),
+    # lone devices: the smallest lvt finger, and a wide long nfet of three units
+    "sweep_g": lambda n: Mos("pfet_01v8_lvt", 0.42, 0.35, 1, name=n),
+    "sweep_h": lambda n: Mos("nfet_01v8", 5, 2, 3, name=n),
 }
 
 

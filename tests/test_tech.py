@@ -27,9 +27,12 @@ DECK_ALIAS = {
     "ct.1": "ct.1_a",         # deck ct.1 checks rectangles only; ct.1_a is the 0.17 um width
     "via.1a": "via.1a_a",     # deck via.1a checks rectangles only; via.1a_a is the 0.15 um width
     "m1.4": "791_m1.4",       # deck m1.4 checks presence only; 791_m1.4 is the 0.03 um enclosure
+    "via2.1a": "via2.1a_a",   # deck via2.1a checks rectangles only; via2.1a_a is the 0.2 um width
+    "via3.1": "via3.1_a",     # deck via3.1 checks rectangles only; via3.1_a is the 0.2 um width
 }
 # Magic's messages name metal rules metN.x where tech.py (and the deck) write mN.x
-MAGIC_ALIAS = {"m1.6": "met1.6"}
+MAGIC_ALIAS = {"m1.6": "met1.6",
+               "capm.11.magic": "capm.11"}   # Magic's capm.11 (1.34 um), the deck's is 0.5 um
 # rules in neither file under their name, each checked its own way below
 NOT_IN_DECK_OR_MAGIC = {
     "npc.enc": "not a kit rule: Magic generates NPC around a poly contact by `grow 100` "
@@ -95,7 +98,7 @@ def deck_value_um(line: str) -> float | None:
     return float(m.group(1)) if m else None
 
 
-AREA_RULES = {"li.6", "m1.6", "m2.6", "nsd.10b"}       # nm² in tech.py, um² in the deck
+AREA_RULES = {"li.6", "m1.6", "m2.6", "m3.6", "m4.4a", "nsd.10b"}  # nm² in tech.py, um² in the deck
 
 
 def to_db(rule: str, v_um: float) -> int:

@@ -9,6 +9,7 @@ import argparse
 import sys
 
 from .primitives import CascodeStack, DiffPair, MirrorArray, Mos, Unit
+from .primitives.caparray import CapArray
 from .primitives.resistor import HighPoResistor, ResistorPair
 
 
@@ -46,6 +47,12 @@ def _parser() -> argparse.ArgumentParser:
     q.add_argument("--units-per-ratio", type=int, default=None)
     q.add_argument("--name", default=None)
     q.add_argument("--out", required=True)
+    q = gs.add_parser("caparray", help="two matched cap_mim_m3_1 capacitors (CapArray)")
+    q.add_argument("--units", type=int, required=True, help="units a capacitor (even)")
+    q.add_argument("--side-um", type=float, required=True, help="unit side (capm), um")
+    q.add_argument("--pattern", default="cc")
+    q.add_argument("--name", default=None)
+    q.add_argument("--out", required=True)
     for prim, helptext in (("res", "one res_high_po resistor (HighPoResistor)"),
                            ("respair", "a matched res_high_po pair (ResistorPair)")):
         q = gs.add_parser(prim, help=helptext)
@@ -75,6 +82,8 @@ def main(argv: list[str] | None = None) -> int:
             blk = HighPoResistor(args.w_um, args.l_um, args.segments, args.name)
         elif args.prim == "respair":
             blk = ResistorPair(args.w_um, args.l_um, args.segments, args.name)
+        elif args.prim == "caparray":
+            blk = CapArray(args.units, args.pattern, args.side_um, args.name)
         elif args.prim == "mirror":
             blk = MirrorArray(_ints("ratios", args.ratios), Unit(args.device, args.w_um, args.l_um),
                               args.units_per_ratio, args.name)

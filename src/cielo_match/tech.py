@@ -104,6 +104,34 @@ RULES = {
     "m2.4": 55,              # m2 enclosure of via
     "m2.5": 85,              # m2 enclosure of via, two adjacent edges
     "m2.6": 67600,           # min m2 area, nm²
+    # via2, metal 3, via3, metal 4 and the MIM capacitor (capm 89/44 over a met3 bottom plate)
+    "via2.1a": 200,          # via2 size (deck via2.1a_a)
+    "via2.2": 200,           # via2 spacing
+    "via2.4": 40,            # m2 enclosure of via2
+    "via2.5": 85,            # m2 enclosure of via2, two adjacent edges
+    "m3.1": 300,             # min m3 width
+    "m3.2": 300,             # min m3 spacing
+    "m3.3cd": 400,           # m3 spacing to m3 wider than 3 um
+    "m3.4": 65,              # m3 enclosure of via2
+    "m3.6": 240000,          # min m3 area, nm²
+    "via3.1": 200,           # via3 size (deck via3.1_a)
+    "via3.2": 200,           # via3 spacing
+    "via3.4": 60,            # m3 enclosure of via3
+    "via3.5": 90,            # m3 enclosure of via3, two adjacent edges
+    "m4.1": 300,             # min m4 width
+    "m4.2": 300,             # min m4 spacing
+    "m4.3": 65,              # m4 enclosure of via3
+    "m4.4a": 240000,         # min m4 area, nm²
+    "m4.5ab": 400,           # m4 spacing to m4 wider than 3 um
+    "capm.1": 1000,          # min capm width
+    "capm.2a": 840,          # min capm spacing
+    "capm.2b": 1200,         # spacing of bottom plates (capm grown by capm.3)
+    "capm.3": 140,           # m3 enclosure of capm
+    "capm.4": 140,           # capm enclosure of via3
+    "capm.5": 140,           # capm spacing to via3 outside it
+    "capm.11": 500,          # capm spacing to unrelated m3, the deck's value (see capm.11.magic)
+    "capm.8-via2.4": 100,    # via2 grown by via2.4 to capm (Magic): drawn via2 to capm 140
+    "capm.11.magic": 1340,   # capm spacing to unrelated m3 (Magic's capm.11), the larger
     # implants and wells
     "nsdm.1": 380,           # nsdm spacing
     "nsdm.2": 380,           # nsdm width
@@ -173,6 +201,29 @@ def device(name: str) -> MosKind:
         raise ValueError(f"device={name!r}: not a device of the kit that cielo-match draws "
                          f"(known: {', '.join(sorted(DEVICES))})")
     return DEVICES[name]
+
+
+@dataclass(frozen=True)
+class MimKind:
+    """A MIM capacitor of the kit: capm over a met3 bottom plate, top plate through via3 to met4."""
+    name: str          # the kit's subcircuit, pins c0 c1: c0 the top plate (capm), as Magic
+                       # extracts it (`*mimcap *m3` in sky130A.tech's device lines)
+    short: str         # cap_mim_m3_1
+    side_min: int      # nm, w and l
+    side_max: int      # nm
+    source: str
+
+
+MIM = {
+    "cap_mim_m3_1": MimKind("sky130_fd_pr__cap_mim_m3_1", "cap_mim_m3_1", 2000, 30000,
+                            "the kit's device table (libs.tech/magic/sky130A.tcl, "
+                            "sky130::sky130_fd_pr__cap_mim_m3_1_defaults)"),
+}
+# capacitance a unit area and a unit perimeter of cap_mim_m3_1, fF/um² and fF/um, by the cap
+# corner: camimc and cpmimc of libs.tech/combined/rescap/res_typical__cap_typical__lin.spice,
+# res_high__cap_high__lin.spice and res_low__cap_low__lin.spice
+MIM_CA_FF_UM2 = {"typical": 2.00, "high": 2.231, "low": 1.778}
+MIM_CP_FF_UM = {"typical": 0.19, "high": 0.35, "low": 0.03}
 
 
 def um(value_um: float) -> int:

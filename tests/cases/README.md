@@ -9,3 +9,9 @@ Inputs written for the tests (cielo-match's own, not from elsewhere).
   the kit's), with an output gain error set by the deck; test_mirror_bench.py runs
   benches/mirror_n.sp and benches/mirror_p.sp on them with ngspice and compares the printed
   ratio errors and currents with a hand calculation.
+- caparray_standin.spice: a stand-in for cm_caparray (ideal capacitors c_a_ff and c_b_ff set by
+  the deck, plus plate-to-VSS and cross parasitics that the bench must not count; numbers
+  chosen for the test); test_caparray.py runs benches/caparray.sp on it with ngspice.
+- mim_probe/make_probe.py: the probe of signoff's lvs on shorted MIM dummies and the sample
+  cell cm_caparray (writes build/mim/ and build/mim/probe.toml); what it showed is in
+  src/cielo_match/primitives/caparray.py's docstring.
