@@ -35,6 +35,10 @@ at commit 3531702 with cells from `make cells`, verdict `SIGNOFF PASS primitives
   its segments A B … B A (an even count reads the same from both ends); a dummy segment at both
   ends with both heads on VSS (LVS drops it); series jumpers and pins on met2 lanes, one lane a
   resistor, across the heads; a ptap ring.
+- **CapArray**: two MIM capacitors (cap_mim_m3_1) of N square units each in the common-centroid
+  order of MirrorArray, a ring of dummy units (both plates on VSS; LVS drops them), a ptap ring;
+  top plates through via3 to met4 straps and down to met3 pins, bottom plates through a via2 tab
+  to met2 tracks; pins TA, TB on met3, BA, BB on met2. Side 2 to 30 µm (the kit's device table).
 
 ## Sample cells (signoff/primitives.toml): drc, lvs and pex all pass
 
@@ -52,11 +56,13 @@ at commit 3531702 with cells from `make cells`, verdict `SIGNOFF PASS primitives
 
 | cm_respair | res_high_po pair, 20 segments of 0.35 × 24 µm each (about 500 kΩ) | 1184.6 | 49.29 |
 | cm_rz | res_high_po, one segment of 1.41 × 5 µm (about 1.5 kΩ, fdota's Rz) | 97.93 | 3.15 |
+| cm_caparray | cap_mim_m3_1, 2 × 8 units of 5 × 5 µm (about 0.43 pF each, the Cc of architecture §11.3) | 1892.8 | 143.1 |
 
 Area and wiring capacitance are signoff's `CELL.area_um2` and `CELL.wiring_fF`; the two cascode
 cells' figures are of a later run at commit 6fe987d (rows at one pitch), which left every row's
-figure as it was; the resistor cells' and rows' of a run at commit a22487d. The resistor cells
-keep `parasitics = "c"` (architecture §18: Magic's resistance extraction can fail on cells
+figure as it was; the resistor cells' and rows' of a run at commit a22487d, and the MIM cell's and rows' of a run
+at commit 13c1519. The resistor cells
+and the MIM cell keep `parasitics = "c"` (architecture §18: Magic's resistance extraction can fail on cells
 without MOS), so their wiring has no resistance in these runs.
 
 Rz's width: the head is a fixed 345.8 Ω·µm / (weff + 0.156 µm) whatever the length
@@ -85,6 +91,9 @@ body near the device table's 0.5 µm minimum; at 1.41 µm the head is 221 Ω, 15
 | rz_value (hand 1468 Ω tt, 1256 low, 1668 high) | 1193 to 1751 Ω | 1700.8 Ω | ss_hot |
 | respair_systematic: (R_A − R_B)/mean | ±0.5 % | 0 % | tt |
 | respair_mismatch: σ over 30 samples (kit estimate 0.238 %) | ≤ 0.48 % | 0.285 % | ff_cold |
+| caparray_c_a / _c_b (hand 430.4 fF tt, 360.4 low, 502.2 high) | 342 to 527 fF | 512.22 / 512.06 fF | ss_hot |
+| caparray_systematic: (C_A − C_B)/mean | ±0.1 % | +0.040 % | ff_cold |
+| caparray_mismatch: σ over 30 samples (kit estimate 0.046 %) | ≤ 0.09 % | 0.057 % | ff_cold |
 
 Read from them: the interdigitated pair's systematic offset (−0.024 mV) is about 160 times the
 cc2d pair's; the cascode stacks' branches differ by about 0.2 % after extraction, though the
@@ -102,6 +111,15 @@ The resistor values are compared once with the hand calculation from the kit's m
 (tests/test_resistor.py runs benches/respair.sp and benches/rz.sp on the schematic with the
 kit's models; both within 1 %), and the mismatch figure on ideal stand-ins (larger value first
 and second, ±0.499 % and ±0.501 %, and a stand-in without B, whose run must fail).
+
+The MIM pair reads 445.8 fF at tt against the hand value 430.4 fF: the model gives 424.4 fF and
+the extraction adds 21.4 fF of wiring between TA and BA (21.3 fF between TB and BB, the likely
+source of the +0.03 to +0.04 % systematic mismatch; with an even column count the array has
+three TA straps to two TB straps; not traced further). tests/test_caparray.py compares the
+bench on the schematic with the kit's models at tt with the hand value (within 3 %), and on a
+stand-in with known capacitors (either one larger, ±0.099 % and ±0.101 %, a missing unit).
+A probe (tests/cases/mim_probe/make_probe.py) showed that signoff's lvs drops MIMs whose plates
+are shorted, on both sides, and tells a swapped top and bottom plate apart.
 
 ## Subcircuit form
 
@@ -133,5 +151,6 @@ Budget (architecture §17): all sample cells ≤ 30 s; 256 units ≤ 2 s is the 
 ## Not done here
 
 No layout checker (architecture §7) runs on these cells yet; the tests compare the record with
-the GDS's gates and labels. Only the sweep cells of signoff/sweep.toml go through signoff's drc
+the GDS's gates and labels, and the passives' records with their GDS's POLYRES and capm shapes.
+Only the sweep cells of signoff/sweep.toml go through signoff's drc
 and lvs; the other sweep sizes are drawn and compared with their records only.
