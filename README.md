@@ -1,9 +1,10 @@
 # cielo-match
 
 A Python library on `klayout.db` that draws matched SKY130 (sky130A) structures from its own
-layer map — common-centroid pairs, guard rings, and in later steps ratioed mirrors, cascodes,
-MIM arrays and resistors — and `fdota`, a fully differential folded-cascode OTA drawn with it
-(not built yet: see `signoff/pending`).
+layer map — common-centroid and interdigitated pairs, ratioed common-centroid mirrors, cascode
+stacks, MIM capacitor arrays, res_high_po resistors and guard rings — and, in later steps,
+`fdota`, a fully differential folded-cascode OTA drawn with it (not built yet: see
+`signoff/pending`). docs/primitives.md reports what is drawn and what the sign-off printed.
 
 ## On a fresh machine
 
@@ -25,7 +26,14 @@ pytest from PyPI). `make bench` prints drawing time and peak memory of the cc2d 
 ## Drawing a cell
 
     cielo-match gds pair --device nfet_01v8 --w-um 2 --l-um 1 --units 4 --out DIR
+    cielo-match gds pair --style interdigitated --device nfet_01v8 --w-um 2 --l-um 1 --units 4 --out DIR
     cielo-match gds mos  --device pfet_01v8 --w-um 2 --l-um 0.5 --units 1 --out DIR
+    cielo-match gds mirror --ratios 1,2,4 --device nfet_01v8 --w-um 2 --l-um 1 --out DIR
+    cielo-match gds cascode --branches 1,1 --mirror-device pfet_01v8 --mirror-w-um 2 --mirror-l-um 1 \
+        --cascode-device pfet_01v8_lvt --cascode-w-um 2 --cascode-l-um 0.5 --out DIR
+    cielo-match gds respair --w-um 0.35 --l-um 24 --segments 20 --out DIR
+    cielo-match gds res --w-um 1.41 --l-um 5 --out DIR
+    cielo-match gds caparray --units 8 --side-um 5 --out DIR
 
 Each writes `NAME.gds`, `NAME.place.json` (placement record) and `NAME.spice` (subcircuit).
 A unit is two fingers (source, gate, drain, gate, source). Sizes are checked before drawing:
@@ -36,9 +44,11 @@ a bad value prints the parameter, the value and the rule, and nothing is written
     src/cielo_match/   tech.py (kit numbers), shapes.py, devices.py, primitives/, record.py,
                        spice.py, cli.py
     benches/           ngspice decks of the primitives' sample cells
-    signoff/           primitives.toml, fdota.toml, fdota.limits.toml (locked copy), pending
+    signoff/           primitives.toml, sweep.toml (drc/lvs of sweep cells, run by the tests),
+                       fdota.toml, fdota.limits.toml (locked copy), pending
     tests/             pytest; tests/cases/ inputs written here, tests/fixtures/ from elsewhere
     docs/              review table, primitives report
+    doc/               design_review.rst: cases of the second review of the plan
     benchmarks/        `make bench`
 
 The specification is `signoff/fdota.limits.toml`, an equal copy of the locked file; refresh
