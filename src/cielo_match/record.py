@@ -46,6 +46,19 @@ def _number(v, where: str) -> float:
     return float(v)
 
 
+def _element(e: dict, keys, where: str, seen: set[str], devices: set[str], noun: str) -> None:
+    """A finger or a unit: its keys, a fresh id, a known device (or dummy), numbers."""
+    _need(e, keys, where)
+    if e["id"] in seen:
+        raise RecordError(f"{where}: duplicate {noun} id {e['id']!r}")
+    seen.add(e["id"])
+    if e["device"] != "dummy" and e["device"] not in devices:
+        raise RecordError(f"{where}: unknown device {e['device']!r} "
+                          f"(the groups list {', '.join(sorted(devices))})")
+    for k in NUMBERS:
+        _number(e[k], f"{where}.{k}")
+
+
 def validate(rec: dict) -> dict:
     _need(rec, TOP_KEYS, "record")
     if rec["schema"] != SCHEMA:
@@ -74,37 +87,20 @@ def validate(rec: dict) -> dict:
             _number(v, f"{where}.ring.box_um[{i}]")
     if not isinstance(rec["fingers"], list):
         raise RecordError("record.fingers: expected a list")
+    units = rec.get("units", [])
+    if not isinstance(units, list):
+        raise RecordError("record.units: expected a list")
     seen: set[str] = set()
     for fi, f in enumerate(rec["fingers"]):
         where = f"record.fingers[{fi}]"
-        _need(f, FINGER_KEYS, where)
-        if f["id"] in seen:
-            raise RecordError(f"{where}: duplicate finger id {f['id']!r}")
-        seen.add(f["id"])
-        if f["device"] != "dummy" and f["device"] not in devices:
-            raise RecordError(f"{where}: unknown device {f['device']!r} "
-                              f"(the groups list {', '.join(sorted(devices))})")
-        for k in NUMBERS:
-            _number(f[k], f"{where}.{k}")
+        _element(f, FINGER_KEYS, where, seen, devices, "finger")
         if f["gate_dir"] not in GATE_DIRS:
             raise RecordError(f"{where}.gate_dir: {f['gate_dir']!r} is not one of {GATE_DIRS}")
         if f["current_dir"] not in CURRENT_DIRS:
             raise RecordError(f"{where}.current_dir: {f['current_dir']!r} is not one of "
                               f"{CURRENT_DIRS}")
-    units = rec.get("units", [])
-    if not isinstance(units, list):
-        raise RecordError("record.units: expected a list")
     for ui, u in enumerate(units):
-        where = f"record.units[{ui}]"
-        _need(u, UNIT_KEYS, where)
-        if u["id"] in seen:
-            raise RecordError(f"{where}: duplicate id {u['id']!r}")
-        seen.add(u["id"])
-        if u["device"] != "dummy" and u["device"] not in devices:
-            raise RecordError(f"{where}: unknown device {u['device']!r} "
-                              f"(the groups list {', '.join(sorted(devices))})")
-        for k in NUMBERS:
-            _number(u[k], f"{where}.{k}")
+        _element(u, UNIT_KEYS, f"record.units[{ui}]", seen, devices, "unit")
     return rec
 
 

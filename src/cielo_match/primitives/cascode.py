@@ -16,7 +16,7 @@ from __future__ import annotations
 from ..block import Block
 from . import params
 from .group import Dev, RowSpec, build_group
-from .mirror import Unit, cc_order, check_ratios, units_per_ratio_for
+from .mirror import Unit, check_ratios, placed
 
 
 def _runs(row: list[str | None]) -> tuple[tuple[str | None, ...], ...]:
@@ -44,12 +44,7 @@ def CascodeStack(branches=(1, 1), mirror: Unit = Unit(), cascode: Unit = Unit(),
     if km.polarity != kc.polarity:
         raise ValueError(f"cascode.device={cascode.device!r}: the cascode and the mirror device "
                          f"({mirror.device}) must be of one polarity")
-    m = units_per_ratio_for(ratios, units_per_ratio)
-    counts = [r * m for r in ratios]
-    try:
-        grid = cc_order(counts)
-    except ValueError as e:
-        raise ValueError(f"branches={tuple(ratios)}, units_per_ratio={m}: {e}") from None
+    m, counts, grid = placed(ratios, units_per_ratio, "branches")
     name = params.cell_name(name if name is not None else
                             f"casc_{cascode.device}_over_{mirror.device}_" +
                             "_".join(str(r) for r in ratios))

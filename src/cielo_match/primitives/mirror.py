@@ -134,16 +134,21 @@ def units_per_ratio_for(ratios: list[int], m: int | None) -> int:
     return m
 
 
+def placed(ratios: list[int], m: int | None, what: str) -> tuple[int, list[int], list]:
+    """units_per_ratio, the unit counts and their cc_order grid; an error names the ratios."""
+    m = units_per_ratio_for(ratios, m)
+    counts = [r * m for r in ratios]
+    try:
+        return m, counts, cc_order(counts)
+    except ValueError as e:
+        raise ValueError(f"{what}={tuple(ratios)}, units_per_ratio={m}: {e}") from None
+
+
 def MirrorArray(ratios=(1, 2, 4), unit: Unit = Unit(), units_per_ratio: int | None = None,
                 name: str | None = None) -> Block:
     ratios = check_ratios(ratios)
     kind, w, l = params.mos_size(unit.device, unit.w_um, unit.l_um)
-    m = units_per_ratio_for(ratios, units_per_ratio)
-    counts = [r * m for r in ratios]
-    try:
-        grid = cc_order(counts)
-    except ValueError as e:
-        raise ValueError(f"ratios={tuple(ratios)}, units_per_ratio={m}: {e}") from None
+    m, counts, grid = placed(ratios, units_per_ratio, "ratios")
     f = lambda v: f"{v:g}".replace(".", "p")
     name = params.cell_name(name if name is not None else
                             f"mirror_{unit.device}_w{f(unit.w_um)}_l{f(unit.l_um)}_"
