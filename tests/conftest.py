@@ -44,18 +44,22 @@ def gds_gates(path: Path) -> list[dict]:
     return gates
 
 
-def gds_labels(path: Path) -> set[str]:
-    """Text strings in the top cell (not its children) on the metal label layers."""
+def gds_label_texts(path: Path, layers=LABEL_LAYERS) -> list[tuple[str, db.Point]]:
+    """(string, position) of each text in the top cell (not its children) on the given label
+    layers (default: li1, met1, met2)."""
     ly, top = read_gds(path)
-    found = set()
-    for ld in LABEL_LAYERS:
+    out = []
+    for ld in layers:
         idx = ly.find_layer(*ld)
         if idx is None:
             continue
-        for s in top.shapes(idx).each():
-            if s.is_text():
-                found.add(s.text_string)
-    return found
+        out += [(s.text_string, s.text_pos) for s in top.shapes(idx).each() if s.is_text()]
+    return out
+
+
+def gds_labels(path: Path) -> set[str]:
+    """Text strings in the top cell (not its children) on the metal label layers."""
+    return {t for t, _pos in gds_label_texts(path)}
 
 
 def check_record_vs_gds(rec: dict, gates: list[dict]) -> None:

@@ -26,7 +26,7 @@ from cielo_match import cli, tech
 from cielo_match.primitives.caparray import KIND, MAX_UNITS, CapArray, array_shape
 from cielo_match.spice import read_subckt_ports
 
-from conftest import ROOT, TOL_UM, draw, read_gds, subckt_lines
+from conftest import ROOT, TOL_UM, draw, gds_label_texts, read_gds, subckt_lines
 from test_mirror_bench import measures
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
@@ -138,16 +138,10 @@ def merged(path: Path, name: str) -> list[db.Polygon]:
 
 
 def labels(path: Path) -> dict[str, db.Point]:
-    ly, top = read_gds(path)
     found: dict[str, db.Point] = {}
-    for ld in LABEL_LAYERS:
-        idx = ly.find_layer(*ld)
-        if idx is None:
-            continue
-        for s in top.shapes(idx).each():
-            if s.is_text():
-                assert s.text_string not in found, f"label {s.text_string} twice"
-                found[s.text_string] = s.text_pos
+    for text, pos in gds_label_texts(path, LABEL_LAYERS):
+        assert text not in found, f"label {text} twice"
+        found[text] = pos
     return found
 
 

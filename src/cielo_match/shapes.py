@@ -59,6 +59,13 @@ def cut_positions(lo: int, hi: int, size: int, space: int, enc: int) -> list[int
     return [start + i * (size + space) for i in range(n)]
 
 
+# met2 track of one via1 (m2.4 each side), its pitch (m2.2), and the m1 landing's length along
+# its column (via.5a each end): the track geometry that via_landing draws
+TRACK_W = rule("via.1a") + 2 * rule("m2.4")
+TRACK_PITCH = TRACK_W + rule("m2.2")
+LANDING_H = rule("via.1a") + 2 * rule("via.5a")
+
+
 def via_landing(cv: Canvas, x_c: int, y_c: int) -> None:
     """One via1 with its m1 and m2 landings (via.4a/via.5a, m2.4/m2.5)."""
     s = rule("via.1a")

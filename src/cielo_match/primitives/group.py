@@ -30,13 +30,10 @@ from .. import spice
 from ..block import Block
 from ..devices import (Row, draw_npc, draw_row, m1_col_half, profile, region_x, row_length,
                        strap_li_pad, strap_span)
-from ..shapes import Canvas, via_landing
+from ..shapes import LANDING_H, TRACK_PITCH, TRACK_W, Canvas, via_landing
 from ..tech import GRID, MosKind, rule, snap_up
 from .ring import GuardRing, ring_width
 
-TRACK_W = rule("via.1a") + 2 * rule("m2.4")          # met2 track: one via with m2.4 each side
-TRACK_PITCH = TRACK_W + rule("m2.2")
-LANDING_H = rule("via.1a") + 2 * rule("via.5a")      # m1 landing of a via, along the column
 SD_TRACK0 = 300                                       # first s/d track centre below the diffusion
 SEG_GAP = snap_up(rule("difftap.3") + 3 * GRID)       # diffusion break between segments
 SPACE = {"diff": rule("difftap.3"), "poly": rule("poly.2"), "li": rule("li.3"),

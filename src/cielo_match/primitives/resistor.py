@@ -22,13 +22,12 @@ import klayout.db as db
 from .. import record as recordmod
 from .. import spice
 from ..block import Block
-from ..shapes import Canvas, cut_positions, via_landing
+from ..shapes import TRACK_PITCH, TRACK_W, Canvas, cut_positions, via_landing
 from ..tech import GRID, RES_HIGH_PO, RES_MIN_BODY, RES_SOURCE, rule, snap_up
 from . import params
 from .ring import GuardRing, ring_width
 
 SEG_GAP = 500            # nm between segments: res.poly.2 (210) with room for li/m1 heads
-LANE_PITCH = rule("via.1a") + 2 * rule("m2.4") + rule("m2.2")
 
 
 def _check_width(w_um) -> int:
@@ -140,9 +139,9 @@ def _build(name: str, w: int, body: int, n: int, res: list[str], about: str) -> 
 
     # series chains on met2 lanes: one lane a resistor in each head row
     def lane_y(head: tuple[int, int], k: int) -> int:
-        return head[0] + 400 + k * LANE_PITCH
+        return head[0] + 400 + k * TRACK_PITCH
 
-    half_t = (rule("via.1a") + 2 * rule("m2.4")) // 2
+    half_t = TRACK_W // 2
     lines, units = [], []
     ports = []
     for k, rname in enumerate(res):
