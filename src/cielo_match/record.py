@@ -12,7 +12,7 @@ import json
 import math
 from pathlib import Path
 
-from .tech import GRID
+from .tech import DBU_UM, GRID
 
 SCHEMA = 1
 GATE_DIRS = ("vertical", "horizontal")
@@ -115,6 +115,11 @@ def read(path: str | Path) -> dict:
     except json.JSONDecodeError as e:
         raise RecordError(f"{p}: not JSON ({e.msg} at line {e.lineno})") from None
     return validate(rec)
+
+
+def header(cell: str) -> dict:
+    """The keys every record opens with."""
+    return {"schema": SCHEMA, "cell": cell, "dbu_um": DBU_UM, "grid_um": GRID / 1000}
 
 
 def dumps(rec: dict) -> str:

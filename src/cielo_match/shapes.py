@@ -7,7 +7,7 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from .tech import GRID, LABELS, LAYERS, rule
+from .tech import DBU_UM, GRID, LABELS, LAYERS, rule
 
 
 class Canvas:
@@ -42,6 +42,13 @@ class Canvas:
         ld = LABELS[metal]
         li = self.layout.layer(ld[0], ld[1])
         self.cell.shapes(li).insert(db.Text(text, db.Trans(db.Point(x, y))))
+
+
+def new_canvas(name: str) -> Canvas:
+    """A fresh layout in 1 nm database units holding one top cell."""
+    layout = db.Layout()
+    layout.dbu = DBU_UM
+    return Canvas(layout, layout.create_cell(name))
 
 
 def cut_positions(lo: int, hi: int, size: int, space: int, enc: int) -> list[int]:

@@ -58,11 +58,11 @@ import klayout.db as db
 from .. import record as recordmod
 from .. import spice
 from ..block import Block
-from ..shapes import Canvas, cut_positions
+from ..shapes import Canvas, cut_positions, new_canvas
 from ..tech import GRID, MIM, rule
 from . import params
 from .mirror import cc_order
-from .ring import GuardRing, ring_width
+from .ring import RING_CLEAR, GuardRing, ring_width
 
 KIND = MIM["cap_mim_m3_1"]
 PATTERNS = ("cc",)
@@ -74,21 +74,20 @@ V3, V3S = rule("via3.1"), rule("via3.2")
 PLATE = rule("capm.3")                                    # met3 beyond the capm
 VIA2_CAPM = rule("capm.8-via2.4") + rule("via2.4")        # drawn via2 to capm (Magic's capm.8)
 CAPM_M3 = max(rule("capm.11"), rule("capm.11.magic"))     # capm to unrelated met3
-TRACK_W = V2 + 2 * rule("via2.5")                         # met2 track: a via2 and via2.5 each side
-TAB = PLATE + TRACK_W // 2 + V2 // 2 + rule("m3.4")       # tab's reach beyond the capm edge
-CUT_MID = PLATE + TRACK_W // 2                            # cut row centre beyond the capm edge
+PLATE_TRACK_W = V2 + 2 * rule("via2.5")                   # bottom-plate met2 track: a via2 and via2.5 each side
+TAB = PLATE + PLATE_TRACK_W // 2 + V2 // 2 + rule("m3.4")       # tab's reach beyond the capm edge
+CUT_MID = PLATE + PLATE_TRACK_W // 2                            # cut row centre beyond the capm edge
 CUT_ENC = max(rule("via3.5"), rule("via2.5"))             # cut row end to the tab's end
 GAP_X = max(CAPM_M3 + PLATE, rule("capm.2b") + 2 * PLATE, rule("capm.2a"),
             2 * rule("m4.5ab") + rule("m4.1"))            # capm to capm across a strap gap
 GAP_Y = max(TAB + CAPM_M3, rule("capm.2b") + 2 * PLATE,
-            2 * (PLATE + TRACK_W) + rule("m2.2"))         # capm to capm across a track gap
+            2 * (PLATE + PLATE_TRACK_W) + rule("m2.2"))         # capm to capm across a track gap
 STRAP_W = GAP_X - 2 * rule("m4.5ab")                      # met4 strap, m4.5ab to the unit covers
 PAD = 2 * V3 + V3S + 2 * rule("via3.5")                   # met3 pin pad and bus width: 2 x 2 via3
-RING_CLEAR = max(rule("m1.2"), rule("difftap.3")) + 10 * GRID   # as primitives/group.py
 
 assert CUT_MID - V2 // 2 >= VIA2_CAPM, "via2 too near the capm (capm.8)"
 assert CUT_MID - V3 // 2 >= rule("capm.5"), "via3 on a tab too near the capm (capm.5)"
-assert PLATE + TRACK_W - (CUT_MID + V2 // 2) >= rule("via2.5"), "m2 enclosure of via2"
+assert PLATE + PLATE_TRACK_W - (CUT_MID + V2 // 2) >= rule("via2.5"), "m2 enclosure of via2"
 assert TAB - (CUT_MID + V3 // 2) >= rule("m4.3"), "m4 enclosure of via3 on a tab"
 assert PAD * PAD >= rule("m3.6") and PAD * PAD >= rule("m4.4a")
 
@@ -103,7 +102,7 @@ def check_inputs(units, pattern, side_um, name) -> tuple[int, int, str]:
     side = params.length_nm("side_um", side_um, KIND.side_min, KIND.side_max,
                             f"wmin/lmin of {KIND.source}", f"wmax/lmax of {KIND.source}")
     if name is not None:
-        params.cell_name(name)
+        params.check_name(name)
     return n, side, pattern
 
 
@@ -141,8 +140,7 @@ def _array(cv: Canvas, layer: str, size: int, space: int, enc: int, box) -> None
 def CapArray(units: int, pattern: str = "cc", side_um: float = 5.0,
              name: str | None = None) -> Block:
     n, s, pattern = check_inputs(units, pattern, side_um, name)
-    f = lambda v: f"{v:g}".replace(".", "p")
-    name = params.cell_name(name if name is not None else f"caparray_{n}_s{f(side_um)}")
+    name = params.cell_name(name, "caparray", n, ("s", side_um))
     n_rows, n_cols = array_shape(n)
     grid = cc_order([n, n], max_row_units=n_cols)
     assert len(grid) == n_rows and all(len(r) == n_cols and None not in r for r in grid), \
@@ -150,10 +148,7 @@ def CapArray(units: int, pattern: str = "cc", side_um: float = 5.0,
     px, py = s + GAP_X, s + GAP_Y
     R, C = n_rows + 2, n_cols + 2                 # with the dummy ring
 
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name)
-    cv = Canvas(layout, cell)
+    cv = new_canvas(name)
 
     def dev_at(i: int, j: int) -> str:
         """A, B or dummy at row i (bottom up), column j, both counted with the ring."""
@@ -167,8 +162,8 @@ def CapArray(units: int, pattern: str = "cc", side_um: float = 5.0,
     def below_net(i: int) -> str:                 # row i's track below it; the one above is the other
         return "BA" if i % 2 else "BB"
 
-    x_left = -(PLATE + TRACK_W)                   # outer end of the left dummies' met2
-    x_right = (C - 1) * px + s + PLATE + TRACK_W
+    x_left = -(PLATE + PLATE_TRACK_W)                   # outer end of the left dummies' met2
+    x_right = (C - 1) * px + s + PLATE + PLATE_TRACK_W
     y_top = (R - 1) * py + s                      # top of the top dummy row's capm
     m2_clear = rule("m2.2")
     ba_bus = (x_left - m2_clear - PAD, x_left - m2_clear)
@@ -225,7 +220,7 @@ def CapArray(units: int, pattern: str = "cc", side_um: float = 5.0,
                         cv.box("via", c - h1, mid - h1, c + h1, mid + h1)
                     else:
                         cv.box("via", mid - h1, c - h1, mid + h1, c + h1)
-                pad_lo, pad_hi = (mid - TRACK_W // 2, mid + TRACK_W // 2)
+                pad_lo, pad_hi = (mid - PLATE_TRACK_W // 2, mid + PLATE_TRACK_W // 2)
                 e1, e1d = rule("via.4a"), rule("via.5a")
                 a1, a2 = ps[0] + V2 // 2 - h1 - e1d, ps[-1] + V2 // 2 + h1 + e1d
                 if along_x:
@@ -249,8 +244,8 @@ def CapArray(units: int, pattern: str = "cc", side_um: float = 5.0,
                 # bottom plate: via2 down onto its net's track
                 _cuts(cv, "via2", V2, V2S, lo, hi, mid, True)
                 net = "B" + dev
-                yt = (y0 - PLATE - TRACK_W, y0 - PLATE) if side == "down" else \
-                    (y1 + PLATE, y1 + PLATE + TRACK_W)
+                yt = (y0 - PLATE - PLATE_TRACK_W, y0 - PLATE) if side == "down" else \
+                    (y1 + PLATE, y1 + PLATE + PLATE_TRACK_W)
                 if yt not in tracks[net]:
                     tracks[net].append(yt)
             units_rec.append({"id": f"u{i}_{j}", "device": dev,
@@ -301,7 +296,7 @@ def CapArray(units: int, pattern: str = "cc", side_um: float = 5.0,
     pattern_rows = ["".join(dev_at(i, j)[0] if dev_at(i, j) != "dummy" else "d"
                             for j in range(C)) for i in range(R)]
     record = {
-        "schema": recordmod.SCHEMA, "cell": name, "dbu_um": 0.001, "grid_um": GRID / 1000,
+        **recordmod.header(name),
         "groups": [{
             "name": "g0", "kind": "caparray", "style": pattern,
             "devices": {"A": {"top": "TA", "bottom": "BA"}, "B": {"top": "TB", "bottom": "BB"}},
@@ -315,4 +310,4 @@ def CapArray(units: int, pattern: str = "cc", side_um: float = 5.0,
         "units": units_rec,
         "ports": ports,
     }
-    return Block(name, layout, cell, ports, subckt, record)
+    return Block(name, cv.layout, cv.cell, ports, subckt, record)

@@ -45,10 +45,8 @@ def CascodeStack(branches=(1, 1), mirror: Unit = Unit(), cascode: Unit = Unit(),
         raise ValueError(f"cascode.device={cascode.device!r}: the cascode and the mirror device "
                          f"({mirror.device}) must be of one polarity")
     m, counts, grid = placed(ratios, units_per_ratio, "branches")
-    name = params.cell_name(name if name is not None else
-                            f"casc_{cascode.device}_over_{mirror.device}_" +
-                            "_".join(str(r) for r in ratios))
-    body = "VSS" if km.polarity == "n" else "VDD"
+    name = params.cell_name(name, "casc", cascode.device, "over", mirror.device, *ratios)
+    body = params.rail(km)
     n = len(ratios)
     mdev = [Dev(f"M{k}", f"X{k}", "GM", "S") for k in range(1, n + 1)]
     cdev = [Dev(f"C{k}", f"D{k}", "GC", f"X{k}") for k in range(1, n + 1)]

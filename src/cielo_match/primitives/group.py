@@ -30,9 +30,9 @@ from .. import spice
 from ..block import Block
 from ..devices import (Row, draw_npc, draw_row, m1_col_half, profile, region_x, row_length,
                        strap_li_pad, strap_span)
-from ..shapes import LANDING_H, TRACK_PITCH, TRACK_W, Canvas, via_landing
+from ..shapes import LANDING_H, TRACK_PITCH, TRACK_W, Canvas, new_canvas, via_landing
 from ..tech import GRID, MosKind, rule, snap_up
-from .ring import GuardRing, ring_width
+from .ring import RING_CLEAR, GuardRing, ring_width
 
 SD_TRACK0 = 300                                       # first s/d track centre below the diffusion
 SEG_GAP = snap_up(rule("difftap.3") + 3 * GRID)       # diffusion break between segments
@@ -117,10 +117,7 @@ def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dumm
     half = m1_col_half()
     half_land = LANDING_H // 2
 
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name)
-    cv = Canvas(layout, cell)
+    cv = new_canvas(name)
 
     # segments of every active row, laid out left to right from x = 0
     row_segs: list[list[_Seg]] = []
@@ -233,7 +230,7 @@ def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dumm
     # ring: clear of every drawn shape by the tap rules and the m1 rule
     m1_left = min([col_left] + [x - TRACK_W // 2 for (sd, _n), x in spine_x.items() if sd == "left"])
     m1_right = max([col_right] + [x + TRACK_W // 2 for (sd, _n), x in spine_x.items() if sd == "right"])
-    clear = max(rule("m1.2"), rule("difftap.3")) + 10 * GRID
+    clear = RING_CLEAR
     ix1 = (min(m1_left - clear, -rule("difftap.3")) // GRID) * GRID
     ix2 = snap_up(max(m1_right + clear, width + rule("difftap.3")))
     lo_abs = min(y + min(lo for lo, _ in p[2].values()) for p, y in zip(plan, ys))
@@ -356,7 +353,7 @@ def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dumm
         lines.append(spice.mos_line(f"XDUM{k}", s, body, s, body, r.kind, r.w, r.l, 1))
     subckt = spice.subckt(name, ports, lines, about)
     record = {
-        "schema": recordmod.SCHEMA, "cell": name, "dbu_um": 0.001, "grid_um": GRID / 1000,
+        **recordmod.header(name),
         "groups": [{
             "name": "g0", "kind": group_kind, "style": style,
             "devices": {d.name: {"gate": d.gate, "drain": d.drain, "source": d.source,
@@ -367,4 +364,4 @@ def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dumm
         "fingers": fingers,
         "ports": ports,
     }
-    return Block(name, layout, cell, ports, subckt, record)
+    return Block(name, cv.layout, cv.cell, ports, subckt, record)

@@ -149,11 +149,9 @@ def MirrorArray(ratios=(1, 2, 4), unit: Unit = Unit(), units_per_ratio: int | No
     ratios = check_ratios(ratios)
     kind, w, l = params.mos_size(unit.device, unit.w_um, unit.l_um)
     m, counts, grid = placed(ratios, units_per_ratio, "ratios")
-    f = lambda v: f"{v:g}".replace(".", "p")
-    name = params.cell_name(name if name is not None else
-                            f"mirror_{unit.device}_w{f(unit.w_um)}_l{f(unit.l_um)}_"
-                            + "_".join(str(r) for r in ratios))
-    body = "VSS" if kind.polarity == "n" else "VDD"
+    name = params.cell_name(name, "mirror", unit.device, ("w", unit.w_um), ("l", unit.l_um),
+                            *ratios)
+    body = params.rail(kind)
     devs = [Dev("REF", "DREF", "G", "S")] + [Dev(f"OUT{k}", f"D{k}", "G", "S")
                                             for k in range(1, len(counts))]
     rows = [RowSpec(kind, w, l, (tuple(None if k is None else devs[k].name for k in row),))

@@ -11,9 +11,8 @@ def Mos(device: str = "nfet_01v8", w_um: float = 2.0, l_um: float = 1.0, units: 
     kind, w, l = params.mos_size(device, w_um, l_um)
     units = params.count("units", units, 1, params.MAX_UNITS, even=False,
                          why="one unit is two fingers")
-    f = lambda v: f"{v:g}".replace(".", "p")
-    name = params.cell_name(name if name is not None else f"mos_{device}_w{f(w_um)}_l{f(l_um)}_u{units}")
-    body = "VSS" if kind.polarity == "n" else "VDD"
+    name = params.cell_name(name, "mos", device, ("w", w_um), ("l", l_um), ("u", units))
+    body = params.rail(kind)
     return build_group(name, [RowSpec(kind, w, l, (("M",) * units,))], [Dev("M", "D", "G", "S")],
                        body, dummy_rows=False, style="single", group_kind="mos",
                        ports=["D", "G", "S", body],

@@ -47,11 +47,6 @@ def interdigitated_rows(units: int) -> list[str]:
     return [half + half[::-1]] * n_rows
 
 
-def default_name(dev: str, style: str, w_um: float, l_um: float, units: int) -> str:
-    f = lambda v: f"{v:g}".replace(".", "p")
-    return f"pair_{style}_{dev}_w{f(w_um)}_l{f(l_um)}_u{units}"
-
-
 def DiffPair(device: str = "nfet_01v8", w_um: float = 2.0, l_um: float = 1.0, units: int = 4,
              style: str = "cc2d", name: str | None = None) -> Block:
     """Draw a matched pair; every size is checked before anything is drawn."""
@@ -61,8 +56,8 @@ def DiffPair(device: str = "nfet_01v8", w_um: float = 2.0, l_um: float = 1.0, un
     kind, w, l = params.mos_size(device, w_um, l_um)
     units = params.count("units", units, 2, params.MAX_UNITS, even=True,
                          why=f"{style} places the units of each device in mirror-image pairs")
-    name = params.cell_name(name if name is not None else default_name(device, style, w_um, l_um, units))
-    body = "VSS" if kind.polarity == "n" else "VDD"
+    name = params.cell_name(name, "pair", style, device, ("w", w_um), ("l", l_um), ("u", units))
+    body = params.rail(kind)
     devs = [Dev("A", "DA", "GA", "S"), Dev("B", "DB", "GB", "S")]
     ports = ["DA", "DB", "GA", "GB", "S", body]
     patterns = cc2d_rows(units) if style == "cc2d" else interdigitated_rows(units)

@@ -1,7 +1,4 @@
-"""Checks of a primitive's sizes, made before anything is drawn.
-
-Each failure raises ValueError naming the parameter, the value and the rule it breaks.
-"""
+"""Size checks and cell names of the primitives."""
 from __future__ import annotations
 
 import math
@@ -53,8 +50,23 @@ def count(param: str, value, lo: int, hi: int, even: bool, why: str) -> int:
     return value
 
 
-def cell_name(name: str) -> str:
+def check_name(name: str) -> str:
     if not isinstance(name, str) or not NAME_RE.match(name):
         raise ValueError(f"name={name!r}: a cell name is a letter or _ then up to 63 letters, "
                          f"digits or _")
     return name
+
+
+def cell_name(name: str | None, *parts) -> str:
+    """The given name, checked, or one made of the parts: words as they are, (key, value)
+    sizes as key and value with p for the decimal point (pair_cc2d_w0p42)."""
+    if name is not None:
+        return check_name(name)
+    words = [f"{p[0]}{p[1]:g}".replace(".", "p") if isinstance(p, tuple) else str(p)
+             for p in parts]
+    return check_name("_".join(words))
+
+
+def rail(kind: MosKind) -> str:
+    """Body net of a device's group: VSS under n devices, VDD in the n-well of p devices."""
+    return "VSS" if kind.polarity == "n" else "VDD"

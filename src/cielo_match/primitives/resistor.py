@@ -22,7 +22,7 @@ import klayout.db as db
 from .. import record as recordmod
 from .. import spice
 from ..block import Block
-from ..shapes import TRACK_PITCH, TRACK_W, Canvas, cut_positions, via_landing
+from ..shapes import TRACK_PITCH, TRACK_W, Canvas, cut_positions, new_canvas, via_landing
 from ..tech import GRID, RES_HIGH_PO, RES_MIN_BODY, RES_SOURCE, rule, snap_up
 from . import params
 from .ring import GuardRing, ring_width
@@ -94,10 +94,7 @@ def _order(names: list[str], n: int) -> list[str]:
 
 def _build(name: str, w: int, body: int, n: int, res: list[str], about: str) -> Block:
     kind = RES_HIGH_PO[w]
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name)
-    cv = Canvas(layout, cell)
+    cv = new_canvas(name)
     order = ["dummy"] + _order(res, n) + ["dummy"]
     pitch = w + SEG_GAP
     h = _head_len()
@@ -189,14 +186,14 @@ def _build(name: str, w: int, body: int, n: int, res: list[str], about: str) -> 
                       "l_um": (body + 2 * e) / 1000})
     ports = sorted(ports) + ["VSS"]
     subckt = spice.subckt(name, ports, lines, about)
-    rec = {"schema": recordmod.SCHEMA, "cell": name, "dbu_um": 0.001, "grid_um": GRID / 1000,
+    rec = {**recordmod.header(name),
            "groups": [{"name": "g0", "kind": "resistor", "style": "interleaved" if len(res) > 1
                        else "single", "model": kind.name,
                        "devices": {rn: {"r0": f"{rn}1", "r1": f"{rn}2", "body": "VSS"}
                                    for rn in res},
                        "ring": ring.record(), "segments_per_resistor": n}],
            "fingers": [], "units": units, "ports": ports}
-    return Block(name, layout, cell, ports, subckt, rec)
+    return Block(name, cv.layout, cv.cell, ports, subckt, rec)
 
 
 def _sizes(w_um, l_um, segments) -> tuple[int, int, int]:
@@ -212,8 +209,7 @@ def HighPoResistor(w_um: float = 1.41, l_um: float = 5.0, segments: int = 1,
                    name: str | None = None) -> Block:
     """One res_high_po resistor of `segments` segments of body length l_um in series."""
     w, body, n = _sizes(w_um, l_um, segments)
-    f = lambda v: f"{v:g}".replace(".", "p")
-    name = params.cell_name(name if name is not None else f"res_w{f(w_um)}_l{f(l_um)}_s{n}")
+    name = params.cell_name(name, "res", ("w", w_um), ("l", l_um), ("s", n))
     return _build(name, w, body, n, ["R"],
                   f"res_high_po, {n} segment(s) of w={w_um:g} um, body l={l_um:g} um, in series")
 
@@ -222,8 +218,7 @@ def ResistorPair(w_um: float = 0.35, l_um: float = 24.0, segments: int = 20,
                  name: str | None = None) -> Block:
     """Two matched res_high_po resistors A and B, `segments` segments each, interleaved."""
     w, body, n = _sizes(w_um, l_um, segments)
-    f = lambda v: f"{v:g}".replace(".", "p")
-    name = params.cell_name(name if name is not None else f"respair_w{f(w_um)}_l{f(l_um)}_s{n}")
+    name = params.cell_name(name, "respair", ("w", w_um), ("l", l_um), ("s", n))
     return _build(name, w, body, n, ["A", "B"],
                   f"matched res_high_po pair, {n} segments each of w={w_um:g} um, body "
                   f"l={l_um:g} um, interleaved")

@@ -12,9 +12,12 @@ import klayout.db as db
 
 from ..devices import tap_strip_contacts
 from ..shapes import Canvas
-from ..tech import rule
+from ..tech import GRID, rule
 
 KINDS = ("ptap", "ntap")
+# hole edge to the group's metal and diffusion: m1.2 or difftap.3, whichever is larger, plus
+# 50 nm so a shape on the grid next to the hole never lands on the limit
+RING_CLEAR = max(rule("m1.2"), rule("difftap.3")) + 10 * GRID
 
 
 def ring_width() -> int:
