@@ -1,5 +1,5 @@
 * cm_mirror_n (ratios 1:2:4, units 1:2:4): output current ratio errors at equal drain voltage
-* The reference is diode-connected and fed IREF = 10 uA (IBIAS of architecture §1); each
+* The reference is diode-connected and fed IREF = 10 uA (fdota's bias current); each
 * output's drain is held at the reference's VGS by an ideal VCVS, so every device sees one VDS.
 * ratio_err_pct_k = 100 * (I_k / (ratio_k * IREF) - 1), ratio_k = 2 and 4 (the cell's units).
 Xm g d1 d2 g 0 0 cm_mirror_n

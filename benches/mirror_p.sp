@@ -1,5 +1,5 @@
 * cm_mirror_p (ratios 1:1:3, units 2:2:6): output current ratio errors at equal drain voltage
-* The reference is diode-connected and draws IREF = 10 uA (IBIAS of architecture §1); each
+* The reference is diode-connected and draws IREF = 10 uA (fdota's bias current); each
 * output's drain is held at the reference's gate voltage by an ideal VCVS (one VSD for all).
 * ratio_err_pct_k = 100 * (I_k / (ratio_k * IREF) - 1), ratio_k = 1 and 3.
 Xm g d1 d2 g vdd vdd cm_mirror_p

@@ -1,8 +1,8 @@
 * cm_pair_n: dVGS of the cc2d nfet_01v8 pair at equal drain current
-* Each device diode-connected and fed 10 uA (IBIAS of architecture §1), source and body at 0.
+* Each device diode-connected and fed 10 uA (fdota's bias current), source and body at 0.
 * dvgs_mv = VGS(A) - VGS(B): mismatch only, so its mean over samples is the layout's systematic part.
 * dvgs_pelgrom_mv: the Pelgrom estimate AVT/sqrt(W*L) for one device of 16 um x 1 um, with
-* AVT = 4.7 mV*um (the kit's sw_mm_vth0 of nfet_01v8 times sqrt(2), architecture §10).
+* AVT = 4.7 mV*um (the kit's sw_mm_vth0 of nfet_01v8 times sqrt(2)).
 Xp ga gb ga gb 0 0 cm_pair_n
 Ia vdd ga 10u
 Ib vdd gb 10u

@@ -1,7 +1,7 @@
 * cm_pair_p: dVSG of the cc2d pfet_01v8 pair at equal drain current
-* Each device diode-connected and drawing 10 uA (IBIAS of architecture §1), source and n-well at VDD.
+* Each device diode-connected and drawing 10 uA (fdota's bias current), source and n-well at VDD.
 * dvgs_mv = VSG(A) - VSG(B); dvgs_pelgrom_mv: AVT/sqrt(W*L) for one device of 16 um x 1 um,
-* AVT = 8.3 mV*um (the kit's sw_mm_vth0 of pfet_01v8 times sqrt(2), architecture §10).
+* AVT = 8.3 mV*um (the kit's sw_mm_vth0 of pfet_01v8 times sqrt(2)).
 Xp ga gb ga gb vdd vdd cm_pair_p
 Ia ga 0 10u
 Ib gb 0 10u

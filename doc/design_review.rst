@@ -1,170 +1,205 @@
-===================================================
-Design review: cases from the second review
-===================================================
+=============
+Review table
+=============
 
-Four cases from the second review of the design plan (architecture.md), each run as the
-shortest simulation that shows it. fdota is not built (no netlist, layout or bench), so each run
-shows the physics on one device of the kit or on an ideal-element sketch, and the verdict gives
-the rule that the part must carry when it is built.
+Each row is one finding of the review of fdota's design, DR-1 to DR-13 from the first round
+and R2-1 to R2-10 from the second. It gives the failing case, a severity of high, medium or low
+with its reason, the fix taken and the test or run that covers it in this repository now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 10 26 24
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by now
+   * - DR-1 CM loop cannot be probed
+     - the CMFB loop lies wholly inside fdota, so the cmloop bench has no branch to break and cm_pm cannot run
+     - high, a binding row unmeasurable
+     - the generator also draws fdota_cmx, with the strap from the error amplifier to the first stage open and its ends pinned as CMO and CMI
+     - none yet; comes with the fdota netlist and layout and the cmloop bench (signoff/fdota.toml lists fdota_cmx without layout; pending ``fdota:spec:cm_pm``, ``cielo:fdota:cells``)
+   * - DR-2 device probes on the extracted netlist
+     - ``@m...[vth]`` in the op deck fails on the renumbered extracted devices and voids the run
+     - high, voids supply_current and ocm_error
+     - signoff decks print port quantities and labelled nets only; per-device VDS and Vov go to the sizing report through ``--schematic``
+     - in part: benches/\*.sp print only port voltages and source currents and run on the extracted netlists in ``signoff run signoff/primitives.toml``; fdota's decks none yet
+   * - DR-3 inner nets lose names in fault copies
+     - under a layout fault signoff keeps only labelled nets, so route_long's copy crashes the balance bench
+     - medium, a crash would pass as a catch
+     - label every inner net a bench reads; the layout checker fails on one without a label
+     - ports only (tests/test_groups.py and tests/test_layout.py hold every subcircuit port equal to a GDS label); the rest none yet, comes with the layout checker and route_long (pending ``cielo:checker``, ``cielo:fault:route_long``)
+   * - DR-4 dummy ties against shared diffusion
+     - an end dummy tied wholly to the rail shorts tail or fold, one tied on one side is an extra device
+     - medium, lvs fails or a net shorts
+     - gate on the rail with source and drain on the shared net (listed), or every terminal on the rail behind a break (omitted); doc/guide.md §9
+     - lvs of ``signoff run signoff/primitives.toml`` on the nine MOS sample cells (doc/primitives.md); tests/test_groups.py ``test_subckt_one_line_a_finger`` and ``test_dummies_every_side``; ``pytest -m signoff`` on signoff/sweep.toml; checker cases for wrong ties none yet, come with the layout checker
+   * - DR-5 mismatch only at the typical corner
+     - a sample row without ``corners`` is drawn at one typical corner only
+     - high, offset judged at tt only
+     - every sample row lists its corners
+     - signoff/fdota.limits.toml lists all seven corners on its sample rows; the primitives' offset and mismatch rows list tt, ss_hot and ff_cold; fdota's mc bench none yet
+   * - DR-6 input cannot sit at the output common mode
+     - with wire feedback the inputs sit at 0.9 V and an nfet_01v8 pair leaves 0.15 to 0.17 V under its tail against 0.45 V for 3 Vov
+     - high, the block cannot bias
+     - an input common-mode range with nominal 1.3 V; benches shift the common mode; an application bench with drawn parts only
+     - none yet; comes with the fdota benches and the application bench (pending ``cielo:fdota:input_range``, ``cielo:fdota:application``)
+   * - DR-7 Verilog-A view needs a table a clean clone lacks
+     - the .va took its parameters from build/, so ``[[rebuilt]]`` fails on every CI run
+     - medium, CI fails, no row at stake
+     - committed views/fdota.va.json written by ``make va-params`` from a named run
+     - none yet; comes with the views (pending ``cielo:views:va``)
+   * - DR-8 folding branch at ss_hot
+     - folding sources at Vov 250 mV leave the folding node at or below 0.96 V where it must be 0.97 V or more
+     - high, the stack does not fit
+     - folding sources near 150 to 170 mV, matching bought with area
+     - none yet; comes with hand sizing (pending ``cielo:sizing:hand``)
+   * - DR-9 AVT from ``vth`` understates the offset
+     - 100 pairs a size at tt_mm gave σ(ΔVGS)·√WL of 6.6 to 11.7 mV·µm against 4.9 to 9.9 from ``vth``
+     - high, offset is the tightest row
+     - fit AVT from ΔVGS at equal current, at the geometry and current of use; the ``vth`` fit is only a hand check
+     - in part: benches/pair_n.sp and pair_p.sp print the ``vth``-only estimate beside σ(ΔVGS) of 30 samples (doc/primitives.md); the fit none yet (pending ``cielo:sizing:avt``)
+   * - DR-10 phase margin at ff_cold and current
+     - at ff_cold the folding and second-stage poles sit near 3 × GBW (pm about 55°), and 5 × GBW costs 365 to 400 µA
+     - high, pm and supply_current
+     - poles sized at ff_cold with C_eff, bias and CMFB currents capped, current tallied by branch
+     - none yet; comes with hand sizing and the loop and op benches (pending ``cielo:sizing:hand``, ``fdota:spec:pm``, ``fdota:spec:supply_current``)
+   * - DR-11 GBW at ss_hot without margin
+     - 35 MHz at tt falls to 24.5 to 25.2 MHz at ss_hot against 25
+     - medium, misses by up to 2 %
+     - tt target about 40 MHz from the product of corner factors
+     - none yet; comes with hand sizing and the loop bench (pending ``fdota:spec:gbw``)
+   * - DR-12 folding current below the tail current
+     - 12 µA of folding against a 16 µA tail cuts a cascode off while slewing, about 8 V/µs against 20
+     - low, a stretch row
+     - each folding source at least 1.25 × the tail current
+     - none yet; comes with the step bench (pending ``cielo:fdota:slew``)
+   * - DR-13 the OTA layout is more than one piece of work
+     - placement, routing, extraction, every row at seven corners, six faults and ``make mc`` at once
+     - low, schedule only
+     - the work is split into parts, each landing with its own runs
+     - signoff/pending lists every part not built yet
+   * - R2-1 input range without ends
+     - rows held at one VICM while a range is printed; gm1 falls at the low end (Runs, case 1)
+     - medium, gbw at the low end
+     - VICM 1.2 to 1.5 V, nominal 1.3 V; every binding deck runs all three and prints the worst
+     - run ``case1_vicm_ss_cold``; the rows none yet, come with the fdota benches (pending ``cielo:review6:1``)
+   * - R2-2 ideal balun hides the input capacitance
+     - the balun reads pm high against feedback into the real input (Runs, case 2)
+     - medium, pm overstated
+     - one series DC source a side; C2 includes the opposite input's cgg; the probe's hand-check amplifier has an input capacitor
+     - run ``case2_cin``; the benches none yet (pending ``cielo:review6:2``)
+   * - R2-3 input pair too slow for 60°
+     - the planned 150 µm² pair lags tens of degrees at 40 MHz (Runs, case 3)
+     - high, pm
+     - Cc ≥ 9·C_tr at cap low, since the lag is atan(C_tr/Cc) at the unity gain frequency; the Vov window stays the default, and a moderate-inversion pair is taken only where the default misses a row and is then listed as a deviation
+     - runs ``case3_gm_phase`` and ``case3_ladder``; the sizing none yet (pending ``cielo:review6:3``, ``cielo:sizing:hand``)
+   * - R2-4 VCM pin carries DC current
+     - a 200 kΩ reference divider moves the output common mode from a 10 kΩ source (Runs, case 4)
+     - high, ocm_error
+     - divider of at least 2 MΩ at res low (2.35 MΩ drawn) or a buffer; the op bench drives VCM through 10 kΩ; the datasheet prints the pin current and the largest source resistance
+     - run ``case4_vcm_pin``; the bench none yet (pending ``cielo:review6:4``)
+   * - R2-5 phase margin at ff_cold about 55°
+     - Cc = 5·C_tr gives 13.1° of lag at cap low; with the folding node, p3 and the Rz doublet the terms sum to 35°
+     - high, pm
+     - one phase budget of at most 25° at every corner, Cc ≥ 9·C_tr, p3 ≥ 7 × GBW, doublet counted and printed
+     - none yet; comes with hand sizing and the loop bench (pending ``cielo:sizing:hand``, ``fdota:spec:pm``)
+   * - R2-6 second-stage current against step 5 of the sizing
+     - p2 ≥ 5 × GBW with C2 = 1.3 pF needs gm2 ≈ 2.25 mS, about 197 µA a side; the current ranges summed to 295 to 415 µA
+     - medium, 400 µA budget
+     - p2 is cancelled by the Rz zero and gm2 sized from p3 and the doublet; the total printed per corner
+     - none yet (pending ``fdota:spec:supply_current``, ``cielo:sizing:hand``)
+   * - R2-7 NMOS stack under X1 at 85 °C
+     - the mirror's Vov rises 1.24× to 195 mV, so X1 of 0.73 to 0.77 V leaves the cascode below its 0.18 V vdsat at the hot corners
+     - medium, headroom at hot corners
+     - X1 at least 3 Vov + vdsat + 50 mV (about 0.81 V) at ff_hot through M2's size; headroom checked at every corner and VICM
+     - none yet; comes with hand sizing (pending ``cielo:sizing:hand``)
+   * - R2-8 CI time against 60 minutes
+     - three VICM in every binding deck would take about 80 min on a 2-core machine
+     - medium, CI limit
+     - CI at most 60 min on 2 cores and signoff's CPU total at most 90 min; one extracted loop run and one mc sample timed first
+     - none yet; comes with the extracted fdota netlist (no pending row of its own)
+   * - R2-9 VCM pin current at res low
+     - a 2 MΩ divider is 1.70 MΩ at 277 Ω/□ and draws 0.53 µA
+     - low, a few mV of ocm_error
+     - size the divider at res low, print the current per corner
+     - none yet; comes with the op bench (pending ``cielo:review6:4``)
+   * - R2-10 two crossings already in the corner matrix
+     - ss at 0 °C with 1.2 V and ff at 85 °C with 1.5 V are already among the seven corners and three VICM
+     - low, no row at stake
+     - the crossings are passives against transistors at both temperatures and the skewed sf and fs processes
+     - none yet; comes with the crossings report doc/crossings.md (no pending row of its own)
 
 Runs
 ====
 
-All five decks are in ``tests/cases/review6/`` (how to run: its ``README``). They were run on
-2026-12-25 at 10:01 UTC (machine clock), ngspice-45, the kit's combined models
-(``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt|ss``, with the kit's ``spinit``
-copied as ``.spiceinit``), from the repository root with::
+The five decks are in ``tests/cases/review6/``. They ran on 2026-12-25 with ngspice-45 and the
+kit's combined models, from the repository root, with::
 
   ls tests/cases/review6/*.sp | xargs -P 2 -I{} sh -c 'n=$(basename {} .sp); d=build/review6/$n; mkdir -p $d && cp $PDK_ROOT/sky130A/libs.tech/combined/spinit $d/.spiceinit && cd $d && ngspice -b ../../../{} > out.txt 2>&1'
 
-Each figure below names its run: the deck's name, whose output is ``build/review6/<deck>/out.txt``
-(not committed). The planned input device throughout is the one the sizing rules give
-(architecture §10, §11.3; Rules of thumb, GBW to layout matching §2.1, §2.4): gm1 = 2π·40 MHz·0.4 pF
-= 100 µS, 150 µm² at W/L = 2.5, that is W = 19.4 µm, L = 7.75 µm; at tt it needs 8.8 µA and
-Vov = 159 mV for gm = 100 µS (run ``case3_gm_phase``).
+Each output is ``build/review6/<deck>/out.txt`` (not committed). The input device is the hand
+sizing's first estimate, 150 µm² at W/L = 2.5 (W = 19.4 µm, L = 7.75 µm), biased for
+gm1 = 100 µS.
 
-Case 1: the input common-mode range has no ends
-===============================================
+**Case 1**, ``case1_vicm_ss_cold.sp`` (ss, 0 °C, the pair on an nfet_01v8 tail mirror of
+W = 10 µm, L = 2 µm and 17.6 µA, drains at 1.3 V).
 
-**Case.** The plan (§1, §11.2) specifies the rows over an input common-mode range with nominal
-1.3 V but gives no ends and no criterion; every bench runs at one VICM. A range taken from tail
-saturation would print a lower end where the rows already fail.
+=======================================  ===================
+figure                                   value
+=======================================  ===================
+VGS of an input device at VICM 1.3 V     0.822 V
+tail Vov, vdsat, VDS at VICM 1.3 V       153 mV, 145 mV, 0.478 V
+gm1 at VICM 1.3 V                        104.6 µS
+VICM where tail VDS = 3 Vov              1.279 V
+VICM where tail VDS = vdsat              0.888 V
+gm1 2 % down / 5 % down                  1.000 V / 0.897 V
+tail current at 1.0 V / 0.9 V            −3.2 % / −7.9 %
+gm1 at 1.8 V                             +1.6 %
+=======================================  ===================
 
-**Run.** ``case1_vicm_ss_cold.sp``, ss, 0 °C: the planned pair (drains held at 1.3 V, the folding
-node of §11.2) on an nfet_01v8 tail mirror (W = 10 µm, L = 2 µm, 17.6 µA), VICM swept 0.8 to 1.8 V.
-Printed:
+**Case 2**, ``case2_cin.sp`` (tt, 27 °C, an ideal two-stage Miller half-loop with gm1 100.5 µS,
+C1 0.2 pF, Cc 0.4 pF, CL 1 pF, gm2 2.136 mS, Rz = 1/gm2).
 
-- at VICM = 1.3 V: VGS of an input device 0.822 V (VSB 0.478 V, vth 0.680 V; the case's 0.85 V),
-  tail Vov 153 mV, tail vdsat 145 mV, tail VDS 0.478 V, gm1 104.6 µS;
-- the tail's VDS reaches 3 Vov (the plan's rule, §2.4 of Rules of thumb, GBW to layout matching)
-  at VICM = 1.279 V and its vdsat at VICM = 0.888 V;
-- against 1.3 V: at VICM = 1.0 V tail current −3.2 %, gm1 −2.0 %; at 0.9 V −7.9 % and −4.8 %;
-  gm1 is 2 % down at VICM = 1.000 V and 5 % down at 0.897 V;
-- upward, gm1 rises 1.6 % by 1.8 V and the input device stays saturated (VDS 0.40 V, vdsat 0.15 V).
+==========================================  =======  ======
+feedback                                    gbw MHz  pm °
+==========================================  =======  ======
+ideal balun                                 38.07    79.5
+series DC source into the kit device        37.07    72.9
+ideal 0.85 pF                               37.00    72.5
+==========================================  =======  ======
 
-Since gbw ∝ gm1, a gbw of 25.0 MHz at 1.3 V reads about 24.5 MHz at 1.0 V (scaled by gm1 from this
-run; no gbw was simulated). The case holds, with one correction: at 1.0 V the tail is not yet at
-the edge of triode (VDS 0.23 V against vdsat 0.145 V); its current has already fallen through its
-finite output resistance.
+The device's input capacitance at VICM 1.3 V is 800 fF, which raises C_eff from 1.70 to
+2.90 pF and lowers gm2/C_eff from 5.00 to 2.93 × GBW.
 
-**Not simulated.** No fdota, no gbw or other row; only ss_cold; the upper end (set by the folding
-node and the low-VT corners, ff) was not run.
-
-**Verdict: not built yet.** ``signoff/pending`` already lists ``cielo:fdota:input_range`` (not
-specified, not measured), without a criterion. Rule for the part: VICM min and max are numbers,
-with 1.3 V between them, written in §1 and in ``benches/conditions.spice``; the range is defined
-as where every binding row holds at every corner, never by a device's saturation; the op, loop,
-cmloop and mc benches run at both ends as well as at 1.3 V. That adds about 42 single runs and
-420 mc runs to the 254 of §17, so the CPU budget there must be redone with it.
-
-Case 2: the ideal balun hides the OTA's input capacitance
-=========================================================
-
-**Case.** The benches close unity feedback through an ideal balun built from controlled sources
-(§12), so each output sees only its 1 pF; in real unity feedback each output also drives one
-input device. C_eff of §11.3 then rises and the second-stage pole falls.
-
-**Run.** ``case2_cin.sp``, tt, 27 °C: the planned input device's input capacitance, and one half of
-the loop as an ideal two-stage Miller sketch (gm1 100.5 µS, C1 0.2 pF, Cc 0.4 pF, CL 1 pF,
-gm2 2.136 mS for gm2/C_eff = 5 × GBW at C_eff 1.7 pF, Rz = 1/gm2) fed back (a) through an ideal
-balun, (b) through a series DC source into the kit device, (c) into an ideal 0.85 pF. Printed:
-
-- input capacitance of the device at VICM 1.3 V: cin = 800 fF (the case: 0.85 pF);
-- loop (a) balun: gbw 38.07 MHz, pm 79.5°; (b) series source into the device: gbw 37.07 MHz,
-  pm 72.9°; (c) ideal 0.85 pF: gbw 37.00 MHz, pm 72.5°;
-- hand, in the same run: C_eff 1.70 pF → 2.90 pF, gm2/C_eff from 5.00 to 2.93 × GBW.
-
-The balun bench overstates the phase margin by 6.6° in this sketch (the case's hand figure, 8°,
-is the difference atan(1/2.93) − atan(1/5) = 7.5°). The case holds.
-
-**Not simulated.** No fdota, no Tian probe; the sketch has one non-dominant pole only; tt only.
-
-**Verdict: not built yet.** No bench exists (``benches/`` holds only the primitives' decks). Rule
-for the benches: the op, loop, cmloop, step and swing benches close unity feedback with one series
-DC source per side (outp → inn, outn → inp, value VICM − VCM), so each output drives the DUT's own
-input; no controlled source stands between an output and an input in a loop that the rows read.
-The loop probe's hand-check amplifier (§12) gets an input capacitor, and ``sizing/hand.py`` takes
-C2 = CL + the input device's cgg at the op.
-
-Case 3: the input pair's channel delay at GBW
-=============================================
-
-**Case.** The sizing rules give a 150 µm² pair at Vov ≥ 150 mV, L near 8 µm, whose drain current
-lags its gate by about (4/15)·Cox·W·L/gm1 = 3.3 ns: 40° at 40 MHz.
-
-**Kit model, read.** Every nfet_01v8 bin in ``continuous/models_fet.spice`` of the kit's combined
-models sets ``trnqsmod = 0`` and ``acnqsmod = 0`` (quasi-static), with ``capmod = 2`` and
-``xpart = 0`` (40/60 charge partition). A quasi-static 40/60 model still carries the first-order lag
-as the transcapacitance cdg, so an AC run of the kit's device does show most of it; the runs show
-how much.
-
-**Runs.** ``case3_gm_phase.sp``, tt, 27 °C, each device biased to gm = 100 µS (source 0.45 V, drain
-1.3 V, both AC grounds), phase of y21 = id/vg:
+**Case 3**, ``case3_gm_phase.sp`` (tt, 27 °C, each device at gm = 100 µS, source 0.45 V, drain
+1.3 V). τ is −tan(phase)/ω at 40 MHz, overlap included. The kit's nfet_01v8 models are
+quasi-static (trnqsmod = 0, acnqsmod = 0).
 
 ==========================  ======  =========  ======  ====  =============  =============
 device                      Id µA   gm/Id 1/V  cdg fF  τ ns  y21 at 40 MHz  y21 at 20 MHz
 ==========================  ======  =========  ======  ====  =============  =============
-a: W 19.4, L 7.75 (plan)    8.82    11.3       −275    2.80  −35.1°         −19.4°
-b: W 150, L 1 (case's fix)  3.96    25.3       −164    2.01  −26.8°         −14.2°
-c: W 75, L 2                4.21    23.7       −208    2.26  −29.6°         −15.9°
+W 19.4, L 7.75              8.82    11.3       −275    2.80  −35.1°         −19.4°
+W 150, L 1                  3.96    25.3       −164    2.01  −26.8°         −14.2°
+W 75, L 2                   4.21    23.7       −208    2.26  −29.6°         −15.9°
 ==========================  ======  =========  ======  ====  =============  =============
 
-τ is −tan(phase)/ω at 40 MHz, overlap included; for device a the hand figure is 3.34 ns (Cox
-8.32 fF/µm² from the model's toxe), the intrinsic part abs(cdg)/gm 2.75 ns. For device b the overlap
-part is 0.37 ns of 2.01 ns: it grows with W.
+``case3_ladder.sp`` (tt, 27 °C) draws the first device as N series segments on one gate, the
+chain standing for the distributed channel. Segments of 0.97 µm fall in a shorter-L model bin,
+so the ladder is a sketch.
 
-``case3_ladder.sp``, tt, 27 °C: device a as N series segments of L/N on one gate, each stack
-biased to gm = 100 µS; the chain of quasi-static segments is the distributed channel:
+=====  =============  =========  ==============================
+N      y21 at 40 MHz  τ ns       abs(y21) at 40 MHz over 10 MHz
+=====  =============  =========  ==============================
+1      −35.1°         2.80       1.20
+2      −40.0°         3.34       0.97
+4      −41.2°         3.49       0.92
+8      −43.0°         3.71       0.89
+=====  =============  =========  ==============================
 
-=====  ================  ====================  ==============================
-N      y21 at 40 MHz     τ at 40 MHz, ns       abs(y21) at 40 MHz over 10 MHz
-=====  ================  ====================  ==============================
-1      −35.1°            2.80                  1.20
-2      −40.0°            3.34                  0.97
-4      −41.2°            3.49                  0.92
-8      −43.0°            3.71                  0.89
-=====  ================  ====================  ==============================
-
-So the case holds: the planned pair lags 35° at 40 MHz in the kit's own model and 40 to 43° in the
-ladder. Any simulation on the kit's models (sign-off included) shows the first 35° and misses the
-remaining 5 to 8°, and shows abs(y21) rising with frequency where the distributed channel falls,
-so it overstates gbw as well as pm. The case's fix helps only in part: at L = 1 µm and the same
-area the kit still gives 26.8° at 40 MHz, because the area (set by offset) keeps cdg large and the
-overlap grows with W. A non-dominant pole at 5 × GBW costs 11° (Rules of thumb, GBW to layout
-matching §3.2); this lag alone is 2.4 to 3.1 times that (26.8° and 35.1°).
-
-**Not simulated.** tt only; no ladder of devices b and c (segments of L/8 would be below the kit's
-minimum L); no loop with the lag in it; no offset run of the other geometries. The ladder's
-segments of 0.97 µm fall in a shorter-L model bin and each inner node adds one overlap pair
-(about 2 × 4.75 fF), so its 5 to 8° is a sketch, not a figure to sign with.
-
-**Verdict: still open (and listed).** The sizing code is not built, but no rule yet reconciles the
-offset area (150 µm²), gm1 = 2π·GBW·Cc and a 60° margin: the case's fix is not enough by this run.
-Rule for ``sizing/hand.py``: the input pair's lag τ1 (kit op: abs(cdg) plus overlap, over gm1, plus a
-distributed-channel allowance from a ladder run) counts as a non-dominant pole 1/(2π·τ1) in the
-phase budget at every corner; the pair is exempt from the 150 mV Vov floor; area, L, gm1 and Cc are
-sized together, and the pm row's margin covers the part no kit simulation shows.
-
-Case 4: the VCM pin carries DC current
-======================================
-
-**Case.** §11.2 shifts VCM into the error amplifier's range with a res_high_po divider fed from
-the pin, so the pin sinks or sources DC current; a reference with source resistance then moves
-the output common mode, and the op bench, driven by an ideal source, cannot see it.
-
-**Run.** ``case4_vcm_pin.sp``: ideal elements only (Ohm's law; no kit device, so no corner),
-dividers of 200 kΩ to VDD on the reference (pin → node → VDD) and on the sense side (outputs held
-1.0 V apart), ideal error amplifier of gain 1e5; (a) divider on the pin as planned, (b) the same
-behind a unity buffer. Printed: pin current 4.50 µA with a stiff source; ocm_error (against the
-0.9 V source) of (a) 4.5 mV at 1 kΩ, 20.6 mV at 4.7 kΩ, 42.8 mV at 10 kΩ (the case: 43 mV),
-300 mV at 100 kΩ; of (b) −0.018 mV at every source resistance (the error amplifier's finite gain);
-the largest source resistance that spends the whole ±20 mV row on this is 4.44 kΩ.
-
-**Not simulated.** No error amplifier, no kit resistor, no corner; the divider value is the
-case's, not a design's.
-
-**Verdict: not built yet.** The CMFB is not built; the plan as written would make the pin a load.
-Rule for the CMFB and the op bench: the reference divider hangs behind a buffer inside the block,
-or the datasheet prints the pin's DC current and the largest source resistance; either way the op
-bench drives VCM through a series source resistance (10 kΩ, the case's figure) and ocm_error is
-taken against the source's value.
+**Case 4**, ``case4_vcm_pin.sp`` (ideal elements, 200 kΩ dividers, error amplifier gain 1e5,
+outputs 1.0 V apart). The pin draws 4.50 µA from a stiff source. ocm_error against the 0.9 V
+source is 4.5 mV at 1 kΩ, 20.6 mV at 4.7 kΩ, 42.8 mV at 10 kΩ and 300 mV at 100 kΩ with the
+divider on the pin, and −0.018 mV at every source resistance behind a unity buffer. The
+largest source resistance that spends the whole ±20 mV row on the pin is 4.44 kΩ.

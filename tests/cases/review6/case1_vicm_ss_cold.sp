@@ -1,7 +1,7 @@
-* review6 case 1: input common-mode range at ss_cold (ss, 0 C).  The planned input pair (case3_gm_phase.sp device a:
+* review6 case 1: input common-mode range at ss_cold (ss, 0 C).  The hand-sized input pair (case3_gm_phase.sp device a:
 * 150 um^2 at W/L = 2.5, W = 19.4 um, L = 7.75 um) on an nfet_01v8 tail mirror (W = 10 um, L = 2 um, 1:1 from a
 * 17.6 uA diode, 2 x 8.8 uA: the pair current for gm1 = 100 uS at tt, case3_gm_phase.sp); drains held at 1.3 V
-* (folding node, architecture sec. 11.2).  VICM is swept; printed: tail current, tail VDS against its vdsat and
+* (the folding node's first estimate).  VICM is swept; printed: tail current, tail VDS against its vdsat and
 * 3 Vov (Rules of thumb, GBW to layout matching, sec. 2.4), VGS and gm of one input device.  gbw scales with gm1.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp 0
@@ -18,7 +18,7 @@ Vicm vicm 0 1.3
 set noaskquit
 save all @m.xtail.msky130_fd_pr__nfet_01v8[vdsat] @m.xtail.msky130_fd_pr__nfet_01v8[vth]
 + @m.xinp.msky130_fd_pr__nfet_01v8[gm] @m.xinp.msky130_fd_pr__nfet_01v8[vth] @m.xinp.msky130_fd_pr__nfet_01v8[vdsat]
-* reference point: VICM = 1.3 V (architecture sec. 1, nominal)
+* reference point: VICM = 1.3 V, the nominal input common mode
 op
 let itail_ref = -(i(vfp)+i(vfn))
 let gm_ref = @m.xinp.msky130_fd_pr__nfet_01v8[gm]
@@ -44,7 +44,7 @@ foreach vi 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25 1.30 1.50 1.70 1.80
   let vdsat_in = @m.xinp.msky130_fd_pr__nfet_01v8[vdsat]
   echo "vicm = $vi  itail_ua = $&itail_ua  vds_tail = $&vds_tail  vdsat_tail = $&vdsat_t  gm1_us = $&gm1_us  itail_rel = $&itail_rel  gm1_rel = $&gm1_rel  vds_in = $&vds_in  vdsat_in = $&vdsat_in"
 end
-* where the tail leaves 3 Vov (lower end by the plan's rule) and where gm1 has fallen 2 % and 5 %
+* where the tail leaves 3 Vov (lower end by the 3 Vov rule) and where gm1 has fallen 2 % and 5 %
 dc vicm 0.8 1.8 1m
 let gmr = @m.xinp.msky130_fd_pr__nfet_01v8[gm]/$gm_ref_v
 let vds_over_3vov = v(tail)/(3*$vov_tail_v*1e-3)

@@ -1,11 +1,11 @@
 * review6 case 2: does the feedback load the outputs with the OTA's own input?  tt, 27 C.
-* One half of the differential loop as an ideal two-stage Miller sketch (architecture sec. 11.3 values):
+* One half of the differential loop as an ideal two-stage Miller sketch (fdota's first hand estimates):
 * gm1 = 2*pi*40 MHz*0.4 pF = 100.5 uS, C1 = 0.2 pF, Cc = 0.4 pF, CL = 1 pF, gm2 = 2.136 mS puts gm2/C_eff at
 * 5 x GBW for C_eff = C2 + C1 + C1*C2/Cc = 1.7 pF, Rz = 1/gm2 (Rules of thumb, GBW to layout matching, sec. 3.2).
 * The loop is broken at gm1's control (an ideal VCCS draws nothing), so v(out)/v(in) is the loop gain at
 * unity feedback; the input it feeds back to is the kit's input device of case3_gm_phase.sp (device a,
 * 150 um^2, W = 19.4 um, L = 7.75 um, 8.8 uA, gate at VICM = 1.3 V, tail and folding node AC grounds).
-*   a: feedback through an ideal balun (VCVS with CM shift): the output sees only CL (bench as planned, sec. 12)
+*   a: feedback through an ideal balun (VCVS with CM shift): the output sees only CL (the bench first drafted)
 *   b: feedback through a series DC source per side (the case's fix): the output drives the device's gate
 *   c: CL + 0.85 pF ideal capacitor (the case's hand figure)
 *   d: the device alone, gate driven by an AC source: its input capacitance

@@ -1,8 +1,8 @@
 * review6 case 3: phase of the input device's transadmittance y21 = id/vg at gm = 100 uS, tt 27 C.
-* gm1 = 2*pi*40 MHz*0.4 pF = 100 uS (Rules of thumb, GBW to layout matching, sec. 2.1; architecture sec. 11.3).
+* gm1 = 2*pi*40 MHz*0.4 pF = 100 uS (Rules of thumb, GBW to layout matching, sec. 2.1; fdota's first GBW and Cc estimate).
 * Device a: the case's sizing, 150 um^2 at W/L = 2.5 (W = 19.4 um, L = 7.75 um).
 * Device b: the case's fix, same area at L = 1 um (W = 150 um).  Device c: same area at L = 2 um (W = 75 um).
-* Source at 0.45 V (tail with 3 Vov under it; architecture sec. 11.2), body at 0, drain held at 1.3 V (folding
+* Source at 0.45 V (tail with 3 Vov at Vov 150 mV under it), body at 0, drain held at 1.3 V (folding
 * node): drain and source are AC grounds, so -i(vd)/vg is y21 of the device alone, overlap capacitance included.
 * Kit nfet_01v8 models are quasi-static (trnqsmod = 0, acnqsmod = 0, capmod = 2, xpart = 0: 40/60 charge partition,
 * continuous/models_fet.spice); the op's cdg is the intrinsic quasi-static transcapacitance (overlap excluded);

@@ -1,10 +1,10 @@
 * review6 case 4: DC current of the VCM pin and what a source resistance does to ocm_error (ideal-element sketch;
-* Ohm's law, no kit device, so no process corner applies; 27 C).  CMFB as architecture sec. 11.2 plans it:
+* Ohm's law, no kit device, so no process corner applies; 27 C).  CMFB as first drafted:
 * reference divider VCM pin -> nref -> VDD and sense divider outputs -> nsns -> VDD, equal ratios (200 kOhm
 * total each, the case's figure), an ideal error amplifier (gain 1e5) setting the output common mode ocm.
 * Outputs held 1.0 V apart (the ocm_error row of signoff/fdota.limits.toml).  ocm_error = ocm - 0.9 V (VCM source).
 * i_pin_ua: DC current out of the VCM pin into the reference source.
-*   a: divider fed from the pin (plan as written)       b: divider fed through a unity buffer (the case's fix)
+*   a: divider fed from the pin (as first drafted)      b: divider fed through a unity buffer (the case's fix)
 Vdd vdd 0 1.8
 * a
 Vvcma srca 0 0.9
@@ -42,7 +42,7 @@ foreach rs 1 1k 4.7k 10k 47k 100k
   let ocm_error_mv_b = (v(ocmb) - 0.9)*1000
   echo "rs = $rs  i_pin_ua_a = $&i_pin_ua_a  ocm_error_mv_a = $&ocm_error_mv_a  i_pin_ua_b = $&i_pin_ua_b  ocm_error_mv_b = $&ocm_error_mv_b"
 end
-* largest source resistance that keeps |ocm_error| <= 20 mV with the whole row budget spent on it (plan a)
+* largest source resistance that keeps |ocm_error| <= 20 mV with the whole row budget spent on it (divider a)
 alter rsrca = 1
 op
 let rs_max_kohm = 20e-3/i(vvcma)/1e3

@@ -1,10 +1,11 @@
 # cielo-match
 
 A Python library on `klayout.db` that draws matched SKY130 (sky130A) structures from its own
-layer map — common-centroid and interdigitated pairs, ratioed common-centroid mirrors, cascode
-stacks, MIM capacitor arrays, res_high_po resistors and guard rings — and, in later steps,
-`fdota`, a fully differential folded-cascode OTA drawn with it (not built yet: see
-`signoff/pending`). docs/primitives.md reports what is drawn and what the sign-off printed.
+layer map. It draws common-centroid and interdigitated pairs, ratioed common-centroid mirrors,
+cascode stacks, MIM capacitor arrays, res_high_po resistors and guard rings. `fdota`, a fully
+differential folded-cascode OTA drawn with it, comes in later steps and is listed in
+`signoff/pending` until it is built. doc/guide.md tells you how to draw and sign off each
+primitive, and doc/primitives.md reports the sample cells and what the sign-off printed.
 
 ## On a fresh machine
 
@@ -12,7 +13,7 @@ stacks, MIM capacitor arrays, res_high_po resistors and guard rings — and, in 
     make test     # the tests: pytest, signoff of both configurations, the pending list
 
 Both make a Python environment in `.venv` from `pyproject.toml` on first use (klayout, numpy,
-pytest from PyPI). `make bench` prints drawing time and peak memory of the cc2d pair.
+pytest from PyPI). `make bench` prints drawing time and peak memory of the cc2d pair and the mirror array.
 
 ## Tools the project needs
 
@@ -36,8 +37,9 @@ pytest from PyPI). `make bench` prints drawing time and peak memory of the cc2d 
     cielo-match gds caparray --units 8 --side-um 5 --out DIR
 
 Each writes `NAME.gds`, `NAME.place.json` (placement record) and `NAME.spice` (subcircuit).
-A unit is two fingers (source, gate, drain, gate, source). Sizes are checked before drawing:
-a bad value prints the parameter, the value and the rule, and nothing is written.
+A unit is two fingers (source, gate, drain, gate, source). Sizes are checked before drawing,
+and a bad value prints the parameter, the value and the rule and writes nothing. doc/guide.md
+§2 and §3 give every parameter and its limit.
 
 ## Layout of the repository
 
@@ -46,9 +48,9 @@ a bad value prints the parameter, the value and the rule, and nothing is written
     benches/           ngspice decks of the primitives' sample cells
     signoff/           primitives.toml, sweep.toml (drc/lvs of sweep cells, run by the tests),
                        fdota.toml, fdota.limits.toml (locked copy), pending
-    tests/             pytest; tests/cases/ inputs written here, tests/fixtures/ from elsewhere
-    docs/              review table, primitives report
-    doc/               design_review.rst: cases of the second review of the plan
+    tests/             pytest; tests/cases/ holds inputs written for the tests
+    doc/               guide.md (user guide), primitives.md (sample cells and their runs),
+                       design_review.rst (review findings and what covers each)
     benchmarks/        `make bench`
 
 The specification is `signoff/fdota.limits.toml`, an equal copy of the locked file; refresh

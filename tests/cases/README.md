@@ -14,4 +14,17 @@ Inputs written for the tests (cielo-match's own, not from elsewhere).
   chosen for the test); test_caparray.py runs benches/caparray.sp on it with ngspice.
 - mim_probe/make_probe.py: the probe of signoff's lvs on shorted MIM dummies and the sample
   cell cm_caparray (writes build/mim/ and build/mim/probe.toml); what it showed is in
-  src/cielo_match/primitives/caparray.py's docstring.
+  doc/guide.md §9.
+- lvs_forms/make_forms.py: the probe of signoff's lvs on four subcircuit forms of a lone
+  nfet_01v8 of two fingers (writes build/lvsform/ and build/lvsform/lvsform.toml); what it
+  showed is in doc/guide.md §12.
+- review6/: the five ngspice decks of cases 1 to 4 in doc/design_review.rst's runs, with the
+  command that runs them in review6/README.
+- digest/digest.json is a geometry digest of each sample cell of the Makefile's SAMPLES,
+  written by digest/make_digest.py. For each layer of the flattened cell it keeps the count of
+  shapes, the area of the merged shapes in nm², the bounding box in nm and the sums of the
+  shapes' box edges (so a shape moved inside the layer's outline still shows), and for each
+  label of the top cell its text, layer and position. tests/test_digest.py draws the cells again
+  and names the cell, the layer and the field of any difference, so you notice a moved shape
+  without a signoff run. When you change a layout on purpose, run `make digest` and commit the
+  new digest.json with your change.

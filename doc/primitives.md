@@ -7,38 +7,9 @@ at commit 3531702 with cells from `make cells`, verdict `SIGNOFF PASS primitives
 
 ## What is drawn
 
-- **Unit**: two fingers, source-gate-drain-gate-source; the drain in the middle, so each unit has
-  one finger with current towards +x and one towards −x (architecture §5, unit finger).
-- **Segment**: units of devices that share one source net, on one diffusion, between two end
-  dummies whose gate is on the rail and whose source and drain sit on the segment's source
-  (DR-4: LVS keeps them, the subcircuit lists them). A row is one or more segments with
-  diffusion breaks between them.
-- **Group**: rows stacked with met2 source/drain tracks below each row and met2 gate tracks and
-  the rail track above it; met1 spines join a net's tracks across rows; a dummy row above and
-  below with every terminal on the rail (LVS drops them, the subcircuit omits them); a closed
-  guard ring (ptap in psdm, net VSS, for n devices; ntap in nsdm inside an n-well, net VDD, for p
-  devices). Pins are labels on the met2 tracks and on the ring's met1.
-- **DiffPair cc2d**: rows ABBA… over the complement BAAB…, at most 16 units a row.
-- **DiffPair interdigitated**: one row ABAB…BABA that reads the same from both ends (two equal
-  rows above 16 units a device).
-- **MirrorArray**: reference and outputs in a computed common-centroid array (cells handed out in
-  point-symmetric pairs from the centre; an odd device on the centre unit); ratios exact in units;
-  1:1:3 is drawn as 2:2:6 units (`units_per_ratio` 2, recorded).
-- **CascodeStack**: mirror rows in the same order as MirrorArray; above each, the cascode row in
-  the same column order, one segment a run of one branch, since branch sources differ.
-- **pfet_01v8_lvt**: any row of it carries lvtn 0.18 µm around its gates (Magic's LVTN
-  generation); minimum L 0.35 µm (poly.1b, the model's bins).
-- **HighPoResistor / ResistorPair**: res_high_po segments of a model width (0.35, 0.69, 1.41,
-  2.85, 5.73 µm: the kit's five subcircuits) in series, each with a 2.16 µm contact head at both
-  ends (licon.1c + li.5) carrying the kit's 0.19 × 2.0 µm slot contacts; POLYRES 0.08 µm into each
-  head, so the subcircuit's l is the body plus 0.16 µm, as Magic extracts it. A pair interleaves
-  its segments A B … B A (an even count reads the same from both ends); a dummy segment at both
-  ends with both heads on VSS (LVS drops it); series jumpers and pins on met2 lanes, one lane a
-  resistor, across the heads; a ptap ring.
-- **CapArray**: two MIM capacitors (cap_mim_m3_1) of N square units each in the common-centroid
-  order of MirrorArray, a ring of dummy units (both plates on VSS; LVS drops them), a ptap ring;
-  top plates through via3 to met4 straps and down to met3 pins, bottom plates through a via2 tab
-  to met2 tracks; pins TA, TB on met3, BA, BB on met2. Side 2 to 30 µm (the kit's device table).
+doc/guide.md describes each primitive, its sizes and limits (§3), the MOS unit, segment and
+group (§4), the resistors (§7), the MIM array (§8), the dummies and their ties (§9) and the
+subcircuit form (§12). This report gives the sample cells and what their runs printed.
 
 ## Sample cells (signoff/primitives.toml): drc, lvs and pex all pass
 
@@ -53,17 +24,16 @@ at commit 3531702 with cells from `make cells`, verdict `SIGNOFF PASS primitives
 | cm_mirror_p | pfet_01v8 mirror 1:1:3 (2:2:6 units), same unit | 357.61 | 76.30 |
 | cm_casc_n | nfet_01v8 l 0.5 µm cascodes over nfet_01v8 l 1 µm, 2 branches of 2 units | 263.95 | 35.91 |
 | cm_casc_p | pfet_01v8_lvt l 0.5 µm cascodes over pfet_01v8 l 1 µm, 2 branches of 2 units | 267.53 | 69.77 |
-
 | cm_respair | res_high_po pair, 20 segments of 0.35 × 24 µm each (about 500 kΩ) | 1184.6 | 49.29 |
 | cm_rz | res_high_po, one segment of 1.41 × 5 µm (about 1.5 kΩ, fdota's Rz) | 97.93 | 3.15 |
-| cm_caparray | cap_mim_m3_1, 2 × 8 units of 5 × 5 µm (about 0.43 pF each, the Cc of architecture §11.3) | 1892.8 | 143.1 |
+| cm_caparray | cap_mim_m3_1, 2 × 8 units of 5 × 5 µm (about 0.43 pF each, near the 0.4 pF of fdota's first Miller capacitor estimate) | 1892.8 | 143.1 |
 
 Area and wiring capacitance are signoff's `CELL.area_um2` and `CELL.wiring_fF`; the two cascode
 cells' figures are of a later run at commit 6fe987d (rows at one pitch), which left every row's
 figure as it was; the resistor cells' and rows' of a run at commit a22487d, and the MIM cell's and rows' of a run
 at commit 13c1519. The resistor cells
-and the MIM cell keep `parasitics = "c"` (architecture §18: Magic's resistance extraction can fail on cells
-without MOS), so their wiring has no resistance in these runs.
+and the MIM cell keep `parasitics = "c"`, because Magic's resistance extraction can fail on
+cells without MOS, so their wiring has no resistance in these runs.
 
 Rz's width: the head is a fixed 345.8 Ω·µm / (weff + 0.156 µm) whatever the length
 (models_resistors.spice), with its own corner (±12.5 %) and mismatch (6.3 %/√w). At 0.35 µm a
@@ -101,11 +71,11 @@ schematic gives 0.00001 % (`signoff sim signoff/primitives.toml casc_n --schemat
 the wiring is what differs, and no run here has yet split which part of it.
 
 Pelgrom, next to the σ: the pair decks print the kit's vth-only estimate AVT/√(WL) with
-AVT = sw_mm_vth0·√2 (4.7 mV·µm nfet, 8.3 mV·µm pfet, architecture §10): 1.175 mV and 2.075 mV
-for 16 µm × 1 µm. The simulated σ(ΔVGS) is 1.21× (nfet) and 1.16× (pfet) of it, that is
-σ·√(WL) = 5.7 mV·µm (nfet) and 9.6 mV·µm (pfet) at 10 µA: the excess of the ΔVGS coefficient over
-the vth one that the design review reported (DR-9), at this one geometry and current. This is
-no AVT fit (pending `cielo:sizing:avt`).
+AVT = sw_mm_vth0·√2 (4.7 mV·µm nfet, 8.3 mV·µm pfet, read from the kit's models): 1.175 mV
+and 2.075 mV for 16 µm × 1 µm. The simulated σ(ΔVGS) is 1.21× (nfet) and 1.16× (pfet) of it,
+that is σ·√(WL) = 5.7 mV·µm (nfet) and 9.6 mV·µm (pfet) at 10 µA. ΔVGS also carries the kit's
+voff mismatch, which the vth-only estimate leaves out. This run shows the excess at one geometry
+and current only. This is no AVT fit (pending `cielo:sizing:avt`).
 
 The resistor values are compared once with the hand calculation from the kit's model at tt
 (tests/test_resistor.py runs benches/respair.sp and benches/rz.sp on the schematic with the
@@ -119,20 +89,13 @@ three TA straps to two TB straps; not traced further). tests/test_caparray.py co
 bench on the schematic with the kit's models at tt with the hand value (within 3 %), and on a
 stand-in with known capacitors (either one larger, ±0.099 % and ±0.101 %, a missing unit).
 A probe (tests/cases/mim_probe/make_probe.py) showed that signoff's lvs drops MIMs whose plates
-are shorted, on both sides, and tells a swapped top and bottom plate apart.
+are shorted, on both sides, and tells a swapped top and bottom plate apart (doc/guide.md §9).
 
 ## Subcircuit form
 
-One line a finger (`w` the finger width, `nf=1`), never `m`; src/cielo_match/spice.py gives the
-reasons. Two runs decided it:
-- lvs, a probe (tests/cases/lvs_forms/make_forms.py, `signoff run build/lvsform/lvsform.toml
-  --only lvs`, 2026-12-25): two drawn fingers of 2 µm matched `w=4 nf=2`, two lines `w=2 nf=1`
-  and `w=2 m=2`, and failed `w=2 nf=2`;
-- corners: with one line of total width a device, the 1:2:4 mirror's schematic read ratio errors
-  of +0.67 % and +1.01 % at ss_hot and −0.80 % and −1.20 % at ff_cold, and 0 at tt (`signoff sim
-  signoff/primitives.toml mirror_n --schematic`, 2026-12-25): the kit scales each instance's
-  corner shift of vth with its width. One line a finger gives 0 at every corner, as the
-  extracted netlist (one device a gate) does.
+Every device is written one line a finger, never with `m`. doc/guide.md §12 gives the reasons
+and the two runs that decided it, the lvs probe of tests/cases/lvs_forms/make_forms.py and
+the mirror's corner run.
 
 ## Benchmark (`make bench`, commit 3fd5e4c)
 
@@ -146,11 +109,15 @@ reasons. Two runs decided it:
 | | 32 | 136 | 0.076 | 0.3 | 92.6 |
 | | 128 | 340 | 0.177 | 0.8 | 92.6 |
 
-Budget (architecture §17): all sample cells ≤ 30 s; 256 units ≤ 2 s is the aim, met in that run.
+The budget is 30 s for all sample cells on one core, and the aim for 256 units is 2 s, which
+that run met.
 
 ## Not done here
 
-No layout checker (architecture §7) runs on these cells yet; the tests compare the record with
+No layout checker (`cielo-match check`, pending `cielo:checker`) runs on these cells yet; the tests compare the record with
 the GDS's gates and labels, and the passives' records with their GDS's POLYRES and capm shapes.
-Only the sweep cells of signoff/sweep.toml go through signoff's drc
-and lvs; the other sweep sizes are drawn and compared with their records only.
+Only the sweep cells of signoff/sweep.toml and six MIM arrays go through signoff's drc and
+lvs. The MIM arrays of 2 units of 2 µm, 6 of 3.5 µm, 10 of 2.005 µm, 8 of 5 µm, 2 of 30 µm and
+14 of 4 µm a capacitor passed both (tests/test_caparray.py::test_caparray_drc_lvs,
+`signoff run build/mimsweep/mimsweep.toml --only drc,lvs`, signoff 1.6c). The other sweep sizes
+are drawn and compared with their records only.

@@ -1,0 +1,415 @@
+# cielo-match user guide
+
+cielo-match draws matched SKY130 (sky130A) structures with `klayout.db` from its own layer map.
+Each primitive gives you a GDS cell, its SPICE subcircuit and a placement record, and every
+size is checked against the kit before anything is drawn. doc/primitives.md reports the sample
+cells and what their sign-off runs printed, and doc/design_review.rst lists the review findings
+with the test or run that covers each.
+
+## 1. What you can draw
+
+| primitive | Python | command | what you get |
+|---|---|---|---|
+| matched pair | `DiffPair(device, w_um, l_um, units, style, name)` | `gds pair` | devices A and B with one source net, 2-D common centroid (`cc2d`) or one-row `interdigitated` |
+| lone device | `Mos(device, w_um, l_um, units, name)` | `gds mos` | one device M of two-finger units in one row |
+| ratioed mirror | `MirrorArray(ratios, Unit(device, w_um, l_um), units_per_ratio, name)` | `gds mirror` | a reference and up to seven outputs in a computed common-centroid array |
+| cascode stack | `CascodeStack(branches, mirror_unit, cascode_unit, units_per_ratio, name)` | `gds cascode` | matched branches of a cascode device over a mirror device |
+| resistor | `HighPoResistor(w_um, l_um, segments, name)` | `gds res` | one res_high_po resistor of segments in series |
+| resistor pair | `ResistorPair(w_um, l_um, segments, name)` | `gds respair` | two matched res_high_po resistors, segments interleaved |
+| MIM pair | `CapArray(units, pattern, side_um, name)` | `gds caparray` | two matched cap_mim_m3_1 capacitors in common centroid |
+
+Every primitive sits in a closed guard ring. A p-tap ring on VSS surrounds n devices,
+resistors and MIM capacitors, and an n-tap ring on VDD inside an n-well surrounds p devices.
+The MOS primitives are in `cielo_match.primitives`, the passives in
+`cielo_match.primitives.resistor` and `cielo_match.primitives.caparray`.
+
+## 2. Drawing a cell
+
+Each command writes three files into the folder you give with `--out`.
+
+| command | example |
+|---|---|
+| `cielo-match gds pair` | `--device nfet_01v8 --w-um 2 --l-um 1 --units 4 [--style cc2d\|interdigitated]` |
+| `cielo-match gds mos` | `--device pfet_01v8 --w-um 2 --l-um 0.5 --units 1` |
+| `cielo-match gds mirror` | `--ratios 1,2,4 --device nfet_01v8 --w-um 2 --l-um 1 [--units-per-ratio 1\|2]` |
+| `cielo-match gds cascode` | `--branches 1,1 --mirror-device pfet_01v8 --mirror-w-um 2 --mirror-l-um 1 --cascode-device pfet_01v8_lvt --cascode-w-um 2 --cascode-l-um 0.5` |
+| `cielo-match gds res` | `--w-um 1.41 --l-um 5 [--segments 1]` |
+| `cielo-match gds respair` | `--w-um 0.35 --l-um 24 --segments 20` |
+| `cielo-match gds caparray` | `--units 8 --side-um 5 [--pattern cc]` |
+
+Every command also takes `--name` (the cell name) and `--out` (the folder). Without `--name`
+the cell is named from its sizes, for example `pair_cc2d_nfet_01v8_w2_l1_u4`.
+
+| file | holds |
+|---|---|
+| `NAME.gds` | the cell, one top cell, database unit 1 nm |
+| `NAME.spice` | the subcircuit (§12) |
+| `NAME.place.json` | the placement record (§11) |
+
+On success the command prints one line with the cell name, the finger or unit count, the size
+in µm, the ports and the GDS path. A bad size prints `cielo-match: error:` with the parameter,
+the value and the rule it breaks, exits with status 2 and writes nothing. Each file is first
+written under a temporary name and renamed when it is complete, so a failure never leaves a
+half-written file.
+
+From Python you call the primitive and write its block.
+
+```python
+from cielo_match.primitives import DiffPair
+blk = DiffPair("nfet_01v8", 2, 1, 4, style="cc2d", name="inpair")
+blk.write("build/mine")          # inpair.gds, inpair.spice, inpair.place.json
+print(blk.ports)                 # ['DA', 'DB', 'GA', 'GB', 'S', 'VSS']
+```
+
+A bad size raises `ValueError` with the same message as the command line.
+
+## 3. Sizes and their limits
+
+Lengths are in µm and must be whole nanometres on the 5 nm grid (rule x.1b). Every limit below
+is checked before drawing.
+
+| parameter | primitives | accepted | rule or model bin behind the limit |
+|---|---|---|---|
+| `device` | pair, mos, mirror, cascode | nfet_01v8, pfet_01v8, pfet_01v8_lvt | the devices the library draws |
+| `w_um` (finger width) | pair, mos, mirror, cascode | 0.42 to 100 | diff/tap.2 and the model bins' wmin 0.42 µm; 100 µm is the library's own cap |
+| `l_um` (gate length) | nfet_01v8, pfet_01v8 | 0.15 to 20 | lmin and lmax of the model bins in libs.tech/combined/continuous/models_fet.spice |
+| `l_um` | pfet_01v8_lvt | 0.35 to 20 | the model bins' lmin 0.35 µm and poly.1b |
+| `units` | pair `cc2d` | 2 to 1024, even | each device's units are placed in mirror-image pairs; 1024 is the library's cap |
+| `units` | pair `interdigitated` | 2 to 32, even; a multiple of 4 above 16 | one row up to 16 units a device, two equal rows up to 32, each row reading the same from both ends |
+| `units` | mos | 1 to 1024 | one unit is two fingers |
+| `ratios` | mirror | 2 to 8 entries, each 1 to 16 | a reference and at least one output; the array's limits |
+| `branches` | cascode | as `ratios` | as `ratios` |
+| `units_per_ratio` | mirror, cascode | 1 or 2 (default: the smaller that leaves at most one odd unit count) | common centroid puts an odd device on the array's centre unit, so at most one device may have an odd count |
+| mirror and cascode device | cascode | one polarity | the two rows share one well and ring |
+| `w_um` | res, respair | 0.35, 0.69, 1.41, 2.85, 5.73 | the five res_high_po model widths in libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice |
+| `l_um` (body a segment) | res, respair | 0.5 to 200 | the kit's device table lmin 0.5 µm (libs.tech/magic/sky130A.tcl); 200 µm is the library's cap |
+| `segments` | res, respair | 1 to 64 | the library's cap |
+| `units` | caparray | 2 to 32, even | A's and B's units are placed in point-symmetric pairs |
+| `side_um` | caparray | 2 to 30 | wmin/lmin and wmax/lmax of cap_mim_m3_1 in the kit's device table (libs.tech/magic/sky130A.tcl) |
+| `pattern` | caparray | `cc` | common centroid only |
+| `name` | all | a letter or `_`, then up to 63 letters, digits or `_` | a GDS and SPICE cell name |
+
+A mirror or cascode array holds at most 16 units a row, and a count that no such array can
+place in common centroid is refused with the ratios named.
+
+The layer map and every rule value live in `src/cielo_match/tech.py`, each with its rule
+name. Layer numbers come from the kit's KLayout deck (libs.tech/klayout/drc/sky130A_mr.drc)
+and its layer map (libs.tech/klayout/tech/sky130A.map). Rule values come from the same deck,
+or from Magic's rules (libs.tech/magic/sky130A.tech) where the deck has none, since signoff's
+drc runs both. tests/test_tech.py reads the deck and the Magic file and compares every value.
+
+## 4. The MOS group
+
+Pairs, lone devices, mirrors and cascode stacks are all drawn as one MOS group.
+
+### Unit
+
+A unit is two fingers, source-gate-drain-gate-source. The drain sits in the middle and the
+source on both sides, so each unit has one finger with current towards +x and one towards −x,
+and every device of a group has as many fingers each way. All gates run vertically.
+
+### Segment
+
+A segment is one diffusion strip whose units share their source diffusion, so every device in
+it has the same source net.
+
+    [S] dummy [S] unit [S] unit ... [S] dummy [S]
+
+Each segment ends in a dummy finger on the shared source diffusion (§9). A row is one or more
+segments with a diffusion break (difftap.3) between them. The gate pitch is L + 0.28 µm
+(2 × licon.11 + licon.1). Each region between gates carries a contact column of licon, li1,
+mcon and met1. A unit's two gates are joined by a poly strap above the row, with one poly
+contact at its centre under npc, and each dummy finger has a strap and contact of its own.
+
+### Group
+
+Inside the ring, from the bottom up, you find
+
+1. a dummy row, its gate strap facing the ring,
+2. each active row, with its source and drain tracks on met2 below it and its gate tracks and
+   rail track on met2 above it,
+3. a dummy row, its gate strap facing the ring.
+
+Tracks are 0.26 µm wide at a 0.40 µm pitch (via.1a with m2.4, then m2.2) and run the ring's full
+width. Every active row takes the same extents, so the rows stand at one pitch and a common
+centroid holds in y as well as in x. A net met in more than one row is joined by a vertical
+met1 spine between the rows' ends and the ring. A pair puts S on both sides, DA and GA on the
+left, DB and GB on the right. The rail track lands on the ring's met1 at both ends. A group of
+pfet_01v8_lvt rows carries lvtn 0.18 µm around its gates (lvtn.4b), and a low-VT row keeps
+0.415 µm of diffusion spacing from a standard row (lvtn.3b). The lone device (`mos`) has no
+dummy rows, only the segment-end dummies.
+
+### Patterns
+
+| primitive | arrangement |
+|---|---|
+| pair `cc2d` | rows "ABBA…" over the complement "BAAB…", at most 16 units a row, more units taking more row pairs. Every column and every row holds as many A as B, so the centroids coincide in x and y, and with a multiple of 4 units a row A maps onto B under a 180° rotation |
+| pair `interdigitated` | one row ABAB…BABA that reads the same from both ends, a one-dimensional common centroid |
+| mirror | R rows of C units. Cells are handed out in point-symmetric pairs from the centre outwards, each to the device with the largest share of its pairs still to place (ties go to the device with fewer units beside the pair, then to the lower index). A device with an odd count takes the centre unit. Left-over cells are dummy units |
+| cascode | the mirror rows in the mirror's order, and above each a cascode row in the same column order. Consecutive units of one branch share their source diffusion Xk, and a diffusion break separates branches |
+
+A ratio of 1:1:3 has two odd counts, so it is drawn as 2:2:6 units and the record carries
+`units_per_ratio` 2.
+
+<!-- to be checked against the code -->
+## 5. Symmetric dummy rows and source feed
+
+The dummy rows above and below a group are centred on the group's vertical axis, as are the
+active rows, so the drawn surroundings of a matched group are mirror-symmetric. The record
+shows it, since every dummy row's mean x equals the active rows' mean x within one grid step.
+
+The source pin of a matched group (pairs, mirror arrays, cascode stacks) is labelled at the
+centre of its met2 track, so the source current enters the group at its axis and reaches both
+halves alike. Feed the source there when you wire the cell.
+
+<!-- to be checked against the code -->
+## 6. Tap strips in large groups
+
+The kit's latch-up rules ask that every n-diffusion lie within 15 µm of a p-tap (LU.2) and every
+p-diffusion within 15 µm of an n-tap (LU.3). Magic's full rules, which signoff's drc runs,
+check both. A large MOS group therefore gets tap strips across the group between rows. A strip
+is tap, implant, licon and li1, of the ring's kind (p-tap on VSS for n devices, n-tap on VDD
+inside the n-well for p devices), and joins the guard ring at both ends. The strips are placed
+symmetrically about the group's centre, and the dummies stay where they are, so the matching
+of §4 holds.
+
+## 7. Resistors
+
+A resistor is n vertical segments of res_high_po in series. A segment is a poly strip of one
+model width, the body under POLYRES with a contact head at each end.
+
+| part | drawn as | rule |
+|---|---|---|
+| head | 2.16 µm of poly with li1, mcon and met1 over it | licon.1c + li.5 |
+| head contacts | slots of 0.19 × 2.0 µm | Magic's CONT slots rule |
+| POLYRES | the body plus 0.08 µm into each head | Magic's POLYRES output |
+| markers | rpm and psdm 0.2 µm around all segments, npc 0.095 µm | Magic's RPM and NPC generation |
+| segment spacing | 0.5 µm | res.poly.2 with room for the heads' li1 and met1 |
+| ring | p-tap on VSS, poly.9 from the resistors | poly.9 |
+
+Segments stand side by side at one pitch, with a dummy segment at both ends whose heads are
+both on VSS. Series jumpers and pins run on met2 lanes across the heads, one lane for each
+resistor, so the jumpers of A and B never cross. A pair with an even segment count interleaves
+them ABAB…BABA, which reads the same from both ends, so both centroids sit on the array's
+centre. With an odd count the order is ABAB…AB and the centroids stand one pitch apart.
+
+The subcircuit's `l` is the POLYRES length, the body plus 0.16 µm, as Magic extracts it. The
+kit's model adds a fixed head resistance at each end whatever the length, so a short narrow
+resistor is mostly head. doc/primitives.md shows how this set Rz's width.
+
+## 8. MIM capacitor array
+
+CapArray draws two capacitors A and B of N square units each (capm over a met3 bottom plate).
+A and B take the cells of an R × C array in the mirror's common-centroid order, so both
+centroids sit on the array's centre. C is the smallest count not below √(2N) that divides 2N,
+so no cell is left over. A ring of dummy units surrounds the array, and a p-tap ring on VSS
+surrounds it all.
+
+| part | drawn as |
+|---|---|
+| top plate | via3 over the capm (capm.4) up to a met4 cover, with a met4 stub to a strap in the gap beside the unit |
+| top plate straps | met4 in the column gaps, alternating TA and TB, so each unit has a strap of its own net on one side. TA straps run up to a met4 bus above the array, TB straps down to one below |
+| top plate pins | each bus drops through via3 to a met3 pad, kept Magic's capm.11 from every capm |
+| bottom plate | a met3 tab beyond the plate, as wide as the capm, with a row of via2 down to a met2 track, via2 0.225 µm from the capm against 0.14 µm of Magic's capm.8 |
+| bottom plate tracks | one below and one above each row, nets alternating by row. BA tracks end on a met2 bus left of the array, BB tracks on one right of it |
+| pitch | s + 1.48 µm across strap gaps, Magic's capm.11 of 1.34 µm to the next plate, which reaches capm.3 beyond its capm. s + 1.83 µm across track gaps, the tab's 0.49 µm reach and then capm.11 |
+
+## 9. Dummies and how LVS treats them
+
+Every dummy is off, with its gate (or both heads, or both plates) on the rail of its well.
+Four ties are drawn, and LVS treats them in two ways.
+
+| tie | where | terminals | LVS | subcircuit |
+|---|---|---|---|---|
+| shared diffusion | both ends of every segment, and dummy units inside a mirror row (mirror arrays and a cascode stack's mirror rows) | gate on the rail, source and drain on the segment's source net | keeps it | listed, `XDUMk S VSS S VSS ...`, one line a finger |
+| rail, MOS | dummy rows above and below a group, and dummy segments of a cascode row | gate, source and drain on the rail | drops it as a shorted device | omitted |
+| rail, resistor | the dummy segment at each end | both heads on VSS | drops it | omitted |
+| rail, MIM | the ring of dummy units | both plates on VSS | drops it | omitted |
+
+Any other tie, one side on the net and the other on the rail, is an extra device that LVS
+keeps and the subcircuit does not list. The shared-diffusion tie keeps a row's edges alike and
+does not short the segment's net to the rail.
+
+Two probes showed how signoff's lvs treats the ties.
+
+| probe | run | result |
+|---|---|---|
+| tests/cases/lvs_forms/make_forms.py, then `signoff run build/lvsform/lvsform.toml --only lvs` | 2026-12-25, signoff 1.6c | a lone nfet_01v8 with its two shared-diffusion dummies listed passed lvs in three subcircuit forms (§12) |
+| tests/cases/mim_probe/make_probe.py, then `signoff run build/mim/probe.toml --only drc,lvs` | signoff 1.6c | one layout of 2 × 2 units of 2 µm with 12 dummy units passed drc and lvs both with and without 12 dummy lines in the subcircuit. Magic extracted all 16 MIMs, and the netlists given to netgen held two merged devices and no dummy on either side, so lvs drops a MIM whose plates are shorted. A third cell with A's plates swapped failed lvs, so lvs tells the plates apart |
+
+The MOS rail dummies and the resistor dummy segments are omitted from the sample cells'
+subcircuits, and those cells pass lvs in the run of signoff/primitives.toml that
+doc/primitives.md reports.
+
+## 10. Pins
+
+Each pin is a text label on the metal it names, in the top cell.
+
+| primitive | ports, in subcircuit order | layers |
+|---|---|---|
+| pair | DA DB GA GB S rail | met2 tracks, the rail on the ring's met1 |
+| mos | D G S rail | met2 tracks, the rail on the ring's met1 |
+| mirror | DREF D1 … Dk G S rail | met2 tracks, the rail on the ring's met1 |
+| cascode | D1 … Dn X1 … Xn GC GM S rail | met2 tracks, the rail on the ring's met1 |
+| res | R1 R2 VSS | met2 lanes at the ring's left and right edges, VSS on the ring's met1 |
+| respair | A1 A2 B1 B2 VSS | as res |
+| caparray | TA BA TB BB VSS | TA and TB on met3 pads, BA and BB on met2 buses, VSS on the ring's met1 |
+
+The rail is VSS for n devices and VDD for p devices. A MOS group labels each port once, on its
+first met2 track at the left end of the ring (the source pin of a matched group is the
+exception of §5). In a mirror the reference's drain DREF is not tied to G inside the cell, so
+you tie it outside for a simple mirror or feed it from a cascode. In a cascode stack Xk, the
+node between the mirror device Mk and the cascode device Ck, is a port because in a folded
+cascode it is the folding node.
+
+| device | drain | gate | source |
+|---|---|---|---|
+| pair A, B | DA, DB | GA, GB | S |
+| mirror REF, OUTk | DREF, Dk | G | S |
+| cascode Mk | Xk | GM | S |
+| cascode Ck | Dk | GC | Xk |
+
+## 11. Placement record
+
+`NAME.place.json` says where every finger and unit is. A checker reads it only to know which
+groups, devices, fingers and units to look for, and takes all geometry from the GDS.
+Coordinates are those of the top cell, in µm.
+
+| key | holds |
+|---|---|
+| `schema` | 1 |
+| `cell` | the cell name |
+| `dbu_um`, `grid_um` | 0.001 and 0.005 |
+| `ports` | the ports in subcircuit order |
+| `groups` | one group, below |
+| `fingers` | every MOS finger, dummies included (empty for passives) |
+| `units` | every resistor segment or MIM unit, dummies included (passives only) |
+
+| group key | holds |
+|---|---|
+| `name` | `g0` |
+| `kind` | `diffpair`, `mos`, `mirror`, `cascode`, `resistor` or `caparray` |
+| `style` | `cc2d`, `interdigitated`, `single`, `cc` or `interleaved` |
+| `devices` | each device's nets: gate, drain, source, body (MOS); r0, r1, body (resistor); top, bottom (MIM) |
+| `ring` | `kind` (ptap, ntap), `net`, `box_um` (outer edge), `hole_um` (inner edge) |
+| `rows` | MOS only, bottom up: `index`, `what` (`active`, `dummy_bottom`, `dummy_top`), `y_um`, `device_type`, and for active rows `segments` (device names, `dummy` for a dummy unit) |
+| `ratios`, `units_per_ratio` | mirror and cascode |
+| `model`, `segments_per_resistor` | resistor |
+| `device_type`, `units_per_device`, `unit_side_um`, `rows_bottom_up` | MIM, with `rows_bottom_up` as strings of A, B and d (dummy) |
+
+| finger key | holds |
+|---|---|
+| `id` | `r<row>f<k>` |
+| `device` | the device name, or `dummy` |
+| `row` | the row's index |
+| `x_um`, `y_um` | the gate's centre |
+| `w_um`, `l_um`, `device_type` | the finger's size and device |
+| `gate_dir` | `vertical` |
+| `current_dir` | `+x` or `-x` from source to drain, `none` for a dummy |
+| `tie` | dummies only, `shared` or `rail` (§9) |
+
+| unit key | holds |
+|---|---|
+| `id`, `device` | `s<k>` (resistor) or `u<row>_<col>` (MIM), and the device or `dummy` |
+| `x_um`, `y_um`, `w_um`, `l_um` | the segment's or unit's centre and size (a segment's `l_um` is its POLYRES length) |
+| `row`, `col`, `tab` | MIM only, with `tab` the side of the bottom plate's tab |
+
+`cielo_match.record.read()` validates a record. A missing key, an unknown kind or device, a
+duplicate id, a non-number or an unknown direction raises `RecordError` naming the place, and
+`Block.write()` validates before it writes, so a bad record is never written.
+
+## 12. Subcircuit
+
+A matched MOS device is written one line a finger, with `w` the finger width and `nf=1`, and
+never with an `m` multiplier.
+
+    XA_1 DA GA S VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+    XDUM1 S VSS S VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+
+The form follows from three facts.
+
+| concern | fact | run |
+|---|---|---|
+| mismatch | the kit's models draw one sample an instance with σ ∝ 1/√(l·w·mult) (the swx_vth line of sky130_fd_pr__nfet_01v8 in models_fet.spice). Fingers written one by one average to the σ of the whole device, while `m=8` would give eight fingers one sample and overstate their mismatch by √8 | read from the kit |
+| corners | the kit scales an instance's corner shift of vth with 1/w, w being the instance's width. Written as one line of total width a device, the 1:2:4 mirror's schematic read ratio errors of +0.67 % and +1.01 % at ss_hot, −0.80 % and −1.20 % at ff_cold and 0 at tt. One line a finger gives 0 at every corner, as the extracted netlist (one device a gate) does | `signoff sim signoff/primitives.toml mirror_n --schematic`, 2026-12-25 |
+| lvs | signoff merges parallel devices before it compares sizes, and only `m` multiplies. Two drawn fingers of 2 µm matched `w=4 nf=2`, two lines `w=2 nf=1` and `w=2 m=2`, and failed `w=2 nf=2` ("W=2 in the schematic and W=4 in the layout") | tests/cases/lvs_forms/make_forms.py, `signoff run build/lvsform/lvsform.toml --only lvs`, 2026-12-25, signoff 1.6c |
+
+lvs would pass the `m` form too, so it is the mismatch that rules it out. Shared-diffusion
+dummies are listed one line each and rail dummies are omitted (§9).
+
+The passives follow the same rule. A MIM unit is one line, top plate first, as Magic extracts
+it (`*mimcap *m3`, capm first), for example `XA1 TA BA sky130_fd_pr__cap_mim_m3_1 w=5 l=5`.
+A resistor segment is one line, `XRA1 A1 A_1 VSS sky130_fd_pr__res_high_po_0p35 l=24.16`,
+with inner nodes `A_1`, `A_2`, … between segments.
+
+The subcircuit opens with two comment lines, what the cell holds and that it is generated
+(rebuild it with `make`, never edit it).
+
+## 13. Sign-off
+
+`signoff` is the project's sign-off, and only its last line `SIGNOFF PASS` is signed off.
+
+| command | does |
+|---|---|
+| `make` | draws every sample cell into build/cells (GDS, record, subcircuit) |
+| `make test` | pytest, `signoff run signoff/primitives.toml`, `signoff run signoff/fdota.toml`, then prints signoff/pending |
+| `signoff run signoff/primitives.toml` | drc, lvs and pex of the twelve sample cells and the rows of their benches at tt, ss_hot and ff_cold |
+| `signoff run signoff/sweep.toml --only drc,lvs` | drc and lvs of the sweep cells that `pytest -m signoff` draws into build/sweep |
+| `signoff sim signoff/primitives.toml BENCH --schematic` | one bench on the schematic, printing all it prints |
+| `make bench` | drawing time and peak memory of the cc2d pair and the mirror array |
+
+| last line | means |
+|---|---|
+| `SIGNOFF PASS` | every check passed. Only this is signed off |
+| `SIGNOFF OPEN` | everything that failed is listed in signoff/pending (exit 0) |
+| `SIGNOFF PARTIAL` | `--only` left checks out (exit 0) |
+| `SIGNOFF FAIL` | a check failed that is not pending (exit 1) |
+| `SIGNOFF ERROR` | the configuration could not be read (exit 2) |
+
+Each run empties build/signoff/NAME/ and leaves there report.json and every tool's script,
+command line and log.
+
+signoff/pending lists every unmet figure and every part not built yet, one row each, a key
+then its reason. Keys of the form NAME:CHECK:ITEM are signoff's own, keys beginning `cielo:`
+are the project's. A reason that begins with `tool:` marks a row that signoff itself cannot
+serve. A row under which nothing fails must be removed.
+
+To run your own cell through drc and lvs, write a configuration of kind analog. It needs a
+typical corner and two process extremes, and at least one `[[spec]]` row, so give it a small
+bench, as tests/cases/lvs_forms/make_forms.py does.
+
+```toml
+kind = "analog"
+kit = "sky130"
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.8
+temp = 85
+[[corner]]
+name = "ff_cold"
+process = "ff"
+vdd = 1.8
+temp = 0
+[library]
+cells = ["inpair"]
+layout = "build/mine/{cell}.gds"
+schematic = "build/mine/{cell}.spice"
+[[bench]]
+name = "vgs"
+deck = "build/mine/vgs.sp"
+[[spec]]
+name = "vgs"
+figure = "vgs.vgs_mv"
+min = 200
+max = 1350
+```
+
+Then run `signoff run build/mine/mine.toml --only drc,lvs` from the project's root. A cell
+without MOS (a lone resistor or MIM array) takes `parasitics = "c"` for pex, because Magic's
+resistance extraction can fail on such cells.
