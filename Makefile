@@ -24,7 +24,7 @@ cm_rz_ARGS       := res --w-um 1.41 --l-um 5 --segments 1
 # two capacitors of 8 units of 5 x 5 um: about 0.43 pF each, the Cc of architecture §11.3
 cm_caparray_ARGS := caparray --units 8 --side-um 5
 
-.PHONY: all cells test pytest signoff pending bench clean
+.PHONY: all cells test pytest signoff pending bench digest clean
 all: cells
 
 .venv/stamp: pyproject.toml
@@ -55,6 +55,10 @@ test: pytest signoff pending
 
 bench: cells
 	$(PY) benchmarks/draw.py
+
+# rewrite the geometry digest after a meant layout change
+digest: $(if $(filter .venv/bin/python,$(PY)),.venv/stamp)
+	$(PY) tests/cases/digest/make_digest.py
 
 clean:
 	rm -rf build
