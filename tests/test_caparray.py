@@ -1,16 +1,4 @@
-"""CapArray (src/cielo_match/primitives/caparray.py): inputs, record against GDS, centroids,
-ports against the GDS's labels, and benches/caparray.sp against a hand calculation.
-
-Hand calculation of one capacitor of n units of side s (um), from the kit's area and perimeter
-values (camimc, cpmimc of libs.tech/combined/rescap/res_*__cap_*__lin.spice, tech.MIM_CA_FF_UM2
-and tech.MIM_CP_FF_UM):  C = n * (camimc * s^2 + cpmimc * 4 s);  typical, n = 8, s = 5:
-8 * (2.00 * 25 + 0.19 * 20) = 430.4 fF.  The kit's ngspice model (sky130_fd_pr__cap_mim_m3_1 of
-libs.tech/combined/continuous/models_capacitors.spice) computes the area form
-sw_cap_mim_ca * (w + dw) * (l + dw) instead, 2.0 fF/um^2 and dw = 0.15 um at the nominal corner
-(continuous/parameters_cap_nom.spice): 8 * 2 * 5.15^2 = 424.36 fF, 1.4 % under the hand value.
-The bench on the schematic must land within HAND_REL = 3 % of the hand value: a missing unit
-(-12.5 %), a factor 2 or a plate's parasitic in place of the capacitor fail that.
-"""
+"""MIM capacitor array tests."""
 from __future__ import annotations
 
 import os
@@ -33,11 +21,17 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
 BENCH = ROOT / "benches" / "caparray.sp"
 STANDIN = ROOT / "tests" / "cases" / "caparray_standin.spice"
 FIGURES = ["c_a_ff", "c_b_ff", "c_mismatch_pct"]
+# a missing unit (-12.5 %), a factor 2 or a plate's parasitic in place of the capacitor fails this
 HAND_REL = 0.03
 MISMATCH_LIMIT_PCT = 0.1        # the row caparray_systematic proposed for primitives.toml
 LABEL_LAYERS = [tech.LABELS[m] for m in ("m1", "m2", "m3")]
 
 
+# Hand value of one capacitor of n units of side s um, n (camimc s^2 + cpmimc 4 s) from the
+# kit's libs.tech/combined/rescap/res_*__cap_*__lin.spice, 430.4 fF for 8 units of 5 um at
+# typical.  The kit's ngspice model (models_capacitors.spice) computes the area form
+# sw_cap_mim_ca (w + dw) (l + dw) instead, 2.0 fF/um^2 and dw = 0.15 um at the nominal corner
+# (parameters_cap_nom.spice), which gives 424.36 fF, 1.4 % under the hand value.
 def hand_ff(n: int, side_um: float, corner: str = "typical") -> float:
     return n * (tech.MIM_CA_FF_UM2[corner] * side_um ** 2 + tech.MIM_CP_FF_UM[corner] * 4 * side_um)
 
@@ -239,8 +233,8 @@ def test_subckt_ports_are_the_labels(units, side, tmp_path):
     ports = read_subckt_ports(text, "t")
     assert ports == blk.ports == rec["ports"] == ["TA", "BA", "TB", "BB", "VSS"]
     assert set(labels(paths["gds"])) == set(ports)
-    # one line a unit, top plate first, the unit's w and l, no multiplier; no dummy line
-    # (signoff's lvs drops a MIM with shorted plates, caparray.py's docstring)
+    # one line a unit, top plate first, the unit's w and l, no multiplier and no dummy line,
+    # since signoff's lvs drops a MIM whose plates are shorted (doc/guide.md)
     lines = subckt_lines(text, "t")
     assert len(lines) == 2 * units
     for d in "AB":

@@ -1,11 +1,4 @@
-"""res_high_po primitives: bad inputs, record against GDS, ports, and the resistor benches'
-figures against a hand calculation.
-
-Hand values come from the kit's model (sky130_fd_pr__res_high_po in
-libs.tech/combined/continuous/models_resistors.spice, typical parameters): a segment of model
-width w and POLYRES length l is rhead + rbody with weff = w - 0.001 - 0.0672 * max(0.69 - w, 0),
-rhead = 345.8312 / (weff + 0.1558) and rbody = 325 * (l + 0.247) / weff (ohm, um).
-"""
+"""res_high_po resistor tests."""
 from __future__ import annotations
 
 import os
@@ -23,6 +16,9 @@ from conftest import ROOT, gds_labels
 from test_mirror_bench import measures
 
 
+# Hand value of a segment of model width w and POLYRES length l from the kit's
+# sky130_fd_pr__res_high_po (libs.tech/combined/continuous/models_resistors.spice, typical),
+# the head's 345.8312 / (weff + 0.1558) plus the body's 325 (l + 0.247) / weff, in ohm and um.
 def hand_segment_ohm(w_um: float, l_um: float) -> float:
     weff = w_um - 0.001 - 0.0672 * max(0.69 - w_um, 0)
     return 345.8312 / (weff + 0.1558) + 325.0 * (l_um + 0.247) / weff

@@ -1,59 +1,8 @@
-"""CapArray: two matched MIM capacitors A and B (sky130_fd_pr__cap_mim_m3_1) in common centroid.
-
-Each capacitor is N square units of side s (capm over a met3 bottom plate); A and B take the
-cells of an R x C array as cc_order (primitives/mirror.py) hands them out: point-symmetric
-pairs about the centre, so both centroids sit on the array's centre.  A ring of dummy units,
-one on every side, surrounds the array, and a closed ptap GuardRing (VSS) surrounds it all.
-
-Plates.  Top plate (capm): via3 over the capm (capm.4) up to a met4 cover, a met4 stub to a
-met4 strap in the gap beside the unit; the straps of the gaps alternate TA, TB, so every unit
-has its own net's strap on one side.  TA straps run up to a met4 bus above the array, TB straps
-down to one below; each bus drops through via3 to a met3 pad, the pin, capm.11.magic away from
-every capm.  Bottom plate (met3): a tab beyond the plate, as wide as the capm, holds a row of
-via2 down to a met2 track (capm.8 asks 140 nm from via2 to the capm; drawn 225 nm); each row
-has a track below and one above, the nets alternating by row, so every unit has its own net's
-track on one side.  BA tracks end on a met2 bus left of the array, BB tracks on one right of it.
-Pins: TA, TB on met3, BA, BB on met2, VSS on the ring's met1.  Pitch: s + 1.48 um across the
-strap gaps (capm.11.magic 1.34 um to the next plate, which reaches capm.3 beyond its capm) and
-s + 1.83 um across the track gaps (a tab reaches 0.49 um beyond its capm, then capm.11.magic).
-
-Dummy units: both plates on VSS (via3 down from the top plate's met4 onto the tab, via2 and via1
-under it, met1 out to the ring).  Probe of signoff's lvs (tests/cases/mim_probe/make_probe.py,
-then `signoff run build/mim/probe.toml --only drc,lvs`, signoff 1.6c): cells mimp_omit and
-mimp_list, one layout of 2 x 2 units of 2 um with 12 dummies, subcircuits without and with the
-12 lines `XD<k> VSS VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2`.  Magic extracted all 16 MIMs, the
-12 dummies as `X.. label0x label0x` (both plates on VSS); both cells passed drc and lvs, and
-the netlists handed to netgen (build/signoff/probe/cells/*/netgen.*.spice) held, for both cells
-and both sides, two merged devices (A and B, area 8 um² each) and no dummy: signoff's lvs drops
-a MIM whose plates are shorted, from the layout and from the schematic alike.  The subcircuit
-therefore omits the dummies.  A third cell with XA1/XA2 written `BA TA` (plates swapped) failed
-lvs ("port TA lacks 1 cap_mim_m3_1 bottom plate and also has 1 cap_mim_m3_1 top plate"): lvs
-tells the plates apart, and the top plate comes first.
-
-Arrays of 2 units of 2 um, 6 of 3.5 um, 10 of 2.005 um (5 columns), 8 of 5 um, 2 of 30 um and
-14 of 4 um a capacitor passed signoff's drc and lvs (tests/test_caparray.py::
-test_caparray_drc_lvs, `signoff run build/mimsweep/mimsweep.toml --only drc,lvs`, 1.6c); the
-sample cell cm_caparray (8 units of 5 um, 41.97 x 45.10 um) passed drc, lvs, pex and the rows of
-benches/caparray.sp (`signoff run build/mim/probe.toml`, signoff 1.6c; extracted, "c"):
-C_A / C_B 445.80 / 445.64 fF at tt, 512.22 / 512.06 at ss_hot, 385.31 / 385.16 at ff_cold;
-systematic mismatch +0.035, +0.030, +0.040 %; sigma over 30 mismatch samples 0.056, 0.055,
-0.057 % (the kit's estimate: sw_mm_cmim 4.7e-3 / sqrt(5.15 x 5.15) = 0.091 % a unit,
-models_global.spice and models_capacitors.spice; 0.046 % for the difference of two sets of 8).
-Hand calculation 430.4 fF at tt (8 x (camimc 2.00 x 25 + cpmimc 0.19 x 20)); Magic adds 21.4 fF
-of wiring between TA and BA (21.3 fF TB to BB), on top of the model's 424.4 fF.
-
-Subcircuit: one line a unit, `XA1 TA BA sky130_fd_pr__cap_mim_m3_1 w=5 l=5`: the top plate
-first (the model's c0; Magic extracts a MIM as `*mimcap *m3`, capm first), never an m or mf
-multiplier: the kit's model draws one mismatch sample per instance with sigma scaling as
-1/sqrt(w*l*mult) (sky130_fd_pr__cap_mim_m3_1 in libs.tech/combined/continuous/
-models_capacitors.spice), so one line a unit keeps each unit's own sample, and lvs merges
-parallel units before it compares sizes (`signoff help drawn`).
-"""
+"""MIM capacitor array."""
 from __future__ import annotations
 
 import math
-
-import klayout.db as db
+from dataclasses import dataclass
 
 from .. import record as recordmod
 from .. import spice
@@ -137,146 +86,253 @@ def _array(cv: Canvas, layer: str, size: int, space: int, enc: int, box) -> None
             cv.box(layer, x, y, x + size, y + size)
 
 
-def CapArray(units: int, pattern: str = "cc", side_um: float = 5.0,
-             name: str | None = None) -> Block:
-    n, s, pattern = check_inputs(units, pattern, side_um, name)
-    name = params.cell_name(name, "caparray", n, ("s", side_um))
-    n_rows, n_cols = array_shape(n)
-    grid = cc_order([n, n], max_row_units=n_cols)
-    assert len(grid) == n_rows and all(len(r) == n_cols and None not in r for r in grid), \
-        f"cc_order gave {grid} for {n_rows} x {n_cols}"
-    px, py = s + GAP_X, s + GAP_Y
-    R, C = n_rows + 2, n_cols + 2                 # with the dummy ring
+# ---- shape and grid ----
+@dataclass(frozen=True)
+class Grid:
+    """The cells of A and B in rows and columns, and the dummy ring around them."""
+    n: int                          # units a capacitor
+    side: int                       # unit side, nm
+    rows: int                       # rows of A and B
+    cols: int
+    order: list[list[int]]          # cc_order's rows, 0 for A and 1 for B
 
-    cv = new_canvas(name)
+    @property
+    def pitch_x(self) -> int:       # across a strap gap
+        return self.side + GAP_X
 
-    def dev_at(i: int, j: int) -> str:
+    @property
+    def pitch_y(self) -> int:       # across a track gap
+        return self.side + GAP_Y
+
+    @property
+    def all_rows(self) -> int:      # with the dummy ring
+        return self.rows + 2
+
+    @property
+    def all_cols(self) -> int:
+        return self.cols + 2
+
+    def device(self, i: int, j: int) -> str:
         """A, B or dummy at row i (bottom up), column j, both counted with the ring."""
-        if 1 <= i <= n_rows and 1 <= j <= n_cols:
-            return "AB"[grid[i - 1][j - 1]]
+        if 1 <= i <= self.rows and 1 <= j <= self.cols:
+            return "AB"[self.order[i - 1][j - 1]]
         return "dummy"
 
-    def strap_net(k: int) -> str:                 # gap k lies left of column k
-        return "TA" if k % 2 else "TB"
+    def pattern_rows(self) -> list[str]:
+        return ["".join(self.device(i, j)[0] if self.device(i, j) != "dummy" else "d"
+                        for j in range(self.all_cols)) for i in range(self.all_rows)]
 
-    def below_net(i: int) -> str:                 # row i's track below it; the one above is the other
-        return "BA" if i % 2 else "BB"
 
-    x_left = -(PLATE + PLATE_TRACK_W)                   # outer end of the left dummies' met2
-    x_right = (C - 1) * px + s + PLATE + PLATE_TRACK_W
-    y_top = (R - 1) * py + s                      # top of the top dummy row's capm
+def array_grid(n: int, side: int) -> Grid:
+    rows, cols = array_shape(n)
+    order = cc_order([n, n], max_row_units=cols)
+    assert len(order) == rows and all(len(r) == cols and None not in r for r in order), \
+        f"cc_order gave {order} for {rows} x {cols}"
+    return Grid(n, side, rows, cols, order)
+
+
+def strap_net(k: int) -> str:
+    """Net of the met4 strap in gap k, the gap left of column k."""
+    return "TA" if k % 2 else "TB"
+
+
+def below_net(i: int) -> str:
+    """Net of the met2 track below row i; the track above it carries the other net."""
+    return "BA" if i % 2 else "BB"
+
+
+# ---- buses and ring ----
+@dataclass(frozen=True)
+class Frame:
+    """Outer ends of the array's met2, its four buses and the ring's hole, nm."""
+    x_left: int                     # outer end of the left dummies' met2
+    x_right: int
+    y_top: int                      # top of the top dummy row's capm
+    ba_bus: tuple[int, int]         # x span, left of the array
+    bb_bus: tuple[int, int]         # x span, right of it
+    ta_bus: tuple[int, int]         # y span, above the array
+    tb_bus: tuple[int, int]         # y span, below it
+    inner: tuple[int, int, int, int]
+
+
+def array_frame(g: Grid) -> Frame:
+    x_left = -(PLATE + PLATE_TRACK_W)
+    x_right = (g.all_cols - 1) * g.pitch_x + g.side + PLATE + PLATE_TRACK_W
+    y_top = (g.all_rows - 1) * g.pitch_y + g.side
     m2_clear = rule("m2.2")
     ba_bus = (x_left - m2_clear - PAD, x_left - m2_clear)
     bb_bus = (x_right + m2_clear, x_right + m2_clear + PAD)
-    ta_bus_y = (y_top + CAPM_M3, y_top + CAPM_M3 + PAD)
-    tb_bus_y = (-CAPM_M3 - PAD, -CAPM_M3)
-    inner = (ba_bus[0] - RING_CLEAR, tb_bus_y[0] - RING_CLEAR,
-             bb_bus[1] + RING_CLEAR, ta_bus_y[1] + RING_CLEAR)
+    ta_bus = (y_top + CAPM_M3, y_top + CAPM_M3 + PAD)
+    tb_bus = (-CAPM_M3 - PAD, -CAPM_M3)
+    inner = (ba_bus[0] - RING_CLEAR, tb_bus[0] - RING_CLEAR,
+             bb_bus[1] + RING_CLEAR, ta_bus[1] + RING_CLEAR)
+    return Frame(x_left, x_right, y_top, ba_bus, bb_bus, ta_bus, tb_bus, inner)
+
+
+def draw_ring(cv: Canvas, inner) -> tuple[GuardRing, dict[str, int]]:
+    """Draw the VSS ring; returns it and the centre line of each side, where dummy ties end."""
     ring = GuardRing("ptap", inner, "VSS")
     ring.draw(cv)
-    rw = ring_width()
-    ring_mid = {"left": inner[0] - rw // 2 // GRID * GRID, "right": inner[2] + rw // 2 // GRID * GRID,
-                "down": inner[1] - rw // 2 // GRID * GRID, "up": inner[3] + rw // 2 // GRID * GRID}
+    half = ring_width() // 2 // GRID * GRID
+    mid = {"left": inner[0] - half, "right": inner[2] + half,
+           "down": inner[1] - half, "up": inner[3] + half}
+    return ring, mid
 
-    units_rec = []
+
+# ---- one unit ----
+@dataclass(frozen=True)
+class Tab:
+    """The bottom plate's tab on one side of a unit, and the cut row along it."""
+    side: str                       # down, up, left or right
+    box: tuple[int, int, int, int]
+    mid: int                        # cut row centre, across the row
+    along_x: bool
+    edge: int                       # index of the unit box's edge on this side
+    end: int                        # the tab's outer end
+
+
+def tab_side(g: Grid, i: int, j: int, dev: str) -> str:
+    """A dummy's tab faces the ring, an active unit's its own net's track."""
+    if dev == "dummy":
+        return ("down" if i == 0 else "up" if i == g.all_rows - 1 else
+                "left" if j == 0 else "right")
+    return "down" if below_net(i) == "B" + dev else "up"
+
+
+def unit_tab(side: str, x0: int, y0: int, x1: int, y1: int) -> Tab:
+    if side == "down":
+        return Tab(side, (x0, y0 - TAB, x1, y0 - PLATE), y0 - CUT_MID, True, 1, y0 - TAB)
+    if side == "up":
+        return Tab(side, (x0, y1 + PLATE, x1, y1 + TAB), y1 + CUT_MID, True, 3, y1 + TAB)
+    if side == "left":
+        return Tab(side, (x0 - TAB, y0, x0 - PLATE, y1), x0 - CUT_MID, False, 0, x0 - TAB)
+    return Tab(side, (x1 + PLATE, y0, x1 + TAB, y1), x1 + CUT_MID, False, 2, x1 + TAB)
+
+
+def draw_plates(cv: Canvas, box, tab: Tab) -> None:
+    """capm with its via3, the met3 bottom plate and its tab."""
+    x0, y0, x1, y1 = box
+    cv.box("capm", *box)
+    _array(cv, "via3", V3, V3S, rule("capm.4"), box)
+    cv.box("m3", x0 - PLATE, y0 - PLATE, x1 + PLATE, y1 + PLATE)
+    cv.box("m3", *tab.box)
+
+
+def tie_dummy(cv: Canvas, box, tab: Tab, ring_mid: dict[str, int]) -> None:
+    """Tie both plates of a dummy to VSS through its tab and met1 out to the ring."""
+    x0, y0, x1, y1 = box
+    # met4 cover over the tab
+    cover = list(box)
+    cover[tab.edge] = tab.end
+    cv.box("m4", *cover)
+    # via3, via2 and via1 on the tab
+    lo, hi = (x0, x1) if tab.along_x else (y0, y1)
+    mid = tab.mid
+    ps = _cuts(cv, "via3", V3, V3S, lo, hi, mid, tab.along_x)
+    _cuts(cv, "via2", V2, V2S, lo, hi, mid, tab.along_x)
+    h1 = V1 // 2
+    for p in ps:
+        c = p + V2 // 2
+        if tab.along_x:
+            cv.box("via", c - h1, mid - h1, c + h1, mid + h1)
+        else:
+            cv.box("via", mid - h1, c - h1, mid + h1, c + h1)
+    # met2 pad and met1 to the ring
+    pad_lo, pad_hi = (mid - PLATE_TRACK_W // 2, mid + PLATE_TRACK_W // 2)
+    e1, e1d = rule("via.4a"), rule("via.5a")
+    a1, a2 = ps[0] + V2 // 2 - h1 - e1d, ps[-1] + V2 // 2 + h1 + e1d
+    end = ring_mid[tab.side]
+    if tab.along_x:
+        cv.box("m2", lo, pad_lo, hi, pad_hi)
+        cv.box("m1", a1, mid - h1 - e1 if tab.side == "up" else end,
+               a2, end if tab.side == "up" else mid + h1 + e1)
+    else:
+        cv.box("m2", pad_lo, lo, pad_hi, hi)
+        cv.box("m1", mid - h1 - e1 if tab.side == "right" else end, a1,
+               end if tab.side == "right" else mid + h1 + e1, a2)
+
+
+def connect_unit(cv: Canvas, j: int, dev: str, box, tab: Tab,
+                 tracks: dict[str, list[tuple[int, int]]]) -> None:
+    """Stub the top plate to its net's strap and drop the bottom plate onto its net's track."""
+    x0, y0, x1, y1 = box
+    # met4 cover and stub
+    cover = list(box)
+    k = j if strap_net(j) == "T" + dev else j + 1
+    if k == j:
+        cover[0] = x0 - (GAP_X - STRAP_W) // 2
+    else:
+        cover[2] = x1 + (GAP_X - STRAP_W) // 2
+    cv.box("m4", *cover)
+    # via2 onto the track
+    _cuts(cv, "via2", V2, V2S, x0, x1, tab.mid, True)
+    net = "B" + dev
+    yt = (y0 - PLATE - PLATE_TRACK_W, y0 - PLATE) if tab.side == "down" else \
+        (y1 + PLATE, y1 + PLATE + PLATE_TRACK_W)
+    if yt not in tracks[net]:
+        tracks[net].append(yt)
+
+
+def unit_record(g: Grid, i: int, j: int, dev: str, box, side: str) -> dict:
+    x0, y0 = box[0], box[1]
+    s = g.side
+    return {"id": f"u{i}_{j}", "device": dev,
+            "x_um": round((x0 + s / 2) / 1000, 4),
+            "y_um": round((y0 + s / 2) / 1000, 4),
+            "w_um": s / 1000, "l_um": s / 1000, "row": i, "col": j,
+            "tab": side}
+
+
+def draw_units(cv: Canvas, g: Grid, ring_mid: dict[str, int]) \
+        -> tuple[list[dict], dict[str, list[tuple[int, int]]]]:
+    """Draw every unit, dummies included; returns the units' records and the met2 tracks."""
+    units = []
     tracks: dict[str, list[tuple[int, int]]] = {"BA": [], "BB": []}
-    for i in range(R):
-        for j in range(C):
-            x0, y0 = j * px, i * py
-            x1, y1 = x0 + s, y0 + s
-            dev = dev_at(i, j)
-            cv.box("capm", x0, y0, x1, y1)
-            _array(cv, "via3", V3, V3S, rule("capm.4"), (x0, y0, x1, y1))
+    for i in range(g.all_rows):
+        for j in range(g.all_cols):
+            x0, y0 = j * g.pitch_x, i * g.pitch_y
+            box = (x0, y0, x0 + g.side, y0 + g.side)
+            dev = g.device(i, j)
+            tab = unit_tab(tab_side(g, i, j, dev), *box)
+            draw_plates(cv, box, tab)
             if dev == "dummy":
-                side = ("down" if i == 0 else "up" if i == R - 1 else
-                        "left" if j == 0 else "right")
+                tie_dummy(cv, box, tab, ring_mid)
             else:
-                side = "down" if below_net(i) == "B" + dev else "up"
-            # bottom plate with its tab; the top plate's met4 cover (a dummy's reaches over
-            # the tab, where via3 ties the plates)
-            plate = [x0 - PLATE, y0 - PLATE, x1 + PLATE, y1 + PLATE]
-            cover = [x0, y0, x1, y1]
-            if side == "down":
-                tab, mid, along_x, reach = (x0, y0 - TAB, x1, y0 - PLATE), y0 - CUT_MID, True, (1, y0 - TAB)
-            elif side == "up":
-                tab, mid, along_x, reach = (x0, y1 + PLATE, x1, y1 + TAB), y1 + CUT_MID, True, (3, y1 + TAB)
-            elif side == "left":
-                tab, mid, along_x, reach = (x0 - TAB, y0, x0 - PLATE, y1), x0 - CUT_MID, False, (0, x0 - TAB)
-            else:
-                tab, mid, along_x, reach = (x1 + PLATE, y0, x1 + TAB, y1), x1 + CUT_MID, False, (2, x1 + TAB)
-            cv.box("m3", *plate)
-            cv.box("m3", *tab)
-            lo, hi = (x0, x1) if along_x else (y0, y1)
-            if dev == "dummy":
-                # both plates to VSS: via3 (top plate's met4 onto the tab), via2, via1, met1 out
-                cover[reach[0]] = reach[1]
-                cv.box("m4", *cover)
-                ps = _cuts(cv, "via3", V3, V3S, lo, hi, mid, along_x)
-                _cuts(cv, "via2", V2, V2S, lo, hi, mid, along_x)
-                h1 = V1 // 2
-                for p in ps:
-                    c = p + V2 // 2
-                    if along_x:
-                        cv.box("via", c - h1, mid - h1, c + h1, mid + h1)
-                    else:
-                        cv.box("via", mid - h1, c - h1, mid + h1, c + h1)
-                pad_lo, pad_hi = (mid - PLATE_TRACK_W // 2, mid + PLATE_TRACK_W // 2)
-                e1, e1d = rule("via.4a"), rule("via.5a")
-                a1, a2 = ps[0] + V2 // 2 - h1 - e1d, ps[-1] + V2 // 2 + h1 + e1d
-                if along_x:
-                    cv.box("m2", lo, pad_lo, hi, pad_hi)
-                    end = ring_mid[side]
-                    cv.box("m1", a1, mid - h1 - e1 if side == "up" else end,
-                           a2, end if side == "up" else mid + h1 + e1)
-                else:
-                    cv.box("m2", pad_lo, lo, pad_hi, hi)
-                    end = ring_mid[side]
-                    cv.box("m1", mid - h1 - e1 if side == "right" else end, a1,
-                           end if side == "right" else mid + h1 + e1, a2)
-            else:
-                # top plate: met4 cover and a stub to its net's strap
-                k = j if strap_net(j) == "T" + dev else j + 1
-                if k == j:
-                    cover[0] = x0 - (GAP_X - STRAP_W) // 2
-                else:
-                    cover[2] = x1 + (GAP_X - STRAP_W) // 2
-                cv.box("m4", *cover)
-                # bottom plate: via2 down onto its net's track
-                _cuts(cv, "via2", V2, V2S, lo, hi, mid, True)
-                net = "B" + dev
-                yt = (y0 - PLATE - PLATE_TRACK_W, y0 - PLATE) if side == "down" else \
-                    (y1 + PLATE, y1 + PLATE + PLATE_TRACK_W)
-                if yt not in tracks[net]:
-                    tracks[net].append(yt)
-            units_rec.append({"id": f"u{i}_{j}", "device": dev,
-                              "x_um": round((x0 + s / 2) / 1000, 4),
-                              "y_um": round((y0 + s / 2) / 1000, 4),
-                              "w_um": s / 1000, "l_um": s / 1000, "row": i, "col": j,
-                              "tab": side})
+                connect_unit(cv, j, dev, box, tab, tracks)
+            units.append(unit_record(g, i, j, dev, box, tab.side))
+    return units, tracks
 
-    # met2 tracks and buses of the bottom plates: BA to the left bus, BB to the right one
+
+# ---- bottom plates ----
+def draw_bottom_buses(cv: Canvas, f: Frame, tracks: dict[str, list[tuple[int, int]]]) -> None:
+    """met2 tracks of the bottom plates, BA to the left bus and BB to the right one."""
     for yt in tracks["BA"]:
-        cv.box("m2", ba_bus[0], yt[0], x_right, yt[1])
+        cv.box("m2", f.ba_bus[0], yt[0], f.x_right, yt[1])
     for yt in tracks["BB"]:
-        cv.box("m2", x_left, yt[0], bb_bus[1], yt[1])
-    for net, bus in (("BA", ba_bus), ("BB", bb_bus)):
+        cv.box("m2", f.x_left, yt[0], f.bb_bus[1], yt[1])
+    # buses and pins
+    for net, bus in (("BA", f.ba_bus), ("BB", f.bb_bus)):
         ylo = min(t[0] for t in tracks[net])
         yhi = max(t[1] for t in tracks[net])
         cv.box("m2", bus[0], ylo, bus[1], yhi)
         cv.label("m2", net, (bus[0] + bus[1]) // 2 // GRID * GRID,
                  (ylo + yhi) // 2 // GRID * GRID)
 
-    # met4 straps of the top plates, buses above (TA) and below (TB), via3 to the met3 pins
+
+# ---- top plates ----
+def draw_top_buses(cv: Canvas, g: Grid, f: Frame) -> None:
+    """met4 straps of the top plates, TA up to a bus above and TB down to one below."""
     straps: dict[str, list[tuple[int, int]]] = {"TA": [], "TB": []}
-    for k in range(1, C):
-        sx = (k - 1) * px + s + (GAP_X - STRAP_W) // 2
+    for k in range(1, g.all_cols):
+        sx = (k - 1) * g.pitch_x + g.side + (GAP_X - STRAP_W) // 2
         net = strap_net(k)
         straps[net].append((sx, sx + STRAP_W))
         if net == "TA":
-            cv.box("m4", sx, 0, sx + STRAP_W, ta_bus_y[1])
+            cv.box("m4", sx, 0, sx + STRAP_W, f.ta_bus[1])
         else:
-            cv.box("m4", sx, tb_bus_y[0], sx + STRAP_W, y_top)
-    for net, (ylo, yhi) in (("TA", ta_bus_y), ("TB", tb_bus_y)):
+            cv.box("m4", sx, f.tb_bus[0], sx + STRAP_W, f.y_top)
+    # buses, via3 down to the met3 pins
+    for net, (ylo, yhi) in (("TA", f.ta_bus), ("TB", f.tb_bus)):
         bx1 = min(a for a, _b in straps[net])
         bx2 = max(b for _a, b in straps[net])
         bx2 = max(bx2, bx1 + PAD)
@@ -285,29 +341,54 @@ def CapArray(units: int, pattern: str = "cc", side_um: float = 5.0,
         _array(cv, "via3", V3, V3S, rule("via3.5"), (bx1, ylo, bx1 + PAD, yhi))
         cv.label("m3", net, (bx1 + PAD // 2) // GRID * GRID, (ylo + yhi) // 2 // GRID * GRID)
 
-    ports = ["TA", "BA", "TB", "BB", "VSS"]
+
+# ---- subcircuit and record ----
+def array_subckt(name: str, ports: list[str], g: Grid) -> str:
+    n, s = g.n, g.side
+    # Write one line a unit, the top plate first as the model's c0 and no multiplier, so each
+    # unit keeps its own mismatch sample.  Leave the dummies out, since signoff's lvs drops a
+    # MIM whose plates are shorted.
     lines = []
     for d in "AB":
         for k in range(1, n + 1):
             lines.append(f"X{d}{k} T{d} B{d} {KIND.name} w={spice.fmt_um(s)} l={spice.fmt_um(s)}")
     about = (f"two matched {KIND.short} capacitors A, B of {n} units each, "
              f"{s / 1000:g} x {s / 1000:g} um, common centroid, dummy ring on VSS")
-    subckt = spice.subckt(name, ports, lines, about)
-    pattern_rows = ["".join(dev_at(i, j)[0] if dev_at(i, j) != "dummy" else "d"
-                            for j in range(C)) for i in range(R)]
-    record = {
+    return spice.subckt(name, ports, lines, about)
+
+
+def array_record(name: str, pattern: str, g: Grid, ring: GuardRing, units: list[dict],
+                 ports: list[str]) -> dict:
+    return {
         **recordmod.header(name),
         "groups": [{
             "name": "g0", "kind": "caparray", "style": pattern,
             "devices": {"A": {"top": "TA", "bottom": "BA"}, "B": {"top": "TB", "bottom": "BB"}},
             "ring": ring.record(),
             "device_type": KIND.short,
-            "units_per_device": n,
-            "unit_side_um": s / 1000,
-            "rows_bottom_up": pattern_rows,
+            "units_per_device": g.n,
+            "unit_side_um": g.side / 1000,
+            "rows_bottom_up": g.pattern_rows(),
         }],
         "fingers": [],
-        "units": units_rec,
+        "units": units,
         "ports": ports,
     }
+
+
+def CapArray(units: int, pattern: str = "cc", side_um: float = 5.0,
+             name: str | None = None) -> Block:
+    """Two matched MIM capacitors A and B of `units` units each, in common centroid."""
+    n, s, pattern = check_inputs(units, pattern, side_um, name)
+    name = params.cell_name(name, "caparray", n, ("s", side_um))
+    g = array_grid(n, s)
+    cv = new_canvas(name)
+    f = array_frame(g)
+    ring, ring_mid = draw_ring(cv, f.inner)
+    units_rec, tracks = draw_units(cv, g, ring_mid)
+    draw_bottom_buses(cv, f, tracks)
+    draw_top_buses(cv, g, f)
+    ports = ["TA", "BA", "TB", "BB", "VSS"]
+    subckt = array_subckt(name, ports, g)
+    record = array_record(name, pattern, g, ring, units_rec, ports)
     return Block(name, cv.layout, cv.cell, ports, subckt, record)

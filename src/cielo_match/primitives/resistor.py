@@ -1,33 +1,31 @@
-"""res_high_po resistors: HighPoResistor (one resistor) and ResistorPair (a matched pair).
-
-Each resistor is n vertical segments of the kit's p+ poly resistor in series.  A segment is a
-poly strip of a model width w: the body under POLYRES (66/13) and a contact head at each end,
-2.16 um long (licon.1c + li.5), with the kit's slot contacts (0.19 x 2.0 um), li1, mcon and
-met1 over the head.  RPM, PSDM and NPC cover all segments.  Segments stand side by side at one
-pitch, a dummy segment at both ends with both heads on VSS; the array sits in a ptap ring.
-
-Series connections and pins run on met2 lanes across the heads: every resistor has a lane of
-its own in the head row, so the jumpers of A and B never cross.  A pair interleaves its
-segments A B B A ... (an even count reads the same from both ends, so both centroids sit on
-the array's centre) or A B A B ... for an odd count, where the centroids stand one pitch apart.
-
-The subcircuit has one line a segment, `X.. r0 r1 VSS sky130_fd_pr__res_high_po_0pNN l=..`,
-with l the POLYRES length (the body plus 0.08 um into each head), as Magic extracts it
-(`l=l+0.16` in its device line for these resistors).
-"""
+"""res_high_po resistors."""
 from __future__ import annotations
 
-import klayout.db as db
+from dataclasses import dataclass
 
 from .. import record as recordmod
 from .. import spice
 from ..block import Block
 from ..shapes import TRACK_PITCH, TRACK_W, Canvas, cut_positions, new_canvas, via_landing
-from ..tech import GRID, RES_HIGH_PO, RES_MIN_BODY, RES_SOURCE, rule, snap_up
+from ..tech import GRID, RES_HIGH_PO, RES_MIN_BODY, RES_SOURCE, rule, snap_down, snap_up
 from . import params
 from .ring import GuardRing, ring_width
 
-SEG_GAP = 500            # nm between segments: res.poly.2 (210) with room for li/m1 heads
+# Keep the segments further apart than res.poly.2 asks, by the library's choice.  The heads'
+# li1 and met1 are as wide as the poly, so li.3 and m1.2 hold wherever the poly spacing does.
+SEG_GAP = 500           # nm, poly to poly
+assert SEG_GAP >= max(rule("res.poly.2"), rule("li.3"), rule("m1.2"))
+
+MAX_BODY = 200000       # nm, the library's segment cap
+MAX_SEGMENTS = 64       # segments a resistor, the library's limit
+
+LANE_START = TRACK_PITCH    # first met2 lane above a head's lower edge, its via landing inside
+
+# Widen the ring's hole beyond poly.9 by the library's margin, since poly.9 alone would bring
+# the ring's psdm, which reaches nsd.5a into the hole, within psdm.1 of the resistors' psdm.
+RING_MARGIN = 200       # nm
+assert max(rule("poly.9"), rule("res.rpm.enc") + rule("m1.2")) + RING_MARGIN \
+    - rule("nsd.5a") >= rule("psdm.1")
 
 
 def _check_width(w_um) -> int:
@@ -46,14 +44,14 @@ def _head_len() -> int:
 
 
 def _slots(x0: int, w: int, y0: int) -> list[tuple[int, int, int, int]]:
-    """Contact slots of a head whose xpc spans [y0, y0 + 2.16 um] (Magic's CONT slots rule:
-    long edge along the resistor for heads narrower than 2 um, across it otherwise)."""
+    """Contact slots of a head whose xpc starts at y0, as Magic's CONT slots lines place them,
+    the long edge along the resistor in a narrow head and across it in a wide one."""
     b, sw, sl = rule("res.slot.border"), rule("res.slot.w"), rule("res.slot.l")
     h = _head_len()
-    if w < 2014:
+    if w < 2 * rule("res.slot.horiz"):
         xs = cut_positions(x0, x0 + w, sw, rule("res.slot.space"), b)
         return [(x, y0 + b, x + sw, y0 + b + sl) for x in xs]
-    xs = cut_positions(x0, x0 + w, sl, 350, b)
+    xs = cut_positions(x0, x0 + w, sl, rule("licon.2b"), b)
     ys = cut_positions(y0, y0 + h, sw, rule("res.slot.space"), b)
     return [(x, y, x + sl, y + sw) for x in xs for y in ys]
 
@@ -81,6 +79,8 @@ def _segment(cv: Canvas, x0: int, y0: int, w: int, body: int) -> tuple[tuple[int
 
 
 def _order(names: list[str], n: int) -> list[str]:
+    """Segments left to right; a pair of even count reads A B B A ... and has both centroids
+    on the centre, a pair of odd count alternates and its centroids stand one pitch apart."""
     if len(names) == 1:
         return names * n
     a, b = names
@@ -92,116 +92,177 @@ def _order(names: list[str], n: int) -> list[str]:
     return [a if c == "A" else b for c in seq]
 
 
-def _build(name: str, w: int, body: int, n: int, res: list[str], about: str) -> Block:
-    kind = RES_HIGH_PO[w]
-    cv = new_canvas(name)
-    order = ["dummy"] + _order(res, n) + ["dummy"]
-    pitch = w + SEG_GAP
-    h = _head_len()
-    e = rule("res.head.polyres")
-    seg_h = 2 * (h - e) + body + 2 * e
-    heads = {}
-    for i, who in enumerate(order):
-        heads[i] = _segment(cv, i * pitch, 0, w, body)
-    x_hi = (len(order) - 1) * pitch + w
+# ---- segments ----
+@dataclass(frozen=True)
+class Row:
+    """Segments side by side at one pitch, a dummy at both ends."""
+    w: int                          # model width, nm
+    body: int                       # body length, nm
+    order: list[str]                # "dummy" or a resistor's name, left to right
 
-    # implants and markers over every segment (Magic: RPM grows 200, NPC 95)
+    @property
+    def pitch(self) -> int:
+        return self.w + SEG_GAP
+
+    @property
+    def polyres(self) -> int:       # POLYRES length, Magic's extracted l
+        return self.body + 2 * rule("res.head.polyres")
+
+    @property
+    def height(self) -> int:
+        e = rule("res.head.polyres")
+        return 2 * (_head_len() - e) + self.body + 2 * e
+
+    @property
+    def x_hi(self) -> int:          # right edge of the last segment
+        return (len(self.order) - 1) * self.pitch + self.w
+
+    def x(self, i: int) -> int:
+        return i * self.pitch
+
+    def centre(self, i: int) -> int:
+        return i * self.pitch + self.w // 2 // GRID * GRID
+
+    def segments_of(self, rname: str) -> list[int]:
+        return [i for i, who in enumerate(self.order) if who == rname]
+
+
+def draw_segments(cv: Canvas, row: Row) -> dict[int, tuple[tuple[int, int], tuple[int, int]]]:
+    """Draw every segment; returns the y spans of each one's bottom and top heads."""
+    return {i: _segment(cv, row.x(i), 0, row.w, row.body) for i in range(len(row.order))}
+
+
+def draw_implants(cv: Canvas, row: Row) -> tuple[int, int, int, int]:
+    """RPM, PSDM and NPC over every segment as Magic grows them; returns the rpm box."""
     r = rule("res.rpm.enc")
-    rpm = (-r, -r, x_hi + r, seg_h + r)
+    rpm = (-r, -r, row.x_hi + r, row.height + r)
+    # rpm.1a width
     if rpm[2] - rpm[0] < rule("rpm.1a"):
         grow = snap_up((rule("rpm.1a") - (rpm[2] - rpm[0]) + 1) // 2)
         rpm = (rpm[0] - grow, rpm[1], rpm[2] + grow, rpm[3])
     cv.box("rpm", *rpm)
     cv.box("psdm", *rpm)
-    n_ = rule("res.npc.enc")
-    cv.box("npc", -n_, -n_, x_hi + n_, seg_h + n_)
+    n = rule("res.npc.enc")
+    cv.box("npc", -n, -n, row.x_hi + n, row.height + n)
+    return rpm
 
-    # ring: poly.9 from the resistors to the tap, rpm and m1 clear of it
-    clear = max(rule("poly.9"), r + rule("m1.2")) + 40 * GRID
-    ix1, iy1 = (rpm[0] - clear) // GRID * GRID, (rpm[1] - clear) // GRID * GRID
-    ix2, iy2 = snap_up(rpm[2] + clear), snap_up(rpm[3] + clear)
-    ring = GuardRing("ptap", (ix1, iy1, ix2, iy2), "VSS")
+
+# ---- ring and dummies ----
+def draw_ring(cv: Canvas, rpm: tuple[int, int, int, int]) -> GuardRing:
+    """ptap ring on VSS, poly.9 from the resistors and m1.2 from their heads' met1."""
+    clear = max(rule("poly.9"), rule("res.rpm.enc") + rule("m1.2")) + RING_MARGIN
+    inner = (snap_down(rpm[0] - clear), snap_down(rpm[1] - clear),
+             snap_up(rpm[2] + clear), snap_up(rpm[3] + clear))
+    ring = GuardRing("ptap", inner, "VSS")
     ring.draw(cv)
-    ox1, _oy1, ox2, _oy2 = ring.outer
-    rw = ring_width()
+    return ring
 
-    # dummies: both heads to the ring on met1
-    for i in (0, len(order) - 1):
-        x_a, x_b = i * pitch, i * pitch + w
+
+def tie_dummies(cv: Canvas, row: Row, heads, ring: GuardRing) -> None:
+    """Run both heads of each end dummy to the ring on met1."""
+    ix1, _iy1, ix2, _iy2 = ring.inner
+    rw = ring_width()
+    for i in (0, len(row.order) - 1):
+        x_a, x_b = row.x(i), row.x(i) + row.w
         for ya, yb in heads[i]:
             if i == 0:
                 cv.box("m1", ix1 - rw // 2, ya, x_b, yb)
             else:
                 cv.box("m1", x_a, ya, ix2 + rw // 2, yb)
 
-    # series chains on met2 lanes: one lane a resistor in each head row
-    def lane_y(head: tuple[int, int], k: int) -> int:
-        return head[0] + 400 + k * TRACK_PITCH
 
+# ---- series chains and pins ----
+def lane_y(head: tuple[int, int], k: int) -> int:
+    """Centre of resistor k's met2 lane across a head."""
+    return head[0] + LANE_START + k * TRACK_PITCH
+
+
+def far_head(heads_i, j: int) -> tuple[int, int]:
+    """The head of a resistor's segment j that leads on to segment j + 1 (or to the pin)."""
+    return heads_i[1] if j % 2 == 0 else heads_i[0]
+
+
+def series_lines(row: Row, rname: str, model: str) -> list[str]:
+    """One subcircuit line a segment, in series from rname1 to rname2."""
+    count = len(row.segments_of(rname))
+    nodes = [f"{rname}1"] + [f"{rname}_{j}" for j in range(1, count)] + [f"{rname}2"]
+    # l is the POLYRES length, as Magic extracts it (`l=l+0.16` in its device lines)
+    return [f"XR{rname}{j + 1} {nodes[j]} {nodes[j + 1]} VSS {model} "
+            f"l={spice.fmt_um(row.polyres)}" for j in range(count)]
+
+
+def draw_chain(cv: Canvas, row: Row, heads, ring: GuardRing, k: int, rname: str) -> list[str]:
+    """Join one resistor's segments on its own met2 lane and run its ends to the ring's
+    outer edges; returns its two pins."""
+    idx = row.segments_of(rname)
     half_t = TRACK_W // 2
-    lines, units = [], []
-    ports = []
+    # jumpers
+    for j in range(len(idx) - 1):
+        xc, xn = row.centre(idx[j]), row.centre(idx[j + 1])
+        y = lane_y(far_head(heads[idx[j]], j), k)
+        cv.box("m2", xc - half_t, y - half_t, xn + half_t, y + half_t)
+        via_landing(cv, xc, y)
+        via_landing(cv, xn, y)
+    # pins
+    ox1, _oy1, ox2, _oy2 = ring.outer
+    half_ring = ring_width() // 2 // GRID * GRID
+    first, last = f"{rname}1", f"{rname}2"
+    xc = row.centre(idx[0])
+    y = lane_y(heads[idx[0]][0], k)
+    cv.box("m2", ox1, y - half_t, xc + half_t, y + half_t)
+    cv.label("m2", first, ox1 + half_ring, y)
+    via_landing(cv, xc, y)
+    xc = row.centre(idx[-1])
+    y = lane_y(far_head(heads[idx[-1]], len(idx) - 1), k)
+    cv.box("m2", xc - half_t, y - half_t, ox2, y + half_t)
+    cv.label("m2", last, ox2 - half_ring, y)
+    via_landing(cv, xc, y)
+    return [first, last]
+
+
+# ---- record ----
+def row_units(row: Row) -> list[dict]:
+    return [{"id": f"s{i}", "device": who, "x_um": round((i * row.pitch + row.w / 2) / 1000, 4),
+             "y_um": round(row.height / 2 / 1000, 4), "w_um": row.w / 1000,
+             "l_um": row.polyres / 1000} for i, who in enumerate(row.order)]
+
+
+def row_record(name: str, model: str, row: Row, res: list[str], n: int, ring: GuardRing,
+               ports: list[str]) -> dict:
+    return {**recordmod.header(name),
+            "groups": [{"name": "g0", "kind": "resistor", "style": "interleaved" if len(res) > 1
+                        else "single", "model": model,
+                        "devices": {rn: {"r0": f"{rn}1", "r1": f"{rn}2", "body": "VSS"}
+                                    for rn in res},
+                        "ring": ring.record(), "segments_per_resistor": n}],
+            "fingers": [], "units": row_units(row), "ports": ports}
+
+
+def _build(name: str, w: int, body: int, n: int, res: list[str], about: str) -> Block:
+    model = RES_HIGH_PO[w].name
+    cv = new_canvas(name)
+    row = Row(w, body, ["dummy"] + _order(res, n) + ["dummy"])
+    heads = draw_segments(cv, row)
+    rpm = draw_implants(cv, row)
+    ring = draw_ring(cv, rpm)
+    tie_dummies(cv, row, heads, ring)
+    lines, ports = [], []
     for k, rname in enumerate(res):
-        idx = [i for i, who in enumerate(order) if who == rname]
-        nodes = [f"{rname}1"] + [f"{rname}_{j}" for j in range(1, len(idx))] + [f"{rname}2"]
-        # segment j: bottom head joins the previous segment for odd j, top head for even j > 0
-        for j, i in enumerate(idx):
-            xc = i * pitch + w // 2 // GRID * GRID
-            if j == 0:
-                ends = ("bottom", "top")
-            else:
-                prev_row = "top" if j % 2 == 1 else "bottom"
-                ends = (prev_row, "bottom" if prev_row == "top" else "top")
-            lines.append(f"XR{rname}{j + 1} {nodes[j]} {nodes[j + 1]} VSS {kind.name} "
-                         f"l={spice.fmt_um(body + 2 * e)}")
-            if j + 1 < len(idx):
-                row = ends[1]
-                head = heads[i][1 if row == "top" else 0]
-                y = lane_y(head, k)
-                xn = idx[j + 1] * pitch + w // 2 // GRID * GRID
-                cv.box("m2", xc - half_t, y - half_t, xn + half_t, y + half_t)
-                via_landing(cv, xc, y)
-                via_landing(cv, xn, y)
-        # terminals: the first segment's bottom head to the left edge, the last's free head
-        # to the right edge, on the resistor's lane
-        i0, i1 = idx[0], idx[-1]
-        j_last = len(idx) - 1
-        last_row = "top" if j_last == 0 else ("bottom" if (j_last % 2 == 1) else "top")
-        for term, i, row, to_left in ((f"{rname}1", i0, "bottom", True),
-                                      (f"{rname}2", i1, last_row, False)):
-            xc = i * pitch + w // 2 // GRID * GRID
-            head = heads[i][1 if row == "top" else 0]
-            y = lane_y(head, k)
-            if to_left:
-                cv.box("m2", ox1, y - half_t, xc + half_t, y + half_t)
-                cv.label("m2", term, ox1 + rw // 2 // GRID * GRID, y)
-            else:
-                cv.box("m2", xc - half_t, y - half_t, ox2, y + half_t)
-                cv.label("m2", term, ox2 - rw // 2 // GRID * GRID, y)
-            via_landing(cv, xc, y)
-            ports.append(term)
-    for i, who in enumerate(order):
-        units.append({"id": f"s{i}", "device": who, "x_um": round((i * pitch + w / 2) / 1000, 4),
-                      "y_um": round(seg_h / 2000, 4), "w_um": w / 1000,
-                      "l_um": (body + 2 * e) / 1000})
+        lines += series_lines(row, rname, model)
+        ports += draw_chain(cv, row, heads, ring, k, rname)
     ports = sorted(ports) + ["VSS"]
     subckt = spice.subckt(name, ports, lines, about)
-    rec = {**recordmod.header(name),
-           "groups": [{"name": "g0", "kind": "resistor", "style": "interleaved" if len(res) > 1
-                       else "single", "model": kind.name,
-                       "devices": {rn: {"r0": f"{rn}1", "r1": f"{rn}2", "body": "VSS"}
-                                   for rn in res},
-                       "ring": ring.record(), "segments_per_resistor": n}],
-           "fingers": [], "units": units, "ports": ports}
-    return Block(name, cv.layout, cv.cell, ports, subckt, rec)
+    return Block(name, cv.layout, cv.cell, ports, subckt,
+                 row_record(name, model, row, res, n, ring, ports))
 
 
 def _sizes(w_um, l_um, segments) -> tuple[int, int, int]:
     w = _check_width(w_um)
-    body = params.length_nm("l_um", l_um, RES_MIN_BODY, 200000,
+    body = params.length_nm("l_um", l_um, RES_MIN_BODY, MAX_BODY,
                             "the kit's device table lmin 0.5 um (libs.tech/magic/sky130A.tcl)",
                             "the library's segment cap of 200 um")
-    n = params.count("segments", segments, 1, 64, even=False, why="a resistor has segments")
+    n = params.count("segments", segments, 1, MAX_SEGMENTS, even=False,
+                     why="a resistor has segments")
     return w, body, n
 
 

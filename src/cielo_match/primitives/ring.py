@@ -1,9 +1,4 @@
-"""GuardRing: a closed ring of tap, implant, licon, li1, mcon and met1 around a box.
-
-kind "ptap": p+ tap in the substrate (psdm), the ring of an n-device group, net VSS.
-kind "ntap": n+ tap (nsdm) inside an n-well box that covers the ring and all it holds,
-the ring of a p-device group, net VDD.
-"""
+"""Guard ring around a box."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -14,6 +9,7 @@ from ..devices import tap_strip_contacts
 from ..shapes import Canvas
 from ..tech import GRID, rule
 
+# an ntap ring draws an n-well box that covers the ring and all it holds
 KINDS = ("ptap", "ntap")
 # hole edge to the group's metal and diffusion: m1.2 or difftap.3, whichever is larger, plus
 # 50 nm so a shape on the grid next to the hole never lands on the limit
@@ -27,6 +23,7 @@ def ring_width() -> int:
 
 @dataclass
 class GuardRing:
+    """A closed ring of tap, implant, licon, li1, mcon and met1 around a hole."""
     kind: str
     inner: tuple[int, int, int, int]     # x1, y1, x2, y2 of the hole, nm
     net: str
@@ -66,7 +63,7 @@ class GuardRing:
         tap_strip_contacts(cv, X1, y1, x1, y2, horizontal=False)    # left
         tap_strip_contacts(cv, x2, y1, X2, y2, horizontal=False)    # right
         r = ring_width()
-        cv.label("m1", self.net, X1 + r // 2 // 5 * 5, (Y1 + Y2) // 2 // 5 * 5)
+        cv.label("m1", self.net, X1 + r // 2 // GRID * GRID, (Y1 + Y2) // 2 // GRID * GRID)
 
     def record(self) -> dict:
         return {"kind": self.kind, "net": self.net,

@@ -1,18 +1,9 @@
-"""Probe: does signoff's lvs drop a MIM cap whose two plates are shorted, or keep it?  And the
-sample cell cm_caparray through drc, lvs, pex and its bench.
-
-Writes into build/mim/: mimp_omit and mimp_list, one layout (CapArray(2, side_um=2): 2 x 2
-units of 2 um and a ring of 12 dummy units, both plates of each on VSS) with two subcircuits,
-without and with a line `XD<k> VSS VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2` a dummy; the sample
-cell cm_caparray (CapArray(8, side_um=5)); and the configuration build/mim/probe.toml.  Run
-from the project's root:
-
-    .venv/bin/python tests/cases/mim_probe/make_probe.py
-    signoff run build/mim/probe.toml --only drc,lvs
-    signoff run build/mim/probe.toml
-
-What the runs showed is written in src/cielo_match/primitives/caparray.py's docstring.
-"""
+"""MIM dummy-tie probe."""
+# Writes into build/mim/ the cells mimp_omit and mimp_list, one layout of 2 x 2 units of 2 um in
+# a ring of 12 dummies with both plates on VSS, whose subcircuits leave the dummies out or list
+# them, and the sample cell cm_caparray, with the configuration probe.toml.  Run it from the
+# project's root, then `signoff run build/mim/probe.toml --only drc,lvs` and
+# `signoff run build/mim/probe.toml`.  What the runs showed is in doc/guide.md.
 from pathlib import Path
 
 from cielo_match.primitives.caparray import KIND, CapArray
@@ -25,7 +16,9 @@ for cell in ("mimp_omit", "mimp_list"):
         dummies = [f"XD{k} VSS VSS {KIND.name} w=2 l=2" for k in range(1, n_dum + 1)]
         blk.subckt = blk.subckt.replace(f".ends {cell}", "\n".join(dummies) + f"\n.ends {cell}")
     blk.write(OUT)
+    print(f"wrote {OUT}/{cell}.*")
 CapArray(8, side_um=5, name="cm_caparray").write(OUT)
+print(f"wrote {OUT}/cm_caparray.*")
 
 corners = ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n\n'
            '[[corner]]\nname = "ss_hot"\nprocess = "ss"\nvdd = 1.8\ntemp = 85\n'
@@ -50,4 +43,4 @@ SPEC = "".join(
     '[library]\ncells = []\nlayout = "build/mim/{cell}.gds"\nschematic = "build/mim/{cell}.spice"\n\n'
     + cells +
     '[[bench]]\nname = "caparray"\ndeck = "benches/caparray.sp"\n\n' + SPEC)
-print(f"wrote {OUT}/mimp_omit.*, {OUT}/mimp_list.*, {OUT}/cm_caparray.* and {OUT}/probe.toml")
+print(f"wrote {OUT}/probe.toml")
