@@ -298,3 +298,47 @@ def check_subckt_form(rec: dict, text: str, name: str) -> None:
     assert sorted((ln["model"], float(ln["params"]["w"]), float(ln["params"]["l"])) for ln in dum) == \
         sorted((kit[f["device_type"]], f["w_um"], f["l_um"]) for f in shared), "dummy lines' sizes"
     assert len(lines) == sum(len([f for f in rec["fingers"] if f["device"] == d]) for d in devs) + len(dum)
+
+
+def check_dummy_rows_centred(rec: dict) -> None:
+    """Every dummy row's mean gate x equals the mean x of all active fingers within one grid
+    step: the group's drawn environment is mirror-symmetric about its axis."""
+    rows = rec["groups"][0]["rows"]
+    by_row: dict[int, list[float]] = {}
+    for f in rec["fingers"]:
+        by_row.setdefault(f["row"], []).append(f["x_um"])
+    act = [x for r in rows if r["what"] == "active" for x in by_row[r["index"]]]
+    axis = sum(act) / len(act)
+    for r in rows:
+        if r["what"] == "active":
+            continue
+        xs = by_row[r["index"]]
+        mean = sum(xs) / len(xs)
+        assert abs(mean - axis) <= TOL_UM, \
+            f"row {r['index']} ({r['what']}): mean x {mean:.4f} um, active rows' {axis:.4f} um"
+
+
+def gds_aspect(path: Path) -> float:
+    """Longer side over shorter side of the top cell's bounding box."""
+    _ly, top = read_gds(path)
+    bb = top.dbbox()
+    return max(bb.width(), bb.height()) / min(bb.width(), bb.height())
+
+
+# Magic grows the latch-up reach from a tap contact to 14.915 um (17 steps of 0.84 um and one of
+# 0.635 um for a p-tap, 11 of 1.27 um and one of 0.945 um for an n-tap; sky130A.tech)
+LU_REACH_NM = 14915
+
+
+def gds_out_of_tap_reach(path: Path, reach_nm: int = LU_REACH_NM) -> db.Region:
+    """Diffusion (65/20) farther than reach_nm, in x or in y, from every tap contact (licon
+    66/44 over tap 65/44): what LU.2 and LU.3 flag."""
+    ly, top = read_gds(path)
+
+    def region(name):
+        idx = ly.find_layer(*LAYERS[name])
+        return db.Region(top.begin_shapes_rec(idx)) if idx is not None else db.Region()
+
+    contacts = region("licon") & region("tap")
+    reach = contacts.minkowski_sum(db.Box(-reach_nm, -reach_nm, reach_nm, reach_nm))
+    return region("diff") - reach

@@ -13,7 +13,8 @@ from fractions import Fraction
 import pytest
 
 from cielo_match.primitives import CascodeStack, MirrorArray, Unit
-from cielo_match.primitives.mirror import MAX_DEVICES, MAX_RATIO, MAX_ROW_UNITS, cc_order
+from cielo_match.primitives.mirror import (MAX_DEVICES, MAX_RATIO, MAX_ROW_UNITS, array_size,
+                                           cc_order)
 
 
 def check_grid(counts, grid, max_row=MAX_ROW_UNITS):
@@ -154,7 +155,7 @@ def test_record_rows_follow_cc_order(ratios):
     # the active rows of the record are cc_order's grid, device k named REF or OUTk
     blk = MirrorArray(ratios, Unit("nfet_01v8", 0.42, 0.15))
     m = blk.record["groups"][0]["units_per_ratio"]
-    grid = cc_order([r * m for r in ratios])
+    grid = cc_order([r * m for r in ratios], size=array_size(len(ratios), 420, 150))
     names = ["REF"] + [f"OUT{k}" for k in range(1, len(ratios))]
     want = [[["dummy" if k is None else names[k] for k in row]] for row in grid]
     got = [r["segments"] for r in blk.record["groups"][0]["rows"] if r["what"] == "active"]

@@ -4,9 +4,9 @@ value and the rule, and nothing written.
 
 Limits (src/cielo_match/primitives/mirror.py): 2 to MAX_DEVICES = 8 devices, 1 to
 MAX_RATIO = 16 units a ratio, units_per_ratio 1 or 2, at most one odd unit count (common
-centroid); interdigitated pairs: up to 32 units a device, a multiple of 4 in two rows
-(pair.py); pfet_01v8_lvt: L >= 0.35 um (tech.DEVICES: model bins of models_fet.spice and
-poly.1b).  A word given as a tuple is met by any one of its members.
+centroid); pairs: an even count up to MAX_UNITS = 1024 units a device (params.py); rows
+whose diffusion no tap strip brings within 15 um of a tap are refused (LU.2, LU.3);
+pfet_01v8_lvt: L >= 0.35 um (tech.DEVICES: model bins of models_fet.spice and poly.1b).  A word given as a tuple is met by any one of its members.
 """
 from __future__ import annotations
 
@@ -83,9 +83,10 @@ CASCODE = [
 ]
 
 PAIR = [
-    ("units_18", {"units": 18}, ["units=18", "multiple of 4"]),
-    ("units_34", {"units": 34}, ["units=34", "at most 32"]),
-    ("units_36", {"units": 36}, ["units=36", "at most 32"]),
+    ("units_above_max", {"units": 1026}, ["units=1026", "at most 1024"]),
+    ("w_latchup_p", {"device": "pfet_01v8_lvt", "w_um": 42.82, "l_um": 0.35, "units": 28},
+     ["w_um=42.82", "n-tap", "LU.3"]),
+    ("w_latchup_n", {"w_um": 40, "units": 40}, ["w_um=40", "p-tap", "LU.2"]),
     ("units_odd", {"units": 3}, ["units=3", "even"]),
     ("device_nokit", {"device": "nokit"}, ["device='nokit'", "not a device of the kit"]),
     ("lvt_l_below_min", {"device": "pfet_01v8_lvt", "l_um": 0.3}, ["l_um=0.3", "minimum 0.35", LVT_RULE]),
@@ -126,12 +127,19 @@ def test_interdigitated_rejects(case, kwargs, words, tmp_path):
     _raises_and_writes_nothing(lambda: DiffPair(**args), words, tmp_path)
 
 
-@pytest.mark.parametrize("units", [2, 16, 20, 32])
-def test_interdigitated_limits_draw(units):
-    # the edges of the rule: 16 in one row, 20 and 32 (multiples of 4) in two rows
+@pytest.mark.parametrize("units", [2, 16, 18, 34, 100])
+def test_interdigitated_rows(units):
+    # every row reads the same from both ends, each second row is the complement, and the
+    # rows hold every unit
     blk = DiffPair("nfet_01v8", 1, 0.5, units, "interdigitated")
-    active = [r for r in blk.record["groups"][0]["rows"] if r["what"] == "active"]
-    assert len(active) == (1 if units <= 16 else 2)
+    rows = [r["segments"][0] for r in blk.record["groups"][0]["rows"] if r["what"] == "active"]
+    print(f"interdigitated {units} units: {len(rows)} rows")
+    for i, row in enumerate(rows):
+        assert row == row[::-1], f"row {i}: {row}"
+        units_only = [u for u in row if u != "dummy"]
+        assert units_only[0] == ("A" if i % 2 == 0 else "B"), f"row {i} starts with {units_only[0]}"
+    for d in "AB":
+        assert sum(row.count(d) for row in rows) == units
 
 
 @pytest.mark.parametrize("ratios", [(1, 16), (16, 1), (1,) * 8])
@@ -207,8 +215,9 @@ CLI_CASES = [
     ("cascode", "polarity_lvt", {"--mirror-device": "nfet_01v8", "--cascode-device": "pfet_01v8_lvt"},
      ["cascode.device='pfet_01v8_lvt'", "one polarity"]),
     ("cascode", "device_nokit", {"--cascode-device": "nokit"}, ["device='nokit'", "not a device of the kit"]),
-    ("pair", "units_18", {"--units": "18"}, ["units=18", "multiple of 4"]),
-    ("pair", "units_34", {"--units": "34"}, ["units=34", "at most 32"]),
+    ("pair", "units_above_max", {"--units": "1026"}, ["units=1026", "at most 1024"]),
+    ("pair", "w_latchup", {"--device": "pfet_01v8_lvt", "--w-um": "42.82", "--l-um": "0.35",
+                           "--units": "28"}, ["w_um=42.82", "LU.3"]),
     ("pair", "device_nokit", {"--device": "nokit"}, ["device='nokit'", "not a device of the kit"]),
 ]
 

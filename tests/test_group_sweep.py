@@ -16,9 +16,10 @@ import pytest
 from cielo_match.primitives import CascodeStack, DiffPair, MirrorArray, Unit
 from cielo_match.spice import read_subckt_ports
 
-from conftest import (check_current_dirs, check_dummies, check_lvt_marker, check_record_vs_gds,
-                      check_same_centroid, check_segment_dummies, check_subckt_form, draw,
-                      gds_centroids, gds_gates, gds_labels, gds_region)
+from conftest import (check_current_dirs, check_dummies, check_dummy_rows_centred, check_lvt_marker,
+                      check_record_vs_gds, check_same_centroid, check_segment_dummies,
+                      check_subckt_form, draw, gds_aspect, gds_centroids, gds_gates, gds_labels,
+                      gds_out_of_tap_reach, gds_region)
 
 N, P, L = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
 RATIOS = [(1, 2), (1, 4), (4, 1), (2, 3), (1, 2, 4), (1, 1, 3), (3, 5), (16, 1), (2, 2, 2, 2)]
@@ -112,6 +113,9 @@ def _check(blk, tmp_path, sets, units, request, known_miss=None):
     check_record_vs_gds(rec, gates)
     check_segment_dummies(rec, gates, gds_region(paths["gds"], "diff"))
     check_dummies(rec, dummy_rows=True)
+    check_dummy_rows_centred(rec)
+    assert gds_aspect(paths["gds"]) <= 4, f"{blk.name}: aspect {gds_aspect(paths['gds']):.2f}"
+    assert gds_out_of_tap_reach(paths["gds"]).is_empty(), f"{blk.name}: diffusion out of tap reach"
     check_current_dirs(rec)
     ports = read_subckt_ports(paths["spice"].read_text(), blk.name)
     assert set(ports) == gds_labels(paths["gds"]) and ports == rec["ports"]
@@ -173,6 +177,4 @@ def _pid(c):
 @pytest.mark.parametrize("dev,w,l,u", PAIRS, ids=[_pid(c) for c in PAIRS])
 def test_interdigitated_sweep(dev, w, l, u, tmp_path, request):
     blk = DiffPair(dev, w, l, u, "interdigitated")
-    active = [r for r in blk.record["groups"][0]["rows"] if r["what"] == "active"]
-    assert len(active) == (1 if u <= 16 else 2)
     _check(blk, tmp_path, [["A", "B"]], {"A": u, "B": u}, request)

@@ -115,6 +115,7 @@ def test_casc_rows_by_type(drawn):
     rec = drawn["cm_casc_p"][0]
     types = [(r["what"], r["device_type"]) for r in rec["groups"][0]["rows"]]
     assert types == [("dummy_bottom", "pfet_01v8"), ("active", "pfet_01v8"),
+                     ("active", "pfet_01v8_lvt"), ("active", "pfet_01v8"),
                      ("active", "pfet_01v8_lvt"), ("dummy_top", "pfet_01v8_lvt")]
 
 

@@ -1,4 +1,4 @@
-"""Sign-off of eight sweep cells (slow, about 10 s): drawn into build/sweep/, then
+"""Sign-off of the sweep cells (slow, about a minute): drawn into build/sweep/, then
 `signoff run signoff/sweep.toml --only drc,lvs` must pass both checks.
 
 Run alone with `pytest -m signoff`; a missing signoff command fails the test.
@@ -27,6 +27,14 @@ CELLS = {
     # lone devices: the smallest lvt finger, and a wide long nfet of three units
     "sweep_g": lambda n: Mos("pfet_01v8_lvt", 0.42, 0.35, 1, name=n),
     "sweep_h": lambda n: Mos("nfet_01v8", 5, 2, 3, name=n),
+    # sizes of a random sweep (seed 20261225) that failed LU.2 and LU.3 with the ring as the
+    # only tap; sweep_j at 26 um, the widest these fingers draw (42.82 um is refused)
+    "sweep_i": lambda n: DiffPair("pfet_01v8_lvt", 0.595, 3.315, 60, name=n),
+    "sweep_j": lambda n: DiffPair("pfet_01v8_lvt", 26, 0.35, 28, "interdigitated", name=n),
+    "sweep_k": lambda n: CascodeStack((1, 3, 13, 1, 2), Unit("pfet_01v8", 0.725, 0.15),
+                                      Unit("pfet_01v8_lvt", 1.17, 0.355), name=n),
+    "sweep_l": lambda n: CascodeStack((4, 4, 9, 16, 3, 2, 4), Unit("nfet_01v8", 3.45, 11.525),
+                                      Unit("nfet_01v8", 0.45, 20), name=n),
 }
 
 

@@ -11,8 +11,9 @@ import pytest
 from cielo_match.primitives import DiffPair, Mos
 from cielo_match.spice import read_subckt_ports
 
-from conftest import (check_centroid, check_current_dirs, check_dummies, check_record_vs_gds,
-                      draw, gds_gates, gds_labels)
+from conftest import (check_centroid, check_current_dirs, check_dummies, check_dummy_rows_centred,
+                      check_record_vs_gds, draw, gds_aspect, gds_gates, gds_labels,
+                      gds_out_of_tap_reach)
 
 # (device, w_um, l_um, units); the first three are test_signoff.py's sweep_a, sweep_b, sweep_c
 PAIRS = [
@@ -68,6 +69,9 @@ def _check(blk, tmp_path, units, pair):
     check_record_vs_gds(rec, gds_gates(paths["gds"]))
     check_current_dirs(rec)
     check_dummies(rec, dummy_rows=pair)
+    check_dummy_rows_centred(rec)
+    assert gds_aspect(paths["gds"]) <= 4, f"{blk.name}: aspect {gds_aspect(paths['gds']):.2f}"
+    assert gds_out_of_tap_reach(paths["gds"]).is_empty(), f"{blk.name}: diffusion out of tap reach"
     if pair:
         check_centroid(rec)
     for d in rec["groups"][0]["devices"]:
@@ -80,6 +84,13 @@ def test_pair_sweep(dev, w, l, u, tmp_path):
     _check(DiffPair(dev, w, l, u), tmp_path, u, pair=True)
 
 
-@pytest.mark.parametrize("dev,w,l,u", MOS, ids=[_id(c) for c in MOS])
+# one unit of long fingers on a narrow diffusion cannot be split into rows
+ONE_LONG_UNIT = pytest.mark.xfail(strict=True, reason="known miss: a single unit of 0.42 x 4 um "
+                                  "fingers and its end dummies is 4.8 times as wide as tall")
+
+
+@pytest.mark.parametrize("dev,w,l,u", [pytest.param(*c, marks=ONE_LONG_UNIT)
+                                       if c == ("pfet_01v8", 0.42, 4, 1) else c for c in MOS],
+                         ids=[_id(c) for c in MOS])
 def test_mos_sweep(dev, w, l, u, tmp_path):
     _check(Mos(dev, w, l, u), tmp_path, u, pair=False)

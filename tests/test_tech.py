@@ -48,6 +48,12 @@ NOT_IN_DECK_OR_MAGIC = {
     "res.slot.space": "same slots line",
     "res.rpm.enc": "Magic's RPM output `grow 200`; test_res_rules_are_magic's",
     "res.npc.enc": "Magic's NPC output for xpc/xhrpoly `grow 95`; test_res_rules_are_magic's",
+    "licon.2b": "Magic's CONT `slots` lines for xpc ('Minimum space is 350'); "
+                "test_res_rules_are_magic's",
+    "res.slot.horiz": "Magic's `templayer xpc_horiz xpc` `shrink`; test_res_rules_are_magic's",
+    "LU.2": "Magic's message 'N-diff distance to P-tap must be < 15.0um (LU.2)'; "
+            "checked by test_latchup_rules_match_magic",
+    "LU.3": "Magic's message 'P-diff distance to N-tap must be < 15.0um (LU.3)'; same test",
 }
 
 
@@ -196,6 +202,13 @@ def test_res_rules_are_magic():
     assert (b1, w, sp, l) == (tech.RULES["res.slot.border"], tech.RULES["res.slot.w"],
                               tech.RULES["res.slot.space"], tech.RULES["res.slot.l"])
     assert b2 == b1
+    # the minimum slot spacing, the last number of that line and the third of the wide heads' one
+    assert _sp2 == tech.RULES["licon.2b"]
+    wide = re.search(r"and\s+xpc_horiz\s*\n(?:\s*#.*\n)*\s*slots\s+(\d+)\s+(\d+)\s+(\d+)", text)
+    assert wide and int(wide.group(3)) == tech.RULES["licon.2b"]
+    # heads wider than twice the shrink keep xpc_horiz and get their slots across
+    m = re.search(r"templayer\s+xpc_horiz\s+xpc\s*\n\s*shrink\s+(\d+)\s*\n\s*grow\s+(\d+)", text)
+    assert m and int(m.group(1)) == int(m.group(2)) == tech.RULES["res.slot.horiz"]
 
 
 def test_lvtn_enclosure_is_magic_grow():
@@ -267,3 +280,30 @@ def test_label_layer_equals_map(name):
     kit = MAP_NAMES[name]
     assert kit in rows, f"{name}: no NAME row for {kit} in {MAP}"
     assert tuple(tech.LABELS[name]) == rows[kit]
+
+
+def _reach_grows(templayer: str) -> list[int]:
+    """The grow steps of one of Magic's latch-up reach layers, in nm."""
+    grows, inside = [], False
+    for line in MAGIC.read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["templayer", templayer]:
+            inside = True
+        elif inside and words and words[0] == "templayer":
+            break
+        elif inside and words and words[0] == "grow":
+            grows.append(int(words[1]))
+    return grows
+
+
+@pytest.mark.parametrize("rule,templayer", [("LU.2", "ptap_reach"), ("LU.3", "ntap_reach")])
+def test_latchup_rules_match_magic(rule, templayer):
+    text = MAGIC.read_text()
+    m = re.search(r"must be < ([\d.]+)um \(" + re.escape(rule) + r"\)", text)
+    assert m, f"{rule}: no message in Magic's tech file"
+    assert round(float(m.group(1)) * 1000) == tech.RULES[rule]
+    # the reach Magic grows from a tap contact: the library's margin must cover what it lacks
+    reach = sum(_reach_grows(templayer))
+    assert 14000 < reach <= tech.RULES[rule], f"{templayer}: grows sum to {reach} nm"
+    from cielo_match.primitives.group import LU_MARGIN
+    assert tech.RULES[rule] - LU_MARGIN < reach, f"{rule}: margin {LU_MARGIN} nm leaves less than Magic's {reach} nm"

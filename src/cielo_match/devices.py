@@ -211,18 +211,19 @@ def strap_li_pad(cv: Canvas, x: int, y_c: int) -> tuple[int, int]:
     return y_c - h, y_c + h
 
 
-def tap_strip_contacts(cv: Canvas, x1: int, y1: int, x2: int, y2: int, horizontal: bool) -> None:
-    """licon, li1, mcon and m1 along one tap strip; the strip's own tap is drawn by the caller."""
+def tap_strip_contacts(cv: Canvas, x1: int, y1: int, x2: int, y2: int, horizontal: bool,
+                       mcon: bool = True) -> None:
+    """licon (and mcon) along one tap strip; the caller draws its tap, li1 and m1."""
     lc, mc = rule("licon.1"), rule("ct.1")
     if horizontal:
         yc = (y1 + y2) // 2 // GRID * GRID
         for x in cut_positions(x1, x2, lc, rule("licon.2"), rule("licon.7")):
             cv.box("licon", x, yc - lc // 2, x + lc, yc + lc // 2)
-        for x in cut_positions(x1, x2, mc, rule("ct.2"), rule("licon.7")):
+        for x in cut_positions(x1, x2, mc, rule("ct.2"), rule("licon.7")) if mcon else []:
             cv.box("mcon", x, yc - mc // 2, x + mc, yc + mc // 2)
     else:
         xc = (x1 + x2) // 2 // GRID * GRID
         for y in cut_positions(y1, y2, lc, rule("licon.2"), rule("licon.7")):
             cv.box("licon", xc - lc // 2, y, xc + lc // 2, y + lc)
-        for y in cut_positions(y1, y2, mc, rule("ct.2"), rule("licon.7")):
+        for y in cut_positions(y1, y2, mc, rule("ct.2"), rule("licon.7")) if mcon else []:
             cv.box("mcon", xc - mc // 2, y, xc + mc // 2, y + mc)

@@ -135,9 +135,13 @@ RULES = {
     # implants and wells
     "nsdm.1": 380,           # nsdm spacing
     "nsdm.2": 380,           # nsdm width
+    "psdm.1": 380,           # psdm spacing
     "nsd.5a": 125,           # implant enclosure of diffusion (Magic's butting-junction rule value)
     "nwell.1": 840,
     "nwell.2a": 1270,
+    # latch-up: every diffusion this near a tap contact of the other type
+    "LU.2": 15000,           # n-diffusion to a p-tap contact, less than (Magic's full rules)
+    "LU.3": 15000,           # p-diffusion to an n-tap contact, less than (Magic's full rules)
     # low-VT implant
     "lvtn.1a": 380,          # min lvtn width
     "lvtn.2": 380,           # min lvtn spacing
@@ -155,6 +159,9 @@ RULES = {
     "res.slot.l": 2000,      # resistor contact slot length (same line; licon.1c)
     "res.slot.border": 80,   # slot to head edge (same line)
     "res.slot.space": 520,   # slot spacing across the head (same line)
+    "licon.2b": 350,         # min resistor contact slot spacing (Magic's CONT `slots` lines for xpc)
+    "res.slot.horiz": 1007,  # slots turn across a head wider than twice this (Magic's
+                             # `templayer xpc_horiz xpc`: `shrink 1007`)
     "res.rpm.enc": 200,      # rpm around the resistor and heads (Magic's RPM: `grow 200`)
     "res.npc.enc": 95,       # npc around the resistor and heads (Magic's NPC: `grow 95`)
 }

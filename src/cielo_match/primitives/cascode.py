@@ -15,8 +15,9 @@ from __future__ import annotations
 
 from ..block import Block
 from . import params
-from .group import Dev, RowSpec, build_group
+from .group import Dev, RowSpec, build_group, size_estimate
 from .mirror import Unit, check_ratios, placed
+from .ring import RING_CLEAR, ring_width
 
 
 def _runs(row: list[str | None]) -> tuple[tuple[str | None, ...], ...]:
@@ -44,10 +45,18 @@ def CascodeStack(branches=(1, 1), mirror: Unit = Unit(), cascode: Unit = Unit(),
     if km.polarity != kc.polarity:
         raise ValueError(f"cascode.device={cascode.device!r}: the cascode and the mirror device "
                          f"({mirror.device}) must be of one polarity")
-    m, counts, grid = placed(ratios, units_per_ratio, "branches")
+    n = len(ratios)
+
+    # a grid row is a mirror row (source, n drains below) under a cascode row (n sources,
+    # n drains below); each has its gate and the rail above
+    def size(n_rows, n_cols):
+        w_m, h_m = size_estimate(n_rows, n_cols, wm, lm, 1 + n, 2, dummy_rows=True)
+        w_c, h_c = size_estimate(n_rows, n_cols, wc, lc, 2 * n, 2, dummy_rows=False)
+        return max(w_m, w_c), h_m + h_c - 2 * (ring_width() + RING_CLEAR)
+
+    m, counts, grid = placed(ratios, units_per_ratio, "branches", size)
     name = params.cell_name(name, "casc", cascode.device, "over", mirror.device, *ratios)
     body = params.rail(km)
-    n = len(ratios)
     mdev = [Dev(f"M{k}", f"X{k}", "GM", "S") for k in range(1, n + 1)]
     cdev = [Dev(f"C{k}", f"D{k}", "GC", f"X{k}") for k in range(1, n + 1)]
     rows = []
@@ -56,7 +65,8 @@ def CascodeStack(branches=(1, 1), mirror: Unit = Unit(), cascode: Unit = Unit(),
         rows.append(RowSpec(kc, wc, lc, _runs([None if k is None else cdev[k].name for k in grow])))
     ports = [d.drain for d in cdev] + [d.drain for d in mdev] + ["GC", "GM", "S", body]
     blk = build_group(name, rows, mdev + cdev, body, dummy_rows=True, style="cc",
-                      group_kind="cascode", ports=ports,
+                      group_kind="cascode", ports=ports, spine_sides={"S": "both"}, bands=2,
+                      centre_pins=("S",),
                       about=f"cascode stack, branches {':'.join(map(str, ratios))} as "
                             f"{':'.join(map(str, counts))} units; cascode {kc.short} w={cascode.w_um:g} "
                             f"l={cascode.l_um:g} um over mirror {km.short} w={mirror.w_um:g} "

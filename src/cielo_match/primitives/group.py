@@ -1,15 +1,17 @@
 """Matched MOS group builder."""
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 from .. import record as recordmod
 from .. import spice
 from ..block import Block
-from ..devices import (Row, draw_npc, draw_row, gate_left, m1_col_half, profile, region_x,
-                       row_length, strap_li_pad, strap_pad_half, strap_span)
+from ..devices import (Row, draw_npc, draw_row, end_offset, gate_left, gate_pitch, m1_col_half,
+                       profile, region_x, row_length, strap_li_pad, strap_pad_half, strap_span,
+                       tap_strip_contacts)
 from ..shapes import LANDING_H, TRACK_PITCH, TRACK_W, Canvas, new_canvas, via_landing
-from ..tech import GRID, MosKind, rule, snap_up
+from ..tech import GRID, MosKind, rule, snap_down, snap_up
 from .ring import RING_CLEAR, GuardRing, ring_width
 
 # first source/drain track centre below the diffusion; its via landing ends 140 nm under it
@@ -22,6 +24,9 @@ SPACE = {"diff": rule("difftap.3"), "poly": rule("poly.2"), "li": rule("li.3"),
          "m1": rule("m1.2"), "m2": rule("m2.2")}
 HALF_M1 = m1_col_half()
 HALF_LAND = LANDING_H // 2
+# Magic grows the latch-up reach from a tap contact in 0.84 um (p-tap) and 1.27 um (n-tap)
+# steps to 14.915 um, short of LU.2 and LU.3's 15 um, so the library keeps 1 um of margin
+LU_MARGIN = 1000
 
 
 @dataclass(frozen=True)
@@ -61,11 +66,32 @@ class _Row:
     sd_y: dict[str, int] = field(default_factory=dict)
     g_y: dict[str, int] = field(default_factory=dict)
     y: int = 0
+    x0: int = 0                                      # left diffusion edge of a dummy row
+    n_dummy: int = 0                                 # gates of a dummy row
     dummy: Row | None = None
 
     @property
     def active(self) -> bool:
         return self.what == "active"
+
+    @property
+    def x_span(self) -> tuple[int, int]:
+        """Left and right diffusion edge."""
+        if self.active:
+            return self.segs[0].x0, _seg_x1(self.spec, self.segs[-1])
+        return self.x0, self.x0 + row_length(self.spec.l, self.n_dummy)
+
+
+@dataclass
+class _Strip:
+    """A tap strip across the group between two rows, joined to the ring at both ends."""
+    y: int = 0
+    spec = None
+
+    @property
+    def ext(self) -> dict[str, tuple[int, int]]:
+        rw = ring_width()
+        return {"diff": (0, rw), "poly": (0, rw), "li": (0, rw)}
 
 
 def _segment(units: tuple[str | None, ...], devs: dict[str, Dev], body: str, x0: int) -> _Seg:
@@ -151,29 +177,47 @@ def _dummy_row(r: RowSpec, top: bool) -> _Row:
     return _Row("dummy_top" if top else "dummy_bottom", r, ext)
 
 
-def _stack(plan: list[_Row]) -> None:
-    """Set each row's y, bottom up, as low as the spacing rules allow."""
+def _stack(items: list) -> None:
+    """Set each row's (and tap strip's) y, bottom up, as low as the spacing rules allow."""
     prev: dict[str, tuple[int, int]] = {}
     prev_lvt = None
-    for i, p in enumerate(plan):
+    for i, p in enumerate(items):
         y = 0
-        lvt = p.spec.kind.lvt_layer is not None
+        lvt = None if p.spec is None else p.spec.kind.lvt_layer is not None
         for lay, (lo, _hi) in p.ext.items():
             if lay in prev:
                 space = SPACE[lay]
-                if lay == "diff" and prev_lvt is not None and prev_lvt != lvt:
+                if lay == "diff" and lvt is not None and prev_lvt is not None and prev_lvt != lvt:
                     space = max(space, rule("lvtn.3b"))
                 y = max(y, prev[lay][1] + space - lo)
-        prev_lvt = lvt
+        if lvt is not None:
+            prev_lvt = lvt
         p.y = snap_up(y) if i else 0
         for lay, (lo, hi) in p.ext.items():
             prev[lay] = (p.y + lo, p.y + hi)
 
 
-def _draw_rows(cv: Canvas, plan: list[_Row], body: str) -> int:
-    """Draw every row; returns the group's width (dummy rows cover the widest active row)."""
-    active_x1 = max(_seg_x1(p.spec, p.segs[-1]) for p in plan if p.active)
-    width = active_x1
+def _place_x(plan: list[_Row]) -> int:
+    """Centre every row on the group's vertical axis; returns the group's width.  Dummy rows
+    cover the widest active row."""
+    active_x1 = max(p.x_span[1] for p in plan if p.active)
+    for p in plan:
+        if not p.active:
+            p.n_dummy = 1
+            while row_length(p.spec.l, p.n_dummy) < active_x1:
+                p.n_dummy += 1
+    width = max(p.x_span[1] for p in plan)
+    for p in plan:
+        off = snap_down((width - p.x_span[1]) // 2)
+        if p.active:
+            for sg in p.segs:
+                sg.x0 += off
+        else:
+            p.x0 = off
+    return width
+
+
+def _draw_rows(cv: Canvas, plan: list[_Row], body: str) -> None:
     for p in plan:
         r = p.spec
         if p.active:
@@ -182,20 +226,16 @@ def _draw_rows(cv: Canvas, plan: list[_Row], body: str) -> int:
                                   sg.groups, npc=False)
             draw_npc(cv, [c for sg in p.segs for c in sg.row.strap_contacts])
         else:
-            n = 1
-            while row_length(r.l, n) < active_x1:
-                n += 1
-            width = max(width, row_length(r.l, n))
-            p.dummy = draw_row(cv, r.kind, r.w, r.l, 0, p.y, [body] * (n + 1), [body] * n,
+            n = p.n_dummy
+            p.dummy = draw_row(cv, r.kind, r.w, r.l, p.x0, p.y, [body] * (n + 1), [body] * n,
                                "top" if p.what == "dummy_top" else "bottom", [(0, n - 1)],
                                strap_li_only=True)
-    return width
 
 
 def _spines(plan: list[_Row], body: str, width: int,
             spine_sides: dict[str, str] | None) -> tuple[dict[tuple[str, str], int], int, int]:
-    """x of the met1 spine of each net met in more than one active row, and the outer x of
-    the contact columns on each side."""
+    """x of the met1 spine of each net met in more than one active row, and the x extent of
+    the ring's hole, symmetric about the group's axis."""
     active = [p for p in plan if p.active]
     rows_of: dict[str, int] = {}
     for p in active:
@@ -209,32 +249,106 @@ def _spines(plan: list[_Row], body: str, width: int,
         side = (spine_sides or {}).get(n, "left" if k % 2 == 0 else "right")
         for sd in (("left", "right") if side == "both" else (side,)):
             sides[sd].append(n)
-    col_left = min(region_x(0, p.spec.l, 0) for p in active) - HALF_M1
-    col_right = max(p.segs[-1].x0 + region_x(0, p.spec.l, len(p.segs[-1].gates))
-                    for p in active) + HALF_M1
-    col_right = max(col_right, width)
+    col_left = min(p.x_span[0] + end_offset() for p in plan) - HALF_M1
+    col_right = max(p.x_span[1] - end_offset() for p in plan) + HALF_M1
     spine_x = {("left", n): col_left - SPINE_GAP - k * TRACK_PITCH
                for k, n in enumerate(sides["left"])}
     spine_x.update({("right", n): col_right + SPINE_GAP + k * TRACK_PITCH
                     for k, n in enumerate(sides["right"])})
-    return spine_x, col_left, col_right
-
-
-def _ring(cv: Canvas, plan: list[_Row], spine_x: dict, col_left: int, col_right: int,
-          width: int, kind: str, body: str) -> GuardRing:
-    """The guard ring, clear of every drawn shape by the tap rules and the m1 rule."""
     m1_left = min([col_left] + [x - TRACK_W // 2 for (sd, _n), x in spine_x.items()
                                 if sd == "left"])
     m1_right = max([col_right] + [x + TRACK_W // 2 for (sd, _n), x in spine_x.items()
                                   if sd == "right"])
-    ix1 = (min(m1_left - RING_CLEAR, -rule("difftap.3")) // GRID) * GRID
-    ix2 = snap_up(max(m1_right + RING_CLEAR, width + rule("difftap.3")))
+    left = min(m1_left - RING_CLEAR, min(p.x_span[0] for p in plan) - rule("difftap.3"))
+    right = max(m1_right + RING_CLEAR, width + rule("difftap.3"))
+    half = max(width - 2 * left, 2 * right - width)          # twice the half width
+    return spine_x, snap_down((width - half) // 2), snap_up(-(-(width + half) // 2))
+
+
+def _ring_y(plan: list[_Row]) -> tuple[int, int]:
+    """y extent of the ring's hole: clear of every row's shapes."""
     lo_abs = min(p.y + min(lo for lo, _ in p.ext.values()) for p in plan)
     hi_abs = max(p.y + max(hi for _, hi in p.ext.values()) for p in plan)
-    iy1 = ((lo_abs - RING_CLEAR) // GRID) * GRID
-    iy2 = snap_up(hi_abs + RING_CLEAR)
+    return snap_down(lo_abs - RING_CLEAR), snap_up(hi_abs + RING_CLEAR)
+
+
+def _symmetric_pick(m: int, s: int) -> list[int] | None:
+    """s of m places spread evenly and symmetric about the middle; None where s is odd and
+    m even (no middle place)."""
+    if s % 2 and m % 2 == 0:
+        return None
+    picks = set()
+    for t in range(s // 2):
+        j = math.floor((t + 1) * (m + 1) / (s + 1) - 1 + 0.5)
+        picks |= {j, m - 1 - j}
+    if s % 2:
+        picks.add((m - 1) // 2)
+    return sorted(picks) if len(picks) == s else None
+
+
+def _uncovered(plan: list[_Row], strips: list[_Strip], reach: int) -> _Row | None:
+    """The first row with diffusion farther than reach from every tap's centre line."""
+    rw = ring_width()
+    iy1, iy2 = _ring_y(plan)
+    taps = sorted([iy1 - rw // 2, iy2 + rw // 2] + [s.y + rw // 2 for s in strips])
+    for p in plan:
+        lo, hi = p.y, p.y + p.spec.w
+        for t in taps:
+            if t - reach <= lo <= t + reach:
+                lo = t + reach
+        if lo < hi:
+            return p
+    return None
+
+
+def _tap_strips(plan: list[_Row], bands: int, ix1: int, ix2: int) -> list[_Strip]:
+    """Tap strips between rows, symmetric about the group's centre, the fewest that bring
+    every diffusion within LU.2 or LU.3 of a tap; stacks the rows with them."""
+    reach = min(rule("LU.2"), rule("LU.3")) - LU_MARGIN
+    rw = ring_width()
+    _stack(plan)
+    # the ring's sides reach every diffusion of a narrow group
+    if ix2 - ix1 + rw <= 2 * reach or _uncovered(plan, [], reach) is None:
+        return []
+    actives = [i for i, p in enumerate(plan) if p.active]
+    gaps = [i for i in range(len(plan) - 1)
+            if not (plan[i].active and plan[i + 1].active)
+            or (actives.index(i) + 1) % bands == 0]
+    strips: list[_Strip] = []
+    for s in range(1, len(gaps) + 1):
+        pick = _symmetric_pick(len(gaps), s)
+        if pick is None:
+            continue
+        strips, items = [], []
+        for i, p in enumerate(plan):
+            items.append(p)
+            if i in [gaps[j] for j in pick]:
+                strips.append(_Strip())
+                items.append(strips[-1])
+        _stack(items)
+        if _uncovered(plan, strips, reach) is None:
+            return strips
+    p = _uncovered(plan, strips, reach)
+    tap = "p-tap (LU.2)" if p.spec.kind.polarity == "n" else "n-tap (LU.3)"
+    raise ValueError(f"w_um={p.spec.w / 1000:g}: {p.spec.kind.short} rows this wide leave "
+                     f"diffusion more than {reach / 1000:g} um from every {tap} even with a tap "
+                     f"strip in every gap between rows (15 um, less {LU_MARGIN / 1000:g} um of "
+                     f"margin)")
+
+
+def _ring(cv: Canvas, plan: list[_Row], strips: list[_Strip], ix1: int, ix2: int, kind: str,
+          body: str) -> GuardRing:
+    """The guard ring, clear of every drawn shape by the tap rules and the m1 rule, and the
+    tap strips across it."""
+    iy1, iy2 = _ring_y(plan)
     ring = GuardRing(kind, (ix1, iy1, ix2, iy2), body)
     ring.draw(cv)
+    rw, e = ring_width(), rule("nsd.5a")
+    for s in strips:
+        for layer in ("tap", "li"):
+            cv.box(layer, ix1, s.y, ix2, s.y + rw)
+        cv.box("psdm" if kind == "ptap" else "nsdm", ix1, s.y - e, ix2, s.y + rw + e)
+        tap_strip_contacts(cv, ix1, s.y, ix2, s.y + rw, horizontal=True, mcon=False)
     return ring
 
 
@@ -302,12 +416,18 @@ def _wire_spines(cv: Canvas, spine_x: dict, track_ys: dict[str, list[int]]) -> N
             via_landing(cv, xc, yt)
 
 
-def _implants(cv: Canvas, plan: list[_Row], pol: str, width: int) -> None:
-    """Implant over the core diffusion and lvtn over low-VT rows; the ring draws its own."""
+def _implants(cv: Canvas, plan: list[_Row], strips: list[_Strip], pol: str, width: int) -> None:
+    """Implant over the core diffusion between tap strips, and lvtn over low-VT rows; the
+    ring and the strips carry their own implant."""
     e = rule("nsd.5a")
-    y_lo = min(p.y for p in plan)
-    y_hi = max(p.y + p.spec.w for p in plan)
-    cv.box("nsdm" if pol == "n" else "psdm", -e, y_lo - e, width + e, y_hi + e)
+    cuts = [s.y for s in strips] + [math.inf]
+    bands: dict[int, list[_Row]] = {}
+    for p in plan:
+        bands.setdefault(next(k for k, c in enumerate(cuts) if p.y < c), []).append(p)
+    for rows in bands.values():
+        y_lo = min(p.y for p in rows)
+        y_hi = max(p.y + p.spec.w for p in rows)
+        cv.box("nsdm" if pol == "n" else "psdm", -e, y_lo - e, width + e, y_hi + e)
     for p in plan:
         kind = p.spec.kind
         if kind.lvt_layer:
@@ -330,7 +450,7 @@ def _fingers(plan: list[_Row]) -> tuple[list[dict], list[dict], list[tuple[RowSp
             entries = [(None, gi, ("dummy", "none", "rail")) for gi in range(len(p.dummy.gates))]
         rec_rows.append(row)
         for k, (sg, gi, (dev, cur, tie)) in enumerate(entries):
-            x0 = sg.x0 if sg is not None else 0
+            x0 = sg.x0 if sg is not None else p.x0
             f = {"id": f"r{ri}f{k}", "device": dev, "row": ri,
                  "x_um": round((gate_left(x0, r.l, gi) + r.l / 2) / 1000, 4), "y_um": yc_um,
                  "w_um": r.w / 1000, "l_um": r.l / 1000, "device_type": r.kind.short,
@@ -363,25 +483,27 @@ def _subckt_lines(rows: list[RowSpec], devs: list[Dev], body: str, fingers: list
 
 def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dummy_rows: bool,
                 style: str, group_kind: str, ports: list[str], about: str,
-                spine_sides: dict[str, str] | None = None) -> Block:
-    """Draw the group; spine_sides maps a net to "left", "right" or "both" (default: nets
-    alternate left and right in the order they first appear)."""
+                spine_sides: dict[str, str] | None = None, bands: int = 1,
+                centre_pins: tuple[str, ...] = ()) -> Block:
+    """Draw the group.  spine_sides maps a net to "left", "right" or "both" (default: nets
+    alternate left and right in the order they first appear); bands active rows stand
+    together, never split by a tap strip; centre_pins are labelled on the group's axis."""
     polarity = {r.kind.polarity for r in rows}
     assert len(polarity) == 1, "one group holds devices of one polarity"
     pol = polarity.pop()
 
-    # plan
+    # plan: nothing is drawn until every row, strip and the ring have their place
     plan = _active_rows(rows, devs, body)
     if dummy_rows:
         plan = [_dummy_row(rows[0], False)] + plan + [_dummy_row(rows[-1], True)]
-    _stack(plan)
+    width = _place_x(plan)
+    spine_x, ix1, ix2 = _spines(plan, body, width, spine_sides)
+    strips = _tap_strips(plan, bands, ix1, ix2)
 
     # draw
     cv = new_canvas(name)
-    width = _draw_rows(cv, plan, body)
-    spine_x, col_left, col_right = _spines(plan, body, width, spine_sides)
-    ring = _ring(cv, plan, spine_x, col_left, col_right, width,
-                 "ptap" if pol == "n" else "ntap", body)
+    _draw_rows(cv, plan, body)
+    ring = _ring(cv, plan, strips, ix1, ix2, "ptap" if pol == "n" else "ntap", body)
     track_ys: dict[str, list[int]] = {}
     for p in plan:
         if p.active:
@@ -389,13 +511,22 @@ def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dumm
         else:
             _wire_dummy(cv, p, ring)
     _wire_spines(cv, spine_x, track_ys)
-    _implants(cv, plan, pol, width)
+    _implants(cv, plan, strips, pol, width)
 
-    # labels: each port once, on its first met2 track near the left end of the ring
+    # labels: each port once on its first met2 track near the left end of the ring; a source
+    # that feeds matched devices where it feeds them symmetrically, on the axis of its one
+    # track or halfway up its left spine
     mid_l, _mid_r = _ring_mids(ring)
     for net in ports:
-        if net != body:
-            cv.label("m2", net, mid_l, track_ys[net][0])
+        if net == body:
+            continue
+        ys = track_ys[net]
+        if net in centre_pins and ("left", net) in spine_x:
+            cv.label("m1", net, spine_x[("left", net)], snap_down((min(ys) + max(ys)) // 2))
+        elif net in centre_pins:
+            cv.label("m2", net, snap_down(width // 2), ys[0])
+        else:
+            cv.label("m2", net, mid_l, ys[0])
 
     # record and subcircuit
     rec_rows, fingers, dummies = _fingers(plan)
@@ -408,8 +539,43 @@ def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dumm
                                  "body": body} for d in devs},
             "ring": ring.record(),
             "rows": rec_rows,
+            "taps": [{"kind": ring.kind, "net": body,
+                      "box_um": [v / 1000 for v in (ix1, s.y, ix2, s.y + ring_width())],
+                      "rows_below": sum(p.y < s.y for p in plan)}
+                     for s in strips],
         }],
         "fingers": fingers,
         "ports": ports,
     }
     return Block(name, cv.layout, cv.cell, ports, spice.subckt(name, ports, lines, about), record)
+
+
+def size_estimate(n_rows: int, units_per_row: int, w: int, l: int, n_sd: int, n_g: int,
+                  dummy_rows: bool) -> tuple[int, int]:
+    """Width and height of a group of n_rows equal rows, before it is drawn: row pitch from
+    the met2 tracks (n_sd below, n_g above each row), width from the gates, both with the
+    spines, the ring and its clearance."""
+    pr = profile(w)
+    pitch = (SD_TRACK0 + (n_sd - 1) * TRACK_PITCH + w + pr.gap + rule("licon.1") // 2
+             + (n_g - 1) * TRACK_PITCH + TRACK_W + rule("m2.2"))
+    frame = 2 * (ring_width() + RING_CLEAR)
+    height = n_rows * pitch + (2 * (w + 2 * pr.gap) if dummy_rows else 0) + frame
+    width = row_length(l, 2 * units_per_row + 2) + 2 * (SPINE_GAP + TRACK_PITCH) + frame
+    return width, height
+
+
+def fewest_rows(units: int, fits, w: int, l: int, n_sd: int, n_g: int, dummy_rows: bool,
+                max_aspect: float) -> int:
+    """The fewest rows, among those fits(n) accepts, that keep a group of `units` units in all
+    within max_aspect times as wide as tall (estimated); the squarest where none does."""
+    best = None
+    for n in range(1, units + 1):
+        if not fits(n):
+            continue
+        width, height = size_estimate(n, -(-units // n), w, l, n_sd, n_g, dummy_rows)
+        if width <= max_aspect * height:
+            return n
+        score = abs(math.log(width / height))
+        if best is None or score < best[0]:
+            best = (score, n)
+    return best[1]

@@ -18,26 +18,21 @@ drain is not tied to G inside, so the same array serves a cascoded mirror.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from ..block import Block
 from . import params
-from .group import Dev, RowSpec, build_group
+from .group import Dev, RowSpec, build_group, size_estimate
 
 MAX_ROW_UNITS = 16
 MAX_DEVICES = 8
 MAX_RATIO = 16
 
 
-def cc_order(counts: list[int], max_row_units: int = MAX_ROW_UNITS) -> list[list[int | None]]:
-    """Grid (rows of device indices, None for a dummy unit) with every centroid on the centre."""
+def _shapes(counts: list[int], odd: list[int], max_row_units: int):
+    """Every array shape, one for each row count: the fewest columns that place the counts."""
     total = sum(counts)
-    odd = [k for k, c in enumerate(counts) if c % 2]
-    if len(odd) > 1:
-        raise ValueError(f"unit counts {tuple(counts)}: {len(odd)} devices have an odd count; "
-                         f"common centroid puts an odd device on the array's centre unit, so at "
-                         f"most one may be odd")
-    shape = None
     for n_rows in range(1, total + 1):
         n_cols = -(-total // n_rows)
         while n_cols <= max_row_units:
@@ -45,15 +40,59 @@ def cc_order(counts: list[int], max_row_units: int = MAX_ROW_UNITS) -> list[list
             centre = n_rows % 2 == 1 and n_cols % 2 == 1
             if (centre and ((odd and fill % 2 == 0) or (not odd and fill % 2 == 1))) or \
                     (not centre and not odd and fill % 2 == 0):
-                shape = (n_rows, n_cols)
+                yield n_rows, n_cols
                 break
             n_cols += 1
-        if shape:
-            break
-    if shape is None:
+
+
+def end_spread(counts: list[int], grid: list[list[int | None]]) -> float:
+    """Spread among the devices of their units' exposed sides a unit: a side at a row end or
+    beside a dummy unit.  The outer finger of an exposed side sources its current through a
+    contact column that no other finger uses, so its source sits higher and it carries more
+    current than an inner finger (cm_casc_n, extracted: 0.25 % between branches of 1 x 4
+    units, 0.0001 % of 2 x 2).  0 when every device has as many a unit."""
+    ends = [0] * len(counts)
+    for row in grid:
+        for c, k in enumerate(row):
+            if k is not None:
+                ends[k] += (c == 0 or row[c - 1] is None) + (c == len(row) - 1 or row[c + 1] is None)
+    density = [e / n for e, n in zip(ends, counts) if n]
+    return max(density) - min(density)
+
+
+def cc_order(counts: list[int], max_row_units: int = MAX_ROW_UNITS, size=None,
+             max_aspect: float = 3.0) -> list[list[int | None]]:
+    """Grid (rows of device indices, None for a dummy unit) with every centroid on the centre.
+
+    Without size, the fewest rows.  With size(n_rows, n_cols) giving the group's width and
+    height, the shape whose row ends are shared most evenly (end_spread) among those within
+    max_aspect either way, then the squarest; the squarest where none is within."""
+    total = sum(counts)
+    odd = [k for k, c in enumerate(counts) if c % 2]
+    if len(odd) > 1:
+        raise ValueError(f"unit counts {tuple(counts)}: {len(odd)} devices have an odd count; "
+                         f"common centroid puts an odd device on the array's centre unit, so at "
+                         f"most one may be odd")
+    shapes = list(_shapes(counts, odd, max_row_units))
+    if not shapes:
         raise ValueError(f"unit counts {tuple(counts)}: no array of at most {max_row_units} "
                          f"units a row places them in common centroid")
-    n_rows, n_cols = shape
+    if size is None:
+        return _assign(counts, odd, *shapes[0])
+    best = None
+    for n_rows, n_cols in shapes:
+        grid = _assign(counts, odd, n_rows, n_cols)
+        width, height = size(n_rows, n_cols)
+        skew = abs(math.log(width / height))
+        score = (skew > math.log(max_aspect), round(end_spread(counts, grid), 6), skew)
+        if best is None or score < best[0]:
+            best = (score, grid)
+    return best[1]
+
+
+def _assign(counts: list[int], odd: list[int], n_rows: int,
+            n_cols: int) -> list[list[int | None]]:
+    """Hand the cells out in point-symmetric pairs from the centre outwards."""
     cr, cc = (n_rows - 1) / 2, (n_cols - 1) / 2
     grid: list[list[int | None]] = [[None] * n_cols for _ in range(n_rows)]
     if odd:
@@ -112,6 +151,13 @@ def check_ratios(ratios, limit_devices: int = MAX_DEVICES, what: str = "ratios")
     return out
 
 
+def array_size(n_devices: int, w: int, l: int):
+    """Estimated width and height of a mirror array by its rows and columns: the source and
+    every drain below a row, the gate and the rail above it."""
+    return lambda n_rows, n_cols: size_estimate(n_rows, n_cols, w, l, 1 + n_devices, 2,
+                                                dummy_rows=True)
+
+
 @dataclass(frozen=True)
 class Unit:
     """The unit device of an array: two fingers of w_um each, length l_um."""
@@ -134,12 +180,12 @@ def units_per_ratio_for(ratios: list[int], m: int | None) -> int:
     return m
 
 
-def placed(ratios: list[int], m: int | None, what: str) -> tuple[int, list[int], list]:
+def placed(ratios: list[int], m: int | None, what: str, size=None) -> tuple[int, list[int], list]:
     """units_per_ratio, the unit counts and their cc_order grid; an error names the ratios."""
     m = units_per_ratio_for(ratios, m)
     counts = [r * m for r in ratios]
     try:
-        return m, counts, cc_order(counts)
+        return m, counts, cc_order(counts, size=size)
     except ValueError as e:
         raise ValueError(f"{what}={tuple(ratios)}, units_per_ratio={m}: {e}") from None
 
@@ -148,7 +194,7 @@ def MirrorArray(ratios=(1, 2, 4), unit: Unit = Unit(), units_per_ratio: int | No
                 name: str | None = None) -> Block:
     ratios = check_ratios(ratios)
     kind, w, l = params.mos_size(unit.device, unit.w_um, unit.l_um)
-    m, counts, grid = placed(ratios, units_per_ratio, "ratios")
+    m, counts, grid = placed(ratios, units_per_ratio, "ratios", array_size(len(ratios), w, l))
     name = params.cell_name(name, "mirror", unit.device, ("w", unit.w_um), ("l", unit.l_um),
                             *ratios)
     body = params.rail(kind)
@@ -158,7 +204,8 @@ def MirrorArray(ratios=(1, 2, 4), unit: Unit = Unit(), units_per_ratio: int | No
             for row in grid]
     ports = [d.drain for d in devs] + ["G", "S", body]
     blk = build_group(name, rows, devs, body, dummy_rows=True, style="cc",
-                       group_kind="mirror", ports=ports,
+                       group_kind="mirror", ports=ports, spine_sides={"S": "both"},
+                       centre_pins=("S",),
                        about=f"{kind.short} mirror array, ratios {':'.join(map(str, ratios))} "
                              f"as {':'.join(map(str, counts))} units of w={unit.w_um:g} "
                              f"l={unit.l_um:g} um (2 fingers each)")

@@ -1,58 +1,81 @@
-"""DiffPair: two matched MOS devices A and B sharing a source, in a guard ring.
-
-style "cc2d": two-dimensional common centroid.  A row pattern P of u units (u even, half A
-and half B) is "ABBA" repeated and cut to length; the rows alternate P and its complement
-(A and B exchanged).  Every column then holds as many A as B units and every row half of
-each, so the centroids of A and B coincide in x and y.  When u is a multiple of 4 the
-pattern also maps A onto B under a 180 degree rotation about the centre.  Rows hold at most
-MAX_ROW_UNITS units; more units take more row pairs ("ABBA over BAAB, repeated").
-
-style "interdigitated": one row "ABAB...BABA" (n alternating units, then their mirror image),
-a one-dimensional common centroid: the row reads the same from both ends, so A's and B's
-centroids both sit on its centre.  units must be even; up to MAX_ROW_UNITS units a device in
-one row, up to twice that in two equal rows (then units a multiple of 4).
-"""
+"""Matched MOS pair."""
 from __future__ import annotations
+
+import math
 
 from ..block import Block
 from . import params
-from .group import Dev, RowSpec, build_group
+from .group import Dev, RowSpec, build_group, fewest_rows, size_estimate
 
 STYLES = ("cc2d", "interdigitated")
-MAX_ROW_UNITS = 16
+# source, two drains below a row; two gates and the rail above it
+PAIR_TRACKS = (3, 3)
+# widest interdigitated group before it takes another row
+ID_MAX_ASPECT = 3.0
 
 
-def cc2d_rows(units: int) -> list[str]:
-    """Row patterns for `units` units per device: k row pairs of units/k units a row."""
-    k = -(-units // MAX_ROW_UNITS)
-    while units % k or (units // k) % 2:
-        k += 1
-    per_row = units // k
-    pattern = ("ABBA" * (per_row // 4 + 1))[:per_row]
-    comp = pattern.translate(str.maketrans("AB", "BA"))
-    return [pattern, comp] * k
+def _split(units: int, parts: int) -> list[int]:
+    """units (even) in parts of even counts as equal as possible, the larger ones outermost."""
+    base, rem = divmod(units // 2, parts)
+    counts = [2 * base] * parts
+    for k in range(rem):
+        # hand the extra pairs out from both ends alternately
+        counts[k // 2 if k % 2 == 0 else parts - 1 - k // 2] += 2
+    return counts
 
 
-def interdigitated_rows(units: int) -> list[str]:
-    """One row for up to MAX_ROW_UNITS units a device, two equal rows up to twice that."""
-    if units > 2 * MAX_ROW_UNITS:
-        raise ValueError(f"units={units}: interdigitated holds at most {2 * MAX_ROW_UNITS} units a "
-                         f"device (two rows); use style='cc2d'")
-    n_rows = 1 if units <= MAX_ROW_UNITS else 2
-    per_row = units // n_rows
-    if units % n_rows or per_row % 2:
-        raise ValueError(f"units={units}: two interdigitated rows need a multiple of 4 units "
-                         f"(each row reads the same from both ends)")
-    half = ("AB" * per_row)[:per_row]
-    return [half + half[::-1]] * n_rows
+def _pad(units: list[str | None], length: int) -> list[str | None]:
+    """A short row centred in a row of `length` units, dummy units at both ends."""
+    side = (length - len(units)) // 2
+    return [None] * side + units + [None] * (length - len(units) - side)
+
+
+def cc2d_rows(units: int, w: int = 2000, l: int = 1000) -> list[list[str | None]]:
+    """Row pairs of a pattern ABBA... and its complement BAAB..., as many as make the group
+    nearest to square.  Each row pair holds as many A as B units in every row and every
+    column, so both centroids sit on its centre; where the units do not divide, the shorter
+    row pairs are centred with a dummy unit at each end."""
+    best = None
+    for k in range(1, units // 2 + 1):
+        per_row = 2 * -(-units // (2 * k))
+        width, height = size_estimate(2 * k, per_row, w, l, *PAIR_TRACKS, dummy_rows=True)
+        score = (round(abs(math.log(width / height)), 6), k * per_row - units, k)
+        if best is None or score < best[0]:
+            best = (score, k)
+    k = best[1]
+    counts = _split(units, k)
+    length = max(counts)
+    rows = []
+    for c in counts:
+        pattern = list(("ABBA" * (c // 4 + 1))[:c])
+        comp = ["B" if u == "A" else "A" for u in pattern]
+        rows += [_pad(pattern, length), _pad(comp, length)]
+    return rows
+
+
+def interdigitated_rows(units: int, w: int = 2000, l: int = 1000) -> list[list[str | None]]:
+    """Rows ABAB...BABA that read the same from both ends, each a one-dimensional common
+    centroid; the fewest rows that keep the group within ID_MAX_ASPECT wide to tall.  Every
+    second row is the complement, so A and B own as many row ends."""
+    n = fewest_rows(2 * units, lambda n: units // 2 >= n, w, l, *PAIR_TRACKS, dummy_rows=True,
+                    max_aspect=ID_MAX_ASPECT)
+    counts = _split(units, n)
+    length = 2 * max(counts)
+    rows = []
+    for i, c in enumerate(counts):
+        half = list(("AB" * c)[:c])
+        row = half + half[::-1]
+        if i % 2:
+            row = ["B" if u == "A" else "A" for u in row]
+        rows.append(_pad(row, length))
+    return rows
 
 
 def DiffPair(device: str = "nfet_01v8", w_um: float = 2.0, l_um: float = 1.0, units: int = 4,
              style: str = "cc2d", name: str | None = None) -> Block:
     """Draw a matched pair; every size is checked before anything is drawn."""
     if style not in STYLES:
-        raise ValueError(f"style={style!r}: DiffPair draws {', '.join(STYLES)} "
-                         f"(the other styles of architecture §5 are listed in signoff/pending)")
+        raise ValueError(f"style={style!r}: DiffPair draws {', '.join(STYLES)}")
     kind, w, l = params.mos_size(device, w_um, l_um)
     units = params.count("units", units, 2, params.MAX_UNITS, even=True,
                          why=f"{style} places the units of each device in mirror-image pairs")
@@ -60,10 +83,10 @@ def DiffPair(device: str = "nfet_01v8", w_um: float = 2.0, l_um: float = 1.0, un
     body = params.rail(kind)
     devs = [Dev("A", "DA", "GA", "S"), Dev("B", "DB", "GB", "S")]
     ports = ["DA", "DB", "GA", "GB", "S", body]
-    patterns = cc2d_rows(units) if style == "cc2d" else interdigitated_rows(units)
+    patterns = cc2d_rows(units, w, l) if style == "cc2d" else interdigitated_rows(units, w, l)
     rows = [RowSpec(kind, w, l, (tuple(p),)) for p in patterns]
     return build_group(name, rows, devs, body, dummy_rows=True, style=style,
-                       group_kind="diffpair", ports=ports,
+                       group_kind="diffpair", ports=ports, centre_pins=("S",),
                        spine_sides={"S": "both", "DA": "left", "GA": "left",
                                     "DB": "right", "GB": "right"},
                        about=f"{kind.short} pair, {style}, {units} units of w={w_um:g} l={l_um:g} um "
