@@ -1,2 +1,2 @@
-"""cielo-match: matched SKY130 structures drawn on klayout.db from the library's own layer map."""
+"""Matched SKY130 structures on klayout.db."""
 __version__ = "0.1.0"

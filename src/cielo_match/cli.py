@@ -1,8 +1,4 @@
-"""cielo-match command line: `cielo-match gds pair|mos|mirror|cascode ...` draws a primitive.
-
-Every size is checked before drawing; a bad value prints the parameter, the value and the
-rule, exits 2 and writes nothing.
-"""
+"""cielo-match command line."""
 from __future__ import annotations
 
 import argparse
@@ -14,11 +10,13 @@ from .primitives.resistor import HighPoResistor, ResistorPair
 
 
 def _parser() -> argparse.ArgumentParser:
+    """Parser of `cielo-match gds PRIMITIVE ...`."""
     p = argparse.ArgumentParser(prog="cielo-match",
                                 description="Draw matched SKY130 structures with klayout.db.")
     sub = p.add_subparsers(dest="cmd", required=True)
     g = sub.add_parser("gds", help="draw a primitive: GDS, placement record and subcircuit")
     gs = g.add_subparsers(dest="prim", required=True)
+    # pair and mos
     for name, helptext in (("pair", "a matched pair (DiffPair)"), ("mos", "one device (Mos)")):
         q = gs.add_parser(name, help=helptext)
         q.add_argument("--device", default="nfet_01v8", help="nfet_01v8, pfet_01v8 or pfet_01v8_lvt")
@@ -30,6 +28,7 @@ def _parser() -> argparse.ArgumentParser:
             q.add_argument("--style", default="cc2d")
         q.add_argument("--name", default=None, help="cell name (default: from the sizes)")
         q.add_argument("--out", required=True, help="output folder")
+    # mirror
     q = gs.add_parser("mirror", help="a ratioed common-centroid mirror (MirrorArray)")
     q.add_argument("--ratios", required=True, help="reference and outputs in units, e.g. 1,2,4")
     q.add_argument("--device", default="nfet_01v8")
@@ -38,6 +37,7 @@ def _parser() -> argparse.ArgumentParser:
     q.add_argument("--units-per-ratio", type=int, default=None)
     q.add_argument("--name", default=None)
     q.add_argument("--out", required=True)
+    # cascode
     q = gs.add_parser("cascode", help="matched cascode branches (CascodeStack)")
     q.add_argument("--branches", required=True, help="branch ratios in units, e.g. 1,1")
     for part in ("mirror", "cascode"):
@@ -47,12 +47,14 @@ def _parser() -> argparse.ArgumentParser:
     q.add_argument("--units-per-ratio", type=int, default=None)
     q.add_argument("--name", default=None)
     q.add_argument("--out", required=True)
+    # caparray
     q = gs.add_parser("caparray", help="two matched cap_mim_m3_1 capacitors (CapArray)")
     q.add_argument("--units", type=int, required=True, help="units a capacitor (even)")
     q.add_argument("--side-um", type=float, required=True, help="unit side (capm), um")
     q.add_argument("--pattern", default="cc")
     q.add_argument("--name", default=None)
     q.add_argument("--out", required=True)
+    # res and respair
     for prim, helptext in (("res", "one res_high_po resistor (HighPoResistor)"),
                            ("respair", "a matched res_high_po pair (ResistorPair)")):
         q = gs.add_parser(prim, help=helptext)
@@ -65,6 +67,7 @@ def _parser() -> argparse.ArgumentParser:
 
 
 def _ints(param: str, text: str) -> list[int]:
+    """Comma-separated unit counts."""
     try:
         return [int(t) for t in text.split(",")]
     except ValueError:
@@ -73,6 +76,7 @@ def _ints(param: str, text: str) -> list[int]:
 
 def main(argv: list[str] | None = None) -> int:
     args = _parser().parse_args(argv)
+    # draw, every size checked first
     try:
         if args.prim == "pair":
             blk = DiffPair(args.device, args.w_um, args.l_um, args.units, args.style, args.name)
@@ -93,9 +97,11 @@ def main(argv: list[str] | None = None) -> int:
                                Unit(args.cascode_device, args.cascode_w_um, args.cascode_l_um),
                                args.units_per_ratio, args.name)
     except ValueError as e:
+        # exit 2 with nothing written
         print(f"cielo-match: error: {e}", file=sys.stderr)
         return 2
     paths = blk.write(args.out)
+    # summary line
     n_fingers = len(blk.record["fingers"]) + len(blk.record.get("units", []))
     bb = blk.cell.dbbox()
     what = "fingers" if blk.record["fingers"] else "units"

@@ -1,16 +1,4 @@
-"""MOS finger rows and tap strips drawn from tech.py's layer map and rules.
-
-A row is one diffusion strip with vertical gates.  Between gates (and at both ends) each
-diffusion region carries a licon column, an li1 column, an mcon column and an m1 column
-(licon -> li1 -> mcon -> met1).  Gates are strapped on poly on one side of the row (the
-`gate_side`), in groups of consecutive fingers of one net; each group has one poly contact
-at its centre.  The other side of the row is left to the m1 columns, which the caller
-extends to its routing tracks.
-
-Along x, with p = L + 2*licon.11 + licon.1 the gate pitch, region i is centred at
-x0 + e + i*p, e = licon.5c + licon.1/2, and the diffusion ends e + licon.1/2 + licon.5c
-beyond the outer contacts.
-"""
+"""MOS finger rows and tap strips."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -20,23 +8,27 @@ from .tech import GRID, MosKind, rule, snap_down
 
 
 def gate_pitch(l_nm: int) -> int:
+    """L + 2*licon.11 + licon.1, a gate and one contact column."""
     return l_nm + 2 * rule("licon.11") + rule("licon.1")
 
 
 def end_offset() -> int:
-    """Distance from the diffusion edge to the centre of the end region's contact column."""
+    """Diffusion edge to the centre of the end contact column, licon.5c + licon.1/2."""
     return rule("licon.5c") + rule("licon.1") // 2
 
 
 def row_length(l_nm: int, n_gates: int) -> int:
+    """Diffusion length of a row of n_gates gates."""
     return 2 * end_offset() + n_gates * gate_pitch(l_nm)
 
 
 def region_x(x0: int, l_nm: int, i: int) -> int:
+    """Centre of region i, the contact column left of gate i."""
     return x0 + end_offset() + i * gate_pitch(l_nm)
 
 
 def gate_left(x0: int, l_nm: int, i: int) -> int:
+    """Left edge of gate i."""
     return region_x(x0, l_nm, i) + rule("licon.1") // 2 + rule("licon.11")
 
 
@@ -57,21 +49,24 @@ class Profile:
 
 
 def profile(w: int) -> Profile:
+    """The vertical numbers of a row of finger width w."""
     lc, mc = rule("licon.1"), rule("ct.1")
+    # diffusion licons
     ys = cut_positions(0, w, lc, rule("licon.2"), rule("licon.5c"))
     if not ys:
         raise ValueError(f"w_um={w / 1000:g}: no diffusion contact fits "
                          f"(licon.1 + 2*licon.5c = {(lc + 2 * rule('licon.5c')) / 1000:g} um)")
+    # li1 column, grown to li.6
     li_lo, li_hi = ys[0] - rule("li.5"), ys[-1] + lc + rule("li.5")
     min_li = -(-rule("li.6") // lc)
     if li_hi - li_lo < min_li:
         grow = -(-(min_li - (li_hi - li_lo)) // (2 * GRID)) * GRID
         li_lo, li_hi = li_lo - grow, li_hi + grow
+    # mcon and m1 column
     mys = cut_positions(li_lo, li_hi, mc, rule("ct.2"), 0)
     m1_lo, m1_hi = mys[0] - rule("m1.5"), mys[-1] + mc + rule("m1.5")
-    # the strap's contact sits far enough out that its li1 pad and m1 pad clear the
-    # contact columns' li1 (li.3) and m1 (m1.2), and at least licon.14 from n-diffusion and
-    # licon.9+psdm.5a from p-diffusion (the larger serves both polarities)
+    # Set the strap contact out past li.3 and m1.2 from the columns' li1 and m1, and past
+    # licon.14 and licon.9+psdm.5a from the diffusion, the larger serving both polarities.
     pad_half = strap_pad_half()
     over_li = max(li_hi - w, -li_lo)
     over_m1 = max(m1_hi - w, -m1_lo)
@@ -83,7 +78,7 @@ def profile(w: int) -> Profile:
 
 
 def strap_pad_half() -> int:
-    """Half height of the li1 pad on a strap contact: li.5 plus margin for li.6."""
+    """Half height of the li1 pad on a strap contact, li.5 and a margin for li.6."""
     return rule("licon.1") // 2 + rule("li.5") + 2 * GRID
 
 
@@ -96,7 +91,7 @@ def strap_span(pr: Profile) -> tuple[int, int]:
 
 @dataclass
 class Row:
-    """What a drawn row offers to the caller: contact columns and gate contacts."""
+    """A drawn row's contact columns and gate contacts, for the caller to wire."""
     x0: int
     y0: int
     w: int
@@ -123,12 +118,10 @@ def draw_row(cv: Canvas, kind: MosKind, w: int, l: int, x0: int, y0: int,
              regions: list[str], gates: list[str], gate_side: str,
              groups: list[tuple[int, int]], strap_li_only: bool = False,
              npc: bool = True) -> Row:
-    """Draw one finger row.
+    """Draw one finger row of len(gates) + 1 regions, groups the gate ranges strapped together.
 
-    regions: len(gates) + 1 nets; groups: (first, last) gate index ranges strapped together
-    (each with one poly contact at its centre, or a contact on every gate when
-    strap_li_only, for rows whose gates all go to one rail through li1).  npc=False leaves
-    the npc strip to the caller (draw_npc), for rows drawn in several segments.
+    strap_li_only puts a contact on every gate, for rows tied to one rail through li1, and
+    npc=False leaves the npc strip to draw_npc, for rows drawn in several segments.
     """
     assert len(regions) == len(gates) + 1
     if gate_side not in ("top", "bottom"):
@@ -137,8 +130,10 @@ def draw_row(cv: Canvas, kind: MosKind, w: int, l: int, x0: int, y0: int,
     pr = profile(w)
     row = Row(x0, y0, w, l, list(regions), list(gates), gate_side, pr)
     row.x1 = x0 + row_length(l, n)
+    # diffusion
     cv.box("diff", x0, y0, row.x1, y0 + w)
 
+    # contact columns, licon to li1 to mcon to m1
     lc, mc = rule("licon.1"), rule("ct.1")
     half_m1 = m1_col_half()
     for i in range(n + 1):
@@ -151,6 +146,7 @@ def draw_row(cv: Canvas, kind: MosKind, w: int, l: int, x0: int, y0: int,
             cv.box("mcon", xc - mc // 2, y0 + y, xc + mc // 2, y0 + y + mc)
         cv.box("m1", xc - half_m1, y0 + pr.m1[0], xc + half_m1, y0 + pr.m1[1])
 
+    # gates, the strap on gate_side
     endcap = rule("poly.8")
     near, far = strap_span(pr)
     if gate_side == "top":
@@ -165,6 +161,7 @@ def draw_row(cv: Canvas, kind: MosKind, w: int, l: int, x0: int, y0: int,
         gl = gate_left(x0, l, i)
         row.gate_xs.append(gate_centre(x0, l, i))
         cv.box("poly", gl, g_lo, gl + l, g_hi)
+    # one strap a group, its contact at the centre
     pad_half = lc // 2 + rule("licon.8")
     for first, last in groups:
         if strap_li_only:
@@ -172,7 +169,7 @@ def draw_row(cv: Canvas, kind: MosKind, w: int, l: int, x0: int, y0: int,
         elif first == last:
             xs = [gate_centre(x0, l, first)]
         else:
-            # centre of the group: the region between its middle gates, or its middle gate
+            # region between the middle gates, or the middle gate
             mid2 = first + last + 1
             xs = [region_x(x0, l, mid2 // 2) if mid2 % 2 == 0 else gate_centre(x0, l, mid2 // 2)]
         left = min(gate_left(x0, l, first), min(xs) - pad_half)
@@ -187,8 +184,11 @@ def draw_row(cv: Canvas, kind: MosKind, w: int, l: int, x0: int, y0: int,
 
 
 def draw_npc(cv: Canvas, contacts: list[tuple[int, int, str]]) -> None:
-    """One npc strip over poly contacts that share a centre line (Magic's NPC: licon grown
-    by npc.enc); a single strip never breaks npc.2."""
+    """One npc strip over poly contacts on one centre line.
+
+    The strip is licon grown by npc.enc as Magic's NPC generation, and a single strip never
+    breaks npc.2.
+    """
     if not contacts:
         return
     lc, e = rule("licon.1"), rule("npc.enc")
@@ -200,12 +200,12 @@ def draw_npc(cv: Canvas, contacts: list[tuple[int, int, str]]) -> None:
 
 
 def m1_col_half() -> int:
-    """Half width of an m1 contact column: wide enough to land a via (via.4a)."""
+    """Half width of an m1 contact column, wide enough to land a via (via.4a)."""
     return rule("via.1a") // 2 + rule("via.4a")
 
 
 def strap_li_pad(cv: Canvas, x: int, y_c: int) -> tuple[int, int]:
-    """li1 pad on a strap's poly contact; returns its y extent."""
+    """li1 pad on a strap's poly contact, returning its y extent."""
     lc, h = rule("licon.1"), strap_pad_half()
     cv.box("li", x - lc // 2, y_c - h, x + lc // 2, y_c + h)
     return y_c - h, y_c + h
@@ -213,14 +213,16 @@ def strap_li_pad(cv: Canvas, x: int, y_c: int) -> tuple[int, int]:
 
 def tap_strip_contacts(cv: Canvas, x1: int, y1: int, x2: int, y2: int, horizontal: bool,
                        mcon: bool = True) -> None:
-    """licon (and mcon) along one tap strip; the caller draws its tap, li1 and m1."""
+    """licon and mcon along one tap strip, whose tap, li1 and m1 the caller draws."""
     lc, mc = rule("licon.1"), rule("ct.1")
+    # along x
     if horizontal:
         yc = (y1 + y2) // 2 // GRID * GRID
         for x in cut_positions(x1, x2, lc, rule("licon.2"), rule("licon.7")):
             cv.box("licon", x, yc - lc // 2, x + lc, yc + lc // 2)
         for x in cut_positions(x1, x2, mc, rule("ct.2"), rule("licon.7")) if mcon else []:
             cv.box("mcon", x, yc - mc // 2, x + mc, yc + mc // 2)
+    # along y
     else:
         xc = (x1 + x2) // 2 // GRID * GRID
         for y in cut_positions(y1, y2, lc, rule("licon.2"), rule("licon.7")):

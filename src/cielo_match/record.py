@@ -1,11 +1,4 @@
-"""Placement record (<cell>.place.json): write, read and validate (architecture §5).
-
-The record says where every finger (MOS) and every unit (a MIM unit or a resistor segment) is:
-the checks read it only to know which groups, devices, fingers and units to look for, and take
-all geometry from the GDS.  A group's kind says which nets its devices name (KIND_NETS).
-read() validates: a missing key, an unknown kind or device, a duplicate finger or unit, a
-non-number or an unknown direction fails with a RecordError naming the place.
-"""
+"""Placement record."""
 from __future__ import annotations
 
 import json
@@ -15,10 +8,13 @@ from pathlib import Path
 from .tech import DBU_UM, GRID
 
 SCHEMA = 1
+# allowed values
 GATE_DIRS = ("vertical", "horizontal")
 CURRENT_DIRS = ("+x", "-x", "+y", "-y", "none")
+# required keys
 TOP_KEYS = ("schema", "cell", "dbu_um", "grid_um", "groups", "fingers", "ports")
 GROUP_KEYS = ("name", "kind", "style", "devices", "ring")
+# nets a device names, by group kind
 MOS_NETS = ("gate", "drain", "source", "body")
 KIND_NETS = {"diffpair": MOS_NETS, "mirror": MOS_NETS, "cascode": MOS_NETS, "mos": MOS_NETS,
              "caparray": ("top", "bottom"), "resistor": ("r0", "r1", "body")}
@@ -29,7 +25,7 @@ NUMBERS = ("x_um", "y_um", "w_um", "l_um")
 
 
 class RecordError(ValueError):
-    pass
+    """A bad record, with the place that is bad."""
 
 
 def _need(obj: dict, keys, where: str) -> None:
@@ -47,7 +43,7 @@ def _number(v, where: str) -> float:
 
 
 def _element(e: dict, keys, where: str, seen: set[str], devices: set[str], noun: str) -> None:
-    """A finger or a unit: its keys, a fresh id, a known device (or dummy), numbers."""
+    """Check a finger's or a unit's keys, fresh id, known device or dummy, and numbers."""
     _need(e, keys, where)
     if e["id"] in seen:
         raise RecordError(f"{where}: duplicate {noun} id {e['id']!r}")
@@ -60,6 +56,8 @@ def _element(e: dict, keys, where: str, seen: set[str], devices: set[str], noun:
 
 
 def validate(rec: dict) -> dict:
+    """The record itself once every key, name and number checks out."""
+    # top keys
     _need(rec, TOP_KEYS, "record")
     if rec["schema"] != SCHEMA:
         raise RecordError(f"record: schema {rec['schema']!r}, this reader knows {SCHEMA}")
@@ -68,6 +66,7 @@ def validate(rec: dict) -> dict:
         raise RecordError(f"record.grid_um: {rec['grid_um']} is not the {GRID} nm grid (x.1b)")
     if not isinstance(rec["groups"], list) or not rec["groups"]:
         raise RecordError("record.groups: expected a non-empty list")
+    # groups, their devices and rings
     devices: set[str] = set()
     for gi, g in enumerate(rec["groups"]):
         where = f"record.groups[{gi}]"
@@ -85,6 +84,7 @@ def validate(rec: dict) -> dict:
             raise RecordError(f"{where}.ring.box_um: expected four numbers")
         for i, v in enumerate(box):
             _number(v, f"{where}.ring.box_um[{i}]")
+    # fingers and units
     if not isinstance(rec["fingers"], list):
         raise RecordError("record.fingers: expected a list")
     units = rec.get("units", [])
@@ -105,6 +105,7 @@ def validate(rec: dict) -> dict:
 
 
 def read(path: str | Path) -> dict:
+    """Read and validate a record file."""
     p = Path(path)
     try:
         text = p.read_text()
@@ -123,5 +124,5 @@ def header(cell: str) -> dict:
 
 
 def dumps(rec: dict) -> str:
-    """The record as written: validated first, so a bad record is never written."""
+    """The record as written, validated first so a bad record is never written."""
     return json.dumps(validate(rec), indent=1) + "\n"

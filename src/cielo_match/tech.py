@@ -1,22 +1,16 @@
-"""sky130A layer map, design rules and device limits: the one source of kit numbers.
-
-Layer/datatype pairs are those of the kit's KLayout deck
-($PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc, its `polygons(L, D)` lines) and,
-for label purposes, of its layer map (libs.tech/klayout/tech/sky130A.map, the NAME rows).
-Rule values are those of the same deck; where the deck has no such rule they are those of
-Magic's DRC section (libs.tech/magic/sky130A.tech), which signoff's drc also runs.  Each value
-carries its rule name.  Device limits come from the model bins of
-libs.tech/combined/continuous/models_fet.spice.  All lengths are in database units (1 nm).
-tests/test_tech.py reads the deck and the Magic file and compares the values written here.
-"""
+"""Layer map, design rules and device limits."""
 from __future__ import annotations
 
 from dataclasses import dataclass
 
-DBU_UM = 0.001          # database unit, µm
-GRID = 5                # x.1b: every vertex on the 5 nm grid
+DBU_UM = 0.001          # database unit, µm, so every length here is in nm
+GRID = 5                # nm, x.1b
 
-# ---- layers: (layer, datatype) ----
+# Layer pairs come from the kit's KLayout deck (libs.tech/klayout/drc/sky130A_mr.drc) and its
+# layer map (libs.tech/klayout/tech/sky130A.map), rule values from that deck or, where it has
+# none, from Magic's tech file (libs.tech/magic/sky130A.tech).
+
+# ---- layer and datatype pairs ----
 LAYERS = {
     "nwell": (64, 20),
     "diff": (65, 20),
@@ -40,7 +34,7 @@ LAYERS = {
     "m4": (71, 20),
     "capm": (89, 44),
 }
-# label purposes (NAME rows of sky130A.map): text on these is a net name on the metal below
+# label purposes, a text naming the net of its metal
 LABELS = {
     "li": (67, 5),
     "m1": (68, 5),
@@ -81,7 +75,7 @@ RULES = {
     "licon.9+psdm.5a": 235,  # poly licon spacing to p-diffusion (Magic)
     "npc.1": 270,            # min npc width
     "npc.2": 270,            # min npc spacing
-    "npc.enc": 100,          # npc around a poly licon (Magic's NPC generation: `grow 100`)
+    "npc.enc": 100,          # npc around a poly licon (Magic's NPC generation, `grow 100`)
     # local interconnect
     "li.1": 170,             # min li width
     "li.3": 170,             # min li spacing
@@ -130,7 +124,7 @@ RULES = {
     "capm.4": 140,           # capm enclosure of via3
     "capm.5": 140,           # capm spacing to via3 outside it
     "capm.11": 500,          # capm spacing to unrelated m3, the deck's value (see capm.11.magic)
-    "capm.8-via2.4": 100,    # via2 grown by via2.4 to capm (Magic): drawn via2 to capm 140
+    "capm.8-via2.4": 100,    # via2 grown by via2.4 to capm (Magic), so 140 from drawn via2
     "capm.11.magic": 1340,   # capm spacing to unrelated m3 (Magic's capm.11), the larger
     # implants and wells
     "nsdm.1": 380,           # nsdm spacing
@@ -139,36 +133,36 @@ RULES = {
     "nsd.5a": 125,           # implant enclosure of diffusion (Magic's butting-junction rule value)
     "nwell.1": 840,
     "nwell.2a": 1270,
-    # latch-up: every diffusion this near a tap contact of the other type
+    # latch-up, diffusion to the nearest tap contact of the other type
     "LU.2": 15000,           # n-diffusion to a p-tap contact, less than (Magic's full rules)
     "LU.3": 15000,           # p-diffusion to an n-tap contact, less than (Magic's full rules)
     # low-VT implant
     "lvtn.1a": 380,          # min lvtn width
     "lvtn.2": 380,           # min lvtn spacing
-    "lvtn.4b": 180,          # lvtn around a low-VT gate (Magic's LVTN generation: `grow 180`)
+    "lvtn.4b": 180,          # lvtn around a low-VT gate (Magic's LVTN generation, `grow 180`)
     "lvtn.3b": 415,          # low-VT FET to other FET, source/drain direction (Magic)
     "poly.1b": 350,          # min gate length of pfet_01v8_lvt (Magic)
     # p+ poly resistor (res_high_po)
     "rpm.1a": 1270,          # min rpm width
     "rpm.2": 840,            # min rpm spacing
-    "res.poly.2": 210,       # precision resistor spacing to another (Magic: poly.2 on xhrpoly)
+    "res.poly.2": 210,       # precision resistor spacing to another (Magic's poly.2 on xhrpoly)
     "poly.9": 480,           # poly resistor spacing to diffusion (Magic)
     "licon.1c+li.5": 2160,   # resistor contact head length along the resistor (Magic)
-    "res.head.polyres": 80,  # POLYRES into the head (Magic's POLYRES output: `grow 80 and xpc`)
+    "res.head.polyres": 80,  # POLYRES into the head (Magic's POLYRES output, `grow 80 and xpc`)
     "res.slot.w": 190,       # resistor contact slot width (Magic's CONT `slots 80 190 520 ...`)
-    "res.slot.l": 2000,      # resistor contact slot length (same line; licon.1c)
+    "res.slot.l": 2000,      # resistor contact slot length (same line, licon.1c)
     "res.slot.border": 80,   # slot to head edge (same line)
     "res.slot.space": 520,   # slot spacing across the head (same line)
     "licon.2b": 350,         # min resistor contact slot spacing (Magic's CONT `slots` lines for xpc)
     "res.slot.horiz": 1007,  # slots turn across a head wider than twice this (Magic's
-                             # `templayer xpc_horiz xpc`: `shrink 1007`)
-    "res.rpm.enc": 200,      # rpm around the resistor and heads (Magic's RPM: `grow 200`)
-    "res.npc.enc": 95,       # npc around the resistor and heads (Magic's NPC: `grow 95`)
+                             # `templayer xpc_horiz xpc`, `shrink 1007`)
+    "res.rpm.enc": 200,      # rpm around the resistor and heads (Magic's RPM, `grow 200`)
+    "res.npc.enc": 95,       # npc around the resistor and heads (Magic's NPC, `grow 95`)
 }
 
 
 def rule(name: str) -> int:
-    """A rule value in nm (nm² for areas); unknown names are an error."""
+    """A rule value in nm (nm² for areas), a KeyError for an unknown name."""
     try:
         return RULES[name]
     except KeyError:
@@ -183,7 +177,7 @@ class MosKind:
     polarity: str      # "n" or "p"
     l_min: int         # nm, the model's smallest bin lmin
     l_max: int         # nm
-    w_min: int         # nm per finger: larger of the model's wmin and diff/tap.2
+    w_min: int         # nm per finger, the larger of the model's wmin and diff/tap.2
     w_max: int         # nm per finger, the library's own cap (the model reaches 1 mm)
     source: str        # where the limits come from
     lvt_layer: str | None = None   # marker layer over the device's rows (low-VT)
@@ -204,6 +198,7 @@ DEVICES = {
 
 
 def device(name: str) -> MosKind:
+    """The MosKind of a device name, or a ValueError naming the known ones."""
     if name not in DEVICES:
         raise ValueError(f"device={name!r}: not a device of the kit that cielo-match draws "
                          f"(known: {', '.join(sorted(DEVICES))})")
@@ -212,9 +207,9 @@ def device(name: str) -> MosKind:
 
 @dataclass(frozen=True)
 class MimKind:
-    """A MIM capacitor of the kit: capm over a met3 bottom plate, top plate through via3 to met4."""
-    name: str          # the kit's subcircuit, pins c0 c1: c0 the top plate (capm), as Magic
-                       # extracts it (`*mimcap *m3` in sky130A.tech's device lines)
+    """A MIM capacitor of the kit, capm over a met3 plate and the top plate via3 to met4."""
+    name: str          # the kit's subcircuit, c0 the top plate (capm) as Magic extracts it
+                       # (`*mimcap *m3` in sky130A.tech's device lines)
     short: str         # cap_mim_m3_1
     side_min: int      # nm, w and l
     side_max: int      # nm
@@ -226,8 +221,8 @@ MIM = {
                             "the kit's device table (libs.tech/magic/sky130A.tcl, "
                             "sky130::sky130_fd_pr__cap_mim_m3_1_defaults)"),
 }
-# capacitance a unit area and a unit perimeter of cap_mim_m3_1, fF/um² and fF/um, by the cap
-# corner: camimc and cpmimc of libs.tech/combined/rescap/res_typical__cap_typical__lin.spice,
+# cap_mim_m3_1 area (fF/um²) and perimeter (fF/um) capacitance by corner, camimc and cpmimc
+# of libs.tech/combined/rescap/res_typical__cap_typical__lin.spice,
 # res_high__cap_high__lin.spice and res_low__cap_low__lin.spice
 MIM_CA_FF_UM2 = {"typical": 2.00, "high": 2.231, "low": 1.778}
 MIM_CP_FF_UM = {"typical": 0.19, "high": 0.35, "low": 0.03}
@@ -239,14 +234,17 @@ def um(value_um: float) -> int:
 
 
 def on_grid(v_nm: int) -> bool:
+    """True on the 5 nm grid."""
     return v_nm % GRID == 0
 
 
 def snap_down(v_nm: int) -> int:
+    """Down to the grid."""
     return (v_nm // GRID) * GRID
 
 
 def snap_up(v_nm: int) -> int:
+    """Up to the grid."""
     return -((-v_nm) // GRID) * GRID
 
 
@@ -257,15 +255,15 @@ class ResKind:
     w: int             # nm
 
 
-# res_high_po: the kit models five widths (subcircuits sky130_fd_pr__res_high_po_0pNN in
+# The kit models res_high_po at five widths (sky130_fd_pr__res_high_po_0pNN in
 # libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice), and Magic extracts a
-# resistor by its width into one of them (device lines of its tech file, +-10 nm windows).
+# resistor into the one within 10 nm of its width (device lines of its tech file).
 RES_HIGH_PO = {w: ResKind(f"sky130_fd_pr__res_high_po_{w // 1000}p{w % 1000 // 10:02d}", w)
                for w in (350, 690, 1410, 2850, 5730)}
 RES_SOURCE = "res_high_po model widths in libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice"
-# The model of libs.tech/combined/continuous/models_resistors.spice (sky130_fd_pr__res_high_po),
-# typical values from parameters_res_nom.spice: body sheet 325 ohm/sq on weff and l + 0.247 um,
-# one head of 345.8 ohm*um on weff + 0.1558 um, weff = w - 0.001 - 0.0672 * max(0.69 - w, 0) um
+# Typical sky130_fd_pr__res_high_po of libs.tech/combined/continuous/models_resistors.spice
+# with parameters_res_nom.spice.  The body is 325 ohm/sq on weff and l + 0.247 um, each head
+# 345.8 ohm*um on weff + 0.1558 um, and weff = w - 0.001 - 0.0672 * max(0.69 - w, 0) um.
 RES_SHEET_OHM = 325.0
 RES_HEAD_OHM_UM = 345.8312
-RES_MIN_BODY = 500        # nm: the kit's device table lmin 0.50 um (libs.tech/magic/sky130A.tcl)
+RES_MIN_BODY = 500        # nm, the kit's device table lmin 0.50 um (libs.tech/magic/sky130A.tcl)

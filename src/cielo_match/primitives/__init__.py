@@ -1,4 +1,4 @@
-"""Primitives: each returns a Block (cell, ports, subcircuit, placement record)."""
+"""MOS primitives."""
 from .cascode import CascodeStack
 from .mirror import MirrorArray, Unit
 from .mos import Mos

@@ -14,23 +14,26 @@ from ..shapes import LANDING_H, TRACK_PITCH, TRACK_W, Canvas, new_canvas, via_la
 from ..tech import GRID, MosKind, rule, snap_down, snap_up
 from .ring import RING_CLEAR, GuardRing, ring_width
 
-# first source/drain track centre below the diffusion; its via landing ends 140 nm under it
+# Centre the first source/drain track 300 nm below the diffusion, so its via landing ends
+# 140 nm under the diffusion.
 SD_TRACK0 = 300
-# diffusion break between segments: difftap.3 and three grid steps of margin
+# diffusion break, difftap.3 and three grid steps
 SEG_GAP = snap_up(rule("difftap.3") + 3 * GRID)
-# spine centre beyond the contact columns: m1.2 to their m1, two grid steps of margin
+# spine centre beyond the columns, m1.2 and two grid steps
 SPINE_GAP = rule("m1.2") + TRACK_W // 2 + 2 * GRID
+# row to row spacing by layer
 SPACE = {"diff": rule("difftap.3"), "poly": rule("poly.2"), "li": rule("li.3"),
          "m1": rule("m1.2"), "m2": rule("m2.2")}
 HALF_M1 = m1_col_half()
 HALF_LAND = LANDING_H // 2
-# Magic grows the latch-up reach from a tap contact in 0.84 um (p-tap) and 1.27 um (n-tap)
-# steps to 14.915 um, short of LU.2 and LU.3's 15 um, so the library keeps 1 um of margin
+# Keep 1 um inside LU.2 and LU.3, since Magic grows the reach from a tap contact in 0.84 um
+# (p-tap) and 1.27 um (n-tap) steps and stops at 14.915 um, short of 15 um.
 LU_MARGIN = 1000
 
 
 @dataclass(frozen=True)
 class Dev:
+    """A device's name and nets."""
     name: str      # device name in the subcircuit and the record
     drain: str
     gate: str
@@ -39,26 +42,28 @@ class Dev:
 
 @dataclass(frozen=True)
 class RowSpec:
+    """One active row as a primitive asks for it."""
     kind: MosKind
     w: int
     l: int
-    segments: tuple[tuple[str | None, ...], ...]     # units: device name, or None (dummy unit)
+    segments: tuple[tuple[str | None, ...], ...]     # units, a device name or None (dummy)
 
 
 @dataclass
 class _Seg:
+    """One diffusion segment as planned."""
     x0: int
     source: str
     regions: list[str]
     gates: list[str]
     groups: list[tuple[int, int]]
-    meta: list[tuple[str, str, str | None]]          # per finger: device, current_dir, tie
+    meta: list[tuple[str, str, str | None]]          # device, current_dir and tie of each finger
     row: Row | None = None
 
 
 @dataclass
 class _Row:
-    """One row of the group as planned and drawn: active, dummy_bottom or dummy_top."""
+    """One row of the group as planned and drawn, active, dummy_bottom or dummy_top."""
     what: str
     spec: RowSpec
     ext: dict[str, tuple[int, int]]                  # y extent of each layer from the row's y
@@ -99,10 +104,12 @@ def _segment(units: tuple[str | None, ...], devs: dict[str, Dev], body: str, x0:
     named = [devs[u] for u in units if u is not None]
     sources = {d.source for d in named}
     assert len(sources) <= 1, f"the units of a segment share one source net, found {sources}"
-    # a segment of dummy units only has every terminal on the rail
+    # source net, the rail for an all-dummy segment
     s, tie = (sources.pop(), "shared") if sources else (body, "rail")
+    # left end dummy
     regions, gates, meta = [s, s], [body], [("dummy", "none", tie)]
     groups = [(0, 0)]
+    # units, two fingers each
     for u in units:
         gi = len(gates)
         if u is None:
@@ -113,9 +120,10 @@ def _segment(units: tuple[str | None, ...], devs: dict[str, Dev], body: str, x0:
             d = devs[u]
             regions += [d.drain, s]
             gates += [d.gate, d.gate]
-            # current from source to drain: the first finger of a unit has its drain right
+            # current from source to drain, +x then -x
             meta += [(d.name, "+x", None), (d.name, "-x", None)]
         groups.append((gi, gi + 1))
+    # right end dummy
     regions.append(s)
     gates.append(body)
     meta.append(("dummy", "none", tie))
@@ -124,6 +132,7 @@ def _segment(units: tuple[str | None, ...], devs: dict[str, Dev], body: str, x0:
 
 
 def _ordered(nets):
+    """Nets once each, in the order first met."""
     out = []
     for n in nets:
         if n not in out:
@@ -132,21 +141,23 @@ def _ordered(nets):
 
 
 def _seg_x1(spec: RowSpec, seg: _Seg) -> int:
+    """Right diffusion edge of a segment."""
     return seg.x0 + row_length(spec.l, len(seg.gates))
 
 
 def _active_rows(rows: list[RowSpec], devs: list[Dev], body: str) -> list[_Row]:
-    """Segments and tracks of every active row: sources then drains below, gates then the
-    rail above; every row takes the same extents."""
+    """Segments and tracks of every active row, sources and drains below, gates and rail above."""
     devmap = {d.name: d for d in devs}
     lc = rule("licon.1")
     plan = []
     for r in rows:
+        # segments left to right
         segs, x = [], 0
         for units in r.segments:
             sg = _segment(units, devmap, body, x)
             segs.append(sg)
             x = _seg_x1(r, sg) + SEG_GAP
+        # tracks
         pr = profile(r.w)
         _near, far = strap_span(pr)
         c_mid = pr.gap + lc // 2
@@ -155,13 +166,14 @@ def _active_rows(rows: list[RowSpec], devs: list[Dev], body: str) -> list[_Row]:
         g_nets = _ordered([g for sg in segs for g in sg.gates if g != body] + [body])
         sd_y = {n: -SD_TRACK0 - k * TRACK_PITCH for k, n in enumerate(sd_nets)}
         g_y = {n: r.w + c_mid + k * TRACK_PITCH for k, n in enumerate(g_nets)}
+        # layer extents
         ext = {"diff": (0, r.w), "poly": (-rule("poly.8"), r.w + far),
                "li": (pr.li[0], r.w + c_mid + strap_pad_half()),
                "m1": (min(sd_y.values()) - HALF_LAND, max(g_y.values()) + HALF_LAND),
                "m2": (min(sd_y.values()) - TRACK_W // 2, max(g_y.values()) + TRACK_W // 2)}
         plan.append(_Row("active", r, ext, segs, sd_y, g_y))
-    # equal extents keep one row pitch, so a grid's common centroid holds in y as well as in
-    # x (a row with one more track would stand taller)
+    # Give every row the same extents, so the rows keep one pitch and a common centroid holds
+    # in y as well as in x.
     same = {lay: (min(p.ext[lay][0] for p in plan), max(p.ext[lay][1] for p in plan))
             for lay in plan[0].ext}
     for p in plan:
@@ -170,6 +182,7 @@ def _active_rows(rows: list[RowSpec], devs: list[Dev], body: str) -> list[_Row]:
 
 
 def _dummy_row(r: RowSpec, top: bool) -> _Row:
+    """A dummy row of r's device, its gate strap facing the ring."""
     pr = profile(r.w)
     _near, far = strap_span(pr)
     poly = (-rule("poly.8"), r.w + far) if top else (-far, r.w + rule("poly.8"))
@@ -182,6 +195,7 @@ def _stack(items: list) -> None:
     prev: dict[str, tuple[int, int]] = {}
     prev_lvt = None
     for i, p in enumerate(items):
+        # lowest y clear of the previous extents, lvtn.3b between standard and low-VT rows
         y = 0
         lvt = None if p.spec is None else p.spec.kind.lvt_layer is not None
         for lay, (lo, _hi) in p.ext.items():
@@ -198,14 +212,15 @@ def _stack(items: list) -> None:
 
 
 def _place_x(plan: list[_Row]) -> int:
-    """Centre every row on the group's vertical axis; returns the group's width.  Dummy rows
-    cover the widest active row."""
+    """Centre every row on the group's axis and return the group's width."""
+    # dummy rows as long as the widest active row
     active_x1 = max(p.x_span[1] for p in plan if p.active)
     for p in plan:
         if not p.active:
             p.n_dummy = 1
             while row_length(p.spec.l, p.n_dummy) < active_x1:
                 p.n_dummy += 1
+    # centre each row
     width = max(p.x_span[1] for p in plan)
     for p in plan:
         off = snap_down((width - p.x_span[1]) // 2)
@@ -218,14 +233,17 @@ def _place_x(plan: list[_Row]) -> int:
 
 
 def _draw_rows(cv: Canvas, plan: list[_Row], body: str) -> None:
+    """Draw every row, an active row's npc as one strip."""
     for p in plan:
         r = p.spec
         if p.active:
+            # segments, then one npc strip
             for sg in p.segs:
                 sg.row = draw_row(cv, r.kind, r.w, r.l, sg.x0, p.y, sg.regions, sg.gates, "top",
                                   sg.groups, npc=False)
             draw_npc(cv, [c for sg in p.segs for c in sg.row.strap_contacts])
         else:
+            # dummy row, its gates tied on li1
             n = p.n_dummy
             p.dummy = draw_row(cv, r.kind, r.w, r.l, p.x0, p.y, [body] * (n + 1), [body] * n,
                                "top" if p.what == "dummy_top" else "bottom", [(0, n - 1)],
@@ -234,8 +252,8 @@ def _draw_rows(cv: Canvas, plan: list[_Row], body: str) -> None:
 
 def _spines(plan: list[_Row], body: str, width: int,
             spine_sides: dict[str, str] | None) -> tuple[dict[tuple[str, str], int], int, int]:
-    """x of the met1 spine of each net met in more than one active row, and the x extent of
-    the ring's hole, symmetric about the group's axis."""
+    """Spine x of each net in more than one active row, and the hole's x extent about the axis."""
+    # nets in more than one row
     active = [p for p in plan if p.active]
     rows_of: dict[str, int] = {}
     for p in active:
@@ -244,17 +262,20 @@ def _spines(plan: list[_Row], body: str, width: int,
                 rows_of[n] = rows_of.get(n, 0) + 1
     spine_nets = [n for n in _ordered([n for p in active for n in list(p.sd_y) + list(p.g_y)])
                   if rows_of.get(n, 0) > 1]
+    # sides, alternating unless spine_sides says
     sides: dict[str, list[str]] = {"left": [], "right": []}
     for k, n in enumerate(spine_nets):
         side = (spine_sides or {}).get(n, "left" if k % 2 == 0 else "right")
         for sd in (("left", "right") if side == "both" else (side,)):
             sides[sd].append(n)
+    # spines outward from the contact columns
     col_left = min(p.x_span[0] + end_offset() for p in plan) - HALF_M1
     col_right = max(p.x_span[1] - end_offset() for p in plan) + HALF_M1
     spine_x = {("left", n): col_left - SPINE_GAP - k * TRACK_PITCH
                for k, n in enumerate(sides["left"])}
     spine_x.update({("right", n): col_right + SPINE_GAP + k * TRACK_PITCH
                     for k, n in enumerate(sides["right"])})
+    # hole, symmetric about the axis
     m1_left = min([col_left] + [x - TRACK_W // 2 for (sd, _n), x in spine_x.items()
                                 if sd == "left"])
     m1_right = max([col_right] + [x + TRACK_W // 2 for (sd, _n), x in spine_x.items()
@@ -266,15 +287,15 @@ def _spines(plan: list[_Row], body: str, width: int,
 
 
 def _ring_y(plan: list[_Row]) -> tuple[int, int]:
-    """y extent of the ring's hole: clear of every row's shapes."""
+    """y extent of the ring's hole, clear of every row's shapes."""
     lo_abs = min(p.y + min(lo for lo, _ in p.ext.values()) for p in plan)
     hi_abs = max(p.y + max(hi for _, hi in p.ext.values()) for p in plan)
     return snap_down(lo_abs - RING_CLEAR), snap_up(hi_abs + RING_CLEAR)
 
 
 def _symmetric_pick(m: int, s: int) -> list[int] | None:
-    """s of m places spread evenly and symmetric about the middle; None where s is odd and
-    m even (no middle place)."""
+    """s of m places spread evenly and symmetric about the middle, or None."""
+    # no middle place for an odd s
     if s % 2 and m % 2 == 0:
         return None
     picks = set()
@@ -288,9 +309,11 @@ def _symmetric_pick(m: int, s: int) -> list[int] | None:
 
 def _uncovered(plan: list[_Row], strips: list[_Strip], reach: int) -> _Row | None:
     """The first row with diffusion farther than reach from every tap's centre line."""
+    # ring sides and strips
     rw = ring_width()
     iy1, iy2 = _ring_y(plan)
     taps = sorted([iy1 - rw // 2, iy2 + rw // 2] + [s.y + rw // 2 for s in strips])
+    # cover each row's diffusion from the bottom up
     for p in plan:
         lo, hi = p.y, p.y + p.spec.w
         for t in taps:
@@ -302,18 +325,20 @@ def _uncovered(plan: list[_Row], strips: list[_Strip], reach: int) -> _Row | Non
 
 
 def _tap_strips(plan: list[_Row], bands: int, ix1: int, ix2: int) -> list[_Strip]:
-    """Tap strips between rows, symmetric about the group's centre, the fewest that bring
-    every diffusion within LU.2 or LU.3 of a tap; stacks the rows with them."""
+    """The fewest tap strips, symmetric about the centre, that bring every diffusion within
+    LU.2 or LU.3 of a tap, the rows stacked with them."""
     reach = min(rule("LU.2"), rule("LU.3")) - LU_MARGIN
     rw = ring_width()
     _stack(plan)
-    # the ring's sides reach every diffusion of a narrow group
+    # narrow group, the ring's sides reach all
     if ix2 - ix1 + rw <= 2 * reach or _uncovered(plan, [], reach) is None:
         return []
+    # gaps between rows, never inside a band
     actives = [i for i, p in enumerate(plan) if p.active]
     gaps = [i for i in range(len(plan) - 1)
             if not (plan[i].active and plan[i + 1].active)
             or (actives.index(i) + 1) % bands == 0]
+    # one strip more until every diffusion is covered
     strips: list[_Strip] = []
     for s in range(1, len(gaps) + 1):
         pick = _symmetric_pick(len(gaps), s)
@@ -328,6 +353,7 @@ def _tap_strips(plan: list[_Row], bands: int, ix1: int, ix2: int) -> list[_Strip
         _stack(items)
         if _uncovered(plan, strips, reach) is None:
             return strips
+    # none suffices
     p = _uncovered(plan, strips, reach)
     tap = "p-tap (LU.2)" if p.spec.kind.polarity == "n" else "n-tap (LU.3)"
     raise ValueError(f"w_um={p.spec.w / 1000:g}: {p.spec.kind.short} rows this wide leave "
@@ -338,11 +364,12 @@ def _tap_strips(plan: list[_Row], bands: int, ix1: int, ix2: int) -> list[_Strip
 
 def _ring(cv: Canvas, plan: list[_Row], strips: list[_Strip], ix1: int, ix2: int, kind: str,
           body: str) -> GuardRing:
-    """The guard ring, clear of every drawn shape by the tap rules and the m1 rule, and the
-    tap strips across it."""
+    """Draw the guard ring and the tap strips across it."""
+    # ring
     iy1, iy2 = _ring_y(plan)
     ring = GuardRing(kind, (ix1, iy1, ix2, iy2), body)
     ring.draw(cv)
+    # strips of tap, li1, implant and licon
     rw, e = ring_width(), rule("nsd.5a")
     for s in strips:
         for layer in ("tap", "li"):
@@ -365,22 +392,25 @@ def _wire_active(cv: Canvas, p: _Row, ring: GuardRing, body: str,
     ox1, _oy1, ox2, _oy2 = ring.outer
     mid_l, mid_r = _ring_mids(ring)
     mc = rule("ct.1")
+    # met2 tracks across the ring
     for net, yc in list(p.sd_y.items()) + list(p.g_y.items()):
         track_ys.setdefault(net, []).append(p.y + yc)
         cv.box("m2", ox1, p.y + yc - TRACK_W // 2, ox2, p.y + yc + TRACK_W // 2)
     for sg in p.segs:
         row = sg.row
+        # contact columns down to their tracks
         for xc, net in zip(row.region_xs, row.regions):
             yt = p.y + p.sd_y[net]
             cv.box("m1", xc - HALF_M1, yt - HALF_LAND, xc + HALF_M1, row.m1_span[0])
             via_landing(cv, xc, yt)
+        # gate contacts up to their tracks
         for xc, yc, net in row.strap_contacts:
             strap_li_pad(cv, xc, yc)
             cv.box("mcon", xc - mc // 2, yc - mc // 2, xc + mc // 2, yc + mc // 2)
             yt = p.y + p.g_y[net]
             cv.box("m1", xc - HALF_M1, yc - mc // 2 - rule("m1.5"), xc + HALF_M1, yt + HALF_LAND)
             via_landing(cv, xc, yt)
-    # rail tracks land on the ring's met1 at both sides
+    # rail tracks onto the ring at both sides
     for yc in (p.g_y[body], p.sd_y.get(body)):
         if yc is not None:
             via_landing(cv, mid_l, p.y + yc)
@@ -388,17 +418,19 @@ def _wire_active(cv: Canvas, p: _Row, ring: GuardRing, body: str,
 
 
 def _wire_dummy(cv: Canvas, p: _Row, ring: GuardRing) -> None:
-    """Every terminal of a dummy row to the ring: s/d on met1, gates on li1."""
+    """Every terminal of a dummy row to the ring, s/d on met1 and gates on li1."""
     lc = rule("licon.1")
     _ix1, iy1, _ix2, iy2 = ring.inner
     rw = ring_width()
     row = p.dummy
     to_top = p.what == "dummy_top"
+    # s/d columns
     for xc in row.region_xs:
         if to_top:
             cv.box("m1", xc - HALF_M1, row.m1_span[0], xc + HALF_M1, iy2 + rw // 2)
         else:
             cv.box("m1", xc - HALF_M1, iy1 - rw // 2, xc + HALF_M1, row.m1_span[1])
+    # gate contacts
     for xc, yc, _net in row.strap_contacts:
         lo, hi = strap_li_pad(cv, xc, yc)
         if to_top:
@@ -408,6 +440,7 @@ def _wire_dummy(cv: Canvas, p: _Row, ring: GuardRing) -> None:
 
 
 def _wire_spines(cv: Canvas, spine_x: dict, track_ys: dict[str, list[int]]) -> None:
+    """Draw each met1 spine over its net's tracks, a via on each."""
     for (_side, net), xc in spine_x.items():
         yl = track_ys[net]
         cv.box("m1", xc - TRACK_W // 2, min(yl) - HALF_LAND, xc + TRACK_W // 2,
@@ -417,8 +450,8 @@ def _wire_spines(cv: Canvas, spine_x: dict, track_ys: dict[str, list[int]]) -> N
 
 
 def _implants(cv: Canvas, plan: list[_Row], strips: list[_Strip], pol: str, width: int) -> None:
-    """Implant over the core diffusion between tap strips, and lvtn over low-VT rows; the
-    ring and the strips carry their own implant."""
+    """Implant over the diffusion between tap strips, and lvtn over low-VT rows."""
+    # implant, one band between strips
     e = rule("nsd.5a")
     cuts = [s.y for s in strips] + [math.inf]
     bands: dict[int, list[_Row]] = {}
@@ -428,6 +461,7 @@ def _implants(cv: Canvas, plan: list[_Row], strips: list[_Strip], pol: str, widt
         y_lo = min(p.y for p in rows)
         y_hi = max(p.y + p.spec.w for p in rows)
         cv.box("nsdm" if pol == "n" else "psdm", -e, y_lo - e, width + e, y_hi + e)
+    # lvtn
     for p in plan:
         kind = p.spec.kind
         if kind.lvt_layer:
@@ -441,6 +475,7 @@ def _fingers(plan: list[_Row]) -> tuple[list[dict], list[dict], list[tuple[RowSp
     for ri, p in enumerate(plan):
         r = p.spec
         yc_um = round((p.y + r.w / 2) / 1000, 4)
+        # row entry
         row = {"index": ri, "what": p.what, "y_um": p.y / 1000, "device_type": r.kind.short}
         if p.active:
             entries = [(sg, gi, m) for sg in p.segs for gi, m in enumerate(sg.meta)]
@@ -449,6 +484,7 @@ def _fingers(plan: list[_Row]) -> tuple[list[dict], list[dict], list[tuple[RowSp
         else:
             entries = [(None, gi, ("dummy", "none", "rail")) for gi in range(len(p.dummy.gates))]
         rec_rows.append(row)
+        # finger entries
         for k, (sg, gi, (dev, cur, tie)) in enumerate(entries):
             x0 = sg.x0 if sg is not None else p.x0
             f = {"id": f"r{ri}f{k}", "device": dev, "row": ri,
@@ -458,6 +494,7 @@ def _fingers(plan: list[_Row]) -> tuple[list[dict], list[dict], list[tuple[RowSp
             if tie:
                 f["tie"] = tie
             fingers.append(f)
+            # List shared-diffusion dummies only, since lvs drops a rail dummy as shorted.
             if p.active and tie == "shared":
                 dummies.append((r, sg.source))
     return rec_rows, fingers, dummies
@@ -465,7 +502,8 @@ def _fingers(plan: list[_Row]) -> tuple[list[dict], list[dict], list[tuple[RowSp
 
 def _subckt_lines(rows: list[RowSpec], devs: list[Dev], body: str, fingers: list[dict],
                   dummies: list[tuple[RowSpec, str]]) -> list[str]:
-    """One line a finger, never an m multiplier; shared-diffusion dummies one line each."""
+    """One line a finger and one a shared-diffusion dummy, never an m multiplier."""
+    # devices
     lines = []
     for d in devs:
         fs = [f for f in fingers if f["device"] == d.name]
@@ -476,6 +514,7 @@ def _subckt_lines(rows: list[RowSpec], devs: list[Dev], body: str, fingers: list
         for k in range(1, len(fs) + 1):
             lines.append(spice.mos_line(f"X{d.name}_{k}", d.drain, d.gate, d.source, body, r.kind,
                                         r.w, r.l, 1))
+    # dummies
     for k, (r, s) in enumerate(dummies, 1):
         lines.append(spice.mos_line(f"XDUM{k}", s, body, s, body, r.kind, r.w, r.l, 1))
     return lines
@@ -485,14 +524,17 @@ def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dumm
                 style: str, group_kind: str, ports: list[str], about: str,
                 spine_sides: dict[str, str] | None = None, bands: int = 1,
                 centre_pins: tuple[str, ...] = ()) -> Block:
-    """Draw the group.  spine_sides maps a net to "left", "right" or "both" (default: nets
-    alternate left and right in the order they first appear); bands active rows stand
-    together, never split by a tap strip; centre_pins are labelled on the group's axis."""
+    """Draw a MOS group with its ring, tracks, pins, record and subcircuit.
+
+    spine_sides puts a net's spine left, right or on both sides (nets alternate by default),
+    bands active rows stand together between tap strips, and centre_pins are labelled where
+    they feed the group symmetrically.
+    """
     polarity = {r.kind.polarity for r in rows}
     assert len(polarity) == 1, "one group holds devices of one polarity"
     pol = polarity.pop()
 
-    # plan: nothing is drawn until every row, strip and the ring have their place
+    # plan rows, strips and ring
     plan = _active_rows(rows, devs, body)
     if dummy_rows:
         plan = [_dummy_row(rows[0], False)] + plan + [_dummy_row(rows[-1], True)]
@@ -513,19 +555,20 @@ def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dumm
     _wire_spines(cv, spine_x, track_ys)
     _implants(cv, plan, strips, pol, width)
 
-    # labels: each port once on its first met2 track near the left end of the ring; a source
-    # that feeds matched devices where it feeds them symmetrically, on the axis of its one
-    # track or halfway up its left spine
+    # pins, each once
     mid_l, _mid_r = _ring_mids(ring)
     for net in ports:
         if net == body:
             continue
         ys = track_ys[net]
         if net in centre_pins and ("left", net) in spine_x:
+            # centre pin, halfway up its left spine
             cv.label("m1", net, spine_x[("left", net)], snap_down((min(ys) + max(ys)) // 2))
         elif net in centre_pins:
+            # centre pin, on the axis of its one track
             cv.label("m2", net, snap_down(width // 2), ys[0])
         else:
+            # first track at the ring's left
             cv.label("m2", net, mid_l, ys[0])
 
     # record and subcircuit
@@ -552,9 +595,7 @@ def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dumm
 
 def size_estimate(n_rows: int, units_per_row: int, w: int, l: int, n_sd: int, n_g: int,
                   dummy_rows: bool) -> tuple[int, int]:
-    """Width and height of a group of n_rows equal rows, before it is drawn: row pitch from
-    the met2 tracks (n_sd below, n_g above each row), width from the gates, both with the
-    spines, the ring and its clearance."""
+    """Estimated width and height of n_rows equal rows with n_sd tracks below each and n_g above."""
     pr = profile(w)
     pitch = (SD_TRACK0 + (n_sd - 1) * TRACK_PITCH + w + pr.gap + rule("licon.1") // 2
              + (n_g - 1) * TRACK_PITCH + TRACK_W + rule("m2.2"))
@@ -566,8 +607,7 @@ def size_estimate(n_rows: int, units_per_row: int, w: int, l: int, n_sd: int, n_
 
 def fewest_rows(units: int, fits, w: int, l: int, n_sd: int, n_g: int, dummy_rows: bool,
                 max_aspect: float) -> int:
-    """The fewest rows, among those fits(n) accepts, that keep a group of `units` units in all
-    within max_aspect times as wide as tall (estimated); the squarest where none does."""
+    """The fewest rows that fits(n) accepts within max_aspect wide to tall, else the squarest."""
     best = None
     for n in range(1, units + 1):
         if not fits(n):

@@ -1,21 +1,4 @@
-"""MirrorArray: a reference device and ratioed outputs in a common-centroid array.
-
-The order is computed (cc_order).  The array is R rows of C units.  Its cells are taken in
-point-symmetric pairs about the array's centre, so every device that gets only whole pairs has
-its centroid on the centre; a device with an odd unit count also takes the centre unit itself,
-which exists only when R and C are both odd, so at most one device may have an odd count.
-Pairs are handed out from the centre outwards, each to the device with the largest share of
-its pairs still to place; among equal shares, to the device with fewer units already placed
-beside the pair's cells in their rows, then to the lower index.  The outermost pairs left over
-are dummy units (gate on the rail, drain and source on the source net).
-
-Units: each device gets ratio x m units, m = units_per_ratio.  By default m is the smaller of
-1 and 2 that leaves at most one odd count (1:1:3 is drawn as 2:2:6 units); the ratios stay
-exact in units, and the record and the subcircuit's comment carry m.
-
-Ports: DREF D1 .. Dk G S and the rail; one gate net G, one source net S.  The reference's
-drain is not tied to G inside, so the same array serves a cascoded mirror.
-"""
+"""Ratioed common-centroid mirror."""
 from __future__ import annotations
 
 import math
@@ -25,17 +8,20 @@ from ..block import Block
 from . import params
 from .group import Dev, RowSpec, build_group, size_estimate
 
+# array limits
 MAX_ROW_UNITS = 16
 MAX_DEVICES = 8
 MAX_RATIO = 16
 
 
 def _shapes(counts: list[int], odd: list[int], max_row_units: int):
-    """Every array shape, one for each row count: the fewest columns that place the counts."""
+    """Every array shape, the fewest columns for each row count that place the counts."""
     total = sum(counts)
     for n_rows in range(1, total + 1):
         n_cols = -(-total // n_rows)
         while n_cols <= max_row_units:
+            # Accept a dummy fill that pairs up about the centre, the centre unit (rows and
+            # columns both odd) holding the odd device or a dummy.
             fill = n_rows * n_cols - total
             centre = n_rows % 2 == 1 and n_cols % 2 == 1
             if (centre and ((odd and fill % 2 == 0) or (not odd and fill % 2 == 1))) or \
@@ -46,11 +32,11 @@ def _shapes(counts: list[int], odd: list[int], max_row_units: int):
 
 
 def end_spread(counts: list[int], grid: list[list[int | None]]) -> float:
-    """Spread among the devices of their units' exposed sides a unit: a side at a row end or
-    beside a dummy unit.  The outer finger of an exposed side sources its current through a
-    contact column that no other finger uses, so its source sits higher and it carries more
-    current than an inner finger (cm_casc_n, extracted: 0.25 % between branches of 1 x 4
-    units, 0.0001 % of 2 x 2).  0 when every device has as many a unit."""
+    """Spread among the devices of exposed unit sides a unit, 0 when all have as many.
+
+    The outer finger of an exposed side, at a row end or beside a dummy unit, has a contact
+    column of its own and carries more current than an inner finger (doc/guide.md §5).
+    """
     ends = [0] * len(counts)
     for row in grid:
         for c, k in enumerate(row):
@@ -62,23 +48,28 @@ def end_spread(counts: list[int], grid: list[list[int | None]]) -> float:
 
 def cc_order(counts: list[int], max_row_units: int = MAX_ROW_UNITS, size=None,
              max_aspect: float = 3.0) -> list[list[int | None]]:
-    """Grid (rows of device indices, None for a dummy unit) with every centroid on the centre.
+    """Rows of device indices, None a dummy unit, with every centroid on the centre.
 
-    Without size, the fewest rows.  With size(n_rows, n_cols) giving the group's width and
-    height, the shape whose row ends are shared most evenly (end_spread) among those within
-    max_aspect either way, then the squarest; the squarest where none is within."""
+    With size(n_rows, n_cols) giving the group's width and height, the shape within max_aspect
+    that shares the row ends most evenly (end_spread) wins, then the squarest, and without
+    size the fewest rows.
+    """
+    # at most one odd count
     total = sum(counts)
     odd = [k for k, c in enumerate(counts) if c % 2]
     if len(odd) > 1:
         raise ValueError(f"unit counts {tuple(counts)}: {len(odd)} devices have an odd count; "
                          f"common centroid puts an odd device on the array's centre unit, so at "
                          f"most one may be odd")
+    # candidate shapes
     shapes = list(_shapes(counts, odd, max_row_units))
     if not shapes:
         raise ValueError(f"unit counts {tuple(counts)}: no array of at most {max_row_units} "
                          f"units a row places them in common centroid")
     if size is None:
         return _assign(counts, odd, *shapes[0])
+    # Rank shapes within max_aspect first, then by even row ends, then squareness, so the
+    # squarest wins where none is within.
     best = None
     for n_rows, n_cols in shapes:
         grid = _assign(counts, odd, n_rows, n_cols)
@@ -95,6 +86,7 @@ def _assign(counts: list[int], odd: list[int], n_rows: int,
     """Hand the cells out in point-symmetric pairs from the centre outwards."""
     cr, cc = (n_rows - 1) / 2, (n_cols - 1) / 2
     grid: list[list[int | None]] = [[None] * n_cols for _ in range(n_rows)]
+    # odd device on the centre unit
     if odd:
         grid[int(cr)][int(cc)] = odd[0]
 
@@ -102,6 +94,7 @@ def _assign(counts: list[int], odd: list[int], n_rows: int,
         r, c = cell
         return ((2 * (r - cr)) ** 2 + (c - cc) ** 2, r, c)    # a row is about two units tall
 
+    # point-symmetric pairs, centre out
     pairs = []
     for r in range(n_rows):
         for c in range(n_cols):
@@ -109,6 +102,7 @@ def _assign(counts: list[int], odd: list[int], n_rows: int,
             if (r, c) < m:
                 pairs.append(((r, c), m))
     pairs.sort(key=lambda p: dist(p[0]))
+    # pairs each device still needs
     need = [c // 2 for c in counts]
     left = list(need)
 
@@ -121,6 +115,8 @@ def _assign(counts: list[int], odd: list[int], n_rows: int,
                     n += 1
         return n
 
+    # Give each pair to the largest share left, then to fewer units beside, then to the lower
+    # index, and leave the outermost pairs as dummy units.
     for a, b in pairs:
         cand = [k for k in range(len(counts)) if left[k] > 0]
         if not cand:
@@ -132,6 +128,7 @@ def _assign(counts: list[int], odd: list[int], n_rows: int,
 
 
 def check_ratios(ratios, limit_devices: int = MAX_DEVICES, what: str = "ratios") -> list[int]:
+    """Ratios as whole unit counts within the array's limits."""
     if not isinstance(ratios, (list, tuple)):
         raise ValueError(f"{what}={ratios!r}: a list of whole unit counts")
     if len(ratios) < 2:
@@ -152,22 +149,21 @@ def check_ratios(ratios, limit_devices: int = MAX_DEVICES, what: str = "ratios")
 
 
 def array_size(n_devices: int, w: int, l: int):
-    """Estimated width and height of a mirror array by its rows and columns: the source and
-    every drain below a row, the gate and the rail above it."""
+    """Estimated size of a mirror array by rows and columns, S and every drain below a row."""
     return lambda n_rows, n_cols: size_estimate(n_rows, n_cols, w, l, 1 + n_devices, 2,
                                                 dummy_rows=True)
 
 
 @dataclass(frozen=True)
 class Unit:
-    """The unit device of an array: two fingers of w_um each, length l_um."""
+    """The unit device of an array, two fingers of w_um each and length l_um."""
     device: str = "nfet_01v8"
     w_um: float = 2.0
     l_um: float = 1.0
 
 
 def units_per_ratio_for(ratios: list[int], m: int | None) -> int:
-    """m as given (checked), or the smallest of 1 and 2 with at most one odd unit count."""
+    """m as given and checked, or the smaller of 1 and 2 that leaves at most one odd count."""
     if m is None:
         return 1 if sum(r % 2 for r in ratios) <= 1 else 2
     if isinstance(m, bool) or not isinstance(m, int):
@@ -181,7 +177,7 @@ def units_per_ratio_for(ratios: list[int], m: int | None) -> int:
 
 
 def placed(ratios: list[int], m: int | None, what: str, size=None) -> tuple[int, list[int], list]:
-    """units_per_ratio, the unit counts and their cc_order grid; an error names the ratios."""
+    """units_per_ratio, the unit counts and their cc_order grid, an error naming the ratios."""
     m = units_per_ratio_for(ratios, m)
     counts = [r * m for r in ratios]
     try:
@@ -192,17 +188,21 @@ def placed(ratios: list[int], m: int | None, what: str, size=None) -> tuple[int,
 
 def MirrorArray(ratios=(1, 2, 4), unit: Unit = Unit(), units_per_ratio: int | None = None,
                 name: str | None = None) -> Block:
+    """A reference and ratioed outputs on one gate G and source S, in common centroid."""
+    # check sizes and place the units
     ratios = check_ratios(ratios)
     kind, w, l = params.mos_size(unit.device, unit.w_um, unit.l_um)
     m, counts, grid = placed(ratios, units_per_ratio, "ratios", array_size(len(ratios), w, l))
     name = params.cell_name(name, "mirror", unit.device, ("w", unit.w_um), ("l", unit.l_um),
                             *ratios)
     body = params.rail(kind)
+    # Leave DREF apart from G, so the array also serves a cascoded mirror.
     devs = [Dev("REF", "DREF", "G", "S")] + [Dev(f"OUT{k}", f"D{k}", "G", "S")
                                             for k in range(1, len(counts))]
     rows = [RowSpec(kind, w, l, (tuple(None if k is None else devs[k].name for k in row),))
             for row in grid]
     ports = [d.drain for d in devs] + ["G", "S", body]
+    # group, S spines both sides and its pin on the axis
     blk = build_group(name, rows, devs, body, dummy_rows=True, style="cc",
                        group_kind="mirror", ports=ports, spine_sides={"S": "both"},
                        centre_pins=("S",),

@@ -8,14 +8,14 @@ from . import params
 from .group import Dev, RowSpec, build_group, fewest_rows, size_estimate
 
 STYLES = ("cc2d", "interdigitated")
-# source, two drains below a row; two gates and the rail above it
+# tracks below a row (S, DA, DB) and above it (GA, GB, rail)
 PAIR_TRACKS = (3, 3)
 # widest interdigitated group before it takes another row
 ID_MAX_ASPECT = 3.0
 
 
 def _split(units: int, parts: int) -> list[int]:
-    """units (even) in parts of even counts as equal as possible, the larger ones outermost."""
+    """Even units in even parts as equal as possible, the larger ones outermost."""
     base, rem = divmod(units // 2, parts)
     counts = [2 * base] * parts
     for k in range(rem):
@@ -31,10 +31,11 @@ def _pad(units: list[str | None], length: int) -> list[str | None]:
 
 
 def cc2d_rows(units: int, w: int = 2000, l: int = 1000) -> list[list[str | None]]:
-    """Row pairs of a pattern ABBA... and its complement BAAB..., as many as make the group
-    nearest to square.  Each row pair holds as many A as B units in every row and every
-    column, so both centroids sit on its centre; where the units do not divide, the shorter
-    row pairs are centred with a dummy unit at each end."""
+    """Row pairs ABBA... over BAAB..., as many as make the group nearest to square.
+
+    A shorter row pair, where the units do not divide, is centred with a dummy unit at each end.
+    """
+    # pick the row pair count
     best = None
     for k in range(1, units // 2 + 1):
         per_row = 2 * -(-units // (2 * k))
@@ -42,6 +43,7 @@ def cc2d_rows(units: int, w: int = 2000, l: int = 1000) -> list[list[str | None]
         score = (round(abs(math.log(width / height)), 6), k * per_row - units, k)
         if best is None or score < best[0]:
             best = (score, k)
+    # patterns and complements
     k = best[1]
     counts = _split(units, k)
     length = max(counts)
@@ -54,9 +56,10 @@ def cc2d_rows(units: int, w: int = 2000, l: int = 1000) -> list[list[str | None]
 
 
 def interdigitated_rows(units: int, w: int = 2000, l: int = 1000) -> list[list[str | None]]:
-    """Rows ABAB...BABA that read the same from both ends, each a one-dimensional common
-    centroid; the fewest rows that keep the group within ID_MAX_ASPECT wide to tall.  Every
-    second row is the complement, so A and B own as many row ends."""
+    """The fewest rows ABAB...BABA within ID_MAX_ASPECT, each reading the same from both ends.
+
+    Every second row is the complement, so A and B own as many row ends.
+    """
     n = fewest_rows(2 * units, lambda n: units // 2 >= n, w, l, *PAIR_TRACKS, dummy_rows=True,
                     max_aspect=ID_MAX_ASPECT)
     counts = _split(units, n)
@@ -73,7 +76,8 @@ def interdigitated_rows(units: int, w: int = 2000, l: int = 1000) -> list[list[s
 
 def DiffPair(device: str = "nfet_01v8", w_um: float = 2.0, l_um: float = 1.0, units: int = 4,
              style: str = "cc2d", name: str | None = None) -> Block:
-    """Draw a matched pair; every size is checked before anything is drawn."""
+    """Matched pair A and B on one source net."""
+    # check sizes
     if style not in STYLES:
         raise ValueError(f"style={style!r}: DiffPair draws {', '.join(STYLES)}")
     kind, w, l = params.mos_size(device, w_um, l_um)
@@ -81,10 +85,12 @@ def DiffPair(device: str = "nfet_01v8", w_um: float = 2.0, l_um: float = 1.0, un
                          why=f"{style} places the units of each device in mirror-image pairs")
     name = params.cell_name(name, "pair", style, device, ("w", w_um), ("l", l_um), ("u", units))
     body = params.rail(kind)
+    # devices, ports and rows
     devs = [Dev("A", "DA", "GA", "S"), Dev("B", "DB", "GB", "S")]
     ports = ["DA", "DB", "GA", "GB", "S", body]
     patterns = cc2d_rows(units, w, l) if style == "cc2d" else interdigitated_rows(units, w, l)
     rows = [RowSpec(kind, w, l, (tuple(p),)) for p in patterns]
+    # group, S spines both sides and its pin on the axis, A's nets left and B's right
     return build_group(name, rows, devs, body, dummy_rows=True, style=style,
                        group_kind="diffpair", ports=ports, centre_pins=("S",),
                        spine_sides={"S": "both", "DA": "left", "GA": "left",

@@ -10,8 +10,8 @@ with the test or run that covers each.
 
 | primitive | Python | command | what you get |
 |---|---|---|---|
-| matched pair | `DiffPair(device, w_um, l_um, units, style, name)` | `gds pair` | devices A and B with one source net, 2-D common centroid (`cc2d`) or one-row `interdigitated` |
-| lone device | `Mos(device, w_um, l_um, units, name)` | `gds mos` | one device M of two-finger units in one row |
+| matched pair | `DiffPair(device, w_um, l_um, units, style, name)` | `gds pair` | devices A and B with one source net, 2-D common centroid (`cc2d`) or `interdigitated` rows |
+| lone device | `Mos(device, w_um, l_um, units, name)` | `gds mos` | one device M of two-finger units in one or more rows |
 | ratioed mirror | `MirrorArray(ratios, Unit(device, w_um, l_um), units_per_ratio, name)` | `gds mirror` | a reference and up to seven outputs in a computed common-centroid array |
 | cascode stack | `CascodeStack(branches, mirror_unit, cascode_unit, units_per_ratio, name)` | `gds cascode` | matched branches of a cascode device over a mirror device |
 | resistor | `HighPoResistor(w_um, l_um, segments, name)` | `gds res` | one res_high_po resistor of segments in series |
@@ -71,11 +71,11 @@ is checked before drawing.
 | parameter | primitives | accepted | rule or model bin behind the limit |
 |---|---|---|---|
 | `device` | pair, mos, mirror, cascode | nfet_01v8, pfet_01v8, pfet_01v8_lvt | the devices the library draws |
-| `w_um` (finger width) | pair, mos, mirror, cascode | 0.42 to 100 | diff/tap.2 and the model bins' wmin 0.42 µm; 100 µm is the library's own cap |
+| `w_um` (finger width) | pair, mos, mirror, cascode | 0.42 to 100, and no wider than tap strips can serve (§6) | diff/tap.2 and the model bins' wmin 0.42 µm; 100 µm is the library's own cap; LU.2 and LU.3 |
 | `l_um` (gate length) | nfet_01v8, pfet_01v8 | 0.15 to 20 | lmin and lmax of the model bins in libs.tech/combined/continuous/models_fet.spice |
 | `l_um` | pfet_01v8_lvt | 0.35 to 20 | the model bins' lmin 0.35 µm and poly.1b |
 | `units` | pair `cc2d` | 2 to 1024, even | each device's units are placed in mirror-image pairs; 1024 is the library's cap |
-| `units` | pair `interdigitated` | 2 to 32, even; a multiple of 4 above 16 | one row up to 16 units a device, two equal rows up to 32, each row reading the same from both ends |
+| `units` | pair `interdigitated` | 2 to 1024, even | each row reads the same from both ends; 1024 is the library's cap |
 | `units` | mos | 1 to 1024 | one unit is two fingers |
 | `ratios` | mirror | 2 to 8 entries, each 1 to 16 | a reference and at least one output; the array's limits |
 | `branches` | cascode | as `ratios` | as `ratios` |
@@ -132,9 +132,11 @@ Inside the ring, from the bottom up, you find
 
 Tracks are 0.26 µm wide at a 0.40 µm pitch (via.1a with m2.4, then m2.2) and run the ring's full
 width. Every active row takes the same extents, so the rows stand at one pitch and a common
-centroid holds in y as well as in x. A net met in more than one row is joined by a vertical
-met1 spine between the rows' ends and the ring. A pair puts S on both sides, DA and GA on the
-left, DB and GB on the right. The rail track lands on the ring's met1 at both ends. A group of
+centroid holds in y as well as in x. Every row is centred on the group's vertical axis, and the
+ring is symmetric about it (§5). A net met in more than one row is joined by a vertical met1
+spine between the rows' ends and the ring. The source S of a pair, a mirror or a cascode stack
+has a spine on both sides. A pair puts DA and GA on the left, DB and GB on the right, and other
+nets alternate left and right. The rail track lands on the ring's met1 at both ends. A group of
 pfet_01v8_lvt rows carries lvtn 0.18 µm around its gates (lvtn.4b), and a low-VT row keeps
 0.415 µm of diffusion spacing from a standard row (lvtn.3b). The lone device (`mos`) has no
 dummy rows, only the segment-end dummies.
@@ -143,35 +145,82 @@ dummy rows, only the segment-end dummies.
 
 | primitive | arrangement |
 |---|---|
-| pair `cc2d` | rows "ABBA…" over the complement "BAAB…", at most 16 units a row, more units taking more row pairs. Every column and every row holds as many A as B, so the centroids coincide in x and y, and with a multiple of 4 units a row A maps onto B under a 180° rotation |
-| pair `interdigitated` | one row ABAB…BABA that reads the same from both ends, a one-dimensional common centroid |
-| mirror | R rows of C units. Cells are handed out in point-symmetric pairs from the centre outwards, each to the device with the largest share of its pairs still to place (ties go to the device with fewer units beside the pair, then to the lower index). A device with an odd count takes the centre unit. Left-over cells are dummy units |
-| cascode | the mirror rows in the mirror's order, and above each a cascode row in the same column order. Consecutive units of one branch share their source diffusion Xk, and a diffusion break separates branches |
+| pair `cc2d` | row pairs of a pattern "ABBA…" over its complement "BAAB…", as many as make the group nearest to square by an estimate of its size. Every row and every column of a row pair holds as many A as B, so each row pair has both centroids on its centre. Where the units do not divide, the shorter row pairs are centred with a dummy unit at each end |
+| pair `interdigitated` | rows ABAB…BABA that read the same from both ends, the fewest that keep the group at most three times as wide as tall. Every second row is the complement, so A and B own as many row ends |
+| mos | the fewest rows that keep the device at most three times as wide as tall |
+| mirror | R rows of C units, at most 16 a row. Cells are handed out in point-symmetric pairs from the centre outwards, each to the device with the largest share of its pairs still to place (ties go to the device with fewer units beside the pair, then to the lower index). A device with an odd count takes the centre unit. Left-over cells are dummy units. Of the shapes at most three times as wide as tall, the one whose row ends are shared most evenly among the devices is taken, then the squarest (§5) |
+| cascode | the mirror rows in the mirror's order, and above each a cascode row in the same column order. Consecutive units of one branch share their source diffusion Xk, and a diffusion break separates branches. The shape is chosen as for the mirror |
 
 A ratio of 1:1:3 has two odd counts, so it is drawn as 2:2:6 units and the record carries
-`units_per_ratio` 2.
+`units_per_ratio` 2. The subcircuit's first comment line gives the ratios and the unit counts
+they were drawn as, for example `ratios 1:1:3 as 2:2:6 units`.
 
-<!-- to be checked against the code -->
-## 5. Symmetric dummy rows and source feed
+## 5. Symmetric rows, row ends and source feed
 
-The dummy rows above and below a group are centred on the group's vertical axis, as are the
-active rows, so the drawn surroundings of a matched group are mirror-symmetric. The record
-shows it, since every dummy row's mean x equals the active rows' mean x within one grid step.
+Every row of a group, dummy rows included, is centred on the group's vertical axis, and the
+ring is drawn symmetric about it, so the surroundings of a matched group are mirror-symmetric.
+The record shows it, since every dummy row's mean x equals the mean x of the active fingers
+within one grid step (tests/conftest.py, `check_dummy_rows_centred`, run on every size of the
+sweeps).
 
-The source pin of a matched group (pairs, mirror arrays, cascode stacks) is labelled at the
-centre of its met2 track, so the source current enters the group at its axis and reaches both
-halves alike. Feed the source there when you wire the cell.
+The finger at the end of a segment, or beside a dummy unit, sources its current through a
+contact column that no other finger uses, while an inner column carries two fingers. Its source
+therefore sits nearer the rail and it carries more current. A run on the extracted cascode stack showed
+how large this is. With the two branches of 2 units in one row of 4, branch 2 on both ends, the
+branches differed by −0.25 %, and by −0.0001 % when the same units stood 2 × 2, each branch on
+one end of each row. Moving the source pin to the centre of the one-row layout gained only
+−0.25 % to −0.20 %. The common-centroid order of mirrors and cascode stacks therefore takes,
+among the shapes at most three times as wide as tall, the one that gives every device as many
+row ends a unit. A `cc2d` pair gives each device one end of each row pair, and an
+`interdigitated` pair complements every second row. A single interdigitated row has A on both
+ends, so it keeps a small systematic offset.
 
-<!-- to be checked against the code -->
+| layout of cm_casc_n, cm_casc_p | casc_n_match worst | casc_p_match worst | run |
+|---|---|---|---|
+| 1 × 4 row, one branch on both ends, S pin at the left end | −0.252 % (ff_cold) | −0.216 % (ss_hot) | A |
+| the same, S pin at the centre of its track | −0.205 % (ff_cold) | −0.200 % (ss_hot) | B |
+| 2 × 2, S spine on one side, S pin at the left end | −0.00012 % (ff_cold) | −0.00006 % (ss_hot) | C |
+| 2 × 2, S spine on one side, S pin at the centre of a track | −0.022 % (ff_cold) | −0.0073 % (ss_hot) | D |
+| 2 × 2, S spines on both sides, S pin halfway up the left spine (the library's) | 0.00003 % | 0.00002 % | E |
+
+Runs A to D are `signoff run` of four configurations holding only the cascode cells and their
+benches (benches/casc_n.sp, benches/casc_p.sp) at tt, ss_hot and ff_cold, 2026-12-25, cells
+drawn at commit 1ce7b26 and changed by a script for B to D. Run E is the run of
+signoff/primitives.toml that doc/primitives.md reports.
+
+The source S of a matched group is strapped by spines at both ends of its tracks, and its pin
+is labelled where the source reaches the devices symmetrically. With one track (one row) the
+label sits on that track at the group's axis. With spines it sits on met1, halfway up the left
+spine, so both halves of the array in y are fed alike. Wire the source there.
+
 ## 6. Tap strips in large groups
 
-The kit's latch-up rules ask that every n-diffusion lie within 15 µm of a p-tap (LU.2) and every
-p-diffusion within 15 µm of an n-tap (LU.3). Magic's full rules, which signoff's drc runs,
-check both. A large MOS group therefore gets tap strips across the group between rows. A strip
-is tap, implant, licon and li1, of the ring's kind (p-tap on VSS for n devices, n-tap on VDD
-inside the n-well for p devices), and joins the guard ring at both ends. The strips are placed
-symmetrically about the group's centre, and the dummies stay where they are, so the matching
-of §4 holds.
+The kit's latch-up rules ask that every n-diffusion lie within 15 µm of a p-tap (LU.2) and
+every p-diffusion within 15 µm of an n-tap (LU.3). Magic's full rules, which signoff's drc
+runs, grow that reach from the tap contacts in steps of 0.84 µm (p-tap) or 1.27 µm (n-tap) to
+14.915 µm. A group whose ring sides lie further apart than twice the reach, and whose ring
+alone leaves some diffusion further than the reach in y, gets tap strips across the group
+between rows. The library measures the reach from a strip's centre line and keeps 1 µm of
+margin, so it allows 14 µm.
+
+A strip is tap, implant, licon and li1 of the ring's kind (p-tap on VSS for n devices, n-tap on
+VDD inside the n-well for p devices), 0.41 µm tall like the ring, and joins the ring's tap and
+li1 at both ends. It has no met1, so the met1 spines cross it. The core implant stops at each
+strip. Strips stand only in gaps between rows that are free to take one, never between a
+cascode stack's mirror row and its cascode row, and the fewest that serve are placed
+symmetrically about the group's centre. The active rows then keep positions symmetric about
+the centre, and the dummy rows stay, so the centroids of §4 hold. The record lists each strip
+under the group's `taps` key (§11).
+
+A finger too wide to be served even with a strip in every free gap is refused before anything
+is drawn. For example `gds pair --style interdigitated --device pfet_01v8_lvt --w-um 42.82
+--l-um 0.35 --units 28` prints
+
+    w_um=42.82: pfet_01v8_lvt rows this wide leave diffusion more than 14 um from every n-tap
+    (LU.3) even with a tap strip in every gap between rows (15 um, less 1 um of margin)
+
+and the same set draws at 26 µm (sweep cell sweep_j). A narrow group needs no strip even with
+wide fingers, since the ring's sides reach it.
 
 ## 7. Resistors
 
@@ -256,8 +305,8 @@ Each pin is a text label on the metal it names, in the top cell.
 | caparray | TA BA TB BB VSS | TA and TB on met3 pads, BA and BB on met2 buses, VSS on the ring's met1 |
 
 The rail is VSS for n devices and VDD for p devices. A MOS group labels each port once, on its
-first met2 track at the left end of the ring (the source pin of a matched group is the
-exception of §5). In a mirror the reference's drain DREF is not tied to G inside the cell, so
+first met2 track at the left end of the ring. The source pin S of a pair, mirror or cascode
+stack is the exception (§5), on its track at the axis or on met1 halfway up its left spine. In a mirror the reference's drain DREF is not tied to G inside the cell, so
 you tie it outside for a simple mirror or feed it from a cascode. In a cascode stack Xk, the
 node between the mirror device Mk and the cascode device Ck, is a port because in a folded
 cascode it is the folding node.
@@ -293,6 +342,7 @@ Coordinates are those of the top cell, in µm.
 | `devices` | each device's nets: gate, drain, source, body (MOS); r0, r1, body (resistor); top, bottom (MIM) |
 | `ring` | `kind` (ptap, ntap), `net`, `box_um` (outer edge), `hole_um` (inner edge) |
 | `rows` | MOS only, bottom up: `index`, `what` (`active`, `dummy_bottom`, `dummy_top`), `y_um`, `device_type`, and for active rows `segments` (device names, `dummy` for a dummy unit) |
+| `taps` | MOS only, the tap strips (§6): `kind`, `net`, `box_um`, and `rows_below`, the count of rows under the strip |
 | `ratios`, `units_per_ratio` | mirror and cascode |
 | `model`, `segments_per_resistor` | resistor |
 | `device_type`, `units_per_device`, `unit_side_um`, `rows_bottom_up` | MIM, with `rows_bottom_up` as strings of A, B and d (dummy) |
@@ -334,6 +384,7 @@ The form follows from three facts.
 | corners | the kit scales an instance's corner shift of vth with 1/w, w being the instance's width. Written as one line of total width a device, the 1:2:4 mirror's schematic read ratio errors of +0.67 % and +1.01 % at ss_hot, −0.80 % and −1.20 % at ff_cold and 0 at tt. One line a finger gives 0 at every corner, as the extracted netlist (one device a gate) does | `signoff sim signoff/primitives.toml mirror_n --schematic`, 2026-12-25 |
 | lvs | signoff merges parallel devices before it compares sizes, and only `m` multiplies. Two drawn fingers of 2 µm matched `w=4 nf=2`, two lines `w=2 nf=1` and `w=2 m=2`, and failed `w=2 nf=2` ("W=2 in the schematic and W=4 in the layout") | tests/cases/lvs_forms/make_forms.py, `signoff run build/lvsform/lvsform.toml --only lvs`, 2026-12-25, signoff 1.6c |
 
+The merging and the rule that only `m` multiplies are what `signoff help drawn` states for lvs.
 lvs would pass the `m` form too, so it is the mismatch that rules it out. Shared-diffusion
 dummies are listed one line each and rail dummies are omitted (§9).
 
@@ -357,6 +408,7 @@ The subcircuit opens with two comment lines, what the cell holds and that it is 
 | `signoff run signoff/sweep.toml --only drc,lvs` | drc and lvs of the sweep cells that `pytest -m signoff` draws into build/sweep |
 | `signoff sim signoff/primitives.toml BENCH --schematic` | one bench on the schematic, printing all it prints |
 | `make bench` | drawing time and peak memory of the cc2d pair and the mirror array |
+| `make digest` | rewrites tests/cases/digest/digest.json, the geometry digest that tests/test_digest.py compares every sample cell with, after a layout change you meant |
 
 | last line | means |
 |---|---|
