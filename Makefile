@@ -21,7 +21,7 @@ cm_casc_p_ARGS   := cascode --branches 1,1 --mirror-device pfet_01v8 --mirror-w-
 # about 500 kOhm each: 20 segments of 0.35 x 24 um; Rz about 1.5 kOhm: one 1.41 x 5 um segment
 cm_respair_ARGS  := respair --w-um 0.35 --l-um 24 --segments 20
 cm_rz_ARGS       := res --w-um 1.41 --l-um 5 --segments 1
-# two capacitors of 8 units of 5 x 5 um: about 0.43 pF each, the Cc of architecture §11.3
+# two capacitors of 8 units of 5 x 5 um: about 0.43 pF each, the size of fdota's Miller capacitors
 cm_caparray_ARGS := caparray --units 8 --side-um 5
 
 .PHONY: all cells test pytest signoff pending bench digest clean
@@ -36,14 +36,17 @@ all: cells
 $(if $(filter .venv/bin/python,$(PY)),$(PY): .venv/stamp)
 
 cells: $(if $(filter .venv/bin/python,$(PY)),.venv/stamp)
+	@echo "== sample cells into $(CELLS) =="
 	@mkdir -p $(CELLS)
 	@$(foreach c,$(SAMPLES),$(PY) -m cielo_match.cli gds $($(c)_ARGS) --name $(c) --out $(CELLS) || exit 1;)
 
 pytest: cells
-	$(PY) -m pytest -q tests
+	@echo "== pytest =="
+	$(PY) -m pytest -v -p no:cacheprovider tests
 
 # signoff exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR, which stops make; OPEN exits 0
 signoff: cells
+	@echo "== signoff =="
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/fdota.toml
 

@@ -7,9 +7,8 @@ from dataclasses import dataclass, field
 from .. import record as recordmod
 from .. import spice
 from ..block import Block
-from ..devices import (Row, draw_npc, draw_row, end_offset, gate_left, gate_pitch, m1_col_half,
-                       profile, region_x, row_length, strap_li_pad, strap_pad_half, strap_span,
-                       tap_strip_contacts)
+from ..devices import (Row, draw_npc, draw_row, end_offset, gate_left, m1_col_half, profile,
+                       row_length, strap_li_pad, strap_pad_half, strap_span, tap_strip_contacts)
 from ..shapes import LANDING_H, TRACK_PITCH, TRACK_W, Canvas, new_canvas, via_landing
 from ..tech import GRID, MosKind, rule, snap_down, snap_up
 from .ring import RING_CLEAR, GuardRing, ring_width

@@ -14,6 +14,8 @@ primitive, and doc/primitives.md reports the sample cells and what the sign-off 
 
 Both make a Python environment in `.venv` from `pyproject.toml` on first use (klayout, numpy,
 pytest from PyPI). `make bench` prints drawing time and peak memory of the cc2d pair and the mirror array.
+When you change a layout on purpose, `make digest` rewrites the geometry digest that the tests
+compare every sample cell with.
 
 ## Tools the project needs
 
