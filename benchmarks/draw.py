@@ -1,12 +1,4 @@
-"""Benchmark (`make bench`): time and peak memory of drawing and writing primitives.
-
-A cc2d pair of 4, 16, 64 and 256 units a device, and a mirror array of 8, 32 and 128 units in
-all (ratios 2:2:4, 8:8:16 and eight devices of 16), nfet_01v8, w = 2 um, l = 1 um; each is
-drawn and its GDS, record and subcircuit written into build/bench/.  Wall time from time.perf_counter and
-peak Python heap from tracemalloc in a second run (klayout's own C++ heap is not in that figure; the process's
-peak resident size from getrusage is printed beside it).  Budget, architecture §17: all sample
-cells in <= 30 s; 256 units in <= 2 s is the aim.  A benchmark, not a test: it gates nothing.
-"""
+"""Drawing time and memory."""
 from __future__ import annotations
 
 import resource
@@ -16,15 +8,17 @@ import tracemalloc
 from cielo_match.primitives import DiffPair, MirrorArray, Unit
 
 OUT = "build/bench"
+# Aim for every sample cell within 30 s and a pair of 256 units within 2 s. Nothing gates on it.
 
 
 def one(make) -> tuple[float, float, int]:
-    """Time of one untraced run, then peak heap of a second run under tracemalloc (which
-    slows Python down, so the two are taken apart)."""
+    """Time of one run, peak heap of a second."""
+    # time an untraced run, since tracemalloc slows Python down
     t0 = time.perf_counter()
     blk = make()
     blk.write(OUT)
     dt = time.perf_counter() - t0
+    # trace a second run. klayout's C++ heap is not in this figure, so the row adds peak RSS.
     tracemalloc.start()
     make().write(OUT)
     _, peak = tracemalloc.get_traced_memory()
@@ -32,23 +26,30 @@ def one(make) -> tuple[float, float, int]:
     return dt, peak / 2**20, len(blk.record["fingers"])
 
 
-def table(title: str, cases) -> None:
-    print(title)
-    print(f"{'units':>6} {'fingers':>8} {'time_s':>8} {'py_peak_mib':>12} {'rss_peak_mib':>13}")
+def table(title: str, cases) -> int:
+    print(title, flush=True)
+    print(f"{'units':>6} {'fingers':>8} {'time_s':>8} {'py_peak_mib':>12} {'rss_peak_mib':>13}",
+          flush=True)
+    # one row a cell, printed as it is drawn
     for units, make in cases:
         dt, peak, nf = one(make)
         rss = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024
-        print(f"{units:>6} {nf:>8} {dt:>8.3f} {peak:>12.1f} {rss:>13.1f}")
+        print(f"{units:>6} {nf:>8} {dt:>8.3f} {peak:>12.1f} {rss:>13.1f}", flush=True)
+    return len(cases)
 
 
 def main() -> None:
-    table("cc2d pair, nfet_01v8 w=2 l=1, units a device: draw + write GDS, record, subcircuit",
-          [(u, lambda u=u: DiffPair("nfet_01v8", 2.0, 1.0, u, name=f"bench_pair_u{u}"))
-           for u in (4, 16, 64, 256)])
+    print(f"bench: drawing into {OUT}, GDS, record and subcircuit of each cell", flush=True)
+    # cc2d pair, units a device
+    n = table("cc2d pair, nfet_01v8 w=2 l=1, units a device: draw + write GDS, record, subcircuit",
+              [(u, lambda u=u: DiffPair("nfet_01v8", 2.0, 1.0, u, name=f"bench_pair_u{u}"))
+               for u in (4, 16, 64, 256)])
+    # mirror array, ratios 2:2:4, 8:8:16 and eight devices of 16
     unit = Unit("nfet_01v8", 2.0, 1.0)
-    table("mirror array, nfet_01v8 w=2 l=1, units in all",
-          [(sum(r), lambda r=r: MirrorArray(r, unit, name=f"bench_mirror_u{sum(r)}"))
-           for r in ((2, 2, 4), (8, 8, 16), (16,) * 8)])
+    n += table("mirror array, nfet_01v8 w=2 l=1, units in all",
+               [(sum(r), lambda r=r: MirrorArray(r, unit, name=f"bench_mirror_u{sum(r)}"))
+                for r in ((2, 2, 4), (8, 8, 16), (16,) * 8)])
+    print(f"bench: {n} cells drawn", flush=True)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,4 @@
-"""Shared helpers: draw a block into a folder, read gates and labels back from its GDS.
-
-Geometry always comes from the GDS as klayout.db reads it; the placement record only says
-which fingers to look for (architecture §5).
-"""
+"""Shared test helpers."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -18,6 +14,8 @@ TOL_UM = 0.005                      # one grid step (x.1b, tech.GRID)
 LABEL_LAYERS = [LABELS[m] for m in ("li", "m1", "m2")]      # 67/5, 68/5, 69/5
 
 
+# ---- GDS readers ----
+# Geometry comes from the GDS alone, and the record only names the fingers (doc/guide.md §11).
 def read_gds(path: Path) -> tuple[db.Layout, db.Cell]:
     ly = db.Layout()
     ly.read(str(path))
@@ -27,10 +25,8 @@ def read_gds(path: Path) -> tuple[db.Layout, db.Cell]:
 
 
 def gds_gates(path: Path) -> list[dict]:
-    """Gates of the GDS: poly (66/20) AND diff (65/20), merged; one dict per gate polygon.
-
-    w_um is the gate's extent along y (vertical gates), l_um its extent along x.
-    """
+    """Gates of the GDS, one dict a gate."""
+    # poly 66/20 over diff 65/20, gates vertical, so w along y and l along x
     ly, top = read_gds(path)
     poly = db.Region(top.begin_shapes_rec(ly.layer(*LAYERS["poly"])))
     diff = db.Region(top.begin_shapes_rec(ly.layer(*LAYERS["diff"])))
@@ -45,8 +41,7 @@ def gds_gates(path: Path) -> list[dict]:
 
 
 def gds_label_texts(path: Path, layers=LABEL_LAYERS) -> list[tuple[str, db.Point]]:
-    """(string, position) of each text in the top cell (not its children) on the given label
-    layers (default: li1, met1, met2)."""
+    """Texts and positions of the top cell's labels."""
     ly, top = read_gds(path)
     out = []
     for ld in layers:
@@ -58,13 +53,13 @@ def gds_label_texts(path: Path, layers=LABEL_LAYERS) -> list[tuple[str, db.Point
 
 
 def gds_labels(path: Path) -> set[str]:
-    """Text strings in the top cell (not its children) on the metal label layers."""
+    """Label texts of the top cell."""
     return {t for t, _pos in gds_label_texts(path)}
 
 
+# ---- record against GDS ----
 def check_record_vs_gds(rec: dict, gates: list[dict]) -> None:
-    """Each GDS gate matches exactly one finger (centre within TOL_UM, w and l equal) and
-    the GDS has exactly as many gates as the record has fingers."""
+    """One finger for each gate, centre within TOL_UM, w and l equal."""
     fingers = rec["fingers"]
     assert len(gates) == len(fingers), f"{len(gates)} gates in the GDS, {len(fingers)} fingers in the record"
     used: set[str] = set()
@@ -82,14 +77,14 @@ def check_record_vs_gds(rec: dict, gates: list[dict]) -> None:
 
 
 def centroid(fingers: list[dict]) -> tuple[float, float]:
-    """Mean gate centre weighted by gate area w*l."""
+    """Area-weighted mean gate centre."""
     a = sum(f["w_um"] * f["l_um"] for f in fingers)
     return (sum(f["x_um"] * f["w_um"] * f["l_um"] for f in fingers) / a,
             sum(f["y_um"] * f["w_um"] * f["l_um"] for f in fingers) / a)
 
 
 def check_centroid(rec: dict) -> None:
-    """Within each group holding devices A and B, their centroids coincide within TOL_UM."""
+    """Same centroid for A and B."""
     for g in rec["groups"]:
         devs = sorted(g["devices"])
         if devs != ["A", "B"]:
@@ -101,7 +96,7 @@ def check_centroid(rec: dict) -> None:
 
 
 def check_current_dirs(rec: dict) -> None:
-    """Every device carries as many fingers with current towards +x as towards -x."""
+    """As many fingers +x as -x."""
     for g in rec["groups"]:
         for d in g["devices"]:
             dirs = [f["current_dir"] for f in rec["fingers"] if f["device"] == d]
@@ -111,19 +106,13 @@ def check_current_dirs(rec: dict) -> None:
 
 
 def draw(block, out: Path) -> tuple[dict, dict[str, Path]]:
-    """Write the block and read its record back through record.read."""
+    """Write the block, read its record back."""
     paths = block.write(out)
     return recordmod.read(paths["record"]), paths
 
 
 def check_dummies(rec: dict, dummy_rows: bool = True) -> None:
-    """Dummies on every side of group 0.
-
-    Every active row's first and last finger along x is a dummy; with dummy_rows, an
-    all-dummy row spanning the active rows' gates (centre +- l/2, so rows of unequal L
-    compare by their gate edges) lies below the lowest and above the highest active row.
-    Rows and fingers are taken in whatever order the record lists them.
-    """
+    """Dummies on every side of group 0, rows in any order."""
     rows = rec["groups"][0]["rows"]
     assert {r["what"] for r in rows} <= {"active", "dummy_top", "dummy_bottom"}
     by_row: dict[int, list[dict]] = {}
@@ -141,6 +130,7 @@ def check_dummies(rec: dict, dummy_rows: bool = True) -> None:
     def y_of(r):
         return sum(f["y_um"] for f in by_row[r["index"]]) / len(by_row[r["index"]])
 
+    # compare gate edges, since rows of unequal L have unequal gate centres
     act_f = [f for r in active for f in by_row[r["index"]]]
     x_lo = min(f["x_um"] - f["l_um"] / 2 for f in act_f)
     x_hi = max(f["x_um"] + f["l_um"] / 2 for f in act_f)
@@ -154,9 +144,9 @@ def check_dummies(rec: dict, dummy_rows: bool = True) -> None:
         assert ok, f"no all-dummy {what} row beyond the active rows"
 
 
-# ---- helpers for groups of several devices (MirrorArray, CascodeStack, interdigitated pairs) ----
+# ---- groups of several devices ----
 def gds_region(path: Path, name: str) -> db.Region:
-    """Merged shapes of one drawing layer (tech.LAYERS) of the top cell and its children."""
+    """Merged shapes of one drawing layer."""
     ly, top = read_gds(path)
     idx = ly.find_layer(*LAYERS[name])
     if idx is None:
@@ -167,7 +157,7 @@ def gds_region(path: Path, name: str) -> db.Region:
 
 
 def gate_of_finger(rec: dict, gates: list[dict]) -> dict[str, dict]:
-    """Finger id -> its GDS gate (centre within TOL_UM); every gate matches one finger."""
+    """GDS gate of each finger id."""
     out: dict[str, dict] = {}
     for g in gates:
         hits = [f for f in rec["fingers"]
@@ -179,8 +169,7 @@ def gate_of_finger(rec: dict, gates: list[dict]) -> dict[str, dict]:
 
 
 def gds_centroids(rec: dict, gates: list[dict]) -> dict[str, tuple[float, float]]:
-    """Per device of group 0: mean GDS gate centre weighted by gate area w*l (the gates as
-    drawn, the record only names the device of each)."""
+    """Centroid of each device from its drawn gates."""
     by_id = gate_of_finger(rec, gates)
     out = {}
     for d in rec["groups"][0]["devices"]:
@@ -191,7 +180,7 @@ def gds_centroids(rec: dict, gates: list[dict]) -> dict[str, tuple[float, float]
 
 
 def check_same_centroid(cents: dict[str, tuple[float, float]], ref: str, others: list[str]) -> None:
-    """Each device of `others` has its centroid on ref's within TOL_UM, in x and in y."""
+    """Centroids of others on ref's, in x and y."""
     for d in others:
         for axis, k in (("x", 0), ("y", 1)):
             assert abs(cents[d][k] - cents[ref][k]) <= TOL_UM, \
@@ -199,9 +188,7 @@ def check_same_centroid(cents: dict[str, tuple[float, float]], ref: str, others:
 
 
 def check_segment_dummies(rec: dict, gates: list[dict], diff: db.Region, dbu: float = 0.001) -> None:
-    """Every diffusion polygon of the GDS (one segment of a row) begins and ends with a dummy
-    finger along x, and each active row has as many diffusion polygons as the record lists
-    segments."""
+    """A dummy at both ends of every diffusion, one diffusion a segment."""
     by_id = gate_of_finger(rec, gates)
     fingers = {f["id"]: f for f in rec["fingers"]}
     segs_of_row: dict[int, int] = {}
@@ -227,8 +214,7 @@ def check_segment_dummies(rec: dict, gates: list[dict], diff: db.Region, dbu: fl
 
 def check_lvt_marker(rec: dict, gates: list[dict], gate_region: db.Region, lvtn: db.Region,
                      lvt_types: tuple[str, ...] = ("pfet_01v8_lvt",)) -> int:
-    """lvtn covers every gate of a low-VT finger and touches no gate of another finger.
-    Returns the number of low-VT gates seen."""
+    """lvtn over every low-VT gate and no other, returns the low-VT gate count."""
     by_id = gate_of_finger(rec, gates)
     fingers = {f["id"]: f for f in rec["fingers"]}
     n_lvt = 0
@@ -248,7 +234,7 @@ def check_lvt_marker(rec: dict, gates: list[dict], gate_region: db.Region, lvtn:
 
 
 def subckt_lines(text: str, name: str) -> list[dict]:
-    """Instance lines of the named .subckt: inst, nets (d g s b), model and its k=v params."""
+    """Instance lines of one .subckt, split into inst, nets, model and params."""
     out, inside = [], False
     for raw in text.splitlines():
         parts = raw.split()
@@ -267,18 +253,18 @@ def subckt_lines(text: str, name: str) -> list[dict]:
 
 
 def check_subckt_form(rec: dict, text: str, name: str) -> None:
-    """One line a finger (src/cielo_match/spice.py): every device line has nf=1, no m, w and l
-    of the finger; device D has as many lines X<D>_k as the record has fingers of D, on the
-    record's nets; shared-diffusion dummies one line each, rail dummies none."""
+    """One subcircuit line a finger (doc/guide.md §12)."""
     lines = subckt_lines(text, name)
     assert lines, f"no device line in .subckt {name}"
     devs = rec["groups"][0]["devices"]
     kit = {k: v.name for k, v in DEVICES.items()}
+    # nf=1, no multiplier
     for ln in lines:
         p = ln["params"]
         assert p.get("nf") == "1", f"{ln['inst']}: nf={p.get('nf')}"
         assert "m" not in p and "mult" not in p, f"{ln['inst']}: a multiplier {p}"
         assert set(p) == {"w", "l", "nf"}, f"{ln['inst']}: parameters {sorted(p)}"
+    # lines X<D>_k, one a finger, on the record's nets
     for d, nets in devs.items():
         fs = [f for f in rec["fingers"] if f["device"] == d]
         mine = [ln for ln in lines if ln["inst"].startswith(f"X{d}_")]
@@ -289,6 +275,7 @@ def check_subckt_form(rec: dict, text: str, name: str) -> None:
             assert float(ln["params"]["w"]) == pytest.approx(f["w_um"], abs=1e-9), f"{ln['inst']}: w"
             assert float(ln["params"]["l"]) == pytest.approx(f["l_um"], abs=1e-9), f"{ln['inst']}: l"
             assert ln["model"] == kit[f["device_type"]], f"{ln['inst']}: model {ln['model']}"
+    # shared-diffusion dummies listed, rail dummies omitted (doc/guide.md §9)
     shared = [f for f in rec["fingers"] if f["device"] == "dummy" and f.get("tie") == "shared"]
     dum = [ln for ln in lines if ln["inst"].startswith("XDUM")]
     assert len(dum) == len(shared), f"{len(dum)} dummy lines, {len(shared)} shared-diffusion dummies"
@@ -301,8 +288,7 @@ def check_subckt_form(rec: dict, text: str, name: str) -> None:
 
 
 def check_dummy_rows_centred(rec: dict) -> None:
-    """Every dummy row's mean gate x equals the mean x of all active fingers within one grid
-    step: the group's drawn environment is mirror-symmetric about its axis."""
+    """Dummy rows centred on the active rows' axis (doc/guide.md §5)."""
     rows = rec["groups"][0]["rows"]
     by_row: dict[int, list[float]] = {}
     for f in rec["fingers"]:
@@ -319,20 +305,21 @@ def check_dummy_rows_centred(rec: dict) -> None:
 
 
 def gds_aspect(path: Path) -> float:
-    """Longer side over shorter side of the top cell's bounding box."""
+    """Aspect ratio of the top cell's box."""
     _ly, top = read_gds(path)
     bb = top.dbbox()
     return max(bb.width(), bb.height()) / min(bb.width(), bb.height())
 
 
-# Magic grows the latch-up reach from a tap contact to 14.915 um (17 steps of 0.84 um and one of
-# 0.635 um for a p-tap, 11 of 1.27 um and one of 0.945 um for an n-tap; sky130A.tech)
+# ---- latch-up reach ----
+# Magic's sky130A.tech grows the reach from a tap contact to 14.915 um, in 17 steps of 0.84 um
+# and one of 0.635 um for a p-tap and in 11 of 1.27 um and one of 0.945 um for an n-tap.
 LU_REACH_NM = 14915
 
 
 def gds_out_of_tap_reach(path: Path, reach_nm: int = LU_REACH_NM) -> db.Region:
-    """Diffusion (65/20) farther than reach_nm, in x or in y, from every tap contact (licon
-    66/44 over tap 65/44): what LU.2 and LU.3 flag."""
+    """Diffusion out of reach of every tap contact, as LU.2 and LU.3 flag it."""
+    # grow each tap contact by a square, as Magic's grow does
     ly, top = read_gds(path)
 
     def region(name):

@@ -1,4 +1,4 @@
-"""Block.write: three files, each renamed from its '.part' when complete; nothing else left."""
+"""Writing a block."""
 from __future__ import annotations
 
 import pytest
@@ -7,6 +7,7 @@ from cielo_match.primitives import DiffPair, Mos
 from cielo_match.record import RecordError
 
 
+# three files, each renamed from its .part when complete, nothing else
 @pytest.mark.parametrize("blk", [lambda: DiffPair("nfet_01v8", 1, 0.5, 2, name="blk_pair"),
                                  lambda: Mos("pfet_01v8", 1, 0.5, 1, name="blk_mos")],
                          ids=["pair", "mos"])
@@ -32,7 +33,7 @@ def test_write_again_replaces(tmp_path):
 
 
 def test_bad_record_writes_nothing(tmp_path):
-    # the record is validated before the first byte is written (record.dumps)
+    # record validated before the first byte (record.dumps)
     b = DiffPair("nfet_01v8", 1, 0.5, 2, name="blk_bad")
     b.record["fingers"][0]["x_um"] = "0.5"
     out = tmp_path / "out"

@@ -1,4 +1,4 @@
-"""MIM capacitor array tests."""
+"""MIM capacitor array."""
 from __future__ import annotations
 
 import os
@@ -21,9 +21,9 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
 BENCH = ROOT / "benches" / "caparray.sp"
 STANDIN = ROOT / "tests" / "cases" / "caparray_standin.spice"
 FIGURES = ["c_a_ff", "c_b_ff", "c_mismatch_pct"]
-# a missing unit (-12.5 %), a factor 2 or a plate's parasitic in place of the capacitor fails this
+# A missing unit (-12.5 %), a factor 2 or a plate's parasitic in place of the capacitor fails 3 %.
 HAND_REL = 0.03
-MISMATCH_LIMIT_PCT = 0.1        # the row caparray_systematic proposed for primitives.toml
+MISMATCH_LIMIT_PCT = 0.1        # caparray_systematic of signoff/primitives.toml
 LABEL_LAYERS = [tech.LABELS[m] for m in ("m1", "m2", "m3")]
 
 
@@ -61,7 +61,7 @@ def test_mim_numbers_are_the_kits():
     assert vals["wmax"] == vals["lmax"] == KIND.side_max / 1000
 
 
-# ---- inputs: each a clear error, nothing written ----
+# ---- bad inputs ----
 BAD = [
     ({"units": 7}, "units=7", "even"),
     ({"units": 0}, "units=0", "at least 2"),
@@ -86,6 +86,7 @@ BAD = [
 ]
 
 
+# a clear error each, nothing written
 @pytest.mark.parametrize("kwargs,value,rule", BAD, ids=[b[1] for b in BAD])
 def test_bad_input_is_a_clear_error(kwargs, value, rule):
     args = {"units": 8, "side_um": 5, "pattern": "cc", "name": None} | kwargs
@@ -140,7 +141,7 @@ def labels(path: Path) -> dict[str, db.Point]:
 
 
 def unit_of_capm(rec: dict, boxes: list[db.Box]) -> dict[str, db.Box]:
-    """Record unit id -> its capm box: centre within TOL_UM, w and l equal, one to one."""
+    """capm box of each record unit, one to one."""
     out: dict[str, db.Box] = {}
     for b in boxes:
         xc, yc = b.center().x / 1000, b.center().y / 1000
@@ -158,16 +159,22 @@ def unit_of_capm(rec: dict, boxes: list[db.Box]) -> dict[str, db.Box]:
 SIZES = [(2, 2), (4, 2), (6, 3.5), (8, 5), (10, 2.005), (14, 2), (18, 2), (32, 2)]
 
 
+def draw_array(units: int, side: float, tmp_path: Path) -> tuple[dict, dict[str, Path]]:
+    rec, paths = draw(CapArray(units, side_um=side, name="t"), tmp_path)
+    print(f"caparray: {units} units of {side:g} um drawn, {len(rec['units'])} with dummies")
+    return rec, paths
+
+
 @pytest.mark.parametrize("units,side", SIZES, ids=[f"{u}x{s}" for u, s in SIZES])
 def test_record_against_gds(units, side, tmp_path):
-    rec, paths = draw(CapArray(units, side_um=side, name="t"), tmp_path)
+    rec, paths = draw_array(units, side, tmp_path)
     g = rec["groups"][0]
     assert g["kind"] == "caparray" and rec["fingers"] == [], (g["kind"], rec["fingers"])
     assert g["devices"] == {"A": {"top": "TA", "bottom": "BA"}, "B": {"top": "TB", "bottom": "BB"}}, \
         g["devices"]
     boxes = capm_boxes(paths["gds"])
     by_id = unit_of_capm(rec, boxes)
-    # every unit of the record is a capm of the GDS, and every capm a unit of the record
+    # one capm a unit, one unit a capm
     assert len(boxes) == len(rec["units"]) and set(by_id) == {u["id"] for u in rec["units"]}, \
         f"{len(boxes)} capm in the GDS, {len(rec['units'])} units in the record"
     rows, cols = array_shape(units)
@@ -176,14 +183,14 @@ def test_record_against_gds(units, side, tmp_path):
         f"{kinds.count('A')} A and {kinds.count('B')} B units in the record, {units} asked"
     assert kinds.count("dummy") == (rows + 2) * (cols + 2) - 2 * units, \
         f"{kinds.count('dummy')} dummies around {rows} x {cols}"
-    # a dummy on every side: the outermost units along x and along y are all dummies
+    # dummies on every edge
     xs = sorted({u["x_um"] for u in rec["units"]})
     ys = sorted({u["y_um"] for u in rec["units"]})
     for u in rec["units"]:
         if u["x_um"] in (xs[0], xs[-1]) or u["y_um"] in (ys[0], ys[-1]):
             assert u["device"] == "dummy", f"{u['id']} on the array's edge is {u['device']}"
-    # the record's device is the GDS's: the unit's met4 reaches its top-plate pin's label (on
-    # the met3 pad under the met4 bus) and the met2 under its plate's via2 its bottom-plate pin's
+    # plates traced to their pins' labels
+    # The top pin's label sits on the met3 pad under the met4 bus, so the unit's met4 holds it.
     lab = labels(paths["gds"])
     m4 = merged(paths["gds"], "m4")
     m3 = merged(paths["gds"], "m3")
@@ -211,7 +218,7 @@ def test_record_against_gds(units, side, tmp_path):
 
 @pytest.mark.parametrize("units,side", SIZES, ids=[f"{u}x{s}" for u, s in SIZES])
 def test_centroids_coincide(units, side, tmp_path):
-    rec, paths = draw(CapArray(units, side_um=side, name="t"), tmp_path)
+    rec, paths = draw_array(units, side, tmp_path)
     by_id = unit_of_capm(rec, capm_boxes(paths["gds"]))
     cent = {}
     for d in "AB":
@@ -233,8 +240,8 @@ def test_subckt_ports_are_the_labels(units, side, tmp_path):
     ports = read_subckt_ports(text, "t")
     assert ports == blk.ports == rec["ports"] == ["TA", "BA", "TB", "BB", "VSS"]
     assert set(labels(paths["gds"])) == set(ports)
-    # one line a unit, top plate first, the unit's w and l, no multiplier and no dummy line,
-    # since signoff's lvs drops a MIM whose plates are shorted (doc/guide.md)
+    # One line a unit, top plate first, and no dummy line, since signoff's lvs drops a MIM whose
+    # plates are shorted (doc/guide.md §9).
     lines = subckt_lines(text, "t")
     assert len(lines) == 2 * units
     for d in "AB":
@@ -245,11 +252,12 @@ def test_subckt_ports_are_the_labels(units, side, tmp_path):
             assert ln["params"] == {"w": f"{side:g}", "l": f"{side:g}"}, ln
 
 
-# ---- bench: benches/caparray.sp with ngspice ----
+# ---- benches/caparray.sp in ngspice ----
 def run_bench(netlist: str, tmp_path: Path, kit: bool = False, params: str = "") -> dict[str, float]:
-    """The bench's title line, the kit's models (kit) or a .param line, the netlist, the rest."""
+    """ngspice run of the bench on a netlist."""
     exe = shutil.which("ngspice")
     assert exe, "ngspice is not on PATH"
+    # title line, the kit's models or a .param line, the netlist, the rest
     lines = BENCH.read_text().splitlines()
     head = [lines[0]]
     if kit:
@@ -260,6 +268,7 @@ def run_bench(netlist: str, tmp_path: Path, kit: bool = False, params: str = "")
     (tmp_path / "cell.spice").write_text(netlist)
     text = "\n".join(head + [f".include {tmp_path / 'cell.spice'}"] + lines[1:]) + "\n"
     (tmp_path / "deck.sp").write_text(text)
+    print(f"caparray: ngspice on {BENCH.relative_to(ROOT)}, {'kit models' if kit else params}")
     p = subprocess.run([exe, "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
                        timeout=120)
     assert p.returncode == 0, p.stdout[-1500:] + p.stderr[-1500:]
@@ -268,13 +277,15 @@ def run_bench(netlist: str, tmp_path: Path, kit: bool = False, params: str = "")
 
 @pytest.fixture(scope="module")
 def sample():
-    return CapArray(8, side_um=5, name="cm_caparray")
+    blk = CapArray(8, side_um=5, name="cm_caparray")
+    print(f"caparray: {blk.name} drawn")
+    return blk
 
 
 def test_bench_on_schematic_against_hand(sample, tmp_path):
     m = run_bench(sample.subckt, tmp_path, kit=True)
     check_hand(m, 8, 5)
-    # the model's own form: 8 * sw_cap_mim_ca * (5 + dw)^2, 2.0 fF/um^2, dw 0.15 um
+    # model's own form, 8 sw_cap_mim_ca (5 + dw)^2 with 2.0 fF/um^2 and dw 0.15 um
     for k in ("c_a_ff", "c_b_ff"):
         assert m[k] == pytest.approx(8 * 2.0 * 5.15 ** 2, rel=1e-4), k
     assert m["c_mismatch_pct"] == pytest.approx(0, abs=1e-6)
@@ -304,7 +315,7 @@ def test_bench_on_standin(c_a, c_b, tmp_path):
 def test_hand_check_catches_wrong_values():
     want = hand_ff(8, 5)
     check_hand({"c_a_ff": want, "c_b_ff": want}, 8, 5)
-    for bad in (2 * want, want / 2, 0.1 * want):      # factor 2; a plate's parasitic (10 %)
+    for bad in (2 * want, want / 2, 0.1 * want):      # factor 2, a plate's parasitic (10 %)
         with pytest.raises(AssertionError):
             check_hand({"c_a_ff": bad, "c_b_ff": want}, 8, 5)
         with pytest.raises(AssertionError):
@@ -315,7 +326,7 @@ def test_hand_check_catches_wrong_values():
                                         (-0.101, False)],
                          ids=["inside", "past", "inside_neg", "past_neg"])
 def test_mismatch_limit(pct, inside, tmp_path):
-    # C_A from C_B and the mismatch: 100 (a - b) / ((a + b) / 2) = pct
+    # C_A from C_B and pct = 100 (a - b) / ((a + b) / 2)
     c_b = 430.0
     c_a = c_b * (200 + pct) / (200 - pct)
     m = run_bench(STANDIN.read_text(), tmp_path, params=f"c_a_ff={c_a!r} c_b_ff={c_b}")
@@ -335,22 +346,25 @@ def test_caparray_drc_lvs():
     out = ROOT / "build" / "mimsweep"
     for name, (u, s) in SWEEP.items():
         CapArray(u, side_um=s, name=name).write(out)
+        print(f"caparray: {name} drawn, {u} units of {s:g} um")
     corners = "".join(
         f'[[corner]]\nname = "{n}"\nprocess = "{p}"\nvdd = 1.8\ntemp = {t}\n{rc}\n'
         for n, p, t, rc in (("tt", "tt", 27, ""),
                             ("ss_hot", "ss", 85, 'res = "high"\ncap = "high"\n'),
                             ("ff_cold", "ff", 0, 'res = "low"\ncap = "low"\n')))
     (out / "mimsweep.toml").write_text(
-        "# CapArray cells of tests/test_caparray.py (drawn there; not committed)\n"
+        "# CapArray cells of tests/test_caparray.py (drawn there, not committed)\n"
         'kind = "analog"\nkit = "sky130"\n' + corners + "[library]\ncells = ["
         + ", ".join(f'"{c}"' for c in SWEEP) + ']\nlayout = "build/mimsweep/{cell}.gds"\n'
         'schematic = "build/mimsweep/{cell}.spice"\nparasitics = "c"\n\n'
         '[[bench]]\nname = "caparray"\ndeck = "benches/caparray.sp"\n\n'
         '[[spec]]\nname = "c_a"\nfigure = "caparray.c_a_ff"\nmin = 1\n')
+    print(f"caparray: signoff run build/mimsweep/mimsweep.toml --only drc,lvs, {len(SWEEP)} cells")
     p = subprocess.run([exe, "run", "build/mimsweep/mimsweep.toml", "--only", "drc,lvs"],
                        cwd=ROOT, capture_output=True, text=True, timeout=600)
     report = p.stdout + p.stderr
     lines = [l for l in p.stdout.splitlines() if l.strip()]
+    print(f"caparray: signoff exit {p.returncode}, {lines[-1] if lines else 'no output'}")
     assert lines and lines[-1].startswith("SIGNOFF PARTIAL"), report
     n = len(SWEEP)
     for check in ("lvs", "drc"):

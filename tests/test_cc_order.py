@@ -1,9 +1,4 @@
-"""cc_order (src/cielo_match/primitives/mirror.py): the common-centroid grid of a MirrorArray
-or a CascodeStack.  Every device gets exactly its unit count, every device's centroid is the
-grid's centre, a row holds at most MAX_ROW_UNITS = 16 units, and more than one odd count
-raises.  The order hands each pair of cells to the device with the largest share still to
-place, so unequal counts are taken in both orders.
-"""
+"""Common-centroid order of mirror arrays."""
 from __future__ import annotations
 
 import itertools
@@ -17,6 +12,7 @@ from cielo_match.primitives.mirror import (MAX_DEVICES, MAX_RATIO, MAX_ROW_UNITS
                                            cc_order)
 
 
+# unit counts, centroids on the grid's centre, row length
 def check_grid(counts, grid, max_row=MAX_ROW_UNITS):
     n_rows, n_cols = len(grid), len(grid[0])
     assert all(len(r) == n_cols for r in grid), "rows of unequal length"
@@ -29,7 +25,7 @@ def check_grid(counts, grid, max_row=MAX_ROW_UNITS):
         assert len(mine) == n, f"device {k}: {len(mine)} units, wants {n}"
         cent = (Fraction(sum(r for r, _ in mine), n), Fraction(sum(c for _, c in mine), n))
         assert cent == centre, f"device {k}: centroid {cent}, grid centre {centre}"
-    # dummy units (None) fill the rest and keep the grid point-symmetric as well
+    # dummy units (None) point-symmetric too
     for r, c, k in cells:
         if k is None:
             assert grid[n_rows - 1 - r][n_cols - 1 - c] is None, f"dummy at ({r}, {c}) alone"
@@ -40,6 +36,8 @@ def _rows(grid):
 
 
 # ---- cases written out ----
+# Take unequal counts in both orders, since each pair of cells goes to the device with the
+# largest share still to place.
 def test_unequal_small_first():
     g = cc_order([1, 4])
     check_grid([1, 4], g)
@@ -58,7 +56,7 @@ def test_single_output(counts):
 
 
 def test_largest_allowed():
-    # 8 devices of 16 units: 128 units, 8 rows of 16
+    # 8 devices of 16 units in 8 rows of 16
     counts = [MAX_RATIO] * MAX_DEVICES
     g = cc_order(counts)
     check_grid(counts, g)
@@ -67,7 +65,7 @@ def test_largest_allowed():
 
 
 def test_largest_with_two_units_a_ratio():
-    # ratios of 16 with units_per_ratio 2: 8 devices of 32 units
+    # 8 devices of 32 units, ratio 16 twice
     counts = [2 * MAX_RATIO] * MAX_DEVICES
     check_grid(counts, cc_order(counts))
 
@@ -93,10 +91,11 @@ def test_property_every_count_and_centroid():
     assert len(COUNT_SETS) > 300
     for counts in COUNT_SETS:
         check_grid(counts, cc_order(counts))
+    print(f"cc_order: {len(COUNT_SETS)} count sets placed")
 
 
 def test_property_narrow_rows():
-    # a narrower row limit still holds and places every set that fits
+    # narrower row limit
     for counts in COUNT_SETS[:200]:
         check_grid(counts, cc_order(counts, max_row_units=8), max_row=8)
 
@@ -122,6 +121,7 @@ def test_property_odd_counts_raise():
         with pytest.raises(ValueError, match="odd"):
             cc_order(c)
         n_raised += 1
+    print(f"cc_order: {n_raised} sets with two odd counts raised")
     assert n_raised > 100
 
 
@@ -152,7 +152,7 @@ def test_cascode_record_carries_ratios():
 
 @pytest.mark.parametrize("ratios", [(1, 2, 4), (1, 1, 3), (16, 1), (5, 7, 9)])
 def test_record_rows_follow_cc_order(ratios):
-    # the active rows of the record are cc_order's grid, device k named REF or OUTk
+    # active rows as cc_order's grid, device k named REF or OUTk
     blk = MirrorArray(ratios, Unit("nfet_01v8", 0.42, 0.15))
     m = blk.record["groups"][0]["units_per_ratio"]
     grid = cc_order([r * m for r in ratios], size=array_size(len(ratios), 420, 150))

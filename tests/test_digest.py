@@ -17,14 +17,13 @@ GRID = 5            # one grid step, nm (tech.GRID)
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    """Every sample cell of the Makefile, drawn and digested once for the module."""
+    """Sample cells of the Makefile, drawn and digested once."""
     out = tmp_path_factory.mktemp("digest")
     return out, md.digest_samples(out)
 
 
 def _moved_copy(src: Path, dst: Path, cell: str, pick) -> str:
-    """Write a copy of a drawn cell with the first top-cell shape that `pick` accepts moved
-    one grid step along x; return the moved shape's layer."""
+    """Copy of a cell with one picked shape moved a grid step, returns its layer."""
     ly = db.Layout()
     ly.read(str(src))
     top = ly.cell(cell)

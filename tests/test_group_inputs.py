@@ -1,13 +1,4 @@
-"""Bad inputs for MirrorArray, CascodeStack, the interdigitated DiffPair and `cielo-match gds
-mirror|cascode|pair`: ValueError (CLI: exit 2, 'error' on stderr) naming the parameter, the
-value and the rule, and nothing written.
-
-Limits (src/cielo_match/primitives/mirror.py): 2 to MAX_DEVICES = 8 devices, 1 to
-MAX_RATIO = 16 units a ratio, units_per_ratio 1 or 2, at most one odd unit count (common
-centroid); pairs: an even count up to MAX_UNITS = 1024 units a device (params.py); rows
-whose diffusion no tap strip brings within 15 um of a tap are refused (LU.2, LU.3);
-pfet_01v8_lvt: L >= 0.35 um (tech.DEVICES: model bins of models_fet.spice and poly.1b).  A word given as a tuple is met by any one of its members.
-"""
+"""Bad inputs of the MOS groups."""
 from __future__ import annotations
 
 import subprocess
@@ -23,6 +14,7 @@ from conftest import ROOT
 LVT_RULE = ("poly.1b", "models_fet.spice")
 ODD = ["common centroid", "at most one may be odd"]
 
+# limits of doc/guide.md §3, a ValueError naming parameter, value and rule
 # (case id, keyword arguments, words of the message)
 MIRROR = [
     ("ratio_zero", {"ratios": (1, 0)}, ["ratios[1]=0", "at least 1"]),
@@ -97,6 +89,7 @@ def _params(cases):
     return [c if hasattr(c, "marks") else pytest.param(*c, id=c[0]) for c in cases]
 
 
+# a tuple of words is met by any one of them
 def _has(text: str, words) -> None:
     for w in words:
         alts = w if isinstance(w, tuple) else (w,)
@@ -129,8 +122,7 @@ def test_interdigitated_rejects(case, kwargs, words, tmp_path):
 
 @pytest.mark.parametrize("units", [2, 16, 18, 34, 100])
 def test_interdigitated_rows(units):
-    # every row reads the same from both ends, each second row is the complement, and the
-    # rows hold every unit
+    # rows read the same both ways, each second one the complement
     blk = DiffPair("nfet_01v8", 1, 0.5, units, "interdigitated")
     rows = [r["segments"][0] for r in blk.record["groups"][0]["rows"] if r["what"] == "active"]
     print(f"interdigitated {units} units: {len(rows)} rows")
@@ -144,18 +136,18 @@ def test_interdigitated_rows(units):
 
 @pytest.mark.parametrize("ratios", [(1, 16), (16, 1), (1,) * 8])
 def test_mirror_limits_draw(ratios):
-    # the largest ratio in either place and the most devices are drawn
+    # largest ratio either place, most devices
     blk = MirrorArray(ratios, Unit("nfet_01v8", 0.42, 0.15))
     assert blk.record["groups"][0]["ratios"] == list(ratios)
 
 
 def test_lvt_at_min_length_draws():
-    # 0.35 um, the lvt model's lmin, is legal; 0.3 um is not (the cases above)
+    # lvt model's lmin, 0.35 um, refused at 0.3 um above
     MirrorArray((1, 2), Unit("pfet_01v8_lvt", 1, 0.35))
     CascodeStack((1, 1), P, Unit("pfet_01v8_lvt", 1, 0.35))
 
 
-# A parameter of CascodeStack is `mirror` or `cascode`, a Unit each; every message names which.
+# error names the unit, mirror or cascode
 @pytest.mark.parametrize("kwargs,part", [
     ({"mirror": P, "cascode": Unit("pfet_01v8_lvt", 2, 0.3)}, "cascode.l_um"),
     ({"mirror": Unit("nokit", 2, 1)}, "mirror.device"),
@@ -175,6 +167,7 @@ def test_units_per_ratio_upper_rule():
 
 
 # ---- command line ----
+# exit 2, error on stderr, nothing written
 GOOD = {
     "mirror": {"--ratios": "1,2,4", "--device": "nfet_01v8", "--w-um": "2", "--l-um": "1",
                "--name": "cli_mirror"},
@@ -261,7 +254,7 @@ def test_cli_module_rejects(prim, over, words, tmp_path):
 
 @pytest.mark.parametrize("prim", GOOD)
 def test_cli_draws(prim, tmp_path, capsys):
-    # the same arguments without a fault draw the three files
+    # same arguments, no fault
     assert cli.main(_argv(prim, {}, tmp_path)) == 0
     name = GOOD[prim]["--name"]
     assert sorted(p.name for p in tmp_path.iterdir()) == \

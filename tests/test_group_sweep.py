@@ -1,14 +1,4 @@
-"""Size sweep of the MOS groups: MirrorArray, CascodeStack and interdigitated DiffPair over
-their ratios, devices and sizes, each drawn into a temporary folder and checked as
-tests/test_groups.py checks the sample cells (record against GDS, centroids from the GDS,
-dummies at every segment end and dummy rows, current direction, ports and labels, lvtn,
-one subcircuit line a finger, fingers a device).
-
-Sizes: W {0.42, 1, 2} um (0.42 = diff/tap.2), L {0.15, 0.35, 0.5, 1} um for nfet_01v8 and
-pfet_01v8 and {0.35, 0.5, 1} um for pfet_01v8_lvt (lmin 0.35 um, tech.DEVICES); the pairs
-add L 0.155 um, the odd multiple of 5 nm.  The first cells of MIRRORS, CASCODES and PAIRS
-marked `# sweep_d/e/f` are tests/test_signoff.py's.
-"""
+"""Size sweep of the MOS groups."""
 from __future__ import annotations
 
 import pytest
@@ -23,12 +13,14 @@ from conftest import (check_current_dirs, check_dummies, check_dummy_rows_centre
 
 N, P, L = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
 RATIOS = [(1, 2), (1, 4), (4, 1), (2, 3), (1, 2, 4), (1, 1, 3), (3, 5), (16, 1), (2, 2, 2, 2)]
+# W down to 0.42 um (diff/tap.2), lvt L down to its model's lmin 0.35 um
 W_UM = {0.42, 1, 2}
 L_UM = {N: {0.15, 0.35, 0.5, 1}, P: {0.15, 0.35, 0.5, 1}, L: {0.35, 0.5, 1}}
 
-# (16, 1) puts OUT1 (C2) in the centre row only: that row holds one more track than the
-# others, and group.py gives every active row the same extents so the rows keep one pitch.
+# (16, 1) puts OUT1 (C2) in the centre row only, so that row holds one more track than the
+# others. group.py gives every active row the same extents, so the rows keep one pitch.
 
+# The rows marked sweep_d, sweep_e and sweep_f are cells of tests/test_signoff.py.
 # (ratios, device, w_um, l_um)
 MIRRORS = [
     ((16, 1), P, 1, 0.5),                                       # sweep_d
@@ -49,7 +41,7 @@ MIRRORS = [
     ((15, 13), P, 0.42, 0.35),                                  # four rows, equal track sets
     ((1, 4), L, 0.42, 0.5),
 ]
-# (branches, mirror Unit, cascode Unit): a cascode L other than the mirror's in every cell
+# (branches, mirror Unit, cascode Unit), cascode L never the mirror's
 CASCODES = [
     ((1, 1, 1, 1), Unit(P, 1, 0.5), Unit(L, 1, 0.35)),        # sweep_e
     ((1, 1), Unit(N, 2, 1), Unit(N, 2, 0.5)),
@@ -68,6 +60,7 @@ CASCODES = [
     ((15, 13), Unit(N, 1, 0.5), Unit(N, 1, 0.35)),
 ]
 # (device, w_um, l_um, units), style interdigitated
+# L 0.155 um is an odd multiple of 5 nm, its gate centre on half a database unit.
 PAIRS = [
     (N, 1, 0.5, 32),               # sweep_f
     (N, 0.42, 0.15, 2),
@@ -104,11 +97,11 @@ def test_sweep_covers_every_size():
     assert min(len(MIRRORS), len(CASCODES), len(PAIRS)) >= 12
 
 
+# checks of tests/test_groups.py on every size
 def _check(blk, tmp_path, sets, units, request, known_miss=None):
-    """Draw; the shared checks; `sets` lists groups of devices on one centroid, `units` the
-    fingers/2 of each device.  The centroids come last, and a known miss marks the test xfail
-    only there, so every other check still has to pass."""
+    """Draw one group and run the shared checks, centroids last."""
     rec, paths = draw(blk, tmp_path)
+    print(f"group_sweep: {blk.name} drawn, {len(rec['fingers'])} fingers")
     gates = gds_gates(paths["gds"])
     check_record_vs_gds(rec, gates)
     check_segment_dummies(rec, gates, gds_region(paths["gds"], "diff"))
@@ -127,6 +120,7 @@ def _check(blk, tmp_path, sets, units, request, known_miss=None):
     assert lvtn.is_empty() == (n_lvt == 0)
     for d, u in units.items():
         assert sum(f["device"] == d for f in rec["fingers"]) == 2 * u, d
+    # Mark a known miss only here, so every check above still has to pass.
     if known_miss is not None:
         request.applymarker(known_miss)
     cents = gds_centroids(rec, gates)

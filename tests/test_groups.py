@@ -1,13 +1,4 @@
-"""The MOS groups: interdigitated pairs, MirrorArray, CascodeStack and a low-VT Mos, drawn into
-a temporary folder; geometry is read from the GDS, the record only names the devices.
-
-For each cell: the record's fingers are the GDS's gates; the devices that must match share one
-centroid (pair: A and B; mirror: every output and REF; cascode: every Mk and M1, every Ck and
-C1); every diffusion segment begins and ends with a dummy and dummy rows lie below and above;
-every device has as many fingers with current towards +x as towards -x; the subcircuit's
-ports are the GDS's labels; lvtn (125/44) covers every low-VT gate and no other gate; the
-subcircuit is written one line a finger (src/cielo_match/spice.py).
-"""
+"""MOS group cells."""
 from __future__ import annotations
 
 import pytest
@@ -20,8 +11,8 @@ from conftest import (check_current_dirs, check_dummies, check_lvt_marker, check
                       check_same_centroid, check_segment_dummies, check_subckt_form, draw,
                       gds_centroids, gds_gates, gds_labels, gds_region)
 
-# name: (builder, devices that share the first one's centroid, dummy rows drawn).
-# The cm_* sizes are the Makefile's sample cells; t_* are added here.
+# name: (builder, sets of devices on the first one's centroid, dummy rows drawn)
+# cm_* as the Makefile's sample cells, t_* more sizes
 CELLS = {
     "cm_pairid_n": (lambda n: DiffPair("nfet_01v8", 2, 1, 4, "interdigitated", name=n),
                     [["A", "B"]], True),
@@ -49,6 +40,7 @@ def drawn(tmp_path_factory):
     for name, (build, _sets, _rows) in CELLS.items():
         rec, paths = draw(build(name), out)
         cells[name] = (rec, paths, gds_gates(paths["gds"]))
+        print(f"groups: {name} drawn, {len(rec['fingers'])} fingers")
     return cells
 
 
@@ -110,8 +102,7 @@ def test_subckt_one_line_a_finger(drawn, name):
 
 
 def test_casc_rows_by_type(drawn):
-    # the lvt cascode rows and the dummy row above them are pfet_01v8_lvt, the mirror rows and
-    # the dummy row below pfet_01v8 (cascode.py: a cascode row above each mirror row)
+    # cascode rows and top dummy row lvt, mirror rows and bottom dummy row pfet_01v8
     rec = drawn["cm_casc_p"][0]
     types = [(r["what"], r["device_type"]) for r in rec["groups"][0]["rows"]]
     assert types == [("dummy_bottom", "pfet_01v8"), ("active", "pfet_01v8"),
@@ -119,11 +110,11 @@ def test_casc_rows_by_type(drawn):
                      ("active", "pfet_01v8_lvt"), ("dummy_top", "pfet_01v8_lvt")]
 
 
-# ---- the new checks themselves: each must fail on a broken record or GDS ----
+# ---- the checks fail on a broken record or GDS ----
 @pytest.mark.parametrize("axis", ["x_um", "y_um"])
 @pytest.mark.parametrize("moved", ["REF", "OUT2"])
 def test_centroid_check_sees_shift(drawn, moved, axis):
-    # one device's gates moved by two grid steps (0.01 um): the reference or an output
+    # REF or OUT2 moved two grid steps (0.01 um)
     rec, _paths, gates = drawn["cm_mirror_n"]
     ids = {f["id"] for f in rec["fingers"] if f["device"] == moved}
     rec2 = {**rec, "fingers": [dict(f) for f in rec["fingers"]]}
@@ -141,7 +132,7 @@ def test_centroid_check_sees_shift(drawn, moved, axis):
 
 @pytest.mark.parametrize("end", [0, -1], ids=["first", "last"])
 def test_segment_check_sees_device_at_segment_end(drawn, end):
-    # cm_casc_n's cascode row has three segments; relabel an end finger of the middle one
+    # end finger of cm_casc_n's middle cascode segment relabelled
     rec, paths, gates = drawn["cm_casc_n"]
     row = next(r for r in rec["groups"][0]["rows"] if r["what"] == "active" and len(r["segments"]) > 1)
     fs = sorted((f for f in rec["fingers"] if f["row"] == row["index"]), key=lambda f: f["x_um"])
@@ -186,8 +177,8 @@ def test_subckt_check_sees_other_forms(drawn):
 @pytest.mark.parametrize("end", [0, -1], ids=["first", "last"])
 @pytest.mark.parametrize("what", ["dummy_bottom", "dummy_top"])
 def test_dummy_row_check_sees_short_row(drawn, what, end):
-    # a dummy row one finger short at either end no longer spans the active rows (cm_casc_n:
-    # the rows have unequal L, so the check compares gate edges)
+    # dummy row one finger short
+    # Take cm_casc_n, whose rows of unequal L make the check compare gate edges.
     rec = drawn["cm_casc_n"][0]
     ri = next(r["index"] for r in rec["groups"][0]["rows"] if r["what"] == what)
     fs = sorted((f for f in rec["fingers"] if f["row"] == ri), key=lambda f: f["x_um"])
@@ -197,9 +188,9 @@ def test_dummy_row_check_sees_short_row(drawn, what, end):
         check_dummies(rec2)
 
 
-# ---- the y pitch of a common-centroid grid's rows: cc_order's grid is point-symmetric in
-# rows, so its rows must stand at one pitch for the centroids to meet in y, also when one
-# row holds a net the others lack (OUT1 or C2 only in the centre row) ----
+# ---- row pitch of common-centroid grids ----
+# cc_order's grid is point-symmetric in rows, so the rows must stand at one pitch for the
+# centroids to meet in y, also where only the centre row holds OUT1 or C2.
 
 
 @pytest.mark.parametrize("build", [
@@ -216,7 +207,7 @@ def test_cc_rows_equal_pitch(build):
     blk = build()
     active = [r for r in blk.record["groups"][0]["rows"] if r["what"] == "active"]
     kinds = sorted({r["device_type"] for r in active})
-    # a CascodeStack alternates mirror and cascode rows: each kind of row on its own pitch
+    # cascode stack, each kind of row on its own pitch
     step = 2 if blk.record["groups"][0]["kind"] == "cascode" else 1
     for start in range(step):
         ys = [r["y_um"] for r in active[start::step]]

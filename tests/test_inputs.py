@@ -1,9 +1,4 @@
-"""Bad sizes for DiffPair, Mos and `cielo-match gds`: ValueError (CLI: exit 2) naming the
-parameter, the value and the rule, and nothing written.
-
-Limits: L >= 0.15 um and W >= 0.42 um (tech.DEVICES, model bins of models_fet.spice and
-diff/tap.2), every size on the 5 nm grid (x.1b), cc2d units even (primitives/pair.py).
-"""
+"""Bad sizes of pairs and lone devices."""
 from __future__ import annotations
 
 import math
@@ -17,7 +12,8 @@ from cielo_match.primitives import DiffPair, Mos
 
 from conftest import ROOT
 
-# (case id, keyword arguments, substrings the message must hold: parameter, value, rule)
+# limits of doc/guide.md §3, a ValueError naming parameter, value and rule, nothing written
+# (case id, keyword arguments, words of the message)
 COMMON = [
     ("l_below_min", {"l_um": 0.1}, ["l_um", "0.1", "min", "0.15"]),
     ("w_below_min", {"w_um": 0.4}, ["w_um", "0.4", "min", "0.42", "diff/tap.2"]),
@@ -47,7 +43,7 @@ PAIR_ONLY = [("units_odd", {"units": 3}, ["units", "3", "even", "cc2d"])]
 
 
 def _params(cases):
-    """Plain rows become pytest.param with the case name as id; marked rows stay as written."""
+    """Case rows as pytest.param, marked rows as written."""
     return [c if hasattr(c, "marks") else pytest.param(*c, id=c[0]) for c in cases]
 
 
@@ -71,11 +67,12 @@ def test_mos_rejects(case, kwargs, words, tmp_path):
 
 
 def test_mos_takes_odd_units(tmp_path):
-    # the even rule is cc2d's; a lone device of 3 units is legal
+    # even rule is cc2d's, a lone device takes 3 units
     assert len(Mos("nfet_01v8", 1, 0.5, 3).record["fingers"]) == 2 * 3 + 2
 
 
 # ---- command line ----
+# exit 2, error on stderr, nothing written
 GOOD = {"--device": "nfet_01v8", "--w-um": "2", "--l-um": "1", "--units": "4", "--name": "cli_pair"}
 CLI_CASES = [
     ("l_below_min", {"--l-um": "0.1"}, ["l_um", "0.1", "min"]),
@@ -136,7 +133,7 @@ def test_cli_module_rejects(prim, over, words, tmp_path):
 
 
 def test_cli_draws(tmp_path, capsys):
-    # the same arguments without a fault draw the three files
+    # same arguments, no fault
     assert cli.main(_argv("pair", {}, tmp_path)) == 0
     assert sorted(p.name for p in tmp_path.iterdir()) == \
         ["cli_pair.gds", "cli_pair.place.json", "cli_pair.spice"]

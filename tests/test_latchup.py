@@ -12,8 +12,9 @@ from cielo_match.tech import LAYERS
 from conftest import (check_same_centroid, draw, gds_centroids, gds_gates, gds_out_of_tap_reach,
                       read_gds)
 
-# groups too large for the ring alone: the sizes of a random sweep (seed 20261225) that failed
-# LU.2 and LU.3, and a few more of each primitive
+# groups too large for the ring alone
+# Sizes of a random sweep (seed 20261225) that failed LU.2 and LU.3 with the ring alone, and a
+# few more of each primitive.
 LARGE = {
     "pair_lvt_60": (lambda: DiffPair("pfet_01v8_lvt", 0.595, 3.315, 60), [["A", "B"]]),
     "pairid_lvt_w26": (lambda: DiffPair("pfet_01v8_lvt", 26, 0.35, 28, "interdigitated"),
@@ -34,7 +35,8 @@ def drawn(tmp_path_factory):
     cells = {}
     for name, (build, _sets) in LARGE.items():
         rec, paths = draw(build(), out)
-        print(f"latchup: {name} drawn, {len(rec['groups'][0]['taps'])} tap strips")
+        n = len(rec["groups"][0]["taps"])
+        print(f"latchup: {name} drawn, {n} tap strip{'' if n == 1 else 's'}")
         cells[name] = (rec, paths)
     return cells
 
@@ -65,7 +67,7 @@ def test_centroids_with_strips(drawn, name):
 
 
 def test_reach_check_sees_missing_strips(drawn, tmp_path):
-    # the same cell with the tap of its strips erased: the check must find diffusion out of reach
+    # strips' tap erased
     rec, paths = drawn["pair_n_134"]
     ly, top = read_gds(paths["gds"])
     tap = ly.find_layer(*LAYERS["tap"])

@@ -1,6 +1,4 @@
-"""The sample cells of signoff/primitives.toml (sizes as in the Makefile's SAMPLES), drawn
-into a temporary folder: record against GDS, centroid, current direction, dummies, ports.
-"""
+"""Sample pairs and lone devices."""
 from __future__ import annotations
 
 import pytest
@@ -11,7 +9,8 @@ from cielo_match.spice import read_subckt_ports
 from conftest import (check_centroid, check_current_dirs, check_dummies, check_record_vs_gds,
                       draw, gds_gates, gds_labels)
 
-# name: (primitive, device, w_um, l_um, units) -- the Makefile's cm_* sample cells
+# the Makefile's cm_* sample cells of signoff/primitives.toml
+# name: (primitive, device, w_um, l_um, units)
 SAMPLES = {
     "cm_pair_n": (DiffPair, "nfet_01v8", 2, 1, 4),
     "cm_pair_p": (DiffPair, "pfet_01v8", 2, 1, 4),
@@ -26,6 +25,7 @@ def drawn(tmp_path_factory):
     cells = {}
     for name, (prim, dev, w, l, u) in SAMPLES.items():
         cells[name] = draw(prim(dev, w, l, u, name=name), out)
+        print(f"layout: {name} drawn, {len(cells[name][0]['fingers'])} fingers")
     return cells
 
 
@@ -37,7 +37,7 @@ def test_record_matches_gds(drawn, name):
 
 @pytest.mark.parametrize("name", SAMPLES)
 def test_record_sizes(drawn, name):
-    # every finger carries the drawn w and l; the fingers count 2 a unit plus 2 dummies a row
+    # drawn w and l, two fingers a unit
     rec, _ = drawn[name]
     _prim, _dev, w, l, u = SAMPLES[name]
     assert {f["w_um"] for f in rec["fingers"]} == {w}
@@ -63,7 +63,7 @@ def test_pair_dummies_every_side(drawn, name):
 
 @pytest.mark.parametrize("name", ["cm_mos_n", "cm_mos_p"])
 def test_mos_row_end_dummies(drawn, name):
-    # Mos draws row-end dummies only (primitives/mos.py: no dummy rows)
+    # row-end dummies only, no dummy rows (doc/guide.md §4)
     check_dummies(drawn[name][0], dummy_rows=False)
 
 
@@ -76,7 +76,7 @@ def test_ports_are_labels(drawn, name):
     assert ports == rec["ports"]
 
 
-# ---- the checks themselves: they must fail on a broken record, whatever its order ----
+# ---- the checks fail on a broken record, in any order ----
 def _pair_record():
     return DiffPair("nfet_01v8", 1, 0.5, 4, name="probe").record
 
@@ -118,7 +118,7 @@ def test_dummy_check_misses_row_end(end):
 @pytest.mark.parametrize("axis", ["x_um", "y_um"])
 def test_centroid_check_sees_shift(axis):
     rec = _pair_record()
-    # every A finger moved by two grid steps: A's centroid moves 0.01 um, B's stays
+    # every A finger moved two grid steps (0.01 um)
     for f in rec["fingers"]:
         if f["device"] == "A":
             f[axis] += 0.01

@@ -1,13 +1,4 @@
-"""The mirror benches' measurement against a hand calculation.
-
-benches/mirror_n.sp and benches/mirror_p.sp run here on square-law stand-ins of the cells
-(tests/cases/mirror_standin.spice, k_unit and vt stated there) instead of the kit's models:
-the deck is the bench's title line, `.param vdd=1.8`, the stand-in's gain errors, an .include
-of the stand-in and the rest of the bench (the bench has no .lib or .include of its own; signoff
-adds them).  With +2 % on one output and none on the other, the bench must print
-ratio_err_pct = +2.00 and 0.00, and the output current must be the square-law current of
-one unit at the printed VGS (VSG) times the output's units times 1.02.
-"""
+"""Mirror benches against a hand calculation."""
 from __future__ import annotations
 
 import math
@@ -30,7 +21,7 @@ LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def measures(stdout: str, names: list[str]) -> dict[str, float]:
-    """The `name = value` lines: every name exactly once, each a finite number."""
+    """Figures printed as name = value, each once and finite."""
     found: dict[str, list[str]] = {}
     for ln in stdout.splitlines():
         m = LINE.match(ln)
@@ -49,6 +40,9 @@ def measures(stdout: str, names: list[str]) -> dict[str, float]:
     return out
 
 
+# Run the bench on the square-law stand-ins in place of the kit's models. The bench has no .lib
+# or .include of its own, since signoff adds them, so the deck is its title line, vdd, the gain
+# errors, an .include of the stand-in and the rest of the bench.
 def run_bench(pol: str, gains: tuple[float, float], tmp_path) -> dict[str, float]:
     exe = shutil.which("ngspice")
     assert exe, "ngspice is not on PATH"
@@ -58,6 +52,7 @@ def run_bench(pol: str, gains: tuple[float, float], tmp_path) -> dict[str, float
                       f".param gain_out1={gains[0]} gain_out2={gains[1]}",
                       f".include {STANDIN}"] + lines[1:]) + "\n"
     (tmp_path / "deck.sp").write_text(text)
+    print(f"mirror_bench: ngspice on {deck}, gains {gains[0]:g} and {gains[1]:g}")
     p = subprocess.run([exe, "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
                        timeout=60)
     assert p.returncode == 0, p.stdout[-1500:] + p.stderr[-1500:]
@@ -79,22 +74,22 @@ def test_bench_against_hand_calculation(pol, out, tmp_path):
     gains = (1.02, 1.0) if out == 1 else (1.0, 1.02)
     _deck, vname, units, ratios = BENCH[pol]
     m = run_bench(pol, gains, tmp_path)
-    # the bench's ratio errors: +2 % on the output that carries it, none on the other
+    # ratio errors, +2 % on the output that carries it, none on the other
     assert m[f"ratio_err_pct_{out}"] == pytest.approx(2.00, abs=0.01)
     assert m[f"ratio_err_pct_{3 - out}"] == pytest.approx(0.00, abs=0.01)
-    # hand calculation: REF's units carry IREF, so VOV = sqrt(IREF / (k_unit * units_ref))
+    # hand calculation, REF's units carry IREF, so VOV = sqrt(IREF / (k_unit * units_ref))
     vov = m[vname] / 1000 - VT[pol]
     assert vov == pytest.approx(math.sqrt(IREF_UA * 1e-6 / (K_UNIT * units[0])), rel=1e-4)
     i_unit_ua = K_UNIT * vov ** 2 * 1e6             # one unit at the printed VGS
     for k in (1, 2):
         want = i_unit_ua * units[k] * gains[k - 1]
         assert m[f"i{k}_ua"] == pytest.approx(want, rel=1e-3), f"i{k}_ua"
-        # and the bench's own definition of the error, from the currents it printed
+        # error from the printed currents
         assert m[f"ratio_err_pct_{k}"] == pytest.approx(
             100 * (m[f"i{k}_ua"] / (ratios[k - 1] * IREF_UA) - 1), abs=1e-4)
 
 
-# ---- the parser must fail on a missing or garbled output ----
+# ---- parser on missing or garbled output ----
 GOOD = "ratio_err_pct_1 = 2.000000e+00\nratio_err_pct_2 = 0.000000e+00\n"
 
 

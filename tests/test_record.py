@@ -1,5 +1,4 @@
-"""Placement record (cielo_match.record): each fault raises RecordError naming its place; a
-valid record round-trips.  Base case: tests/cases/record_min.place.json."""
+"""Placement record checks."""
 from __future__ import annotations
 
 import copy
@@ -15,6 +14,7 @@ from cielo_match.record import RecordError
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
+# smallest valid record, broken one key at a time
 BASE = json.loads((CASES / "record_min.place.json").read_text())
 
 
@@ -40,7 +40,8 @@ def _dup_id(r):
     r["fingers"][2]["id"] = r["fingers"][1]["id"]
 
 
-# (case, change, substrings of the message: the place and the fault)
+# a RecordError naming the place
+# (case, change, words of the message)
 FAULTS = [
     ("missing_top_fingers", _del(["fingers"]), ["record", "missing key 'fingers'"]),
     ("missing_group_ring", _del(["groups", 0, "ring"]), ["groups[0]", "missing key 'ring'"]),

@@ -1,4 +1,4 @@
-"""res_high_po resistor tests."""
+"""res_high_po resistors."""
 from __future__ import annotations
 
 import os
@@ -77,6 +77,7 @@ def polyres_boxes(gds) -> list[db.Box]:
 def test_record_against_gds(make, tmp_path):
     blk = make()
     paths = blk.write(tmp_path)
+    print(f"resistor: {blk.name} drawn, {len(blk.record['units'])} segments with dummies")
     units = blk.record["units"]
     boxes = polyres_boxes(paths["gds"])
     assert len(boxes) == len(units)
@@ -112,6 +113,7 @@ def run_deck(deck: str, include: str, tmp_path, models: bool) -> str:
         head.append(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt")
         shutil.copy(f"{pdk}/sky130A/libs.tech/combined/spinit", tmp_path / ".spiceinit")
     (tmp_path / "deck.sp").write_text("\n".join(head + lines[1:]) + "\n")
+    print(f"resistor: ngspice on {deck}, {'kit models' if models else 'stand-in'}")
     p = subprocess.run([exe, "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
                        timeout=300)
     return p.stdout + p.stderr
@@ -120,6 +122,7 @@ def run_deck(deck: str, include: str, tmp_path, models: bool) -> str:
 def test_respair_bench_against_hand(tmp_path):
     blk = ResistorPair(0.35, 24, 20, name="cm_respair")
     paths = blk.write(tmp_path)
+    print(f"resistor: {blk.name} drawn")
     out = run_deck("benches/respair.sp", paths["spice"], tmp_path, models=True)
     m = measures(out, ["r_a_kohm", "r_b_kohm", "r_mismatch_pct"])
     hand = 20 * hand_segment_ohm(0.35, 24.16) / 1000
@@ -131,6 +134,7 @@ def test_respair_bench_against_hand(tmp_path):
 
 def test_rz_bench_against_hand(tmp_path):
     paths = HighPoResistor(1.41, 5, 1, name="cm_rz").write(tmp_path)
+    print("resistor: cm_rz drawn")
     out = run_deck("benches/rz.sp", paths["spice"], tmp_path, models=True)
     m = measures(out, ["r_ohm"])
     hand = hand_segment_ohm(1.41, 5.16)

@@ -1,8 +1,4 @@
-"""Sign-off of the sweep cells (slow, about a minute): drawn into build/sweep/, then
-`signoff run signoff/sweep.toml --only drc,lvs` must pass both checks.
-
-Run alone with `pytest -m signoff`; a missing signoff command fails the test.
-"""
+"""Sign-off of the sweep cells."""
 from __future__ import annotations
 
 import shutil
@@ -14,8 +10,8 @@ from cielo_match.primitives import CascodeStack, DiffPair, MirrorArray, Mos, Uni
 
 from conftest import ROOT
 
-# name: builder; sweep_a..c are tests/test_sweep.py's first PAIRS, sweep_d..f the first rows of
-# tests/test_group_sweep.py's MIRRORS, CASCODES and PAIRS
+# sweep_a to sweep_c as the first PAIRS of tests/test_sweep.py
+# sweep_d to sweep_f as the first MIRRORS, CASCODES and PAIRS of tests/test_group_sweep.py
 CELLS = {
     "sweep_a": lambda n: DiffPair("nfet_01v8", 0.42, 0.15, 2, name=n),
     "sweep_b": lambda n: DiffPair("pfet_01v8", 5, 4, 6, name=n),
@@ -24,11 +20,11 @@ CELLS = {
     "sweep_e": lambda n: CascodeStack((1, 1, 1, 1), Unit("pfet_01v8", 1, 0.5),
                                       Unit("pfet_01v8_lvt", 1, 0.35), name=n),
     "sweep_f": lambda n: DiffPair("nfet_01v8", 1, 0.5, 32, "interdigitated", name=n),
-    # lone devices: the smallest lvt finger, and a wide long nfet of three units
+    # smallest lvt finger, wide long nfet
     "sweep_g": lambda n: Mos("pfet_01v8_lvt", 0.42, 0.35, 1, name=n),
     "sweep_h": lambda n: Mos("nfet_01v8", 5, 2, 3, name=n),
-    # sizes of a random sweep (seed 20261225) that failed LU.2 and LU.3 with the ring as the
-    # only tap; sweep_j at 26 um, the widest these fingers draw (42.82 um is refused)
+    # Sizes of a random sweep (seed 20261225) that failed LU.2 and LU.3 with the ring as the
+    # only tap. sweep_j takes 26 um, the widest these fingers draw, since 42.82 um is refused.
     "sweep_i": lambda n: DiffPair("pfet_01v8_lvt", 0.595, 3.315, 60, name=n),
     "sweep_j": lambda n: DiffPair("pfet_01v8_lvt", 26, 0.35, 28, "interdigitated", name=n),
     "sweep_k": lambda n: CascodeStack((1, 3, 13, 1, 2), Unit("pfet_01v8", 0.725, 0.15),
@@ -38,6 +34,8 @@ CELLS = {
 }
 
 
+# Run it alone with `pytest -m signoff`. It takes about a minute, and a missing signoff
+# command fails it.
 @pytest.mark.signoff
 def test_sweep_drc_lvs():
     exe = shutil.which("signoff")
@@ -45,15 +43,18 @@ def test_sweep_drc_lvs():
     out = ROOT / "build" / "sweep"
     for name, build in CELLS.items():
         build(name).write(out)
+        print(f"signoff: {name} drawn into {out.relative_to(ROOT)}")
+    print(f"signoff: signoff run signoff/sweep.toml --only drc,lvs, {len(CELLS)} cells")
     p = subprocess.run([exe, "run", "signoff/sweep.toml", "--only", "drc,lvs"], cwd=ROOT,
                        capture_output=True, text=True, timeout=600)
     lines = [l for l in p.stdout.splitlines() if l.strip()]
+    print(f"signoff: exit {p.returncode}, {lines[-1] if lines else 'no output'}")
     assert lines, f"signoff printed nothing (exit {p.returncode}): {p.stderr[-2000:]}"
     report = p.stdout + p.stderr
     assert lines[-1].startswith("SIGNOFF PARTIAL"), report
     assert any(l.startswith("PASS  lvs") for l in lines), report
     assert any(l.startswith("PASS  drc") for l in lines), report
-    # every cell judged, none left out of signoff/sweep.toml's list
+    # every cell judged, none left out of signoff/sweep.toml
     n = len(CELLS)
     for check in ("lvs", "drc"):
         assert any(l.startswith(f"PASS  {check}") and f"{n} of {n} items passed" in l

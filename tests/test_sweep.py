@@ -1,9 +1,4 @@
-"""Size sweep: DiffPair and Mos over the corners of their size range, each drawn into a
-temporary folder and checked as the sample cells are (record against GDS, centroid, current
-direction, dummies, ports).  Every W {0.42, 1, 2.5, 5} um, L {0.15, 0.155, 0.5, 1, 4} um and
-pair unit count {2, 4, 6, 8, 18, 34} occurs for both nfet_01v8 and pfet_01v8.
-L = 0.155 um is the odd multiple of 5 nm whose gate centre falls on half a database unit.
-"""
+"""Size sweep of pairs and lone devices."""
 from __future__ import annotations
 
 import pytest
@@ -15,7 +10,9 @@ from conftest import (check_centroid, check_current_dirs, check_dummies, check_d
                       check_record_vs_gds, draw, gds_aspect, gds_gates, gds_labels,
                       gds_out_of_tap_reach)
 
-# (device, w_um, l_um, units); the first three are test_signoff.py's sweep_a, sweep_b, sweep_c
+# L 0.155 um is an odd multiple of 5 nm, its gate centre on half a database unit.
+# The first three rows are sweep_a, sweep_b and sweep_c of tests/test_signoff.py.
+# (device, w_um, l_um, units)
 PAIRS = [
     ("nfet_01v8", 0.42, 0.15, 2),
     ("pfet_01v8", 5, 4, 6),
@@ -64,8 +61,10 @@ def test_sweep_covers_every_size():
     assert len(PAIRS) >= 12 and len(MOS) >= 12
 
 
+# checks of the sample cells on every size
 def _check(blk, tmp_path, units, pair):
     rec, paths = draw(blk, tmp_path)
+    print(f"sweep: {blk.name} drawn, {len(rec['fingers'])} fingers")
     check_record_vs_gds(rec, gds_gates(paths["gds"]))
     check_current_dirs(rec)
     check_dummies(rec, dummy_rows=pair)

@@ -1,11 +1,4 @@
-"""tech.py against the kit: the KLayout deck (libs.tech/klayout/drc/sky130A_mr.drc) and Magic's
-rules (libs.tech/magic/sky130A.tech) under $PDK_ROOT/sky130A.
-
-A rule of tech.RULES that the deck outputs (`.output("RULE"`) must agree with the deck's value
-on that line; a rule whose comment in tech.py says Magic must also appear, with its value, on
-the Magic statement whose message ends in `(RULE)`.  A rule found in neither file fails,
-except those in NOT_IN_DECK_OR_MAGIC below, each with its reason and its own check.
-"""
+"""Rule values against the kit."""
 from __future__ import annotations
 
 import inspect
@@ -21,14 +14,14 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
 DECK = PDK / "klayout" / "drc" / "sky130A_mr.drc"
 MAGIC = PDK / "magic" / "sky130A.tech"
 
-# rules whose deck line carries no number: the deck checks that value under another name
+# rules whose deck line holds no number, the value checked under another name
 DECK_ALIAS = {
-    "licon.1": "licon.3",     # deck licon.1 checks rectangles only; licon.3 is the 0.17 um width
-    "ct.1": "ct.1_a",         # deck ct.1 checks rectangles only; ct.1_a is the 0.17 um width
-    "via.1a": "via.1a_a",     # deck via.1a checks rectangles only; via.1a_a is the 0.15 um width
-    "m1.4": "791_m1.4",       # deck m1.4 checks presence only; 791_m1.4 is the 0.03 um enclosure
-    "via2.1a": "via2.1a_a",   # deck via2.1a checks rectangles only; via2.1a_a is the 0.2 um width
-    "via3.1": "via3.1_a",     # deck via3.1 checks rectangles only; via3.1_a is the 0.2 um width
+    "licon.1": "licon.3",     # rectangles only, 0.17 um width under licon.3
+    "ct.1": "ct.1_a",         # rectangles only, 0.17 um width under ct.1_a
+    "via.1a": "via.1a_a",     # rectangles only, 0.15 um width under via.1a_a
+    "m1.4": "791_m1.4",       # presence only, 0.03 um enclosure under 791_m1.4
+    "via2.1a": "via2.1a_a",   # rectangles only, 0.2 um width under via2.1a_a
+    "via3.1": "via3.1_a",     # rectangles only, 0.2 um width under via3.1_a
 }
 # Magic's messages name metal rules metN.x where tech.py (and the deck) write mN.x
 MAGIC_ALIAS = {"m1.6": "met1.6",
@@ -36,24 +29,24 @@ MAGIC_ALIAS = {"m1.6": "met1.6",
 # rules in neither file under their name, each checked its own way below
 NOT_IN_DECK_OR_MAGIC = {
     "npc.enc": "not a kit rule: Magic generates NPC around a poly contact by `grow 100` "
-               "(cifoutput, `layer NPC pc`); checked by test_npc_enclosure_is_magic_grow",
+               "(cifoutput, `layer NPC pc`), checked by test_npc_enclosure_is_magic_grow",
     "lvtn.4b": "Magic generates LVTN around a low-VT FET by `grow 180` (cifoutput, "
-               "`layer LVTN pfetlvt,...`); checked by test_lvtn_enclosure_is_magic_grow",
-    "res.poly.2": "Magic's 'Distance between precision resistors' (poly.2 on xhrpoly); "
+               "`layer LVTN pfetlvt,...`), checked by test_lvtn_enclosure_is_magic_grow",
+    "res.poly.2": "Magic's 'Distance between precision resistors' (poly.2 on xhrpoly), "
                   "checked by test_res_rules_are_magic's",
-    "res.head.polyres": "Magic's POLYRES output `grow 80` into the head; test_res_rules_are_magic's",
-    "res.slot.w": "Magic's CONT `slots` line for resistor heads; test_res_rules_are_magic's",
+    "res.head.polyres": "Magic's POLYRES output `grow 80` into the head, test_res_rules_are_magic's",
+    "res.slot.w": "Magic's CONT `slots` line for resistor heads, test_res_rules_are_magic's",
     "res.slot.l": "same slots line",
     "res.slot.border": "same slots line",
     "res.slot.space": "same slots line",
-    "res.rpm.enc": "Magic's RPM output `grow 200`; test_res_rules_are_magic's",
-    "res.npc.enc": "Magic's NPC output for xpc/xhrpoly `grow 95`; test_res_rules_are_magic's",
-    "licon.2b": "Magic's CONT `slots` lines for xpc ('Minimum space is 350'); "
+    "res.rpm.enc": "Magic's RPM output `grow 200`, test_res_rules_are_magic's",
+    "res.npc.enc": "Magic's NPC output for xpc/xhrpoly `grow 95`, test_res_rules_are_magic's",
+    "licon.2b": "Magic's CONT `slots` lines for xpc ('Minimum space is 350'), "
                 "test_res_rules_are_magic's",
-    "res.slot.horiz": "Magic's `templayer xpc_horiz xpc` `shrink`; test_res_rules_are_magic's",
-    "LU.2": "Magic's message 'N-diff distance to P-tap must be < 15.0um (LU.2)'; "
+    "res.slot.horiz": "Magic's `templayer xpc_horiz xpc` `shrink`, test_res_rules_are_magic's",
+    "LU.2": "Magic's message 'N-diff distance to P-tap must be < 15.0um (LU.2)', "
             "checked by test_latchup_rules_match_magic",
-    "LU.3": "Magic's message 'P-diff distance to N-tap must be < 15.0um (LU.3)'; same test",
+    "LU.3": "Magic's message 'P-diff distance to N-tap must be < 15.0um (LU.3)', same test",
 }
 
 
@@ -83,23 +76,21 @@ NUM = r"(\d+(?:\.\d+)?|\.\d+)"
 
 
 def deck_value_um(line: str) -> float | None:
-    """The value a deck line checks, in um (um² for areas).
-
-    The first distance argument of the check on the line (`width(0.15, euclidian)`,
-    `with_area(nil, 0.0561)`, the upper end of `with_area(0..0.083)`, `drc(width < 0.17)`);
-    a line whose code holds none (an output of a layer computed on earlier lines) gives the
-    value its message states (`... : 0.08um`).  A line with neither gives None.
-    """
+    """Value a deck line checks, in um (um² for areas), or None."""
     code, _, msg = line.partition('.output(')
+    # width(0.15, euclidian)
     m = re.search(NUM + r"\s*,\s*(?:euclidian|projection)", code)
     if m:
         return float(m.group(1))
+    # with_area(nil, 0.0561), upper end of with_area(0..0.083)
     m = re.search(r"with_area\(\s*(?:nil|" + NUM + r"\s*\.\.)\s*,?\s*" + NUM, code)
     if m:
         return float(m.group(2))
+    # drc(width < 0.17)
     m = re.search(r"drc\(\s*\w+\s*[<>=]+\s*" + NUM, code)
     if m:
         return float(m.group(1))
+    # A layer computed on earlier lines has no number in its code, so take its message's.
     m = re.search(r":\s*" + NUM + r"\s*um", msg)
     return float(m.group(1)) if m else None
 
@@ -113,17 +104,15 @@ def to_db(rule: str, v_um: float) -> int:
 
 # ---- Magic ----
 def magic_statements(rule: str) -> list[str]:
-    """Magic DRC statements whose message names (RULE), with the message cut off.
-
-    A statement may run over lines joined by a trailing backslash; the rule name in the
-    message is compared with its spaces removed ("licon.9 + psdm.5a" -> "licon.9+psdm.5a").
-    """
+    """Magic DRC statements naming (RULE), messages cut off."""
+    # compare names without spaces, "licon.9 + psdm.5a" as "licon.9+psdm.5a"
     lines = MAGIC.read_text().splitlines()
     found = []
     for i, line in enumerate(lines):
         for m in re.finditer(r'"[^"]*\(([^()"]+)\)"', line):
             if m.group(1).replace(" ", "") != rule:
                 continue
+            # join the lines a trailing backslash continues
             j = i
             while j > 0 and lines[j - 1].rstrip().endswith("\\"):
                 j -= 1
@@ -142,6 +131,7 @@ def test_kit_files_present():
     assert MAGIC.is_file(), f"{MAGIC} missing"
 
 
+# a rule in neither file fails, but for NOT_IN_DECK_OR_MAGIC
 def test_every_rule_has_a_source():
     deck = deck_lines()
     for r in tech.RULES:
@@ -151,6 +141,7 @@ def test_every_rule_has_a_source():
             f"{r}: not output by the deck and not marked Magic in tech.py"
 
 
+# value on the deck's .output("RULE") line
 @pytest.mark.parametrize("rule", sorted(r for r in tech.RULES if r in deck_lines() or r in DECK_ALIAS))
 def test_rule_equals_deck(rule):
     deck = deck_lines()
@@ -163,6 +154,7 @@ def test_rule_equals_deck(rule):
         f"{rule}: tech.py {tech.RULES[rule]}, deck {name} {sorted(values)}"
 
 
+# rules marked Magic in tech.py, on the statement whose message ends in (RULE)
 @pytest.mark.parametrize("rule", [r for r in MAGIC_RULES if r not in NOT_IN_DECK_OR_MAGIC])
 def test_rule_equals_magic(rule):
     name = MAGIC_ALIAS.get(rule, rule)
@@ -191,12 +183,12 @@ def test_res_rules_are_magic():
     # precision resistor to precision resistor
     stmt = next(l for l in lines if re.search(r"spacing\s+xhrpoly,uhrpoly,xpc\s+xhrpoly,uhrpoly,xpc", l))
     assert tech.RULES["res.poly.2"] in magic_ints(stmt)
-    # POLYRES grows into the head: `layer POLYRES xhrpoly,uhrpoly` then `grow 80`
+    # POLYRES into the head, `layer POLYRES xhrpoly,uhrpoly` then `grow 80`
     assert first_grow(r"\s*layer\s+POLYRES\s+xhrpoly,uhrpoly") == tech.RULES["res.head.polyres"]
     # RPM and NPC around the resistors
     assert first_grow(r"\s*layer\s+RPM\s*$") == tech.RULES["res.rpm.enc"]
     assert first_grow(r"\s*layer\s+NPC\s+xpc,xhrpoly,uhrpoly") == tech.RULES["res.npc.enc"]
-    # the slots of a head narrower than 2 um: `slots border w space border l space`
+    # slots of a head narrower than 2 um, `slots border w space border l space`
     m = re.search(r"slots\s+(\d+)\s+(\d+)\s+(\d+)\s+(\d+)\s+(\d+)\s+(\d+)", text)
     b1, w, sp, b2, l, _sp2 = map(int, m.groups())
     assert (b1, w, sp, l) == (tech.RULES["res.slot.border"], tech.RULES["res.slot.w"],
@@ -216,7 +208,7 @@ def test_lvtn_enclosure_is_magic_grow():
 
 
 def test_npc_enclosure_is_magic_grow():
-    # cifoutput: `layer NPC pc` then its operations; the first grow is the enclosure
+    # first grow after cifoutput's `layer NPC pc`
     lines = MAGIC.read_text().splitlines()
     start = next(i for i, l in enumerate(lines) if re.match(r"\s*layer\s+NPC\s+pc\s*$", l))
     grows = []
@@ -271,7 +263,7 @@ MAP_NAMES = {"li": "li1", "m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4"
 
 @pytest.mark.parametrize("name", sorted(tech.LABELS))
 def test_label_layer_equals_map(name):
-    # NAME rows of the layer map: `NAME  met1/LABEL,met1/LEFPIN  68  5`
+    # NAME rows of the layer map, `NAME  met1/LABEL,met1/LEFPIN  68  5`
     rows = {}
     for line in MAP.read_text().splitlines():
         m = re.match(r"\s*NAME\s+(\w+)/LABEL\S*\s+(\d+)\s+(\d+)", line)
@@ -302,7 +294,7 @@ def test_latchup_rules_match_magic(rule, templayer):
     m = re.search(r"must be < ([\d.]+)um \(" + re.escape(rule) + r"\)", text)
     assert m, f"{rule}: no message in Magic's tech file"
     assert round(float(m.group(1)) * 1000) == tech.RULES[rule]
-    # the reach Magic grows from a tap contact: the library's margin must cover what it lacks
+    # Magic's reach from a tap contact, short of the rule by less than the library's margin
     reach = sum(_reach_grows(templayer))
     assert 14000 < reach <= tech.RULES[rule], f"{templayer}: grows sum to {reach} nm"
     from cielo_match.primitives.group import LU_MARGIN

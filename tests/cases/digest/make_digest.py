@@ -92,7 +92,7 @@ def read_samples(makefile: Path = MAKEFILE) -> dict[str, list[str]]:
 # ---- drawing ----
 
 def draw(cell: str, args: list[str], out: Path) -> Path:
-    """Draw one sample cell as `make cells` does; return its GDS."""
+    """Draw one sample cell as `make cells` does, return its GDS."""
     env = dict(os.environ)
     env["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT / "src"), env.get("PYTHONPATH")]))
     cmd = [sys.executable, "-m", "cielo_match.cli", "gds", *args, "--name", cell, "--out", str(out)]
@@ -182,8 +182,7 @@ def digest_samples(out: Path, makefile: Path = MAKEFILE, log=print) -> dict:
 # ---- comparison ----
 
 def compare_cell(cell: str, want: dict, got: dict) -> list[str]:
-    """One line for each difference of a cell: its bbox, each layer's first differing field,
-    its ports."""
+    """One line a difference of a cell, in its bbox, layers and ports."""
     diffs = []
     if want.get("bbox") != got["bbox"]:
         diffs.append(f"{cell}: cell bbox {want.get('bbox')} in the digest, {got['bbox']} drawn")
@@ -212,7 +211,7 @@ def compare_cell(cell: str, want: dict, got: dict) -> list[str]:
 
 
 def compare(want: dict, got: dict) -> list[str]:
-    """Differences between the digest's cells and the drawn cells; empty when they agree."""
+    """Differences between the digest's cells and the drawn cells, empty when they agree."""
     diffs = [f"{c}: drawn, not in the digest (run make digest if it is new)"
              for c in got if c not in want]
     diffs += [f"{c}: in the digest, no longer a sample cell" for c in want if c not in got]
@@ -225,7 +224,7 @@ def compare(want: dict, got: dict) -> list[str]:
 # ---- digest file ----
 
 def load_digest(path: Path = DIGEST) -> dict:
-    """The cells of a digest file; a missing, garbled or unmarked file raises DigestError."""
+    """Cells of a digest file, DigestError for a missing, garbled or unmarked one."""
     if not path.is_file():
         raise DigestError(f"{path}: no digest file; write it with make digest")
     try:
@@ -240,7 +239,7 @@ def load_digest(path: Path = DIGEST) -> dict:
 
 
 def dump_digest(cells: dict) -> str:
-    """The digest file's text: one line a layer and a port, so a change shows as a line."""
+    """The digest file's text, one line a layer and a port, so a change shows as a line."""
     out = ["{", f'  "note": {json.dumps(NOTE)},', '  "cells": {']
     for i, (cell, d) in enumerate(cells.items()):
         out.append(f"    {json.dumps(cell)}: {{")
@@ -262,9 +261,10 @@ def dump_digest(cells: dict) -> str:
 
 
 def main() -> int:
+    print(f"make_digest: drawing the sample cells of {MAKEFILE.name}", flush=True)
     try:
         with tempfile.TemporaryDirectory(prefix="digest-") as tmp:
-            cells = digest_samples(Path(tmp))
+            cells = digest_samples(Path(tmp), log=lambda line: print(line, flush=True))
         DIGEST.write_text(dump_digest(cells))
     except DigestError as e:
         print(f"make_digest: error: {e}", file=sys.stderr)
