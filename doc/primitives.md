@@ -2,8 +2,8 @@
 
 What the library draws so far, and what the sign-off runs printed. Unless a line says
 otherwise, figures come from `signoff run signoff/primitives.toml` (signoff 1.6c) on 2026-12-25
-at commit 3531702 with cells from `make cells`, verdict `SIGNOFF PASS primitives`, and from
-`make bench` on 2026-12-25 at commit 3fd5e4c (8-core machine, other jobs running beside it).
+at commit 10173d4 with cells from `make cells`, verdict `SIGNOFF PASS primitives`, and from
+`make bench` on 2026-12-25 at the same commit (8-core machine, other jobs running beside it).
 
 ## What is drawn
 
@@ -15,25 +15,22 @@ subcircuit form (§12). This report gives the sample cells and what their runs p
 
 | cell | what | area µm² | wiring fF |
 |---|---|---|---|
-| cm_pair_n | nfet_01v8 cc2d pair, 4 units of w 2 µm, l 1 µm a device | 282.68 | 40.52 |
-| cm_pair_p | pfet_01v8 cc2d pair, same sizes | 286.39 | 77.12 |
-| cm_pairid_n | nfet_01v8 interdigitated pair, same sizes | 293.04 | 29.18 |
-| cm_mos_n | nfet_01v8, 1 unit of w 2 µm, l 0.5 µm | 28.03 | 4.72 |
-| cm_mos_p | pfet_01v8, same sizes | 29.20 | 9.86 |
-| cm_mirror_n | nfet_01v8 mirror 1:2:4, unit w 2 µm, l 1 µm | 263.07 | 25.45 |
-| cm_mirror_p | pfet_01v8 mirror 1:1:3 (2:2:6 units), same unit | 357.61 | 76.30 |
-| cm_casc_n | nfet_01v8 l 0.5 µm cascodes over nfet_01v8 l 1 µm, 2 branches of 2 units | 263.95 | 35.91 |
-| cm_casc_p | pfet_01v8_lvt l 0.5 µm cascodes over pfet_01v8 l 1 µm, 2 branches of 2 units | 267.53 | 69.77 |
+| cm_pair_n | nfet_01v8 cc2d pair, 4 units of w 2 µm, l 1 µm a device, one row pair | 282.43 | 40.50 |
+| cm_pair_p | pfet_01v8 cc2d pair, same sizes | 286.14 | 77.07 |
+| cm_pairid_n | nfet_01v8 interdigitated pair, same sizes, one row | 292.87 | 29.18 |
+| cm_mos_n | nfet_01v8, 1 unit of w 2 µm, l 0.5 µm | 27.94 | 4.72 |
+| cm_mos_p | pfet_01v8, same sizes | 29.12 | 9.85 |
+| cm_mirror_n | nfet_01v8 mirror 1:2:4, unit w 2 µm, l 1 µm, one row of 7 | 262.89 | 25.45 |
+| cm_mirror_p | pfet_01v8 mirror 1:1:3 (2:2:6 units), same unit, five rows of 2 | 349.57 | 102.90 |
+| cm_casc_n | nfet_01v8 l 0.5 µm cascodes over nfet_01v8 l 1 µm, 2 branches of 2 units, 2 × 2 | 336.05 | 61.01 |
+| cm_casc_p | pfet_01v8_lvt l 0.5 µm cascodes over pfet_01v8 l 1 µm, 2 branches of 2 units, 2 × 2 | 340.34 | 106.27 |
 | cm_respair | res_high_po pair, 20 segments of 0.35 × 24 µm each (about 500 kΩ) | 1184.6 | 49.29 |
 | cm_rz | res_high_po, one segment of 1.41 × 5 µm (about 1.5 kΩ, fdota's Rz) | 97.93 | 3.15 |
 | cm_caparray | cap_mim_m3_1, 2 × 8 units of 5 × 5 µm (about 0.43 pF each, near the 0.4 pF of fdota's first Miller capacitor estimate) | 1892.8 | 143.1 |
 
-Area and wiring capacitance are signoff's `CELL.area_um2` and `CELL.wiring_fF`; the two cascode
-cells' figures are of a later run at commit 6fe987d (rows at one pitch), which left every row's
-figure as it was; the resistor cells' and rows' of a run at commit a22487d, and the MIM cell's and rows' of a run
-at commit 13c1519. The resistor cells
-and the MIM cell keep `parasitics = "c"`, because Magic's resistance extraction can fail on
-cells without MOS, so their wiring has no resistance in these runs.
+Area and wiring capacitance are signoff's `CELL.area_um2` and `CELL.wiring_fF`. The resistor
+cells and the MIM cell keep `parasitics = "c"`, because Magic's resistance extraction can fail
+on cells without MOS, so their wiring has no resistance in these runs.
 
 Rz's width: the head is a fixed 345.8 Ω·µm / (weff + 0.156 µm) whatever the length
 (models_resistors.spice), with its own corner (±12.5 %) and mismatch (6.3 %/√w). At 0.35 µm a
@@ -47,16 +44,16 @@ body near the device table's 0.5 µm minimum; at 1.41 µm the head is 221 Ω, 15
 |---|---|---|---|
 | pair_n_offset: σ(ΔVGS), 30 samples, 10 µA | ≤ 2.35 mV | 1.4233 mV | ss_hot |
 | pair_p_offset: σ(ΔVSG), 30 samples, 10 µA | ≤ 4.15 mV | 2.4035 mV | ss_hot |
-| pairid_n_offset: σ(ΔVGS), 30 samples, 10 µA | ≤ 2.35 mV | 1.4213 mV | ss_hot |
-| pair_n_systematic: ΔVGS without mismatch | ±0.05 mV | −0.00015 mV | ss_hot |
-| pair_p_systematic | ±0.05 mV | 0.00005 mV | tt |
-| pairid_n_systematic | ±0.05 mV | −0.0240 mV | ss_hot |
+| pairid_n_offset: σ(ΔVGS), 30 samples, 10 µA | ≤ 2.35 mV | 1.4214 mV | ss_hot |
+| pair_n_systematic: ΔVGS without mismatch | ±0.05 mV | −0.00027 mV | ss_hot |
+| pair_p_systematic | ±0.05 mV | −0.00008 mV | ss_hot |
+| pairid_n_systematic | ±0.05 mV | −0.0089 mV | ss_hot |
 | mos_n_vgs: VGS at 10 µA | 200 to 1350 mV | 704.25 mV | ss_hot |
 | mos_p_vsg: VSG at 10 µA | 200 to 1350 mV | 1144.2 mV | ff_cold |
-| mirror_n_ratio_1 / _2: output against ratio × IREF | ±0.5 % | 0.0097 % / 0.153 % | ff_cold |
-| mirror_p_ratio_1 / _2 | ±0.5 % | 0.0078 % / 0.114 % | ff_cold |
-| casc_n_match: branch 1 against branch 2 | ±0.5 % | −0.252 % | ff_cold |
-| casc_p_match | ±0.5 % | −0.216 % | ss_hot |
+| mirror_n_ratio_1 / _2: output against ratio × IREF | ±0.5 % | −0.026 % / 0.011 % | ff_cold |
+| mirror_p_ratio_1 / _2 | ±0.5 % | −0.026 % / −0.036 % | ff_cold |
+| casc_n_match, casc_n_balance: branch 1 against branch 2 | ±0.5 %, ±0.05 % | 0.00003 % | ff_cold |
+| casc_p_match, casc_p_balance | ±0.5 %, ±0.05 % | 0.00002 % | ss_hot |
 | respair_value: R_A (hand 500.8 kΩ tt, 426 low, 569 high) | 405 to 598 kΩ | 568.6 kΩ | ss_hot |
 | rz_value (hand 1468 Ω tt, 1256 low, 1668 high) | 1193 to 1751 Ω | 1700.8 Ω | ss_hot |
 | respair_systematic: (R_A − R_B)/mean | ±0.5 % | 0 % | tt |
@@ -65,10 +62,24 @@ body near the device table's 0.5 µm minimum; at 1.41 µm the head is 221 Ω, 15
 | caparray_systematic: (C_A − C_B)/mean | ±0.1 % | +0.040 % | ff_cold |
 | caparray_mismatch: σ over 30 samples (kit estimate 0.046 %) | ≤ 0.09 % | 0.057 % | ff_cold |
 
-Read from them: the interdigitated pair's systematic offset (−0.024 mV) is about 160 times the
-cc2d pair's; the cascode stacks' branches differ by about 0.2 % after extraction, though the
-schematic gives 0.00001 % (`signoff sim signoff/primitives.toml casc_n --schematic`, same day);
-the wiring is what differs, and no run here has yet split which part of it.
+## Cascode branch match
+
+The previous layout of the cascode cells, one row of 4 units with branch 2 on both row ends,
+read −0.252 % (cm_casc_n, ff_cold) and −0.216 % (cm_casc_p, ss_hot) after extraction, against
+0.00001 % on the schematic. A run of each finger's current on the extracted cm_casc_n
+(ngspice on the ff_cold deck of that run, `@m...[id]` and `[vgs]` of every mirror finger) traced
+it to the row ends. The outer finger of an end unit sources its current through a contact
+column that the end dummy shares but does not use, so that column carries one finger where an
+inner one carries two. Its source sat 0.68 mV above VSS against 1.07 mV for the inner fingers,
+and those end fingers carried 0.4 to 0.6 % more current. The source track's own drop along the
+row was about 0.07 mV. doc/guide.md §5 gives the four layouts that were run to split the two
+effects. The cells are now drawn 2 × 2, each branch on one end of each row, with the source
+strapped at both ends and its pin halfway up the left spine, and read 0.00003 % and 0.00002 %
+in this run. The same rule took cm_mirror_p from 0.114 % to −0.036 % at worst, and the centred
+source pin took cm_mirror_n from 0.153 % to 0.011 %.
+
+The interdigitated pair keeps A on both ends of its one row, so its systematic offset
+(−0.0089 mV) is about 30 times the cc2d pair's (−0.00027 mV).
 
 Pelgrom, next to the σ: the pair decks print the kit's vth-only estimate AVT/√(WL) with
 AVT = sw_mm_vth0·√2 (4.7 mV·µm nfet, 8.3 mV·µm pfet, read from the kit's models): 1.175 mV
@@ -97,17 +108,17 @@ Every device is written one line a finger, never with `m`. doc/guide.md §12 giv
 and the two runs that decided it, the lvs probe of tests/cases/lvs_forms/make_forms.py and
 the mirror's corner run.
 
-## Benchmark (`make bench`, commit 3fd5e4c)
+## Benchmark (`make bench`, commit 10173d4)
 
 | primitive | units | fingers | time s | Python peak MiB | RSS peak MiB |
 |---|---|---|---|---|---|
-| cc2d pair, units a device | 4 | 40 | 0.030 | 0.1 | 85.0 |
-| | 16 | 136 | 0.058 | 0.3 | 85.1 |
-| | 64 | 340 | 0.142 | 0.8 | 86.4 |
-| | 256 | 1156 | 0.503 | 2.7 | 92.6 |
-| mirror array, units in all | 8 | 54 | 0.017 | 0.1 | 92.6 |
-| | 32 | 136 | 0.076 | 0.3 | 92.6 |
-| | 128 | 340 | 0.177 | 0.8 | 92.6 |
+| cc2d pair, units a device | 4 | 40 | 0.016 | 0.1 | 86.7 |
+| | 16 | 108 | 0.033 | 0.3 | 86.8 |
+| | 64 | 340 | 0.090 | 0.8 | 87.9 |
+| | 256 | 1188 | 0.293 | 2.7 | 94.4 |
+| mirror array, units in all | 8 | 36 | 0.016 | 0.1 | 94.4 |
+| | 32 | 120 | 0.038 | 0.3 | 94.4 |
+| | 128 | 352 | 0.170 | 0.9 | 94.4 |
 
 The budget is 30 s for all sample cells on one core, and the aim for 256 units is 2 s, which
 that run met.
@@ -116,8 +127,8 @@ that run met.
 
 No layout checker (`cielo-match check`, pending `cielo:checker`) runs on these cells yet; the tests compare the record with
 the GDS's gates and labels, and the passives' records with their GDS's POLYRES and capm shapes.
-Only the sweep cells of signoff/sweep.toml and six MIM arrays go through signoff's drc and
-lvs. The MIM arrays of 2 units of 2 µm, 6 of 3.5 µm, 10 of 2.005 µm, 8 of 5 µm, 2 of 30 µm and
+Only the twelve sweep cells of signoff/sweep.toml (four of them with tap strips, sweep_b and
+sweep_i to sweep_l) and six MIM arrays go through signoff's drc and lvs in CI. The MIM arrays of 2 units of 2 µm, 6 of 3.5 µm, 10 of 2.005 µm, 8 of 5 µm, 2 of 30 µm and
 14 of 4 µm a capacitor passed both (tests/test_caparray.py::test_caparray_drc_lvs,
 `signoff run build/mimsweep/mimsweep.toml --only drc,lvs`, signoff 1.6c). The other sweep sizes
 are drawn and compared with their records only.
