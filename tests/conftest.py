@@ -1,6 +1,8 @@
 """Shared test helpers."""
 from __future__ import annotations
 
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -329,3 +331,14 @@ def gds_out_of_tap_reach(path: Path, reach_nm: int = LU_REACH_NM) -> db.Region:
     contacts = region("licon") & region("tap")
     reach = contacts.minkowski_sum(db.Box(-reach_nm, -reach_nm, reach_nm, reach_nm))
     return region("diff") - reach
+
+
+def cli_module_refuses(argv: list[str], out: Path) -> str:
+    """Run `python -m cielo_match.cli` in a fresh interpreter; it must exit 2 with an error
+    and write nothing into out.  Returns its stderr for the caller's words."""
+    p = subprocess.run([sys.executable, "-m", "cielo_match.cli", *argv],
+                       capture_output=True, text=True, cwd=ROOT, timeout=60)
+    assert p.returncode == 2, p.stderr
+    assert "error" in p.stderr
+    assert not out.exists() or not any(out.iterdir())
+    return p.stderr

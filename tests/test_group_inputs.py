@@ -1,15 +1,13 @@
 """Bad inputs of the MOS groups."""
 from __future__ import annotations
 
-import subprocess
-import sys
 
 import pytest
 
 from cielo_match import cli
 from cielo_match.primitives import CascodeStack, DiffPair, MirrorArray, Unit
 
-from conftest import ROOT
+from conftest import cli_module_refuses
 
 LVT_RULE = ("poly.1b", "models_fet.spice")
 ODD = ["common centroid", "at most one may be odd"]
@@ -244,12 +242,7 @@ def test_cli_rejects(prim, case, over, words, tmp_path, capsys):
 def test_cli_module_rejects(prim, over, words, tmp_path):
     # the real entry point in a fresh interpreter
     out = tmp_path / "out"
-    p = subprocess.run([sys.executable, "-m", "cielo_match.cli", *_argv(prim, over, out)],
-                       capture_output=True, text=True, cwd=ROOT, timeout=60)
-    assert p.returncode == 2, p.stderr
-    assert "error" in p.stderr
-    _has(p.stderr, words)
-    assert not out.exists() or not any(out.iterdir())
+    _has(cli_module_refuses(_argv(prim, over, out), out), words)
 
 
 @pytest.mark.parametrize("prim", GOOD)

@@ -2,15 +2,13 @@
 from __future__ import annotations
 
 import math
-import subprocess
-import sys
 
 import pytest
 
 from cielo_match import cli
 from cielo_match.primitives import DiffPair, Mos
 
-from conftest import ROOT
+from conftest import cli_module_refuses
 
 # limits of doc/guide.md §3, a ValueError naming parameter, value and rule, nothing written
 # (case id, keyword arguments, words of the message)
@@ -123,13 +121,9 @@ def test_cli_rejects(case, over, words, tmp_path, capsys):
 def test_cli_module_rejects(prim, over, words, tmp_path):
     # the real entry point, `python -m cielo_match.cli`, in a fresh interpreter
     out = tmp_path / "out"
-    p = subprocess.run([sys.executable, "-m", "cielo_match.cli", *_argv(prim, over, out)],
-                       capture_output=True, text=True, cwd=ROOT, timeout=60)
-    assert p.returncode == 2, p.stderr
-    assert "error" in p.stderr
+    err = cli_module_refuses(_argv(prim, over, out), out)
     for w in words:
-        assert w in p.stderr
-    assert not out.exists() or not any(out.iterdir())
+        assert w in err
 
 
 def test_cli_draws(tmp_path, capsys):
