@@ -55,6 +55,13 @@ def _element(e: dict, keys, where: str, seen: set[str], devices: set[str], noun:
         _number(e[k], f"{where}.{k}")
 
 
+def _box(box, where: str) -> None:
+    if not isinstance(box, list) or len(box) != 4:
+        raise RecordError(f"{where}: expected four numbers")
+    for i, v in enumerate(box):
+        _number(v, f"{where}[{i}]")
+
+
 def validate(rec: dict) -> dict:
     """The record itself once every key, name and number checks out."""
     # top keys
@@ -79,11 +86,14 @@ def validate(rec: dict) -> dict:
             _need(nets, KIND_NETS[g["kind"]], f"{where}.devices.{dname}")
             devices.add(dname)
         _need(g["ring"], RING_KEYS, f"{where}.ring")
-        box = g["ring"]["box_um"]
-        if not isinstance(box, list) or len(box) != 4:
-            raise RecordError(f"{where}.ring.box_um: expected four numbers")
-        for i, v in enumerate(box):
-            _number(v, f"{where}.ring.box_um[{i}]")
+        _box(g["ring"]["box_um"], f"{where}.ring.box_um")
+        # tap strips of a large MOS group
+        taps = g.get("taps", [])
+        if not isinstance(taps, list):
+            raise RecordError(f"{where}.taps: expected a list")
+        for ti, t in enumerate(taps):
+            _need(t, RING_KEYS, f"{where}.taps[{ti}]")
+            _box(t["box_um"], f"{where}.taps[{ti}].box_um")
     # fingers and units
     if not isinstance(rec["fingers"], list):
         raise RecordError("record.fingers: expected a list")

@@ -364,8 +364,9 @@ Coordinates are those of the top cell, in µm.
 | `x_um`, `y_um`, `w_um`, `l_um` | the segment's or unit's centre and size (a segment's `l_um` is its POLYRES length) |
 | `row`, `col`, `tab` | MIM only, with `tab` the side of the bottom plate's tab |
 
-`cielo_match.record.read()` validates a record. A missing key, an unknown kind or device, a
-duplicate id, a non-number or an unknown direction raises `RecordError` naming the place, and
+`cielo_match.record.read()` validates a record. A missing key (a tap strip's too), an unknown
+kind or device, a duplicate id, a non-number or an unknown direction raises `RecordError`
+naming the place, and
 `Block.write()` validates before it writes, so a bad record is never written.
 
 ## 12. Subcircuit
