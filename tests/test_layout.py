@@ -1,10 +1,12 @@
 """Sample pairs and lone devices."""
 from __future__ import annotations
 
+import klayout.db as db
 import pytest
 
-from cielo_match.primitives import DiffPair, Mos
+from cielo_match.primitives import DiffPair, MirrorArray, Mos, Unit
 from cielo_match.spice import read_subckt_ports
+from cielo_match.tech import LAYERS, rule
 
 from conftest import (check_centroid, check_current_dirs, check_dummies, check_record_vs_gds,
                       draw, gds_gates, gds_labels)
@@ -135,3 +137,16 @@ def test_gds_check_sees_missing_gate(drawn):
     moved[0]["x_um"] += 0.01
     with pytest.raises(AssertionError, match="matches 0 fingers"):
         check_record_vs_gds(rec, moved)
+
+
+# finger widths whose contact column ends 25 or 30 nm past the diffusion, where the first gate
+# track's via landing stood 130 to 135 nm from it (m1.2 is 140 nm) before the strap contact
+# made room for the landing
+@pytest.mark.parametrize("w_um", [3.11, 3.115, 3.12, 1.05])
+def test_gate_landing_clears_contact_column(w_um):
+    blk = MirrorArray((1, 2), Unit("pfet_01v8_lvt", w_um, 0.855))
+    top = blk.cell
+    m1 = db.Region(top.begin_shapes_rec(blk.layout.find_layer(*LAYERS["m1"]))).merged()
+    gaps = m1.space_check(rule("m1.2"))
+    print(f"layout: w {w_um} um, {gaps.count()} m1 gaps under m1.2")
+    assert gaps.is_empty(), f"w_um={w_um}: m1 closer than m1.2 at {list(gaps.each())[0]}"

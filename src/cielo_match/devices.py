@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from .shapes import Canvas, cut_positions
+from .shapes import LANDING_H, Canvas, cut_positions
 from .tech import GRID, MosKind, rule, snap_down
 
 
@@ -67,12 +67,15 @@ def profile(w: int) -> Profile:
     m1_lo, m1_hi = mys[0] - rule("m1.5"), mys[-1] + mc + rule("m1.5")
     # Set the strap contact out past li.3 and m1.2 from the columns' li1 and m1, and past
     # licon.14 and licon.9+psdm.5a from the diffusion, the larger serving both polarities.
+    # A group's first gate track lands its via on the contact, and that landing reaches
+    # further down than the contact's own m1 pad.
     pad_half = strap_pad_half()
     over_li = max(li_hi - w, -li_lo)
     over_m1 = max(m1_hi - w, -m1_lo)
+    m1_below = max(mc // 2 + rule("m1.5"), LANDING_H // 2)
     gap = max(rule("licon.14"), rule("licon.9+psdm.5a"),
               over_li + rule("li.3") + pad_half - lc // 2,
-              over_m1 + rule("m1.2") + rule("m1.5"))
+              over_m1 + rule("m1.2") + m1_below - lc // 2)
     gap = -(-gap // GRID) * GRID
     return Profile(w, tuple(ys), (li_lo, li_hi), tuple(mys), (m1_lo, m1_hi), gap)
 
