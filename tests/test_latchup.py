@@ -26,6 +26,9 @@ LARGE = {
     "mirror_n_16_16": (lambda: MirrorArray((16, 16, 16), Unit("nfet_01v8", 5, 1)),
                        [["REF", "OUT1", "OUT2"]]),
     "mos_n_200": (lambda: Mos("nfet_01v8", 5, 1, 200), []),
+    # a mirror row and its cascode row too tall together for strips between the bands alone
+    "casc_n_wide": (lambda: CascodeStack((3, 5, 2), Unit("nfet_01v8", 12, 1), Unit("nfet_01v8", 12, 0.5)),
+                    [["M1", "M2", "M3"], ["C1", "C2", "C3"]]),
 }
 
 

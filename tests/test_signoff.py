@@ -31,6 +31,9 @@ CELLS = {
                                       Unit("pfet_01v8_lvt", 1.17, 0.355), name=n),
     "sweep_l": lambda n: CascodeStack((4, 4, 9, 16, 3, 2, 4), Unit("nfet_01v8", 3.45, 11.525),
                                       Unit("nfet_01v8", 0.45, 20), name=n),
+    # tap strips between each mirror row and its cascode row as well as between the bands
+    "sweep_m": lambda n: CascodeStack((3, 5, 2), Unit("nfet_01v8", 12, 1), Unit("nfet_01v8", 12, 0.5),
+                                      name=n),
 }
 
 

@@ -332,26 +332,29 @@ def _tap_strips(plan: list[_Row], bands: int, ix1: int, ix2: int) -> list[_Strip
     # narrow group, the ring's sides reach all
     if ix2 - ix1 + rw <= 2 * reach or _uncovered(plan, [], reach) is None:
         return []
-    # gaps between rows, never inside a band
+    # gaps between rows; one inside a band only where every band takes one, so the bands
+    # stay alike and the rows keep positions symmetric about the centre
     actives = [i for i, p in enumerate(plan) if p.active]
-    gaps = [i for i in range(len(plan) - 1)
-            if not (plan[i].active and plan[i + 1].active)
-            or (actives.index(i) + 1) % bands == 0]
-    # one strip more until every diffusion is covered
+    inside = [i for i in range(len(plan) - 1) if plan[i].active and plan[i + 1].active
+              and (actives.index(i) + 1) % bands]
+    gaps = [i for i in range(len(plan) - 1) if i not in inside]
+    # one strip more until every diffusion is covered, first with the bands whole
     strips: list[_Strip] = []
-    for s in range(1, len(gaps) + 1):
-        pick = _symmetric_pick(len(gaps), s)
-        if pick is None:
-            continue
-        strips, items = [], []
-        for i, p in enumerate(plan):
-            items.append(p)
-            if i in [gaps[j] for j in pick]:
-                strips.append(_Strip())
-                items.append(strips[-1])
-        _stack(items)
-        if _uncovered(plan, strips, reach) is None:
-            return strips
+    for forced in ([], inside) if inside else ([],):
+        for s in range(0 if forced else 1, len(gaps) + 1):
+            pick = _symmetric_pick(len(gaps), s)
+            if pick is None:
+                continue
+            chosen = set(forced) | {gaps[j] for j in pick}
+            strips, items = [], []
+            for i, p in enumerate(plan):
+                items.append(p)
+                if i in chosen:
+                    strips.append(_Strip())
+                    items.append(strips[-1])
+            _stack(items)
+            if _uncovered(plan, strips, reach) is None:
+                return strips
     # none suffices
     p = _uncovered(plan, strips, reach)
     tap = "p-tap (LU.2)" if p.spec.kind.polarity == "n" else "n-tap (LU.3)"

@@ -75,7 +75,8 @@ def cc_order(counts: list[int], max_row_units: int = MAX_ROW_UNITS, size=None,
         grid = _assign(counts, odd, n_rows, n_cols)
         width, height = size(n_rows, n_cols)
         skew = abs(math.log(width / height))
-        score = (skew > math.log(max_aspect), round(end_spread(counts, grid), 6), skew)
+        inside = skew <= math.log(max_aspect)
+        score = (0, round(end_spread(counts, grid), 6), skew) if inside else (1, skew, 0)
         if best is None or score < best[0]:
             best = (score, grid)
     return best[1]

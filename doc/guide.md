@@ -206,9 +206,10 @@ margin, so it allows 14 µm.
 A strip is tap, implant, licon and li1 of the ring's kind (p-tap on VSS for n devices, n-tap on
 VDD inside the n-well for p devices), 0.41 µm tall like the ring, and joins the ring's tap and
 li1 at both ends. It has no met1, so the met1 spines cross it. The core implant stops at each
-strip. Strips stand only in gaps between rows that are free to take one, never between a
-cascode stack's mirror row and its cascode row, and the fewest that serve are placed
-symmetrically about the group's centre. The active rows then keep positions symmetric about
+strip. The fewest strips that serve are placed symmetrically about the group's centre, in the
+gaps between rows. A cascode stack's mirror row and its cascode row get a strip between them
+only where the gaps between the pairs do not suffice, and then every pair gets one, so the
+pairs stay alike (sweep cell sweep_m). The active rows then keep positions symmetric about
 the centre, and the dummy rows stay, so the centroids of §4 hold. The record lists each strip
 under the group's `taps` key (§11).
 
