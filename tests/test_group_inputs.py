@@ -45,6 +45,12 @@ MIRROR = [
 
 N, P, PL = Unit("nfet_01v8", 2, 1), Unit("pfet_01v8", 2, 1), Unit("pfet_01v8_lvt", 2, 0.5)
 CASCODE = [
+    # a row too wide for a tap strip on both sides, in a group too wide in every shape for
+    # the ring's sides alone, names the unit whose width it is
+    ("latchup_cascode", {"mirror": Unit("nfet_01v8", 1, 14), "cascode": Unit("nfet_01v8", 40, 14)},
+     ["cascode.w_um=40", "p-tap", "LU.2"]),
+    ("latchup_mirror", {"mirror": Unit("pfet_01v8", 40, 14), "cascode": Unit("pfet_01v8", 1, 14)},
+     ["mirror.w_um=40", "n-tap", "LU.3"]),
     ("ratio_zero", {"branches": (1, 0)}, ["branches[1]=0", "at least 1"]),
     ("ratio_17", {"branches": (17, 1)}, ["branches[0]=17", "at most 16", "array's limit"]),
     ("ratio_float", {"branches": (1.5, 1)}, ["branches[0]=1.5", "whole number"]),

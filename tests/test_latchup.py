@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from cielo_match.primitives import CascodeStack, DiffPair, MirrorArray, Mos, Unit
-from cielo_match.primitives.group import _symmetric_pick
+from cielo_match.primitives.group import LatchupError, _symmetric_pick, first_drawn
 from cielo_match.primitives.mirror import end_spread
 from cielo_match.tech import LAYERS
 
@@ -115,3 +115,29 @@ def test_symmetric_pick(m, s, want):
 ])
 def test_end_spread(grid, spread):
     assert end_spread([2, 2], grid) == pytest.approx(spread)
+
+
+def test_first_drawn_takes_the_next_grid():
+    # a grid whose tap strips cannot serve gives way to the next; a plain error does not
+    def build(grid):
+        if grid == "wide":
+            raise LatchupError("wide: LU.2")
+        if grid == "bad":
+            raise ValueError("bad")
+        return grid
+    assert first_drawn(build, ["wide", "thin"]) == "thin"
+    assert first_drawn(build, ["thin", "wide"]) == "thin"
+    with pytest.raises(LatchupError, match="wide"):
+        first_drawn(build, ["wide", "wide"])
+    with pytest.raises(ValueError, match="bad"):
+        first_drawn(build, ["bad", "thin"])
+
+
+def test_wide_fingers_draw_in_a_shape_the_ring_serves(tmp_path):
+    # a random sweep set (seed 20261225) whose squarest shape no tap strip can serve: the
+    # library takes a narrower shape whose ring sides reach every diffusion
+    blk = CascodeStack((12, 12, 11, 4, 2, 10, 2), Unit("pfet_01v8_lvt", 46.285, 2.11),
+                       Unit("pfet_01v8_lvt", 1.17, 0.355))
+    rec, paths = draw(blk, tmp_path)
+    print(f"latchup: {blk.name} drawn, {blk.cell.dbbox().width():.0f} um wide")
+    assert gds_out_of_tap_reach(paths["gds"]).is_empty()

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from ..block import Block
 from . import params
-from .group import Dev, RowSpec, build_group, size_estimate
+from .group import Dev, RowSpec, build_group, first_drawn, size_estimate
 from .mirror import Unit, check_ratios, placed
 from .ring import RING_CLEAR, ring_width
 
@@ -44,27 +44,34 @@ def CascodeStack(branches=(1, 1), mirror: Unit = Unit(), cascode: Unit = Unit(),
         w_c, h_c = size_estimate(n_rows, n_cols, wc, lc, 2 * n, 2, dummy_rows=False)
         return max(w_m, w_c), h_m + h_c - 2 * (ring_width() + RING_CLEAR)
 
-    # common-centroid grid of the mirror
-    m, counts, grid = placed(ratios, units_per_ratio, "branches", size)
+    # common-centroid grids of the mirror, best first
+    m, counts, grids = placed(ratios, units_per_ratio, "branches", size)
     name = params.cell_name(name, "casc", cascode.device, "over", mirror.device, *ratios)
     body = params.rail(km)
     mdev = [Dev(f"M{k}", f"X{k}", "GM", "S") for k in range(1, n + 1)]
     cdev = [Dev(f"C{k}", f"D{k}", "GC", f"X{k}") for k in range(1, n + 1)]
-    # Give each mirror row a cascode row above in the same column order, with a diffusion
-    # break between branches since their sources Xk differ.
-    rows = []
-    for grow in grid:
-        rows.append(RowSpec(km, wm, lm, (tuple(None if k is None else mdev[k].name for k in grow),)))
-        rows.append(RowSpec(kc, wc, lc, _runs([None if k is None else cdev[k].name for k in grow])))
     # Keep Xk a port, the folding node of a folded cascode.
     ports = [d.drain for d in cdev] + [d.drain for d in mdev] + ["GC", "GM", "S", body]
-    # group, two rows to a band between tap strips
-    blk = build_group(name, rows, mdev + cdev, body, dummy_rows=True, style="cc",
-                      group_kind="cascode", ports=ports, spine_sides={"S": "both"}, bands=2,
-                      centre_pins=("S",),
-                      about=f"cascode stack, branches {':'.join(map(str, ratios))} as "
-                            f"{':'.join(map(str, counts))} units; cascode {kc.short} w={cascode.w_um:g} "
-                            f"l={cascode.l_um:g} um over mirror {km.short} w={mirror.w_um:g} "
-                            f"l={mirror.l_um:g} um (2 fingers a unit)")
+
+    def build(grid):
+        # Give each mirror row a cascode row above in the same column order, with a diffusion
+        # break between branches since their sources Xk differ.
+        rows = []
+        for grow in grid:
+            rows.append(RowSpec(km, wm, lm, (tuple(None if k is None else mdev[k].name
+                                                   for k in grow),), "mirror.w_um"))
+            rows.append(RowSpec(kc, wc, lc, _runs([None if k is None else cdev[k].name
+                                                   for k in grow]), "cascode.w_um"))
+        # group, two rows to a band between tap strips
+        return build_group(name, rows, mdev + cdev, body, dummy_rows=True, style="cc",
+                           group_kind="cascode", ports=ports, spine_sides={"S": "both"},
+                           bands=2, centre_pins=("S",),
+                           about=f"cascode stack, branches {':'.join(map(str, ratios))} as "
+                                 f"{':'.join(map(str, counts))} units; cascode {kc.short} "
+                                 f"w={cascode.w_um:g} l={cascode.l_um:g} um over mirror "
+                                 f"{km.short} w={mirror.w_um:g} l={mirror.l_um:g} um "
+                                 f"(2 fingers a unit)")
+
+    blk = first_drawn(build, grids)
     blk.record["groups"][0].update({"ratios": ratios, "units_per_ratio": m})
     return blk

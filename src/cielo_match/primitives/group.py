@@ -46,6 +46,7 @@ class RowSpec:
     w: int
     l: int
     segments: tuple[tuple[str | None, ...], ...]     # units, a device name or None (dummy)
+    param: str = "w_um"                              # the width's name in an error
 
 
 @dataclass
@@ -358,7 +359,7 @@ def _tap_strips(plan: list[_Row], bands: int, ix1: int, ix2: int) -> list[_Strip
     # none suffices
     p = _uncovered(plan, strips, reach)
     tap = "p-tap (LU.2)" if p.spec.kind.polarity == "n" else "n-tap (LU.3)"
-    raise ValueError(f"w_um={p.spec.w / 1000:g}: {p.spec.kind.short} rows this wide leave "
+    raise LatchupError(f"{p.spec.param}={p.spec.w / 1000:g}: {p.spec.kind.short} rows this wide leave "
                      f"diffusion more than {reach / 1000:g} um from every {tap} even with a tap "
                      f"strip in every gap between rows (15 um, less {LU_MARGIN / 1000:g} um of "
                      f"margin)")
@@ -520,6 +521,22 @@ def _subckt_lines(rows: list[RowSpec], devs: list[Dev], body: str, fingers: list
     for k, (r, s) in enumerate(dummies, 1):
         lines.append(spice.mos_line(f"XDUM{k}", s, body, s, body, r.kind, r.w, r.l, 1))
     return lines
+
+
+class LatchupError(ValueError):
+    """No tap strips bring every diffusion of the group within LU.2 or LU.3 of a tap."""
+
+
+def first_drawn(build, grids: list):
+    """build(grid) of the first grid whose group tap strips can serve; the best grid's refusal
+    where none can."""
+    first = None
+    for grid in grids:
+        try:
+            return build(grid)
+        except LatchupError as e:
+            first = first or e
+    raise first
 
 
 def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dummy_rows: bool,

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from ..block import Block
 from . import params
-from .group import Dev, RowSpec, build_group, size_estimate
+from .group import Dev, RowSpec, build_group, first_drawn, size_estimate
 
 # array limits
 MAX_ROW_UNITS = 16
@@ -54,8 +54,13 @@ def cc_order(counts: list[int], max_row_units: int = MAX_ROW_UNITS, size=None,
     that shares the row ends most evenly (end_spread) wins, then the squarest, and without
     size the fewest rows.
     """
+    return cc_orders(counts, max_row_units, size, max_aspect)[0]
+
+
+def cc_orders(counts: list[int], max_row_units: int = MAX_ROW_UNITS, size=None,
+              max_aspect: float = 3.0) -> list[list[list[int | None]]]:
+    """Every grid cc_order could give, best first."""
     # at most one odd count
-    total = sum(counts)
     odd = [k for k, c in enumerate(counts) if c % 2]
     if len(odd) > 1:
         raise ValueError(f"unit counts {tuple(counts)}: {len(odd)} devices have an odd count; "
@@ -67,19 +72,18 @@ def cc_order(counts: list[int], max_row_units: int = MAX_ROW_UNITS, size=None,
         raise ValueError(f"unit counts {tuple(counts)}: no array of at most {max_row_units} "
                          f"units a row places them in common centroid")
     if size is None:
-        return _assign(counts, odd, *shapes[0])
+        return [_assign(counts, odd, *shape) for shape in shapes]
     # Rank shapes within max_aspect first, then by even row ends, then squareness, so the
     # squarest wins where none is within.
-    best = None
+    ranked = []
     for n_rows, n_cols in shapes:
         grid = _assign(counts, odd, n_rows, n_cols)
         width, height = size(n_rows, n_cols)
         skew = abs(math.log(width / height))
         inside = skew <= math.log(max_aspect)
         score = (0, round(end_spread(counts, grid), 6), skew) if inside else (1, skew, 0)
-        if best is None or score < best[0]:
-            best = (score, grid)
-    return best[1]
+        ranked.append((score, n_rows, grid))
+    return [grid for _score, _n, grid in sorted(ranked, key=lambda t: t[:2])]
 
 
 def _assign(counts: list[int], odd: list[int], n_rows: int,
@@ -178,11 +182,12 @@ def units_per_ratio_for(ratios: list[int], m: int | None) -> int:
 
 
 def placed(ratios: list[int], m: int | None, what: str, size=None) -> tuple[int, list[int], list]:
-    """units_per_ratio, the unit counts and their cc_order grid, an error naming the ratios."""
+    """units_per_ratio, the unit counts and their cc_orders grids best first, an error naming
+    the ratios."""
     m = units_per_ratio_for(ratios, m)
     counts = [r * m for r in ratios]
     try:
-        return m, counts, cc_order(counts, size=size)
+        return m, counts, cc_orders(counts, size=size)
     except ValueError as e:
         raise ValueError(f"{what}={tuple(ratios)}, units_per_ratio={m}: {e}") from None
 
@@ -193,22 +198,26 @@ def MirrorArray(ratios=(1, 2, 4), unit: Unit = Unit(), units_per_ratio: int | No
     # check sizes and place the units
     ratios = check_ratios(ratios)
     kind, w, l = params.mos_size(unit.device, unit.w_um, unit.l_um)
-    m, counts, grid = placed(ratios, units_per_ratio, "ratios", array_size(len(ratios), w, l))
+    m, counts, grids = placed(ratios, units_per_ratio, "ratios", array_size(len(ratios), w, l))
     name = params.cell_name(name, "mirror", unit.device, ("w", unit.w_um), ("l", unit.l_um),
                             *ratios)
     body = params.rail(kind)
     # Leave DREF apart from G, so the array also serves a cascoded mirror.
     devs = [Dev("REF", "DREF", "G", "S")] + [Dev(f"OUT{k}", f"D{k}", "G", "S")
                                             for k in range(1, len(counts))]
-    rows = [RowSpec(kind, w, l, (tuple(None if k is None else devs[k].name for k in row),))
-            for row in grid]
     ports = [d.drain for d in devs] + ["G", "S", body]
+
     # group, S spines both sides and its pin on the axis
-    blk = build_group(name, rows, devs, body, dummy_rows=True, style="cc",
-                       group_kind="mirror", ports=ports, spine_sides={"S": "both"},
-                       centre_pins=("S",),
-                       about=f"{kind.short} mirror array, ratios {':'.join(map(str, ratios))} "
-                             f"as {':'.join(map(str, counts))} units of w={unit.w_um:g} "
-                             f"l={unit.l_um:g} um (2 fingers each)")
+    def build(grid):
+        rows = [RowSpec(kind, w, l, (tuple(None if k is None else devs[k].name for k in row),))
+                for row in grid]
+        return build_group(name, rows, devs, body, dummy_rows=True, style="cc",
+                           group_kind="mirror", ports=ports, spine_sides={"S": "both"},
+                           centre_pins=("S",),
+                           about=f"{kind.short} mirror array, ratios {':'.join(map(str, ratios))} "
+                                 f"as {':'.join(map(str, counts))} units of w={unit.w_um:g} "
+                                 f"l={unit.l_um:g} um (2 fingers each)")
+
+    blk = first_drawn(build, grids)
     blk.record["groups"][0].update({"ratios": ratios, "units_per_ratio": m})
     return blk

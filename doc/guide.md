@@ -221,7 +221,10 @@ is drawn. For example `gds pair --style interdigitated --device pfet_01v8_lvt --
     (LU.3) even with a tap strip in every gap between rows (15 um, less 1 um of margin)
 
 and the same set draws at 26 µm (sweep cell sweep_j). A narrow group needs no strip even with
-wide fingers, since the ring's sides reach it.
+wide fingers, since the ring's sides reach it. So a mirror or a cascode stack whose best shape
+no strip can serve takes the next shape of its order that can be served, often a tall narrow
+one, and only where none can is it refused, the message naming `mirror.w_um` or
+`cascode.w_um`.
 
 ## 7. Resistors
 
