@@ -11,8 +11,12 @@ Run it from the project's root:
     .venv/bin/python tests/cases/random_sweep/run_sweep.py --seed 20261225 --count 60 --out build/random_sweep
 
 Keep the output folder under the project's root, because signoff reads its paths relative
-to the root. A run of 60 sets takes a few minutes, so start it in the background. Add
+to the root. A run of 60 sets takes about an hour, so start it in the background. Add
 `--no-signoff` to draw the cells and write the configuration without running signoff.
+Magic's full drc checks all cells flat in one run, and with seed 20261225 it ran past
+signoff's 60-minute time-out. Split the cells over several copies of sweep.toml (each with
+its own `name`, `patience = 3` and `--out`), the largest cells alone, and run them side by
+side, as the second run below did.
 
 ## What is drawn
 
@@ -53,3 +57,15 @@ not judged. This happens, for example, when a tool timed out for the whole check
 signoff's output that the script cannot read fails the cell it follows. A line that follows
 no cell makes the script exit 1, and so do a missing report and a crash of the library.
 Otherwise the script exits 0, whatever the score.
+
+## Runs
+
+Both with `--seed 20261225 --count 60` on an 8-core machine, 2026-12-25.
+
+| run | library | drawn | refused | lvs | drc |
+|---|---|---|---|---|---|
+| first | commit e06735a, before the fixes of commits eaea899, c476acc and 0599c73 | 48 | 12 | 48 of 48 | 46 of 48, rs_011 and rs_031 failed m1.2 (KLayout and Magic) |
+| second | commit 0599c73 | 55 | 5 | 55 of 55 | 55 of 55 in six batches (`--only drc`), after the whole run timed out in Magic |
+
+Every refusal names the finger width and LU.2 or LU.3. The second run's six batches took
+85 to 812 s each, the three tallest cells (rs_014, rs_052, rs_059, up to 6.2 mm tall) alone.
