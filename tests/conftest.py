@@ -322,15 +322,9 @@ LU_REACH_NM = 14915
 def gds_out_of_tap_reach(path: Path, reach_nm: int = LU_REACH_NM) -> db.Region:
     """Diffusion out of reach of every tap contact, as LU.2 and LU.3 flag it."""
     # grow each tap contact by a square, as Magic's grow does
-    ly, top = read_gds(path)
-
-    def region(name):
-        idx = ly.find_layer(*LAYERS[name])
-        return db.Region(top.begin_shapes_rec(idx)) if idx is not None else db.Region()
-
-    contacts = region("licon") & region("tap")
+    contacts = gds_region(path, "licon") & gds_region(path, "tap")
     reach = contacts.minkowski_sum(db.Box(-reach_nm, -reach_nm, reach_nm, reach_nm))
-    return region("diff") - reach
+    return gds_region(path, "diff") - reach
 
 
 def cli_module_refuses(argv: list[str], out: Path) -> str:

@@ -59,7 +59,7 @@ def cc_order(counts: list[int], max_row_units: int = MAX_ROW_UNITS, size=None,
 
 def cc_orders(counts: list[int], max_row_units: int = MAX_ROW_UNITS, size=None,
               max_aspect: float = 3.0) -> list[list[list[int | None]]]:
-    """Every grid cc_order could give, best first."""
+    """Every grid cc_order could give with size, best first; without size the fewest rows only."""
     # at most one odd count
     odd = [k for k, c in enumerate(counts) if c % 2]
     if len(odd) > 1:
@@ -72,7 +72,7 @@ def cc_orders(counts: list[int], max_row_units: int = MAX_ROW_UNITS, size=None,
         raise ValueError(f"unit counts {tuple(counts)}: no array of at most {max_row_units} "
                          f"units a row places them in common centroid")
     if size is None:
-        return [_assign(counts, odd, *shape) for shape in shapes]
+        return [_assign(counts, odd, *shapes[0])]
     # Rank shapes within max_aspect first, then by even row ends, then squareness, so the
     # squarest wins where none is within.
     ranked = []
