@@ -2,12 +2,31 @@
 from __future__ import annotations
 
 import os
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
 from . import record as recordmod
+
+
+@dataclass(frozen=True)
+class Pin:
+    """Where a net can be reached from outside, a box on one metal at one side of the cell.
+
+    side is left, right, top or bottom for a stub or a track that ends on that edge of the
+    ring, and ring for the guard ring itself. kind is stub (a side pin, one a net and side,
+    what the router reaches), track (the end of a track that crosses the group) or ring.
+    """
+    net: str
+    layer: str
+    box: tuple[int, int, int, int]      # nm
+    side: str
+    kind: str = "stub"
+
+    def record(self) -> dict:
+        return {"net": self.net, "layer": self.layer, "side": self.side, "kind": self.kind,
+                "box_um": [v / 1000 for v in self.box]}
 
 
 @dataclass
@@ -19,6 +38,7 @@ class Block:
     ports: list[str]
     subckt: str          # .subckt ... .ends text
     record: dict
+    pins: list[Pin] = field(default_factory=list)
 
     def write(self, out_dir: str | os.PathLike) -> dict[str, Path]:
         """Write NAME.gds, NAME.place.json and NAME.spice into out_dir.

@@ -67,6 +67,9 @@ def cut_positions(lo: int, hi: int, size: int, space: int, enc: int) -> list[int
 TRACK_W = rule("via.1a") + 2 * rule("m2.4")          # a via1, m2.4 each side
 TRACK_PITCH = TRACK_W + rule("m2.2")
 LANDING_H = rule("via.1a") + 2 * rule("via.5a")      # m1 landing along its column
+# router grid, a via landing's long side and m1.2 (m2.2) between neighbours
+ROUTE_PITCH = max(LANDING_H + rule("m1.2"),
+                  rule("via.1a") + 2 * rule("m2.5") + rule("m2.2"))
 
 
 def via_landing(cv: Canvas, x_c: int, y_c: int) -> None:

@@ -6,10 +6,11 @@ from dataclasses import dataclass, field
 
 from .. import record as recordmod
 from .. import spice
-from ..block import Block
+from ..block import Block, Pin
 from ..devices import (Row, draw_npc, draw_row, end_offset, gate_left, m1_col_half, profile,
                        row_length, strap_li_pad, strap_pad_half, strap_span, tap_strip_contacts)
-from ..shapes import LANDING_H, TRACK_PITCH, TRACK_W, Canvas, new_canvas, via_landing
+from ..shapes import (LANDING_H, ROUTE_PITCH, TRACK_PITCH, TRACK_W, Canvas, new_canvas,
+                      via_landing)
 from ..tech import GRID, MosKind, rule, snap_down, snap_up
 from .ring import RING_CLEAR, GuardRing, ring_width
 
@@ -104,8 +105,9 @@ def _segment(units: tuple[str | None, ...], devs: dict[str, Dev], body: str, x0:
     named = [devs[u] for u in units if u is not None]
     sources = {d.source for d in named}
     assert len(sources) <= 1, f"the units of a segment share one source net, found {sources}"
-    # source net, the rail for an all-dummy segment
-    s, tie = (sources.pop(), "shared") if sources else (body, "rail")
+    # source net, the rail for an all-dummy segment or a source on the rail
+    s = sources.pop() if sources else body
+    tie = "rail" if s == body else "shared"
     # left end dummy
     regions, gates, meta = [s, s], [body], [("dummy", "none", tie)]
     groups = [(0, 0)]
@@ -162,7 +164,10 @@ def _active_rows(rows: list[RowSpec], devs: list[Dev], body: str) -> list[_Row]:
         _near, far = strap_span(pr)
         c_mid = pr.gap + lc // 2
         regions = [n for sg in segs for n in sg.regions]
-        sd_nets = _ordered([sg.source for sg in segs] + regions)
+        # Put the source track outermost, so that in every row the drains lie between the
+        # diffusion and the source and meet the same neighbours in each row.
+        sources = {sg.source for sg in segs}
+        sd_nets = _ordered([n for n in regions if n not in sources] + [sg.source for sg in segs])
         g_nets = _ordered([g for sg in segs for g in sg.gates if g != body] + [body])
         sd_y = {n: -SD_TRACK0 - k * TRACK_PITCH for k, n in enumerate(sd_nets)}
         g_y = {n: r.w + c_mid + k * TRACK_PITCH for k, n in enumerate(g_nets)}
@@ -250,9 +255,10 @@ def _draw_rows(cv: Canvas, plan: list[_Row], body: str) -> None:
                                strap_li_only=True)
 
 
-def _spines(plan: list[_Row], body: str, width: int,
-            spine_sides: dict[str, str] | None) -> tuple[dict[tuple[str, str], int], int, int]:
-    """Spine x of each net in more than one active row, and the hole's x extent about the axis."""
+def _spines(plan: list[_Row], body: str, width: int, spine_sides: dict[str, str] | None,
+            forced: set[str] = frozenset()) -> tuple[dict[tuple[str, str], int], int, int]:
+    """Spine x of each net in more than one active row or in forced, and the hole's x extent
+    about the axis."""
     # nets in more than one row
     active = [p for p in plan if p.active]
     rows_of: dict[str, int] = {}
@@ -261,7 +267,7 @@ def _spines(plan: list[_Row], body: str, width: int,
             if n != body:
                 rows_of[n] = rows_of.get(n, 0) + 1
     spine_nets = [n for n in _ordered([n for p in active for n in list(p.sd_y) + list(p.g_y)])
-                  if rows_of.get(n, 0) > 1]
+                  if rows_of.get(n, 0) > 1 or n in forced]
     # sides, alternating unless spine_sides says
     sides: dict[str, list[str]] = {"left": [], "right": []}
     for k, n in enumerate(spine_nets):
@@ -442,14 +448,82 @@ def _wire_dummy(cv: Canvas, p: _Row, ring: GuardRing) -> None:
             cv.box("li", xc - lc // 2, iy1 - rw // 2, xc + lc // 2, hi)
 
 
-def _wire_spines(cv: Canvas, spine_x: dict, track_ys: dict[str, list[int]]) -> None:
-    """Draw each met1 spine over its net's tracks, a via on each."""
+def _wire_spines(cv: Canvas, spine_x: dict, track_ys: dict[str, list[int]],
+                 lanes: dict[tuple[str, str], int]) -> None:
+    """Draw each met1 spine over its net's tracks and its side pin's lane, a via on each.
+
+    Every spine runs the height that all spines span together, so that the spines of A's and
+    B's nets, whose tracks lie at different heights, carry as much metal.
+    """
+    spans = [track_ys[net] + ([lanes[(side, net)]] if (side, net) in lanes else [])
+             for side, net in spine_x]
+    if not spans:
+        return
+    lo = min(min(ys) for ys in spans)
+    hi = max(max(ys) for ys in spans)
     for (_side, net), xc in spine_x.items():
-        yl = track_ys[net]
-        cv.box("m1", xc - TRACK_W // 2, min(yl) - HALF_LAND, xc + TRACK_W // 2,
-               max(yl) + HALF_LAND)
-        for yt in yl:
+        cv.box("m1", xc - TRACK_W // 2, lo - HALF_LAND, xc + TRACK_W // 2, hi + HALF_LAND)
+        for yt in track_ys[net]:
             via_landing(cv, xc, yt)
+
+
+def _lanes(plan: list[_Row], side_pins: dict[str, tuple[str, int]],
+           lane_pitch: int) -> dict[tuple[str, str], int]:
+    """y of each side pin's lane, lane k at k pitches above the lowest, in the middle row's band.
+
+    A row's band lies between its source and drain tracks below and its gate tracks above,
+    where only met1 runs, so a met2 stub leaves the group there clear of every track.
+    """
+    active = [p for p in plan if p.active]
+    p = active[(len(active) - 1) // 2]
+    lo = p.y + max(p.sd_y.values()) + TRACK_PITCH
+    hi = p.y + min(p.g_y.values()) - TRACK_PITCH
+    n = max(k for _side, k in side_pins.values()) + 1
+    if lo + (n - 1) * lane_pitch > hi:
+        fit = max(0, (hi - lo) // lane_pitch + 1)
+        raise ValueError(f"side_pins: {n} lanes at {lane_pitch / 1000:g} um need "
+                         f"{(n - 1) * lane_pitch / 1000:g} um of a row's band, "
+                         f"{p.spec.param}={p.spec.w / 1000:g} leaves {max(0, hi - lo) / 1000:g} um "
+                         f"({fit} lanes)")
+    base = snap_up(lo)
+    out = {}
+    for net, (side, k) in side_pins.items():
+        for sd in (("left", "right") if side == "both" else (side,)):
+            out[(sd, net)] = base + k * lane_pitch
+    return out
+
+
+def _side_pins(cv: Canvas, spine_x: dict, lanes: dict[tuple[str, str], int],
+               ring: GuardRing) -> list[Pin]:
+    """A met2 stub from each side pin's spine out over the ring, a via on the spine."""
+    ox1, _oy1, ox2, _oy2 = ring.outer
+    pins = []
+    for (side, net), y in lanes.items():
+        xc = spine_x[(side, net)]
+        via_landing(cv, xc, y)
+        x_end = ox1 if side == "left" else ox2
+        box = (min(xc, x_end), y - TRACK_W // 2, max(xc, x_end), y + TRACK_W // 2)
+        cv.box("m2", *box)
+        pins.append(Pin(net, "m2", box, side))
+    return pins
+
+
+def _track_pins(ports: list[str], body: str, track_ys: dict[str, list[int]],
+                ring: GuardRing, lanes: dict[tuple[str, str], int]) -> list[Pin]:
+    """Both ends of every track of a port without a side pin, over the ring's sides, and the
+    ring as the body's pin."""
+    ox1, oy1, ox2, oy2 = ring.outer
+    rw = ring_width()
+    laned = {net for _side, net in lanes}
+    pins = [Pin(body, "m1", (ox1, oy1, ox2, oy2), "ring", "ring")]
+    for net in ports:
+        if net == body or net in laned:
+            continue
+        for y in sorted(track_ys[net]):
+            lo, hi = y - TRACK_W // 2, y + TRACK_W // 2
+            pins += [Pin(net, "m2", (ox1, lo, ox1 + rw, hi), "left", "track"),
+                     Pin(net, "m2", (ox2 - rw, lo, ox2, hi), "right", "track")]
+    return pins
 
 
 def _implants(cv: Canvas, plan: list[_Row], strips: list[_Strip], pol: str, width: int) -> None:
@@ -542,12 +616,16 @@ def first_drawn(build, grids: list):
 def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dummy_rows: bool,
                 style: str, group_kind: str, ports: list[str], about: str,
                 spine_sides: dict[str, str] | None = None, bands: int = 1,
-                centre_pins: tuple[str, ...] = ()) -> Block:
+                centre_pins: tuple[str, ...] = (),
+                side_pins: dict[str, tuple[str, int]] | None = None,
+                lane_pitch: int = ROUTE_PITCH) -> Block:
     """Draw a MOS group with its ring, tracks, pins, record and subcircuit.
 
     spine_sides puts a net's spine left, right or on both sides (nets alternate by default),
     bands active rows stand together between tap strips, and centre_pins are labelled where
-    they feed the group symmetrically.
+    they feed the group symmetrically. side_pins gives a net (side, lane): a met2 stub leaves
+    its spine on that side (or both) in lane k of the middle row's band, k lane pitches up, so
+    that pins of a P and an N net face each other at one height.
     """
     polarity = {r.kind.polarity for r in rows}
     assert len(polarity) == 1, "one group holds devices of one polarity"
@@ -558,8 +636,12 @@ def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dumm
     if dummy_rows:
         plan = [_dummy_row(rows[0], False)] + plan + [_dummy_row(rows[-1], True)]
     width = _place_x(plan)
-    spine_x, ix1, ix2 = _spines(plan, body, width, spine_sides)
+    side_pins = _check_side_pins(side_pins or {}, ports, body, spine_sides or {})
+    sides = dict(spine_sides or {})
+    sides.update({n: sd for n, (sd, _k) in side_pins.items()})
+    spine_x, ix1, ix2 = _spines(plan, body, width, sides, set(side_pins))
     strips = _tap_strips(plan, bands, ix1, ix2)
+    lanes = _lanes(plan, side_pins, lane_pitch) if side_pins else {}
 
     # draw
     cv = new_canvas(name)
@@ -571,16 +653,21 @@ def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dumm
             _wire_active(cv, p, ring, body, track_ys)
         else:
             _wire_dummy(cv, p, ring)
-    _wire_spines(cv, spine_x, track_ys)
+    _wire_spines(cv, spine_x, track_ys, lanes)
     _implants(cv, plan, strips, pol, width)
+    pins = _side_pins(cv, spine_x, lanes, ring) + _track_pins(ports, body, track_ys, ring, lanes)
 
-    # pins, each once
-    mid_l, _mid_r = _ring_mids(ring)
+    # labels, each once
+    mid_l, mid_r = _ring_mids(ring)
     for net in ports:
         if net == body:
             continue
         ys = track_ys[net]
-        if net in centre_pins and ("left", net) in spine_x:
+        if net in side_pins:
+            # side pin, on its stub over the ring
+            side = "left" if ("left", net) in lanes else "right"
+            cv.label("m2", net, mid_l if side == "left" else mid_r, lanes[(side, net)])
+        elif net in centre_pins and ("left", net) in spine_x:
             # centre pin, halfway up its left spine
             cv.label("m1", net, spine_x[("left", net)], snap_down((min(ys) + max(ys)) // 2))
         elif net in centre_pins:
@@ -608,8 +695,34 @@ def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dumm
         }],
         "fingers": fingers,
         "ports": ports,
+        "pins": [p.record() for p in pins],
     }
-    return Block(name, cv.layout, cv.cell, ports, spice.subckt(name, ports, lines, about), record)
+    return Block(name, cv.layout, cv.cell, ports, spice.subckt(name, ports, lines, about), record,
+                 pins)
+
+
+def _check_side_pins(side_pins: dict, ports: list[str], body: str,
+                     spine_sides: dict[str, str]) -> dict[str, tuple[str, int]]:
+    """side_pins as given once every net, side and lane checks out."""
+    seen: dict[tuple[str, int], str] = {}
+    for net, val in side_pins.items():
+        if net not in ports or net == body:
+            raise ValueError(f"side_pins: {net!r} is not a port of the group other than its body "
+                             f"{body} (ports {', '.join(p for p in ports if p != body)})")
+        if not (isinstance(val, tuple) and len(val) == 2 and val[0] in ("left", "right", "both")
+                and isinstance(val[1], int) and not isinstance(val[1], bool) and val[1] >= 0):
+            raise ValueError(f"side_pins[{net!r}]={val!r}: a side (left, right or both) and a "
+                             f"lane number from 0")
+        side, k = val
+        if net in spine_sides and spine_sides[net] != side:
+            raise ValueError(f"side_pins[{net!r}]={val!r}: the net's spine is on the "
+                             f"{spine_sides[net]} side, so its pin must be too")
+        for sd in (("left", "right") if side == "both" else (side,)):
+            if (sd, k) in seen:
+                raise ValueError(f"side_pins[{net!r}]={val!r}: lane {k} on the {sd} side is "
+                                 f"{seen[(sd, k)]}'s")
+            seen[(sd, k)] = net
+    return dict(side_pins)
 
 
 def size_estimate(n_rows: int, units_per_row: int, w: int, l: int, n_sd: int, n_g: int,

@@ -193,8 +193,13 @@ def placed(ratios: list[int], m: int | None, what: str, size=None) -> tuple[int,
 
 
 def MirrorArray(ratios=(1, 2, 4), unit: Unit = Unit(), units_per_ratio: int | None = None,
-                name: str | None = None) -> Block:
-    """A reference and ratioed outputs on one gate G and source S, in common centroid."""
+                name: str | None = None, tie_source: bool = False,
+                side_pins: dict[str, tuple[str, int]] | None = None) -> Block:
+    """A reference and ratioed outputs on one gate G and source S, in common centroid.
+
+    tie_source puts S on the body, and side_pins brings nets out at one height on the sides
+    (build_group).
+    """
     # check sizes and place the units
     ratios = check_ratios(ratios)
     kind, w, l = params.mos_size(unit.device, unit.w_um, unit.l_um)
@@ -203,17 +208,19 @@ def MirrorArray(ratios=(1, 2, 4), unit: Unit = Unit(), units_per_ratio: int | No
                             *ratios)
     body = params.rail(kind)
     # Leave DREF apart from G, so the array also serves a cascoded mirror.
-    devs = [Dev("REF", "DREF", "G", "S")] + [Dev(f"OUT{k}", f"D{k}", "G", "S")
-                                            for k in range(1, len(counts))]
-    ports = [d.drain for d in devs] + ["G", "S", body]
+    source = body if tie_source else "S"
+    devs = [Dev("REF", "DREF", "G", source)] + [Dev(f"OUT{k}", f"D{k}", "G", source)
+                                               for k in range(1, len(counts))]
+    ports = [d.drain for d in devs] + ["G"] + ([] if tie_source else ["S"]) + [body]
 
     # group, S spines both sides and its pin on the axis
     def build(grid):
         rows = [RowSpec(kind, w, l, (tuple(None if k is None else devs[k].name for k in row),))
                 for row in grid]
         return build_group(name, rows, devs, body, dummy_rows=True, style="cc",
-                           group_kind="mirror", ports=ports, spine_sides={"S": "both"},
-                           centre_pins=("S",),
+                           group_kind="mirror", ports=ports,
+                           spine_sides={} if tie_source else {"S": "both"},
+                           centre_pins=("S",), side_pins=side_pins,
                            about=f"{kind.short} mirror array, ratios {':'.join(map(str, ratios))} "
                                  f"as {':'.join(map(str, counts))} units of w={unit.w_um:g} "
                                  f"l={unit.l_um:g} um (2 fingers each)")

@@ -75,8 +75,13 @@ def interdigitated_rows(units: int, w: int = 2000, l: int = 1000) -> list[list[s
 
 
 def DiffPair(device: str = "nfet_01v8", w_um: float = 2.0, l_um: float = 1.0, units: int = 4,
-             style: str = "cc2d", name: str | None = None) -> Block:
-    """Matched pair A and B on one source net."""
+             style: str = "cc2d", name: str | None = None, tie_source: bool = False,
+             side_pins: dict[str, tuple[str, int]] | None = None) -> Block:
+    """Matched pair A and B on one source net.
+
+    tie_source puts the source on the body (a pair of current sources), and side_pins brings
+    nets out at one height on the sides (build_group).
+    """
     # check sizes
     if style not in STYLES:
         raise ValueError(f"style={style!r}: DiffPair draws {', '.join(STYLES)}")
@@ -86,14 +91,18 @@ def DiffPair(device: str = "nfet_01v8", w_um: float = 2.0, l_um: float = 1.0, un
     name = params.cell_name(name, "pair", style, device, ("w", w_um), ("l", l_um), ("u", units))
     body = params.rail(kind)
     # devices, ports and rows
-    devs = [Dev("A", "DA", "GA", "S"), Dev("B", "DB", "GB", "S")]
-    ports = ["DA", "DB", "GA", "GB", "S", body]
+    source = body if tie_source else "S"
+    devs = [Dev("A", "DA", "GA", source), Dev("B", "DB", "GB", source)]
+    ports = ["DA", "DB", "GA", "GB"] + ([] if tie_source else ["S"]) + [body]
     patterns = cc2d_rows(units, w, l) if style == "cc2d" else interdigitated_rows(units, w, l)
     rows = [RowSpec(kind, w, l, (tuple(p),)) for p in patterns]
     # group, S spines both sides and its pin on the axis, A's nets left and B's right
+    sides = {"DA": "left", "GA": "left", "DB": "right", "GB": "right"}
+    if not tie_source:
+        sides["S"] = "both"
+    tied = ", sources on the body" if tie_source else ""
     return build_group(name, rows, devs, body, dummy_rows=True, style=style,
                        group_kind="diffpair", ports=ports, centre_pins=("S",),
-                       spine_sides={"S": "both", "DA": "left", "GA": "left",
-                                    "DB": "right", "GB": "right"},
+                       spine_sides=sides, side_pins=side_pins,
                        about=f"{kind.short} pair, {style}, {units} units of w={w_um:g} l={l_um:g} um "
-                             f"(2 fingers each) per device")
+                             f"(2 fingers each) per device{tied}")
