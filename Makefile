@@ -1,12 +1,15 @@
 # cielo-match: main job (`make`), tests (`make test`), benchmark (`make bench`).
 # Python: .venv (made here from pyproject.toml) unless PY is given.
 PY      ?= .venv/bin/python
+# Import the package from this tree's src, since the editable install in .venv points at the
+# tree it was made in, and signoff builds its fault copies elsewhere.
+export PYTHONPATH := $(CURDIR)/src
 CELLS   := build/cells
 SIGNOFF ?= signoff
 
 # sample cells of signoff/primitives.toml: name, primitive and sizes
 SAMPLES := cm_pair_n cm_pair_p cm_mos_n cm_mos_p cm_pairid_n cm_mirror_n cm_mirror_p \
-           cm_casc_n cm_casc_p cm_respair cm_rz cm_caparray
+           cm_casc_n cm_casc_p cm_respair cm_rz cm_caparray cm_stage
 cm_pair_n_ARGS   := pair --device nfet_01v8 --w-um 2 --l-um 1 --units 4
 cm_pair_p_ARGS   := pair --device pfet_01v8 --w-um 2 --l-um 1 --units 4
 cm_mos_n_ARGS    := mos --device nfet_01v8 --w-um 2 --l-um 0.5 --units 1
@@ -23,6 +26,8 @@ cm_respair_ARGS  := respair --w-um 0.35 --l-um 24 --segments 20
 cm_rz_ARGS       := res --w-um 1.41 --l-um 5 --segments 1
 # two capacitors of 8 units of 5 x 5 um: about 0.43 pF each, the size of fdota's Miller capacitors
 cm_caparray_ARGS := caparray --units 8 --side-um 5
+# routed differential stage: nfet pair, pfet current sources, tail mirror 1:2, all 2 x 1 um
+cm_stage_ARGS    := stage --w-um 2 --l-um 1 --units 4
 
 .PHONY: all cells test pytest signoff pending bench digest clean
 all: cells
@@ -58,6 +63,7 @@ test: pytest signoff pending
 
 bench: cells
 	$(PY) benchmarks/draw.py
+	$(PY) benchmarks/route.py
 
 # rewrite the geometry digest after a meant layout change
 digest: $(if $(filter .venv/bin/python,$(PY)),.venv/stamp)

@@ -7,6 +7,7 @@ import subprocess
 import pytest
 
 from cielo_match.primitives import CascodeStack, DiffPair, MirrorArray, Mos, Unit
+from cielo_match.stage import Stage
 
 from conftest import ROOT
 
@@ -34,6 +35,9 @@ CELLS = {
     # tap strips between each mirror row and its cascode row as well as between the bands
     "sweep_m": lambda n: CascodeStack((3, 5, 2), Unit("nfet_01v8", 12, 1), Unit("nfet_01v8", 12, 0.5),
                                       name=n),
+    # routed stage at its narrowest finger and shortest gate, and large with tap strips
+    "sweep_n": lambda n: Stage(n, 1.1, 0.15, 2),
+    "sweep_o": lambda n: Stage(n, 5, 4, 8),
 }
 
 

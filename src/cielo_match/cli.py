@@ -7,6 +7,7 @@ import sys
 from .primitives import CascodeStack, DiffPair, MirrorArray, Mos, Unit
 from .primitives.caparray import CapArray
 from .primitives.resistor import HighPoResistor, ResistorPair
+from .stage import Stage
 
 
 def _parser() -> argparse.ArgumentParser:
@@ -63,6 +64,13 @@ def _parser() -> argparse.ArgumentParser:
         q.add_argument("--segments", type=int, default=1, help="segments in series a resistor")
         q.add_argument("--name", default=None)
         q.add_argument("--out", required=True)
+    # stage
+    q = gs.add_parser("stage", help="the routed differential stage (cm_stage)")
+    q.add_argument("--w-um", type=float, default=2.0, help="finger width of every device, um")
+    q.add_argument("--l-um", type=float, default=1.0, help="gate length of every device, um")
+    q.add_argument("--units", type=int, default=4, help="units a device of each pair")
+    q.add_argument("--name", default="cm_stage")
+    q.add_argument("--out", required=True)
     return p
 
 
@@ -88,6 +96,8 @@ def main(argv: list[str] | None = None) -> int:
             blk = ResistorPair(args.w_um, args.l_um, args.segments, args.name)
         elif args.prim == "caparray":
             blk = CapArray(args.units, args.pattern, args.side_um, args.name)
+        elif args.prim == "stage":
+            blk = Stage(args.name, args.w_um, args.l_um, args.units)
         elif args.prim == "mirror":
             blk = MirrorArray(_ints("ratios", args.ratios), Unit(args.device, args.w_um, args.l_um),
                               args.units_per_ratio, args.name)
@@ -97,7 +107,7 @@ def main(argv: list[str] | None = None) -> int:
                                Unit(args.cascode_device, args.cascode_w_um, args.cascode_l_um),
                                args.units_per_ratio, args.name)
     except ValueError as e:
-        # exit 2 with nothing written
+        # exit 2 with nothing written, RoutingError too
         print(f"cielo-match: error: {e}", file=sys.stderr)
         return 2
     paths = blk.write(args.out)

@@ -22,6 +22,9 @@ RING_KEYS = ("kind", "net", "box_um")
 FINGER_KEYS = ("id", "device", "x_um", "y_um", "w_um", "l_um", "gate_dir", "current_dir")
 UNIT_KEYS = ("id", "device", "x_um", "y_um", "w_um", "l_um")
 NUMBERS = ("x_um", "y_um", "w_um", "l_um")
+PIN_KEYS = ("net", "layer", "side", "kind", "box_um")
+PAIR_KEYS = ("p", "n")
+ROUTE_KEYS = ("net", "layers", "length_um", "vias", "segments")
 
 
 class RecordError(ValueError):
@@ -111,7 +114,39 @@ def validate(rec: dict) -> dict:
                               f"{CURRENT_DIRS}")
     for ui, u in enumerate(units):
         _element(u, UNIT_KEYS, f"record.units[{ui}]", seen, devices, "unit")
+    _routed(rec)
     return rec
+
+
+def _routed(rec: dict) -> None:
+    """The pins of any cell, and the P/N pairs and routes of a routed one."""
+    for key, keys in (("pins", PIN_KEYS), ("pairs", PAIR_KEYS), ("routes", ROUTE_KEYS)):
+        items = rec.get(key, [])
+        if not isinstance(items, list):
+            raise RecordError(f"record.{key}: expected a list")
+        for i, item in enumerate(items):
+            _need(item, keys, f"record.{key}[{i}]")
+    for i, p in enumerate(rec.get("pins", [])):
+        _box(p["box_um"], f"record.pins[{i}].box_um")
+    nets = set()
+    for i, p in enumerate(rec.get("pairs", [])):
+        for k in PAIR_KEYS:
+            if not isinstance(p[k], str) or not p[k]:
+                raise RecordError(f"record.pairs[{i}].{k}: {p[k]!r} is not a net name")
+            if p[k] in nets:
+                raise RecordError(f"record.pairs[{i}].{k}: net {p[k]!r} is in two pairs")
+            nets.add(p[k])
+    for i, r in enumerate(rec.get("routes", [])):
+        where = f"record.routes[{i}]"
+        if _number(r["length_um"], f"{where}.length_um") < 0:
+            raise RecordError(f"{where}.length_um: {r['length_um']} is negative")
+        _number(r["vias"], f"{where}.vias")
+        for j, seg in enumerate(r["segments"]):
+            if not (isinstance(seg, list) and len(seg) == 5 and seg[0] in ("m1", "m2")):
+                raise RecordError(f"{where}.segments[{j}]: expected a layer (m1, m2) and four "
+                                  f"numbers")
+            for k, v in enumerate(seg[1:]):
+                _number(v, f"{where}.segments[{j}][{k + 1}]")
 
 
 def read(path: str | Path) -> dict:

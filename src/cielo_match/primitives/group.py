@@ -483,8 +483,8 @@ def _lanes(plan: list[_Row], side_pins: dict[str, tuple[str, int]],
         fit = max(0, (hi - lo) // lane_pitch + 1)
         raise ValueError(f"side_pins: {n} lanes at {lane_pitch / 1000:g} um need "
                          f"{(n - 1) * lane_pitch / 1000:g} um of a row's band, "
-                         f"{p.spec.param}={p.spec.w / 1000:g} leaves {max(0, hi - lo) / 1000:g} um "
-                         f"({fit} lanes)")
+                         f"{p.spec.param}={p.spec.w / 1000:g} leaves {max(0, hi - lo) / 1000:g} um, "
+                         f"room for {fit}")
     base = snap_up(lo)
     out = {}
     for net, (side, k) in side_pins.items():
