@@ -2,7 +2,8 @@
 
 A Python library on `klayout.db` that draws matched SKY130 (sky130A) structures from its own
 layer map. It draws common-centroid and interdigitated pairs, ratioed common-centroid mirrors,
-cascode stacks, MIM capacitor arrays, res_high_po resistors and guard rings. `fdota`, a fully
+cascode stacks, MIM capacitor arrays, res_high_po resistors and guard rings, and joins them into
+one cell with its own met1/met2 router, which runs P and N nets as mirror images. `fdota`, a fully
 differential folded-cascode OTA drawn with it, comes in later steps and is listed in
 `signoff/pending` until it is built. doc/guide.md tells you how to draw and sign off each
 primitive, and doc/primitives.md reports the sample cells and what the sign-off printed.
@@ -13,7 +14,8 @@ primitive, and doc/primitives.md reports the sample cells and what the sign-off 
     make test     # the tests: pytest, signoff of both configurations, the pending list
 
 Both make a Python environment in `.venv` from `pyproject.toml` on first use (klayout, numpy,
-pytest from PyPI). `make bench` prints drawing time and peak memory of the cc2d pair and the mirror array.
+pytest from PyPI). `make bench` prints drawing time and peak memory of the cc2d pair and the
+mirror array, and routing time and peak memory of the stage and of a synthetic problem.
 When you change a layout on purpose, `make digest` rewrites the geometry digest that the tests
 compare every sample cell with.
 
@@ -21,8 +23,8 @@ compare every sample cell with.
 
 - `signoff`, the project's sign-off (`signoff help`). `make test` runs
   `signoff run signoff/primitives.toml` and `signoff run signoff/fdota.toml`.
-  **Only its last line `SIGNOFF PASS` is signed off**; `SIGNOFF OPEN` means every failure is
-  listed in `signoff/pending`, and `SIGNOFF FAIL`/`ERROR` fails the build.
+  **Only its last line `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means every failure is
+  listed in `signoff/pending`, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build.
 - The sky130A kit under `$PDK_ROOT`, ngspice, Magic, Netgen and KLayout, which signoff drives.
 - `make`, `rsync`, Python ≥ 3.10.
 
@@ -37,6 +39,7 @@ compare every sample cell with.
     cielo-match gds respair --w-um 0.35 --l-um 24 --segments 20 --out DIR
     cielo-match gds res --w-um 1.41 --l-um 5 --out DIR
     cielo-match gds caparray --units 8 --side-um 5 --out DIR
+    cielo-match gds stage --w-um 2 --l-um 1 --units 4 --out DIR
 
 Each writes `NAME.gds`, `NAME.place.json` (placement record) and `NAME.spice` (subcircuit).
 A unit is two fingers (source, gate, drain, gate, source). Sizes are checked before drawing,
@@ -46,14 +49,16 @@ and a bad value prints the parameter, the value and the rule and writes nothing.
 ## Layout of the repository
 
     src/cielo_match/   tech.py (kit numbers), shapes.py, devices.py, primitives/, record.py,
-                       spice.py, cli.py
+                       spice.py, route.py (router), assembly.py (placed and routed cells),
+                       stage.py (the routed stage cm_stage), check/ (balance bench), cli.py
     benches/           ngspice decks of the primitives' sample cells
     signoff/           primitives.toml, sweep.toml (drc/lvs of sweep cells, run by the tests),
                        fdota.toml, fdota.limits.toml (locked copy), pending
-    tests/             pytest; tests/cases/ holds inputs written for the tests
+    tests/             pytest, with tests/cases/ (inputs written for the tests) and tests/faults/
+                       (planted faults that signoff's [[fault]] entries apply to a copy)
     doc/               guide.md (user guide), primitives.md (sample cells and their runs),
                        design_review.rst (review findings and what covers each)
     benchmarks/        `make bench`
 
-The specification is `signoff/fdota.limits.toml`, an equal copy of the locked file; refresh
+The specification is `signoff/fdota.limits.toml`, an equal copy of the locked file. Refresh
 it with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.

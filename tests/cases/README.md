@@ -28,3 +28,5 @@ Inputs written for the tests (cielo-match's own, not from elsewhere).
   and names the cell, the layer and the field of any difference, so you notice a moved shape
   without a signoff run. When you change a layout on purpose, run `make digest` and commit the
   new digest.json with your change.
+- balance/: nine hand-written R+C netlists for tests/test_balance.py, in the form Magic writes
+  (pieces NET__*, capacitors `Cw<k> a b value`), each with its figures in its title line.
