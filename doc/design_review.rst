@@ -29,7 +29,7 @@ with its reason, the fix taken and the test or run that covers it in this reposi
      - under a layout fault signoff keeps only labelled nets, so route_long's copy crashes the balance bench
      - medium, a crash would pass as a catch
      - label every inner net a bench reads; the layout checker fails on one without a label
-     - ports only (tests/test_groups.py and tests/test_layout.py hold every subcircuit port equal to a GDS label); the rest none yet, comes with the layout checker and route_long (pending ``cielo:checker``, ``cielo:fault:route_long``)
+     - ports (tests/test_groups.py and tests/test_layout.py hold every subcircuit port equal to a GDS label); the routed stage labels its inner net ``tail`` on its route (tests/test_stage.py), and its route_long fault is caught by stage_balance at 9.43 %, a figure and not a crash (``signoff run signoff/primitives.toml`` at commit 4609e3a, doc/primitives.md); the checker's case of a missing label and fdota's own route_long are not built (pending ``cielo:checker``, ``cielo:fault:route_long``)
    * - DR-4 dummy ties against shared diffusion
      - an end dummy tied wholly to the rail shorts tail or fold, one tied on one side is an extra device
      - medium, lvs fails or a net shorts

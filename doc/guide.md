@@ -17,6 +17,7 @@ with the test or run that covers each.
 | resistor | `HighPoResistor(w_um, l_um, segments, name)` | `gds res` | one res_high_po resistor of segments in series |
 | resistor pair | `ResistorPair(w_um, l_um, segments, name)` | `gds respair` | two matched res_high_po resistors, segments interleaved |
 | MIM pair | `CapArray(units, pattern, side_um, name)` | `gds caparray` | two matched cap_mim_m3_1 capacitors in common centroid |
+| routed stage | `Stage(name, w_um, l_um, units)` in `cielo_match.stage` | `gds stage` | a differential stage of three blocks joined by the router (§14) |
 
 Every primitive sits in a closed guard ring. A p-tap ring on VSS surrounds n devices,
 resistors and MIM capacitors, and an n-tap ring on VDD inside an n-well surrounds p devices.
@@ -131,10 +132,14 @@ Inside the ring, from the bottom up, you find
 3. a dummy row, its gate strap facing the ring.
 
 Tracks are 0.26 µm wide at a 0.40 µm pitch (via.1a with m2.4, then m2.2) and run the ring's full
-width. Every active row takes the same extents, so the rows stand at one pitch and a common
-centroid holds in y as well as in x. Every row is centred on the group's vertical axis, and the
-ring is symmetric about it (§5). A net met in more than one row is joined by a vertical met1
-spine between the rows' ends and the ring. The source S of a pair, a mirror or a cascode stack
+width. Below a row the drain tracks lie nearest the diffusion and the source track outermost,
+so in every row the drains meet the same neighbours, and a device's drain track takes turns
+with the other device's from row to row. Every active row takes the same extents, so the rows
+stand at one pitch and a common centroid holds in y as well as in x. Every row is centred on
+the group's vertical axis, and the ring is symmetric about it (§5). A net met in more than one
+row is joined by a vertical met1 spine between the rows' ends and the ring. Every spine runs
+the full height that the spines span together, so A's and B's spines carry as much metal even
+though their tracks lie at different heights. The source S of a pair, a mirror or a cascode stack
 has a spine on both sides. A pair puts DA and GA on the left, DB and GB on the right, and other
 nets alternate left and right. The rail track lands on the ring's met1 at both ends. A group of
 pfet_01v8_lvt rows carries lvtn 0.18 µm around its gates (lvtn.4b), and a low-VT row keeps
@@ -309,11 +314,35 @@ Each pin is a text label on the metal it names, in the top cell.
 | caparray | TA BA TB BB VSS | TA and TB on met3 pads, BA and BB on met2 buses, VSS on the ring's met1 |
 
 The rail is VSS for n devices and VDD for p devices. A MOS group labels each port once, on its
-first met2 track at the left end of the ring. The source pin S of a pair, mirror or cascode
+first met2 track at the left end of the ring, unless you give it a side pin (below). The source pin S of a pair, mirror or cascode
 stack is the exception (§5), on its track at the axis or on met1 halfway up its left spine. In a mirror the reference's drain DREF is not tied to G inside the cell, so
 you tie it outside for a simple mirror or feed it from a cascode. In a cascode stack Xk, the
 node between the mirror device Mk and the cascode device Ck, is a port because in a folded
 cascode it is the folding node.
+
+### Side pins and sources on the body
+
+A track crosses the whole group, so DA and DB of a pair reach the ring's sides at different
+heights. When a router must run P and N nets as mirror images, give the group side pins.
+`side_pins={"DA": ("left", 0), "DB": ("right", 0), "S": ("both", 2)}` draws, for each net, a
+met2 stub from its spine out over the ring on that side, in lane k of the middle active row's
+band (between its source and drain tracks and its gate tracks, where only met1 runs). Lane k
+lies k router pitches (0.46 µm) above the lowest, so DA and DB leave at one height, mirror
+images about the group's axis. A side pin's net gets a spine on its side even when it is met in
+one row only, and the spine must be on that side if `spine_sides` names it. The group refuses
+a net that is no port or is the body, a side other than left, right or both, a negative lane, a
+lane taken twice on one side, and more lanes than the band holds (a row of `w_um=0.42` holds
+one, a row of 2 µm five). `DiffPair` and `MirrorArray` take `side_pins` and pass it on.
+
+`tie_source=True` puts the sources of a pair or a mirror on the body. The S port is gone, the
+source tracks land on the ring like the rail's, and a segment-end dummy then has every terminal
+on the rail, so the subcircuit omits it (§9). A pfet pair drawn so is a pair of current sources
+from VDD, and a mirror so is a tail from VSS.
+
+Every block lists its pins in `Block.pins` and in the record's `pins` key, each with its net,
+layer, box, side and kind. A `stub` is a side pin, a `track` is one end of a track over the
+ring's left or right side, and the `ring` pin is the body's ring. A router reaches stubs and
+rings, and tests/test_side_pins.py holds every label inside its net's pin.
 
 | device | drain | gate | source |
 |---|---|---|---|
@@ -334,6 +363,7 @@ Coordinates are those of the top cell, in µm.
 | `cell` | the cell name |
 | `dbu_um`, `grid_um` | 0.001 and 0.005 |
 | `ports` | the ports in subcircuit order |
+| `pins` | every pin: `net`, `layer`, `side`, `kind` (`stub`, `track`, `ring`) and `box_um` (§10) |
 | `groups` | one group, below |
 | `fingers` | every MOS finger, dummies included (empty for passives) |
 | `units` | every resistor segment or MIM unit, dummies included (passives only) |
@@ -409,7 +439,7 @@ The subcircuit opens with two comment lines, what the cell holds and that it is 
 |---|---|
 | `make` | draws every sample cell into build/cells (GDS, record, subcircuit) |
 | `make test` | pytest, `signoff run signoff/primitives.toml`, `signoff run signoff/fdota.toml`, then prints signoff/pending |
-| `signoff run signoff/primitives.toml` | drc, lvs and pex of the twelve sample cells and the rows of their benches at tt, ss_hot and ff_cold |
+| `signoff run signoff/primitives.toml` | drc, lvs and pex of the thirteen sample cells, the rows of their benches at tt, ss_hot and ff_cold, and the route_long fault |
 | `signoff run signoff/sweep.toml --only drc,lvs` | drc and lvs of the sweep cells that `pytest -m signoff` draws into build/sweep |
 | `signoff sim signoff/primitives.toml BENCH --schematic` | one bench on the schematic, printing all it prints |
 | `make bench` | drawing time and peak memory of the cc2d pair and the mirror array |
@@ -470,3 +500,107 @@ max = 1350
 Then run `signoff run build/mine/mine.toml --only drc,lvs` from the project's root. A cell
 without MOS (a lone resistor or MIM array) takes `parasitics = "c"` for pex, because Magic's
 resistance extraction can fail on such cells.
+
+## 14. Routed cells
+
+You join blocks into one cell with `cielo_match.assembly.Assembly` and its router
+(`cielo_match.route`). The sample is `cm_stage` (`cielo_match.stage.Stage`, `cielo-match gds
+stage --out DIR`), a differential stage that signoff/primitives.toml signs off with drc, lvs,
+pex and two benches.
+
+### The sample stage
+
+| part | block | nets |
+|---|---|---|
+| input pair | `DiffPair("nfet_01v8", 2, 1, 4)`, cc2d, side pins DA, GA left, DB, GB right, S both | OUTN, INP, OUTP, INN, tail |
+| current sources | `DiffPair("pfet_01v8", 2, 1, 4, tie_source=True)`, side pins as the pair's | OUTN, VBP, OUTP, VBP, VDD |
+| tail | `MirrorArray((1, 2), Unit("nfet_01v8", 2, 1), tie_source=True)`, side pins D1, DREF, G both | tail, IBIAS, IBIAS, VSS |
+
+The three blocks stand centred on x = 0, tail at the bottom, pair in the middle and current
+sources on top, 3 µm apart ring to ring. The stage inverts from each input to the drain beside
+it, so OUTN sits on INP's side (left) and OUTP on INN's side (right).
+
+| port | where | what |
+|---|---|---|
+| INP, INN | left and right edge, met1, at the pair's GA and GB lane | inputs |
+| OUTN, OUTP | left and right edge, met1, at the pair's DA and DB lane | outputs |
+| VBP | top edge on the axis, met2 | gate of the current sources |
+| IBIAS | bottom edge on the axis, met2 | the tail mirror's reference, a current into the cell |
+| VDD | the current sources' n-tap ring, met1 | supply |
+| VSS | the tail's p-tap ring, met1 | ground |
+
+The inner net `tail` is labelled on its route, so a bench reads it as `v(xdut.tail)` even on
+the extracted netlist of a layout fault copy.
+
+### Assembly
+
+`Assembly(name, about, ports=[...])` collects blocks with
+`place(instance, block, x, y, nets)`, where `nets` joins every port of the block to a net of
+the cell and a missing or unknown port is refused. `lane_y(block, y)` gives the lowest y at or
+above yours that puts the block's side pins on the router's rows. `pair(p, n)` marks a P/N
+pair, `symmetric` lists nets that are their own mirror image, `plain` the rest,
+`edge_pins` the cell's pins on the grid's outer columns (met1) or on the axis at the top or
+bottom row (met2), and `ring_pins` the ports labelled on a block's ring. `build()` copies every
+block's shapes but its labels into one flat cell, routes, labels, and returns a `Block` whose
+subcircuit is flat (each block's lines on the cell's nets, devices named
+`X<instance>_<device>`), so LVS compares the whole cell at once.
+
+The record of a routed cell holds every group (named `<instance>.g0`, devices
+`<instance>.<device>`, rings and tap strips moved) and every finger in the cell's coordinates,
+and adds these keys.
+
+| key | holds |
+|---|---|
+| `instances` | name, cell, `x_um`, `y_um`, `mirror` and `nets` of each placed block |
+| `axis_x_um` | the mirror axis |
+| `pairs` | the P/N pairs, `{"p": ..., "n": ...}`, which the balance bench reads |
+| `symmetric` | the nets routed as their own mirror image |
+| `labelled` | inner nets labelled on their route |
+| `grid` | `pitch_um`, `columns`, `rows` of the router's grid |
+| `routes` | each net's `layers`, `length_um`, `vias` and `segments` (layer and end points) |
+
+### Router
+
+The router works on a grid of 0.46 µm pitch, a via landing's long side (via.1a with via.5a on
+both ends) plus m1.2, so two wires or vias on neighbouring grid lines always keep m1.2 and
+m2.2. met1 runs along x and met2 along y, so every bend is a via. Columns lie symmetric about
+the axis. A node is blocked where a via landing there would come nearer than the spacing to any
+metal already drawn, and once routed a node belongs to its net.
+
+Nets are routed in a fixed order, pairs first, then symmetric nets, then the rest. A* joins a
+net's pins one by one to the tree the first ones make, at a cost of one a grid step and four a
+via. For a pair, P is routed on its side of the axis and N is drawn as P's mirror image, which
+must land on N's pins. If a node of the image is taken, that node's mirror is blocked for P and
+P is routed again, at most 20 times, after which `RoutingError` names the pair and the last
+blocked cell. A symmetric net's left half is routed (the axis column included) and mirrored.
+A side pin is reached at the first free grid node beyond its stub's end, and a ring at any
+free node beside its left or right side, each with a short stub onto the pin. Nothing is
+random, so the same blocks give the same wires.
+
+### Benches of the stage
+
+benches/stage.sp holds both outputs at 0.9 V with INP = INN = 1.2 V and IBIAS = 10 µA. With
+VBP at VDD the current sources are off and each output's source carries its pair branch,
+which gives `tail_ua` and `branch_err_pct`. With IBIAS off and VBP at 0.7 V each output's
+source carries its current source, which gives `lp_ua`, `ln_ua` and `load_err_pct`.
+
+The balance bench (`python -m cielo_match.check.balance --cell CELL`, a command bench) reads
+the R+C extracted netlist that signoff names in `$SIGNOFF_NETLIST` and the pairs of the cell's
+record. It sums every capacitor on each net and on its pieces `NET__*`, counting a capacitor
+between two nets on both and one between two pieces of a net once, and prints `worst_pct`,
+the largest |C_P − C_N| over their mean, and for each pair `<P>_<N>_cp_ff`, `_cn_ff` and the
+signed `_pct`. Where drains or sources lie on a pair's nets it also prints the difference of
+their junction area and perimeter (`_area_pct`, `_perim_pct`). A missing netlist, record or
+net, a pair without capacitance, a record without pairs and a line it cannot read each stop it
+with an error naming the file and line, never a zero.
+
+| row of signoff/primitives.toml | figure | limit |
+|---|---|---|
+| stage_balance | balance.worst_pct | at most 2 %, the limit of fdota's cap_balance row |
+| stage_branch_match | stage.branch_err_pct | ±0.5 % |
+| stage_load_match | stage.load_err_pct | ±0.5 % |
+| stage_tail | stage.tail_ua | 18 to 22 µA |
+
+The route_long fault (tests/faults/route_long.patch) makes OUTP's route take a detour while
+OUTN keeps the mirror image of the route without it, and the `[[fault]]` entry asks that
+stage_balance fail on the patched copy. doc/primitives.md gives what the runs read.

@@ -2,35 +2,40 @@
 
 What the library draws so far, and what the sign-off runs printed. Unless a line says
 otherwise, figures come from `signoff run signoff/primitives.toml` (signoff 1.6c) on 2026-12-25
-at commit 10173d4 with cells from `make cells`, verdict `SIGNOFF PASS primitives`, and from
-`make bench` on 2026-12-25 at the same commit (8-core machine, other jobs running beside it).
+at commit 4609e3a with cells from `make cells`, verdict `SIGNOFF PASS primitives` with the
+route_long fault caught, and from `make bench` on 2026-12-25 at the same commit (8-core
+machine, other jobs running beside it).
 
 ## What is drawn
 
 doc/guide.md describes each primitive, its sizes and limits (§3), the MOS unit, segment and
 group (§4), the resistors (§7), the MIM array (§8), the dummies and their ties (§9) and the
-subcircuit form (§12). This report gives the sample cells and what their runs printed.
+subcircuit form (§12), and §14 the routed stage. This report gives the sample cells and what
+their runs printed.
 
 ## Sample cells (signoff/primitives.toml): drc, lvs and pex all pass
 
 | cell | what | area µm² | wiring fF |
 |---|---|---|---|
-| cm_pair_n | nfet_01v8 cc2d pair, 4 units of w 2 µm, l 1 µm a device, one row pair | 282.43 | 40.50 |
-| cm_pair_p | pfet_01v8 cc2d pair, same sizes | 286.14 | 77.07 |
-| cm_pairid_n | nfet_01v8 interdigitated pair, same sizes, one row | 292.87 | 29.18 |
-| cm_mos_n | nfet_01v8, 1 unit of w 2 µm, l 0.5 µm | 27.94 | 4.72 |
-| cm_mos_p | pfet_01v8, same sizes | 29.12 | 9.85 |
-| cm_mirror_n | nfet_01v8 mirror 1:2:4, unit w 2 µm, l 1 µm, one row of 7 | 262.89 | 25.45 |
-| cm_mirror_p | pfet_01v8 mirror 1:1:3 (2:2:6 units), same unit, five rows of 2 | 349.57 | 102.90 |
-| cm_casc_n | nfet_01v8 l 0.5 µm cascodes over nfet_01v8 l 1 µm, 2 branches of 2 units, 2 × 2 | 336.05 | 61.01 |
-| cm_casc_p | pfet_01v8_lvt l 0.5 µm cascodes over pfet_01v8 l 1 µm, 2 branches of 2 units, 2 × 2 | 340.34 | 106.27 |
+| cm_pair_n | nfet_01v8 cc2d pair, 4 units of w 2 µm, l 1 µm a device, one row pair | 282.43 | 46.47 |
+| cm_pair_p | pfet_01v8 cc2d pair, same sizes | 286.14 | 82.81 |
+| cm_pairid_n | nfet_01v8 interdigitated pair, same sizes, one row | 292.87 | 30.20 |
+| cm_mos_n | nfet_01v8, 1 unit of w 2 µm, l 0.5 µm | 27.94 | 4.94 |
+| cm_mos_p | pfet_01v8, same sizes | 29.12 | 10.00 |
+| cm_mirror_n | nfet_01v8 mirror 1:2:4, unit w 2 µm, l 1 µm, one row of 7 | 262.89 | 27.01 |
+| cm_mirror_p | pfet_01v8 mirror 1:1:3 (2:2:6 units), same unit, five rows of 2 | 349.57 | 108.92 |
+| cm_casc_n | nfet_01v8 l 0.5 µm cascodes over nfet_01v8 l 1 µm, 2 branches of 2 units, 2 × 2 | 336.05 | 72.23 |
+| cm_casc_p | pfet_01v8_lvt l 0.5 µm cascodes over pfet_01v8 l 1 µm, 2 branches of 2 units, 2 × 2 | 340.34 | 117.32 |
 | cm_respair | res_high_po pair, 20 segments of 0.35 × 24 µm each (about 500 kΩ) | 1184.6 | 49.29 |
 | cm_rz | res_high_po, one segment of 1.41 × 5 µm (about 1.5 kΩ, fdota's Rz) | 97.93 | 3.15 |
 | cm_caparray | cap_mim_m3_1, 2 × 8 units of 5 × 5 µm (about 0.43 pF each, near the 0.4 pF of fdota's first Miller capacitor estimate) | 1892.8 | 143.1 |
+| cm_stage | routed differential stage: nfet cc2d pair and pfet cc2d current sources, 4 units of w 2 µm, l 1 µm a device, tail mirror 1:2 of the same unit (doc/guide.md §14) | 1657.6 | 154.64 |
 
 Area and wiring capacitance are signoff's `CELL.area_um2` and `CELL.wiring_fF`. The resistor
 cells and the MIM cell keep `parasitics = "c"`, because Magic's resistance extraction can fail
-on cells without MOS, so their wiring has no resistance in these runs.
+on cells without MOS, so their wiring has no resistance in these runs. The MOS cells carry
+more wiring than at commit 10173d4 (cm_pair_n 40.50 fF then), since every spine of a group now
+runs the full height (doc/guide.md §4).
 
 Rz's width: the head is a fixed 345.8 Ω·µm / (weff + 0.156 µm) whatever the length
 (models_resistors.spice), with its own corner (±12.5 %) and mismatch (6.3 %/√w). At 0.35 µm a
@@ -45,15 +50,15 @@ body near the device table's 0.5 µm minimum; at 1.41 µm the head is 221 Ω, 15
 | pair_n_offset: σ(ΔVGS), 30 samples, 10 µA | ≤ 2.35 mV | 1.4233 mV | ss_hot |
 | pair_p_offset: σ(ΔVSG), 30 samples, 10 µA | ≤ 4.15 mV | 2.4035 mV | ss_hot |
 | pairid_n_offset: σ(ΔVGS), 30 samples, 10 µA | ≤ 2.35 mV | 1.4214 mV | ss_hot |
-| pair_n_systematic: ΔVGS without mismatch | ±0.05 mV | −0.00027 mV | ss_hot |
+| pair_n_systematic: ΔVGS without mismatch | ±0.05 mV | −0.00025 mV | ss_hot |
 | pair_p_systematic | ±0.05 mV | −0.00008 mV | ss_hot |
-| pairid_n_systematic | ±0.05 mV | −0.0089 mV | ss_hot |
+| pairid_n_systematic | ±0.05 mV | −0.0090 mV | ss_hot |
 | mos_n_vgs: VGS at 10 µA | 200 to 1350 mV | 704.25 mV | ss_hot |
 | mos_p_vsg: VSG at 10 µA | 200 to 1350 mV | 1144.2 mV | ff_cold |
-| mirror_n_ratio_1 / _2: output against ratio × IREF | ±0.5 % | −0.026 % / 0.011 % | ff_cold |
-| mirror_p_ratio_1 / _2 | ±0.5 % | −0.026 % / −0.036 % | ff_cold |
-| casc_n_match, casc_n_balance: branch 1 against branch 2 | ±0.5 %, ±0.05 % | 0.00003 % | ff_cold |
-| casc_p_match, casc_p_balance | ±0.5 %, ±0.05 % | 0.00002 % | ss_hot |
+| mirror_n_ratio_1 / _2: output against ratio × IREF | ±0.5 % | −0.026 % / 0.013 % | ff_cold |
+| mirror_p_ratio_1 / _2 | ±0.5 % | −0.027 % / −0.035 % | ff_cold |
+| casc_n_match, casc_n_balance: branch 1 against branch 2 | ±0.5 %, ±0.05 % | −0.00001 % | ff_cold |
+| casc_p_match, casc_p_balance | ±0.5 %, ±0.05 % | 0.000005 % | ss_hot |
 | respair_value: R_A (hand 500.8 kΩ tt, 426 low, 569 high) | 405 to 598 kΩ | 568.6 kΩ | ss_hot |
 | rz_value (hand 1468 Ω tt, 1256 low, 1668 high) | 1193 to 1751 Ω | 1700.8 Ω | ss_hot |
 | respair_systematic: (R_A − R_B)/mean | ±0.5 % | 0 % | tt |
@@ -61,6 +66,10 @@ body near the device table's 0.5 µm minimum; at 1.41 µm the head is 221 Ω, 15
 | caparray_c_a / _c_b (hand 430.4 fF tt, 360.4 low, 502.2 high) | 342 to 527 fF | 512.22 / 512.06 fF | ss_hot |
 | caparray_systematic: (C_A − C_B)/mean | ±0.1 % | +0.040 % | ff_cold |
 | caparray_mismatch: σ over 30 samples (kit estimate 0.046 %) | ≤ 0.09 % | 0.057 % | ff_cold |
+| stage_balance: extracted C, OUTP/OUTN and INP/INN, the worse pair | ≤ 2 % | 1.093 % | every corner reads one netlist |
+| stage_branch_match: input pair branches, outputs at 0.9 V | ±0.5 % | −0.00002 % | ff_cold |
+| stage_load_match: current sources, VBP at 0.7 V | ±0.5 % | −0.00002 % | ss_hot |
+| stage_tail: tail current from IBIAS = 10 µA | 18 to 22 µA | 19.43 µA | tt |
 
 ## Cascode branch match
 
@@ -75,11 +84,14 @@ and those end fingers carried 0.4 to 0.6 % more current. The source track's own 
 row was about 0.07 mV. doc/guide.md §5 gives the four layouts that were run to split the two
 effects. The cells are now drawn 2 × 2, each branch on one end of each row, with the source
 strapped at both ends and its pin halfway up the left spine, and read 0.00003 % and 0.00002 %
-in this run. The same rule took cm_mirror_p from 0.114 % to −0.036 % at worst, and the centred
-source pin took cm_mirror_n from 0.153 % to 0.011 %.
+in the run at commit 10173d4 and −0.00001 % and 0.000005 % in this one. The same rule took
+cm_mirror_p from 0.114 % to −0.036 % at worst, and the centred source pin took cm_mirror_n from
+0.153 % to 0.011 % (commit 10173d4). Putting the source track outermost and every spine at full
+height moved cm_mirror_n's second output from 0.011 % to 0.013 % and every other mirror and
+cascode figure by at most 0.002 %.
 
 The interdigitated pair keeps A on both ends of its one row, so its systematic offset
-(−0.0089 mV) is about 30 times the cc2d pair's (−0.00027 mV).
+(−0.0090 mV) is about 35 times the cc2d pair's (−0.00025 mV).
 
 Pelgrom, next to the σ: the pair decks print the kit's vth-only estimate AVT/√(WL) with
 AVT = sw_mm_vth0·√2 (4.7 mV·µm nfet, 8.3 mV·µm pfet, read from the kit's models): 1.175 mV
@@ -102,33 +114,76 @@ stand-in with known capacitors (either one larger, ±0.099 % and ±0.101 %, a mi
 A probe (tests/cases/mim_probe/make_probe.py) showed that signoff's lvs drops MIMs whose plates
 are shorted, on both sides, and tells a swapped top and bottom plate apart (doc/guide.md §9).
 
+## Routed stage
+
+cm_stage is three blocks joined by the router (doc/guide.md §14). The balance bench read its
+extracted netlist as follows.
+
+| pair | C_P fF | C_N fF | (C_P − C_N)/mean |
+|---|---|---|---|
+| OUTP/OUTN | 28.349 | 28.041 | +1.093 % |
+| INP/INN | 15.640 | 15.601 | +0.248 % |
+
+The junctions of OUTP's and OUTN's drains are equal in area and perimeter, and INP and INN
+touch gates only. OUTP and OUTN also carry equal metal, since a KLayout extraction of the GDS
+gives both the same area and perimeter on li1, met1 and met2. Magic still gives OUTP about 2 %
+more on most neighbours. A proximity count of the GDS points at the lowest row of each block,
+where the inner drain track's contact columns end 0.54 µm above the bottom dummy row's met1,
+and in the upper row, where the other device's columns end, no rail metal lies as near. This
+was not traced further.
+
+Two steps brought OUTP/OUTN from 5.49 % to 1.09 % in probe extractions of the stage (not in
+CI). Putting the source track outermost gave 2.62 %, and running every spine the full height
+then gave 1.09 %, since A's and B's spines had differed by 0.8 µm of met1 in each block.
+
+The route_long fault (tests/faults/route_long.patch) sends OUTP's route to the grid's corner
+while OUTN stays the image of the route without it. In the fault run signoff built the patched
+copy, extracted it and read stage_balance at 9.43 %, so the row caught it.
+
+tests/test_balance_hand.py compares INP's extracted capacitance once with a hand figure from
+its drawn area and perimeter on poly over field, li1, met1 and met2 and Magic's own area and
+perimeter capacitance to substrate from the kit's Magic tech file. The hand figure is 6.54 fF.
+Of the 15.64 fF extracted, 5.64 fF goes to the substrate (0.86 of the hand figure, lowered by
+the shielding of other wiring) and 10.0 fF is coupling to INN, tail, OUTN and OUTP, which the
+hand figure leaves out. The test holds the substrate part within 0.6 to 1.2 of the hand figure
+and the whole within 1.6 to 3.5, so a factor of 2 either way fails it.
+
 ## Subcircuit form
 
 Every device is written one line a finger, never with `m`. doc/guide.md §12 gives the reasons
 and the two runs that decided it, the lvs probe of tests/cases/lvs_forms/make_forms.py and
 the mirror's corner run.
 
-## Benchmark (`make bench`, commit 10173d4)
+## Benchmark (`make bench`, commit 4609e3a)
 
 | primitive | units | fingers | time s | Python peak MiB | RSS peak MiB |
 |---|---|---|---|---|---|
-| cc2d pair, units a device | 4 | 40 | 0.016 | 0.1 | 86.7 |
-| | 16 | 108 | 0.033 | 0.3 | 86.8 |
-| | 64 | 340 | 0.090 | 0.8 | 87.9 |
-| | 256 | 1188 | 0.293 | 2.7 | 94.4 |
-| mirror array, units in all | 8 | 36 | 0.016 | 0.1 | 94.4 |
-| | 32 | 120 | 0.038 | 0.3 | 94.4 |
-| | 128 | 352 | 0.170 | 0.9 | 94.4 |
+| cc2d pair, units a device | 4 | 40 | 0.017 | 0.2 | 78.0 |
+| | 16 | 108 | 0.027 | 0.3 | 78.1 |
+| | 64 | 340 | 0.067 | 1.0 | 79.0 |
+| | 256 | 1188 | 0.288 | 3.1 | 85.9 |
+| mirror array, units in all | 8 | 36 | 0.017 | 0.2 | 85.9 |
+| | 32 | 120 | 0.039 | 0.4 | 85.9 |
+| | 128 | 352 | 0.128 | 1.2 | 85.9 |
 
 The budget is 30 s for all sample cells on one core, and the aim for 256 units is 2 s, which
 that run met.
 
+| routing problem | grid | nets | time s | router s | Python peak MiB |
+|---|---|---|---|---|---|
+| cm_stage, drawn, placed, routed and labelled | 55 × 144 | 8, two pairs, four symmetric | 0.150 | 0.097 | 0.7 |
+| synthetic, seed 20240611, on an empty grid | 83 × 41 | 40, 8 pairs, 4 symmetric, 114 pins | 0.053 | | 0.4 |
+
+The router's budget on fdota is 10 s, and both problems took 1 % of it or less. RSS peaked at
+85.8 MiB, klayout's own heap included.
+
 ## Not done here
 
-No layout checker (`cielo-match check`, pending `cielo:checker`) runs on these cells yet; the tests compare the record with
-the GDS's gates and labels, and the passives' records with their GDS's POLYRES and capm shapes.
-Only the twelve sweep cells of signoff/sweep.toml (four of them with tap strips, sweep_b and
-sweep_i to sweep_l) and six MIM arrays go through signoff's drc and lvs in CI. The MIM arrays of 2 units of 2 µm, 6 of 3.5 µm, 10 of 2.005 µm, 8 of 5 µm, 2 of 30 µm and
+No layout checker (`cielo-match check`, pending `cielo:checker`) runs on these cells yet. The
+tests compare the record with the GDS's gates and labels, and the passives' records with their
+GDS's POLYRES and capm shapes. Only the fifteen sweep cells of signoff/sweep.toml (sweep_b and
+sweep_i to sweep_m with tap strips, sweep_n and sweep_o routed stages) and six MIM arrays go
+through signoff's drc and lvs in CI. The MIM arrays of 2 units of 2 µm, 6 of 3.5 µm, 10 of 2.005 µm, 8 of 5 µm, 2 of 30 µm and
 14 of 4 µm a capacitor passed both (tests/test_caparray.py::test_caparray_drc_lvs,
 `signoff run build/mimsweep/mimsweep.toml --only drc,lvs`, signoff 1.6c). The other sweep sizes
 are drawn and compared with their records only.
