@@ -8,10 +8,10 @@ import klayout.db as db
 from . import record as recordmod
 from . import spice
 from .block import Block, Pin
-from .route import (HALF_W, LAYERS, PROBE, Access, Grid, Net, Router, RoutingError, Terminal,
-                    mirror)
+from .route import HALF_W, LAYERS, PROBE, Access, Grid, Net, Router, RoutingError, Terminal
 from .shapes import ROUTE_PITCH, new_canvas
-from .tech import LABELS, LAYERS as KIT_LAYERS
+from .tech import LAYERS as KIT_LAYERS
+from .tech import snap_down
 
 # metal the router keeps clear of
 ROUTED = ("m1", "m2")
@@ -100,24 +100,20 @@ class Assembly:
     # building
 
     def _flatten(self, cv) -> dict[str, db.Region]:
-        """Copy every block's shapes but its labels into the cell; the metal the router
+        """Copy every block's shapes but its labels (texts) into the cell; the metal the router
         avoids."""
-        label_layers = {tuple(v) for v in LABELS.values()}
         metal = {m: db.Region() for m in ROUTED}
         kit = {tuple(v): k for k, v in KIT_LAYERS.items()}
         for inst in self.instances:
             src = inst.block.layout
             for li in src.layer_indexes():
                 info = src.get_info(li)
-                key = (info.layer, info.datatype)
-                if key in label_layers and key not in kit:
-                    continue
                 dst = cv.layout.layer(info.layer, info.datatype)
-                for s in src.cell(inst.block.cell.cell_index()).shapes(li).each(
+                name = kit.get((info.layer, info.datatype))
+                for s in inst.block.cell.shapes(li).each(
                         db.Shapes.SBoxes | db.Shapes.SPolygons | db.Shapes.SPaths):
                     shape = cv.cell.shapes(dst).insert(s)
                     shape.transform(inst.trans)
-                    name = kit.get(key)
                     if name in metal:
                         metal[name].insert(shape.polygon)
         return metal
@@ -140,9 +136,10 @@ class Assembly:
         g = router.grid
         out: dict[str, list[tuple[str, str, list[Access]]]] = {}
         for inst in self.instances:
+            placed = list(zip(inst.pins(), inst.block.pins))
             for port in inst.block.ports:
                 net = inst.nets[port]
-                pins = [p for p, q in zip(inst.pins(), inst.block.pins) if q.net == port]
+                pins = [p for p, q in placed if q.net == port]
                 for p in (p for p in pins if p.kind == "stub"):
                     out.setdefault(net, []).append(
                         (f"{inst.name}.{port}@{p.side}", p.side, [self._stub_access(g, p)]))
@@ -165,29 +162,24 @@ class Assembly:
         if iy is None or p.side not in ("left", "right"):
             raise ValueError(f"pin {p.net} at ({p.box[0] / 1000:g}, {y / 1000:g}) um: a side pin "
                              f"must face left or right on a router row (Assembly.lane_y)")
-        if p.side == "left":
-            ix = (p.box[0] - PROBE - 1 - g.axis_x) // g.pitch
-            box = (g.x(ix), y - HALF_W, p.box[0], y + HALF_W)
-        else:
-            ix = -(-(p.box[2] + PROBE + 1 - g.axis_x) // g.pitch)
-            box = (p.box[2], y - HALF_W, g.x(ix), y + HALF_W)
+        ix = _beyond(g, p.box, p.side)
+        x_end = p.box[0] if p.side == "left" else p.box[2]
+        box = (min(g.x(ix), x_end), y - HALF_W, max(g.x(ix), x_end), y + HALF_W)
         return Access((1, ix, iy), (("m2", box),))
 
     def _ring_accesses(self, router: Router, p: Pin, side: str) -> list[Access]:
         """Nodes just beyond one side of a ring, each with its met1 stub onto the ring."""
         g = router.grid
         x1, y1, x2, y2 = p.box
+        ix = _beyond(g, p.box, side)
+        # stub from the node half a wire into the ring's met1
+        x_in = x1 + HALF_W if side == "left" else x2 - HALF_W
         out = []
         for iy in range(g.rows):
             y = g.y(iy)
             if not (y1 + HALF_W <= y <= y2 - HALF_W):
                 continue
-            if side == "left":
-                ix = (x1 - PROBE - 1 - g.axis_x) // g.pitch
-                box = (g.x(ix), y - HALF_W, x1 + HALF_W, y + HALF_W)
-            else:
-                ix = -(-(x2 + PROBE + 1 - g.axis_x) // g.pitch)
-                box = (x2 - HALF_W, y - HALF_W, g.x(ix), y + HALF_W)
+            box = (min(g.x(ix), x_in), y - HALF_W, max(g.x(ix), x_in), y + HALF_W)
             node = (0, ix, iy)
             if router.free(node, p.net):
                 out.append(Access(node, (("m1", box),)))
@@ -242,11 +234,13 @@ class Assembly:
                                                    g.x(ix) + HALF_W, g.y(iy) + HALF_W), ep.side,
                             "stub"))
         for net, inst_name in self.ring_pins:
-            inst = next(i for i in self.instances if i.name == inst_name)
-            ring = next(p for p in inst.pins() if p.kind == "ring" and p.net == net)
-            x1, y1, _x2, y2 = ring.box
-            cv.label("m1", net, x1 + HALF_W, (y1 + y2) // 2 // 5 * 5)
-            pins.append(ring)
+            rings = [p for i in self.instances if i.name == inst_name for p in i.pins()
+                     if p.kind == "ring" and p.net == net]
+            if not rings:
+                raise ValueError(f"ring pin {net}: no instance {inst_name} with a ring on {net}")
+            x1, y1, _x2, y2 = rings[0].box
+            cv.label("m1", net, x1 + HALF_W, snap_down((y1 + y2) // 2))
+            pins.append(rings[0])
         inner = []
         for r in done:
             if r.net not in self.ports and r.paths:
@@ -342,6 +336,13 @@ class Assembly:
                     nodes.append(inst.nets[n])
                 lines.append(" ".join([f"X{inst.name}_{t[0][1:]}"] + nodes + t[k:]))
         return spice.subckt(self.name, list(self.ports), lines, self.about)
+
+
+def _beyond(g: Grid, box: tuple[int, int, int, int], side: str) -> int:
+    """The first column whose node keeps a via landing clear of the box's left or right edge."""
+    if side == "left":
+        return (box[0] - PROBE - 1 - g.axis_x) // g.pitch
+    return -(-(box[2] + PROBE + 1 - g.axis_x) // g.pitch)
 
 
 def _bbox(block: Block) -> tuple[int, int, int, int]:

@@ -254,6 +254,11 @@ class Router:
         self._commit(route)
         return route
 
+    def _image(self, a: Access) -> Access:
+        """An access's mirror image, its node and its stub."""
+        return Access(mirror(a.node),
+                      tuple((lay, _mirror_box(b, self.grid.axis_x)) for lay, b in a.stub))
+
     def _mirrored(self, what: str, route_half, image_net: str) -> tuple[Route, Route]:
         """Route a half, check its image, block the colliding cells and try again."""
         extra: set[Node] = set()
@@ -267,11 +272,8 @@ class Router:
                 raise RoutingError(f"{what}: no mirror-image route, the cells blocked for the "
                                    f"image cut the half off, last blocked cell "
                                    f"{self.grid.where(last)}") from e
-            image = Route(image_net,
-                          [[mirror(n) for n in p] for p in half.paths],
-                          [Access(mirror(a.node), tuple((lay, _mirror_box(b, self.grid.axis_x))
-                                                        for lay, b in a.stub))
-                           for a in half.used])
+            image = Route(image_net, [[mirror(n) for n in p] for p in half.paths],
+                          [self._image(a) for a in half.used])
             bad = sorted({n for p in image.paths for n in p if n[1] != 0
                           and not self.free(n, image_net)})
             if not bad:
@@ -289,10 +291,8 @@ class Router:
             raise RoutingError(f"{what}: every pin of {p.name} must lie on one side of the axis")
         side = sides.pop()
         # N's pins and their stubs, the images of P's
-        ax = self.grid.axis_x
-        want = sorted((mirror(a.node), tuple((lay, _mirror_box(b, ax)) for lay, b in a.stub))
-                      for t in p.terminals for a in t.accesses)
-        have = sorted((a.node, a.stub) for t in n.terminals for a in t.accesses)
+        want = _keys(self._image(a) for t in p.terminals for a in t.accesses)
+        have = _keys(a for t in n.terminals for a in t.accesses)
         if want != have:
             raise RoutingError(f"{what}: {n.name}'s pins are not the mirror images of "
                                f"{p.name}'s about the axis")
@@ -323,10 +323,8 @@ class Router:
         right = [t for t in net.terminals if all(a.node[1] > 0 for a in t.accesses)]
         if len(left) + len(right) != len(net.terminals):
             raise RoutingError(f"net {net.name}: a pin spans the axis")
-        ax = self.grid.axis_x
-        want = sorted((mirror(a.node), tuple((lay, _mirror_box(b, ax)) for lay, b in a.stub))
-                      for t in left for a in t.accesses if a.node[1] < 0)
-        have = sorted((a.node, a.stub) for t in right for a in t.accesses)
+        want = _keys(self._image(a) for t in left for a in t.accesses if a.node[1] < 0)
+        have = _keys(a for t in right for a in t.accesses)
         if want != have:
             raise RoutingError(f"net {net.name}: the pins right of the axis are not the mirror "
                                f"images of those left of it")
@@ -367,6 +365,11 @@ class Router:
         layers = sorted({s[0] for s in segments} | {lay for a in route.used for lay, _ in a.stub})
         return {"net": route.net, "layers": layers, "length_um": length / 1000,
                 "vias": len(vias), "segments": segments}
+
+
+def _keys(accesses) -> list:
+    """Accesses as sorted (node, stub) pairs, to compare two sets."""
+    return sorted((a.node, a.stub) for a in accesses)
 
 
 def _mirror_box(box: tuple[int, int, int, int], axis_x: int) -> tuple[int, int, int, int]:
