@@ -258,8 +258,10 @@ class Assembly:
         for inst in self.instances:
             rec = inst.block.record
 
+            t_um = inst.trans.to_dtype(0.001)
+
             def pt(x_um, y_um):
-                p = inst.trans.to_dtype(0.001) * db.DPoint(x_um, y_um)
+                p = t_um * db.DPoint(x_um, y_um)
                 return round(p.x, 4), round(p.y, 4)
 
             def box(b):

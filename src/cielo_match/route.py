@@ -121,18 +121,18 @@ class Router:
         self.owner: dict[Node, str] = {}
         self.blocked: set[Node] = set()
         self.routes: dict[str, Route] = {}
+        # a probe a node, kept apart since neighbours overlap and would merge
+        probes = db.Region()
+        probes.merged_semantics = False
+        for iy in range(grid.rows):
+            for ix in range(-grid.half_cols, grid.half_cols + 1):
+                x, y = grid.x(ix), grid.y(iy)
+                probes.insert(db.Box(x - PROBE, y - PROBE, x + PROBE, y + PROBE))
         # nodes too near drawn metal, layer by layer
         for lay, name in enumerate(LAYERS):
             region = metal.get(name)
             if region is None or region.is_empty():
                 continue
-            # Keep the probes apart, since neighbours overlap and would merge.
-            probes = db.Region()
-            probes.merged_semantics = False
-            for iy in range(grid.rows):
-                for ix in range(-grid.half_cols, grid.half_cols + 1):
-                    x, y = grid.x(ix), grid.y(iy)
-                    probes.insert(db.Box(x - PROBE, y - PROBE, x + PROBE, y + PROBE))
             hit = probes.interacting(region)
             for poly in hit.each():
                 c = poly.bbox().center()

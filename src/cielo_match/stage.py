@@ -10,15 +10,15 @@ PORTS = ["INP", "INN", "OUTP", "OUTN", "VBP", "IBIAS", "VDD", "VSS"]
 BLOCK_GAP = 3000
 
 
+def _ring(block: Block) -> tuple[int, int, int, int]:
+    """The block's ring, its outer edge in nm."""
+    return next(p.box for p in block.pins if p.kind == "ring")
+
+
 def _centre_x(block: Block) -> int:
     """x that puts the block's ring centre on x = 0."""
-    x1, _y1, x2, _y2 = (round(v * 1000) for v in block.record["groups"][0]["ring"]["box_um"])
+    x1, _y1, x2, _y2 = _ring(block)
     return -((x1 + x2) // 2)
-
-
-def _ring_y(block: Block) -> tuple[int, int]:
-    _x1, y1, _x2, y2 = (round(v * 1000) for v in block.record["groups"][0]["ring"]["box_um"])
-    return y1, y2
 
 
 def Stage(name: str = "cm_stage", w_um: float = 2.0, l_um: float = 1.0, units: int = 4) -> Block:
@@ -55,7 +55,7 @@ def Stage(name: str = "cm_stage", w_um: float = 2.0, l_um: float = 1.0, units: i
                             "VSS": "VSS"}),
             ("load", load, {"DA": "OUTN", "DB": "OUTP", "GA": "VBP", "GB": "VBP",
                             "VDD": "VDD"})):
-        ry1, ry2 = _ring_y(blk)
+        _x1, ry1, _x2, ry2 = _ring(blk)
         yb = asm.lane_y(blk, y - ry1)
         placed[inst] = asm.place(inst, blk, _centre_x(blk), yb, nets)
         y = yb + ry2 + BLOCK_GAP
