@@ -8,13 +8,14 @@ CELLS   := build/cells
 SIGNOFF ?= signoff
 
 # sample cells of signoff/primitives.toml: name, primitive and sizes
-SAMPLES := cm_pair_n cm_pair_p cm_mos_n cm_mos_p cm_pairid_n cm_mirror_n cm_mirror_p \
+SAMPLES := cm_pair_n cm_pair_p cm_mos_n cm_mos_p cm_pairid_n cm_pairaabb_n cm_mirror_n cm_mirror_p \
            cm_casc_n cm_casc_p cm_respair cm_rz cm_caparray cm_stage
 cm_pair_n_ARGS   := pair --device nfet_01v8 --w-um 2 --l-um 1 --units 4
 cm_pair_p_ARGS   := pair --device pfet_01v8 --w-um 2 --l-um 1 --units 4
 cm_mos_n_ARGS    := mos --device nfet_01v8 --w-um 2 --l-um 0.5 --units 1
 cm_mos_p_ARGS    := mos --device pfet_01v8 --w-um 2 --l-um 0.5 --units 1
 cm_pairid_n_ARGS := pair --style interdigitated --device nfet_01v8 --w-um 2 --l-um 1 --units 4
+cm_pairaabb_n_ARGS := pair --style aabb --device nfet_01v8 --w-um 2 --l-um 1 --units 4
 cm_mirror_n_ARGS := mirror --ratios 1,2,4 --device nfet_01v8 --w-um 2 --l-um 1
 cm_mirror_p_ARGS := mirror --ratios 1,1,3 --device pfet_01v8 --w-um 2 --l-um 1
 cm_casc_n_ARGS   := cascode --branches 1,1 --mirror-device nfet_01v8 --mirror-w-um 2 \
@@ -29,8 +30,11 @@ cm_caparray_ARGS := caparray --units 8 --side-um 5
 # routed differential stage: nfet pair, pfet current sources, tail mirror 1:2, all 2 x 1 um
 cm_stage_ARGS    := stage --w-um 2 --l-um 1 --units 4
 
-.PHONY: all cells test pytest signoff pending bench digest clean
-all: cells
+# the AABB reference pair, drawn without a common centroid, must fail the centroid check alone
+REFERENCE := cm_pairaabb_n
+
+.PHONY: all cells check test pytest signoff pending bench digest clean
+all: cells check
 
 .venv/stamp: pyproject.toml
 	python3 -m venv .venv
@@ -44,6 +48,15 @@ cells: $(if $(filter .venv/bin/python,$(PY)),.venv/stamp)
 	@echo "== sample cells into $(CELLS) =="
 	@mkdir -p $(CELLS)
 	@$(foreach c,$(SAMPLES),$(PY) -m cielo_match.cli gds $($(c)_ARGS) --name $(c) --out $(CELLS) || exit 1;)
+
+check: cells
+	@echo "== layout checker on every sample cell =="
+	@fail=0; for c in $(filter-out $(REFERENCE),$(SAMPLES)); do \
+	  $(PY) -m cielo_match.check.layout $(CELLS)/$$c.gds || fail=1; \
+	done; \
+	$(PY) -m cielo_match.check.layout $(CELLS)/$(REFERENCE).gds --expect-fail centroid \
+	  || fail=1; \
+	exit $$fail
 
 pytest: cells
 	@echo "== pytest =="
@@ -59,11 +72,12 @@ pending:
 	@echo "== signoff/pending: unmet figures and unbuilt parts =="
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"
 
-test: pytest signoff pending
+test: pytest check signoff pending
 
 bench: cells
 	$(PY) benchmarks/draw.py
 	$(PY) benchmarks/route.py
+	$(PY) benchmarks/check.py
 
 # rewrite the geometry digest after a meant layout change
 digest: $(if $(filter .venv/bin/python,$(PY)),.venv/stamp)

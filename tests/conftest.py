@@ -336,3 +336,13 @@ def cli_module_refuses(argv: list[str], out: Path) -> str:
     assert "error" in p.stderr
     assert not out.exists() or not any(out.iterdir())
     return p.stderr
+
+
+# ---- layout checker ----
+def check_layout(paths: dict) -> None:
+    """The layout checker passes every check that applies to the drawn cell."""
+    from cielo_match.check.layout import check
+    lines = check(paths["gds"], paths["record"])
+    failed = [str(ln) for ln in lines if ln.applies and not ln.ok]
+    print(f"layout check: {Path(paths['gds']).stem}, {len(lines)} lines, {len(failed)} failed")
+    assert not failed, "\n".join(failed)

@@ -6,7 +6,8 @@ import pytest
 from cielo_match.primitives import CascodeStack, DiffPair, MirrorArray, Unit
 from cielo_match.spice import read_subckt_ports
 
-from conftest import (check_current_dirs, check_dummies, check_dummy_rows_centred, check_lvt_marker,
+from conftest import (check_current_dirs, check_dummies, check_dummy_rows_centred, check_layout,
+                      check_lvt_marker,
                       check_record_vs_gds, check_same_centroid, check_segment_dummies,
                       check_subckt_form, draw, gds_aspect, gds_centroids, gds_gates, gds_labels,
                       gds_out_of_tap_reach, gds_region)
@@ -110,6 +111,7 @@ def _check(blk, tmp_path, sets, units, request, known_miss=None):
     assert gds_aspect(paths["gds"]) <= 4, f"{blk.name}: aspect {gds_aspect(paths['gds']):.2f}"
     assert gds_out_of_tap_reach(paths["gds"]).is_empty(), f"{blk.name}: diffusion out of tap reach"
     check_current_dirs(rec)
+    check_layout(paths)
     ports = read_subckt_ports(paths["spice"].read_text(), blk.name)
     assert set(ports) == gds_labels(paths["gds"]) and ports == rec["ports"]
     check_subckt_form(rec, paths["spice"].read_text(), blk.name)

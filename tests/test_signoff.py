@@ -9,7 +9,7 @@ import pytest
 from cielo_match.primitives import CascodeStack, DiffPair, MirrorArray, Mos, Unit
 from cielo_match.stage import Stage
 
-from conftest import ROOT
+from conftest import ROOT, check_layout
 
 # sweep_a to sweep_c as the first PAIRS of tests/test_sweep.py
 # sweep_d to sweep_f as the first MIRRORS, CASCODES and PAIRS of tests/test_group_sweep.py
@@ -49,8 +49,9 @@ def test_sweep_drc_lvs():
     assert exe, "signoff is not on PATH (the project's sign-off tool; see README)"
     out = ROOT / "build" / "sweep"
     for name, build in CELLS.items():
-        build(name).write(out)
+        paths = build(name).write(out)
         print(f"signoff: {name} drawn into {out.relative_to(ROOT)}")
+        check_layout(paths)
     print(f"signoff: signoff run signoff/sweep.toml --only drc,lvs, {len(CELLS)} cells")
     p = subprocess.run([exe, "run", "signoff/sweep.toml", "--only", "drc,lvs"], cwd=ROOT,
                        capture_output=True, text=True, timeout=600)

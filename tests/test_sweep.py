@@ -7,6 +7,7 @@ from cielo_match.primitives import DiffPair, Mos
 from cielo_match.spice import read_subckt_ports
 
 from conftest import (check_centroid, check_current_dirs, check_dummies, check_dummy_rows_centred,
+                      check_layout,
                       check_record_vs_gds, draw, gds_aspect, gds_gates, gds_labels,
                       gds_out_of_tap_reach)
 
@@ -67,6 +68,7 @@ def _check(blk, tmp_path, units, pair):
     print(f"sweep: {blk.name} drawn, {len(rec['fingers'])} fingers")
     check_record_vs_gds(rec, gds_gates(paths["gds"]))
     check_current_dirs(rec)
+    check_layout(paths)
     check_dummies(rec, dummy_rows=pair)
     check_dummy_rows_centred(rec)
     assert gds_aspect(paths["gds"]) <= 4, f"{blk.name}: aspect {gds_aspect(paths['gds']):.2f}"

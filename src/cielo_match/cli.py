@@ -15,6 +15,9 @@ def _parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="cielo-match",
                                 description="Draw matched SKY130 structures with klayout.db.")
     sub = p.add_subparsers(dest="cmd", required=True)
+    # check is parsed by the checker itself
+    sub.add_parser("check", help="check the matched groups of a GDS against its record",
+                   add_help=False)
     g = sub.add_parser("gds", help="draw a primitive: GDS, placement record and subcircuit")
     gs = g.add_subparsers(dest="prim", required=True)
     # pair and mos
@@ -26,7 +29,7 @@ def _parser() -> argparse.ArgumentParser:
         q.add_argument("--units", type=int, required=True,
                        help="units per device; a unit is two fingers")
         if name == "pair":
-            q.add_argument("--style", default="cc2d")
+            q.add_argument("--style", default="cc2d", help="cc2d, interdigitated or aabb")
         q.add_argument("--name", default=None, help="cell name (default: from the sizes)")
         q.add_argument("--out", required=True, help="output folder")
     # mirror
@@ -83,6 +86,10 @@ def _ints(param: str, text: str) -> list[int]:
 
 
 def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["check"]:
+        from .check.layout import main as check_main
+        return check_main(argv[1:])
     args = _parser().parse_args(argv)
     # draw, every size checked first
     try:

@@ -65,7 +65,7 @@ def base_net(node: str) -> str:
     return head if sep and head else node
 
 
-def _cards(text: str, source: str) -> list[tuple[int, str]]:
+def spice_cards(text: str, source: str) -> list[tuple[int, str]]:
     """Logical lines with their first line number, continuations joined, comments dropped."""
     cards: list[tuple[int, str]] = []
     for n, raw in enumerate(text.splitlines(), 1):
@@ -83,7 +83,7 @@ def _cards(text: str, source: str) -> list[tuple[int, str]]:
     return cards
 
 
-def _circuit(cards: list[tuple[int, str]], source: str, cell: str | None) -> list[tuple[int, str]]:
+def circuit_cards(cards: list[tuple[int, str]], source: str, cell: str | None) -> list[tuple[int, str]]:
     """The cards of .subckt cell, or of the whole file where it holds one circuit."""
     heads = [(n, line.split()) for n, line in cards if line.split()[0].lower() == ".subckt"]
     names = [w[1] for _n, w in heads if len(w) > 1]
@@ -112,7 +112,7 @@ def _circuit(cards: list[tuple[int, str]], source: str, cell: str | None) -> lis
 def read_netlist(text: str, source: str = "netlist", cell: str | None = None) -> Netlist:
     """Capacitors, devices with junction parameters and nodes of a SPICE netlist."""
     nl = Netlist()
-    for n, line in _circuit(_cards(text, source), source, cell):
+    for n, line in circuit_cards(spice_cards(text, source), source, cell):
         words = line.split()
         key = words[0].lower()
         where = f"{source}:{n}"

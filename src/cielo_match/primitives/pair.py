@@ -7,7 +7,7 @@ from ..block import Block
 from . import params
 from .group import Dev, RowSpec, build_group, fewest_rows, size_estimate
 
-STYLES = ("cc2d", "interdigitated")
+STYLES = ("cc2d", "interdigitated", "aabb")
 # tracks below a row (S, DA, DB) and above it (GA, GB, rail)
 PAIR_TRACKS = (3, 3)
 # widest interdigitated group before it takes another row
@@ -55,6 +55,19 @@ def cc2d_rows(units: int, w: int = 2000, l: int = 1000) -> list[list[str | None]
     return rows
 
 
+def aabb_rows(units: int, w: int = 2000, l: int = 1000) -> list[list[str | None]]:
+    """The rows of cc2d_rows with A's units on the left half of each row and B's on the right.
+
+    The reference pair of the gradient bench, whose centroids stand half a row apart.
+    """
+    rows = []
+    for row in cc2d_rows(units, w, l):
+        n = sum(u is not None for u in row)
+        side = next(i for i, u in enumerate(row) if u is not None)
+        rows.append(row[:side] + ["A"] * (n // 2) + ["B"] * (n // 2) + row[side + n:])
+    return rows
+
+
 def interdigitated_rows(units: int, w: int = 2000, l: int = 1000) -> list[list[str | None]]:
     """The fewest rows ABAB...BABA within ID_MAX_ASPECT, each reading the same from both ends.
 
@@ -94,7 +107,8 @@ def DiffPair(device: str = "nfet_01v8", w_um: float = 2.0, l_um: float = 1.0, un
     source = body if tie_source else "S"
     devs = [Dev("A", "DA", "GA", source), Dev("B", "DB", "GB", source)]
     ports = ["DA", "DB", "GA", "GB"] + ([] if tie_source else ["S"]) + [body]
-    patterns = cc2d_rows(units, w, l) if style == "cc2d" else interdigitated_rows(units, w, l)
+    rows_of = {"cc2d": cc2d_rows, "interdigitated": interdigitated_rows, "aabb": aabb_rows}
+    patterns = rows_of[style](units, w, l)
     rows = [RowSpec(kind, w, l, (tuple(p),)) for p in patterns]
     # group, S spines both sides and its pin on the axis, A's nets left and B's right
     sides = {"DA": "left", "GA": "left", "DB": "right", "GB": "right"}

@@ -1,0 +1,725 @@
+"""Layout checker of matched groups."""
+from __future__ import annotations
+
+import argparse
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from ..record import RecordError
+from ..record import read as read_record
+from ..tech import GRID, LABELS, LAYERS
+
+# The checker reads all geometry from the GDS. The placement record only names the groups, their
+# devices with their nets, the ports and the labelled inner nets, and says where each finger
+# should be. A finger belongs to a device when its poly and the diffusion on both sides carry
+# that device's gate, drain and source labels.
+
+# one grid step, the centroid tolerance and the largest finger displacement
+TOL_NM = GRID
+# conductors joined by a cut: (lower, cut, upper)
+STACK = (("sd", "licon", "li"), ("gpoly", "licon", "li"), ("tap", "licon", "li"),
+         ("li", "mcon", "m1"), ("m1", "via", "m2"), ("m2", "via2", "m3"),
+         ("m3", "via3_m3", "m4"), ("capm", "via3_capm", "m4"))
+MOS_KINDS = ("diffpair", "mirror", "cascode", "mos")
+# bucket size for finding a gate's diffusion strip, nm
+BUCKET = 20000
+
+
+class CheckError(ValueError):
+    """A GDS or record the checker cannot judge."""
+
+
+@dataclass
+class Gate:
+    """One MOS finger: poly over diffusion."""
+    x: int
+    y: int
+    box: db.Box
+    w: int
+    l: int
+    direction: str
+    device_type: str
+    gate: str
+    low: str
+    high: str
+    strip: int
+
+
+@dataclass
+class Unit:
+    """One resistor segment or MIM unit, with the nets of its two ends or plates."""
+    x: int
+    y: int
+    box: db.Box
+    kind: str
+    ends: tuple[str, str]
+    vertical: bool
+
+
+@dataclass
+class View:
+    """What the checker extracts from one GDS."""
+    path: str
+    cell: str
+    gates: list[Gate] = field(default_factory=list)
+    segments: list[Unit] = field(default_factory=list)
+    mims: list[Unit] = field(default_factory=list)
+    taps: list[db.Polygon] = field(default_factory=list)
+    tap_nets: list[str] = field(default_factory=list)
+    labels: dict[str, list[tuple[str, int, int]]] = field(default_factory=dict)
+    strips: list[db.Box] = field(default_factory=list)
+
+
+def _net_name(net) -> str:
+    """A net's label, or its extracted id where it has none."""
+    if net is None:
+        return ""
+    return net.expanded_name()
+
+
+def _inside_point(poly: db.Polygon) -> db.Point:
+    """A point inside a polygon, the centre of its first trapezoid."""
+    traps = db.Region(poly).decompose_trapezoids_to_region()
+    for t in traps.each():
+        return t.bbox().center()
+    return poly.bbox().center()
+
+
+def read_gds(path: str | Path) -> View:
+    """Gates, resistor segments, MIM units, taps and labels of a GDS, nets traced on them."""
+    p = Path(path)
+    if not p.is_file():
+        raise CheckError(f"{p}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(p))
+    except RuntimeError as e:
+        raise CheckError(f"{p}: cannot read as GDS ({str(e).splitlines()[0]})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CheckError(f"{p}: expected one top cell, found {len(tops)}")
+    top = tops[0]
+    top.flatten(-1, True)
+    view = View(str(p), top.name)
+    # layers into the extractor
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def polygons(name: str) -> db.Region:
+        index = layout.find_layer(*LAYERS[name])
+        return l2n.make_polygon_layer(layout.layer(*LAYERS[name]) if index is None else index,
+                                      name)
+
+    def texts(name: str) -> db.Region:
+        index = layout.find_layer(*LABELS[name])
+        return l2n.make_text_layer(layout.layer(*LABELS[name]) if index is None else index,
+                                   name + "_label")
+
+    lay = {n: polygons(n) for n in ("diff", "tap", "poly", "poly_rs", "licon", "li", "mcon",
+                                    "m1", "via", "m2", "via2", "m3", "via3", "m4", "capm",
+                                    "nsdm", "psdm", "lvtn", "nwell")}
+    # derived conductors
+    lay["sd"] = lay["diff"] - lay["poly"]
+    lay["gpoly"] = lay["poly"] - lay["poly_rs"]
+    lay["via3_capm"] = lay["via3"] & lay["capm"]
+    lay["via3_m3"] = lay["via3"] - lay["capm"]
+    for n in ("sd", "gpoly", "via3_capm", "via3_m3"):
+        l2n.register(lay[n], n)
+    for lower, cut, upper in STACK:
+        for n in (lower, cut, upper):
+            l2n.connect(lay[n])
+        l2n.connect(lay[lower], lay[cut])
+        l2n.connect(lay[cut], lay[upper])
+    for n in LABELS:
+        l2n.connect(lay[n], texts(n))
+    l2n.extract_netlist()
+
+    def net_at(layer: str, x: int, y: int) -> str:
+        return _net_name(l2n.probe_net(lay[layer], db.Point(x, y)))
+
+    # labels
+    for n, ld in LABELS.items():
+        index = layout.find_layer(*ld)
+        if index is None:
+            continue
+        for s in top.shapes(index).each():
+            if s.is_text():
+                t = s.text
+                view.labels.setdefault(t.string, []).append((n, t.x, t.y))
+    # diffusion strips, found through a coarse bucket grid
+    strips = list(lay["diff"].merged().each())
+    view.strips = [s.bbox() for s in strips]
+    bucket: dict[tuple[int, int], list[int]] = {}
+    for i, b in enumerate(view.strips):
+        for bx in range(b.left // BUCKET, b.right // BUCKET + 1):
+            for by in range(b.bottom // BUCKET, b.top // BUCKET + 1):
+                bucket.setdefault((bx, by), []).append(i)
+
+    def strip_of(c: db.Point) -> int:
+        for i in bucket.get((c.x // BUCKET, c.y // BUCKET), []):
+            if view.strips[i].contains(c) and strips[i].inside(c):
+                return i
+        return -1
+
+    # gates, their device type from the implants over them
+    gate_region = (lay["gpoly"] & lay["diff"]).merged()
+    typed = {}
+    for dtype, region in (("nfet_01v8", lay["nsdm"]), ("pfet_01v8", lay["psdm"])):
+        for g in gate_region.interacting(region).each():
+            typed[g.bbox().center().to_s()] = dtype
+    for g in gate_region.interacting(lay["lvtn"]).each():
+        key = g.bbox().center().to_s()
+        if key in typed:
+            typed[key] += "_lvt"
+
+    def has_sd(x: int, y: int) -> bool:
+        return l2n.probe_net(lay["sd"], db.Point(x, y)) is not None
+
+    for g in gate_region.each():
+        b = g.bbox()
+        c = b.center()
+        # diffusion on both sides tells the gate's direction
+        side = {"left": has_sd(b.left - 2, c.y), "right": has_sd(b.right + 2, c.y),
+                "bottom": has_sd(c.x, b.bottom - 2), "top": has_sd(c.x, b.top + 2)}
+        if side["left"] and side["right"] and not (side["top"] or side["bottom"]):
+            direction, w, l = "vertical", b.height(), b.width()
+            low, high = net_at("sd", b.left - 2, c.y), net_at("sd", b.right + 2, c.y)
+        elif side["top"] and side["bottom"] and not (side["left"] or side["right"]):
+            direction, w, l = "horizontal", b.width(), b.height()
+            low, high = net_at("sd", c.x, b.bottom - 2), net_at("sd", c.x, b.top + 2)
+        else:
+            direction, w, l, low, high = "unclear", b.height(), b.width(), "", ""
+        if not g.is_box():
+            direction = "unclear"
+        view.gates.append(Gate(c.x, c.y, b, w, l, direction, typed.get(c.to_s(), "unknown"),
+                               net_at("gpoly", c.x, c.y), low, high, strip_of(c)))
+    # resistor bodies, each end's head net
+    for r in (lay["poly"] & lay["poly_rs"]).merged().each():
+        b = r.bbox()
+        c = b.center()
+        vertical = b.height() >= b.width()
+        if vertical:
+            ends = (net_at("gpoly", c.x, b.bottom - 2), net_at("gpoly", c.x, b.top + 2))
+        else:
+            ends = (net_at("gpoly", b.left - 2, c.y), net_at("gpoly", b.right + 2, c.y))
+        view.segments.append(Unit(c.x, c.y, b, "res_high_po", ends, vertical))
+    # MIM units, top plate and bottom plate nets
+    for m in lay["capm"].merged().each():
+        b = m.bbox()
+        c = b.center()
+        view.mims.append(Unit(c.x, c.y, b, "cap_mim_m3_1",
+                              (net_at("capm", c.x, c.y), net_at("m3", c.x, c.y)), True))
+    # taps and their nets
+    for t in lay["tap"].merged().each():
+        view.taps.append(t)
+        pt = _inside_point(t)
+        view.tap_nets.append(net_at("tap", pt.x, pt.y))
+    return view
+
+
+# ---- devices of a group ----
+
+def _mos_device(g: Gate, devices: dict) -> str | None:
+    """The record device whose gate, drain and source nets the finger carries."""
+    for name, nets in devices.items():
+        if g.gate == nets["gate"] and {g.low, g.high} == {nets["drain"], nets["source"]}:
+            return name
+    return None
+
+
+def group_fingers(view: View, group: dict) -> dict[str, list[Gate]]:
+    """Each device's fingers, found in the GDS by their nets; dummies left out."""
+    out: dict[str, list[Gate]] = {d: [] for d in group["devices"]}
+    for g in view.gates:
+        d = _mos_device(g, group["devices"])
+        if d is not None:
+            out[d].append(g)
+    return out
+
+
+def _chains(view: View) -> dict[str, int]:
+    """Head nets joined through resistor bodies into series chains, each chain's id by net."""
+    parent: dict[str, str] = {}
+
+    def root(n: str) -> str:
+        parent.setdefault(n, n)
+        while parent[n] != n:
+            parent[n] = parent[parent[n]]
+            n = parent[n]
+        return n
+
+    for s in view.segments:
+        a, b = (root(e) for e in s.ends)
+        if a != b:
+            parent[a] = b
+    roots = sorted({root(n) for n in list(parent)})
+    return {n: roots.index(root(n)) for n in parent}
+
+
+def group_units(view: View, group: dict) -> tuple[dict[str, list[Unit]], list[Unit]]:
+    """Each device's resistor segments or MIM units found by their nets, and the dummies."""
+    rail = group["ring"]["net"]
+    devices = group["devices"]
+    out: dict[str, list[Unit]] = {d: [] for d in devices}
+    dummies: list[Unit] = []
+    if group["kind"] == "resistor":
+        chain = _chains(view)
+        owner = {}
+        for d, nets in devices.items():
+            for k in ("r0", "r1"):
+                if nets[k] in chain:
+                    owner[chain[nets[k]]] = d
+        for s in view.segments:
+            if s.ends[0] == s.ends[1] == rail:
+                dummies.append(s)
+            elif chain.get(s.ends[0]) in owner:
+                out[owner[chain[s.ends[0]]]].append(s)
+    else:
+        for u in view.mims:
+            if u.ends[0] == u.ends[1] == rail:
+                dummies.append(u)
+                continue
+            for d, nets in devices.items():
+                if u.ends == (nets["top"], nets["bottom"]):
+                    out[d].append(u)
+    return out, dummies
+
+
+# ---- checks ----
+
+@dataclass
+class Line:
+    """One printed verdict."""
+    group: str
+    check: str
+    ok: bool
+    text: str
+    # a verdict that does not apply prints n/a and fails nothing
+    applies: bool = True
+
+    def __str__(self) -> str:
+        verdict = ("PASS" if self.ok else "FAIL") if self.applies else "n/a"
+        return " ".join(w for w in (self.group, self.check, verdict, self.text) if w)
+
+
+def _centroid(items) -> tuple[float, float]:
+    """W*L weighted mean centre of gates, or area weighted of units."""
+    wsum = xs = ys = 0.0
+    for it in items:
+        wt = float(it.w * it.l) if isinstance(it, Gate) else float(it.box.area())
+        wsum += wt
+        xs += wt * it.x
+        ys += wt * it.y
+    return xs / wsum, ys / wsum
+
+
+def _matched_sets(group: dict) -> list[list[str]]:
+    """Devices whose centroids must coincide, the reference first."""
+    names = list(group["devices"])
+    if group["kind"] == "cascode":
+        classes: dict[str, list[str]] = {}
+        for d in names:
+            classes.setdefault(group["devices"][d]["gate"], []).append(d)
+        return [c for c in classes.values() if len(c) > 1]
+    return [names] if len(names) > 1 else []
+
+
+def check_centroid(name: str, group: dict, members: dict) -> Line:
+    """Every device of a matched set against its reference, within one grid step."""
+    sets = _matched_sets(group)
+    if not sets:
+        return Line(name, "centroid", True, "one device, not a matched group", applies=False)
+    worst = (-1.0, "", 0.0, 0.0)
+    for s in sets:
+        ref = _centroid(members[s[0]])
+        for d in s[1:]:
+            c = _centroid(members[d])
+            dx, dy = c[0] - ref[0], c[1] - ref[1]
+            off = max(abs(dx), abs(dy))
+            if off > worst[0]:
+                worst = (off, f"{d} against {s[0]}", dx, dy)
+    off, which, dx, dy = worst
+    return Line(name, "centroid", off <= TOL_NM + 1e-6,
+                f"{which} dx {dx:.1f} nm dy {dy:.1f} nm (limit {TOL_NM} nm)")
+
+
+def _rows(items, key) -> list[list]:
+    """Items grouped by the y of key, bottom up."""
+    rows: dict[int, list] = {}
+    for it in items:
+        rows.setdefault(key(it), []).append(it)
+    return [sorted(rows[y], key=lambda it: it.x) for y in sorted(rows)]
+
+
+def _dummy_row(row, active_x: tuple[float, float], is_dummy, side: str) -> str | None:
+    """Why a row fails as the dummy row on one side, or None."""
+    if row is None:
+        return f"no dummy row {side}"
+    bad = [it for it in row if not is_dummy(it)]
+    if bad:
+        return f"row {side} at y {row[0].y / 1000:.3f} um holds {len(bad)} non-dummies"
+    if row[0].x > active_x[0] + TOL_NM or row[-1].x < active_x[1] - TOL_NM:
+        return (f"dummy row {side} at y {row[0].y / 1000:.3f} um spans x {row[0].x / 1000:.3f} "
+                f"to {row[-1].x / 1000:.3f} um, short of the active "
+                f"{active_x[0] / 1000:.3f} to {active_x[1] / 1000:.3f} um")
+    return None
+
+
+def check_dummies_mos(name: str, gates: list[Gate], members: dict, rail: str,
+                      view: View, dummy_rows: bool = True) -> Line:
+    """A dummy at both ends of every active strip and a dummy row above and below."""
+    active = {id(g) for fs in members.values() for g in fs}
+    problems: list[str] = []
+    l_active = {g.l for fs in members.values() for g in fs}
+
+    def tie(g: Gate) -> str | None:
+        """Why a dummy finger is tied wrongly, or None."""
+        if g.gate != rail:
+            return f"gate on {g.gate or 'no net'}, not {rail}"
+        if g.low != g.high:
+            return f"one side on {g.low or 'no net'}, the other on {g.high or 'no net'}"
+        return None
+
+    # strips of the group, their end fingers
+    by_strip: dict[int, list[Gate]] = {}
+    for g in gates:
+        by_strip.setdefault(g.strip, []).append(g)
+    for s, fs in sorted(by_strip.items(), key=lambda kv: (kv[1][0].y, kv[1][0].x)):
+        fs.sort(key=lambda g: g.x)
+        if not any(id(g) in active for g in fs):
+            continue
+        for side, g in (("left", fs[0]), ("right", fs[-1])):
+            where = f"row at y {g.y / 1000:.3f} um, {side} end x {g.x / 1000:.3f} um"
+            if id(g) in active:
+                problems.append(f"{side}: no dummy at the {where}")
+            elif tie(g):
+                problems.append(f"{side}: dummy at the {where} has {tie(g)}")
+            elif g.l not in l_active:
+                problems.append(f"{side}: dummy at the {where} has L {g.l} nm, not "
+                                f"{'/'.join(str(v) for v in sorted(l_active))}")
+    # wrong ties inside the group
+    for g in gates:
+        if id(g) not in active and tie(g) and g not in (fs[0] for fs in by_strip.values()) \
+                and g not in (fs[-1] for fs in by_strip.values()):
+            problems.append(f"extra device at x {g.x / 1000:.3f} y {g.y / 1000:.3f} um: {tie(g)}")
+    # dummy rows above and below
+    rows = _rows(gates, lambda g: g.y)
+    act_rows = [i for i, r in enumerate(rows) if any(id(g) in active for g in r)]
+    act = [g for r in rows for g in r if id(g) in active]
+    span = (min(g.x for g in act), max(g.x for g in act))
+
+    def rail_dummy(g: Gate) -> bool:
+        return id(g) not in active and tie(g) is None and g.low == rail and g.l in l_active
+
+    below = rows[act_rows[0] - 1] if act_rows[0] > 0 else None
+    above = rows[act_rows[-1] + 1] if act_rows[-1] + 1 < len(rows) else None
+    for side, row in (("bottom", below), ("top", above)) if dummy_rows else ():
+        why = _dummy_row(row, span, rail_dummy, "below" if side == "bottom" else "above")
+        if why:
+            problems.append(f"{side}: {why}")
+    if problems:
+        return Line(name, "dummies", False, "; ".join(problems))
+    rows_text = " and a dummy row above and below" if dummy_rows else ", no dummy rows (one device)"
+    return Line(name, "dummies", True, f"{len(act_rows)} active rows, dummies at both ends of "
+                                       f"each{rows_text}")
+
+
+def check_dummies_units(name: str, group: dict, members: dict, dummies: list[Unit]) -> Line:
+    """Resistors: a dummy segment at both ends. MIM: dummy units round the array."""
+    active = [u for us in members.values() for u in us]
+    units = sorted(active + dummies, key=lambda u: (u.y, u.x))
+    dummy_ids = {id(u) for u in dummies}
+    problems = []
+    if group["kind"] == "resistor":
+        row = sorted(units, key=lambda u: u.x)
+        for side, u in (("left", row[0]), ("right", row[-1])):
+            if id(u) not in dummy_ids:
+                problems.append(f"{side}: no dummy segment at x {u.x / 1000:.3f} um")
+        what = "dummy segments at both ends"
+    else:
+        rows = _rows(units, lambda u: u.y)
+        act_rows = [i for i, r in enumerate(rows) if any(id(u) not in dummy_ids for u in r)]
+        for i in act_rows:
+            for side, u in (("left", rows[i][0]), ("right", rows[i][-1])):
+                if id(u) not in dummy_ids:
+                    problems.append(f"{side}: no dummy unit at the end of the row at y "
+                                    f"{u.y / 1000:.3f} um")
+        span = (min(u.x for u in active), max(u.x for u in active))
+        below = rows[act_rows[0] - 1] if act_rows[0] > 0 else None
+        above = rows[act_rows[-1] + 1] if act_rows[-1] + 1 < len(rows) else None
+        for side, row in (("bottom", below), ("top", above)):
+            why = _dummy_row(row, span, lambda u: id(u) in dummy_ids,
+                             "below" if side == "bottom" else "above")
+            if why:
+                problems.append(f"{side}: {why}")
+        what = "dummy units on every side"
+    if problems:
+        return Line(name, "dummies", False, "; ".join(problems))
+    return Line(name, "dummies", True, what)
+
+
+def _ring_of(view: View, core: db.Box) -> tuple[int | None, list[db.Box]]:
+    """The tap polygon whose holes hold the core box, and its holes as boxes."""
+    best = None
+    for i, t in enumerate(view.taps):
+        if t.holes() == 0 or not t.bbox().contains(core.p1) or not t.bbox().contains(core.p2):
+            continue
+        holes = [db.Polygon(list(t.each_point_hole(h))).bbox() for h in range(t.holes())]
+        inner = db.Box()
+        for h in holes:
+            inner += h
+        if inner.contains(core.p1) and inner.contains(core.p2):
+            if best is None or t.bbox().area() < view.taps[best[0]].bbox().area():
+                best = (i, holes)
+    return (best[0], best[1]) if best else (None, [])
+
+
+def _gap(view: View, core: db.Box) -> str:
+    """Where the nearest tap around the core is open."""
+    around = [t for t in view.taps if t.bbox().contains(core.p1) and t.bbox().contains(core.p2)]
+    if not around:
+        cover = [t for t in view.taps if t.bbox().overlaps(core.enlarged(20000, 20000))]
+        if not cover:
+            return "no tap shape near the group"
+        frame = db.Box()
+        for t in cover:
+            frame += t.bbox()
+        pieces = db.Region()
+        for t in cover:
+            pieces.insert(t)
+    else:
+        ring = min(around, key=lambda t: t.bbox().area())
+        frame = ring.bbox()
+        pieces = db.Region(ring)
+    if frame.contains(core.p1) and frame.contains(core.p2) and not pieces.is_empty():
+        # walk the four sides of the frame inside the tap band
+        open_sides = []
+        band = max(1, min((frame.width() - core.width()) // 2, (frame.height() - core.height()) // 2))
+        sides = {"left": db.Box(frame.left, frame.bottom, frame.left + band, frame.top),
+                 "right": db.Box(frame.right - band, frame.bottom, frame.right, frame.top),
+                 "bottom": db.Box(frame.left, frame.bottom, frame.right, frame.bottom + band),
+                 "top": db.Box(frame.left, frame.top - band, frame.right, frame.top)}
+        for side, box in sides.items():
+            # a closed side's tap covers its whole length
+            vertical = side in ("left", "right")
+            spans = sorted((p.bbox().bottom, p.bbox().top) if vertical else
+                           (p.bbox().left, p.bbox().right)
+                           for p in (db.Region(box) & pieces).merged().each())
+            reach, end = (frame.bottom, frame.top) if vertical else (frame.left, frame.right)
+            for a, b in spans:
+                if a > reach:
+                    break
+                reach = max(reach, b)
+            if reach < end:
+                axis = "y" if vertical else "x"
+                open_sides.append(f"{side} side open at {axis} {reach / 1000:.3f} um")
+        if open_sides:
+            return "; ".join(open_sides)
+    return "the tap around the group has no hole that holds it"
+
+
+def check_ring(name: str, view: View, core: db.Box) -> tuple[Line, db.Box | None, str]:
+    """A closed tap loop whose holes hold the group, the inner box and the ring's net."""
+    i, holes = _ring_of(view, core)
+    if i is None:
+        return Line(name, "ring", False, _gap(view, core)), None, ""
+    inner = db.Box()
+    for h in holes:
+        inner += h
+    return (Line(name, "ring", True, f"closed {view.tap_nets[i] or 'tap'} ring, hole "
+                                     f"{inner.width() / 1000:.3f} x {inner.height() / 1000:.3f} um "
+                                     f"holds the group"), inner, view.tap_nets[i])
+
+
+def check_direction(name: str, group: dict, gates: list[Gate], members: dict) -> Line:
+    """All gates one way, and each device's current directions in the same proportion."""
+    ways = sorted({g.direction for g in gates})
+    if len(ways) != 1 or ways[0] == "unclear":
+        counts = {w: sum(g.direction == w for g in gates) for w in ways}
+        return Line(name, "direction", False,
+                    "gates run " + ", ".join(f"{w} {n}" for w, n in counts.items()))
+    counts: dict[str, dict[str, int]] = {}
+    for d, fs in members.items():
+        nets = group["devices"][d]
+        c = counts.setdefault(d, {})
+        for g in fs:
+            axis = "x" if g.direction == "vertical" else "y"
+            sign = "+" if g.high == nets["drain"] and g.low != nets["drain"] else "-"
+            c[sign + axis] = c.get(sign + axis, 0) + 1
+    keys = sorted({k for c in counts.values() for k in c})
+    text = ", ".join(f"{d} " + " ".join(f"{k} {c.get(k, 0)}" for k in keys)
+                     for d, c in counts.items())
+    ok = True
+    for s in _matched_sets(group) or [list(members)]:
+        if group["kind"] == "diffpair":
+            # a pair's devices hold equal counts each way
+            ok &= all(counts[d].get(k, 0) == counts[s[0]].get(k, 0) for d in s for k in keys)
+        else:
+            # a ratioed device holds its fingers in the reference's proportions
+            ref = counts[s[0]]
+            ok &= all(counts[d].get(k, 0) * sum(ref.values()) ==
+                      ref.get(k, 0) * sum(counts[d].values()) for d in s for k in keys)
+    return Line(name, "direction", ok, f"all {ways[0]}; {text}")
+
+
+def check_fingers(name: str, rec_items: list[dict], found: dict[int, str],
+                  items: list, noun: str) -> Line:
+    """Every finger or unit of the record in the GDS where it says, of its device and size."""
+    bad = []
+    at = {}
+    for it in items:
+        at.setdefault((round(it.x / TOL_NM), round(it.y / TOL_NM)), []).append(it)
+    for f in rec_items:
+        x, y = round(f["x_um"] * 1000), round(f["y_um"] * 1000)
+        near = [it for dx in (-1, 0, 1) for dy in (-1, 0, 1)
+                for it in at.get((round(x / TOL_NM) + dx, round(y / TOL_NM) + dy), [])
+                if abs(it.x - x) <= TOL_NM and abs(it.y - y) <= TOL_NM]
+        if not near:
+            bad.append(f"{f['id']} ({f['device']}) missing at {f['x_um']:.3f}, {f['y_um']:.3f} um")
+            continue
+        it = near[0]
+        w, l = (it.w, it.l) if isinstance(it, Gate) else (
+            (it.box.width(), it.box.height()) if it.vertical else (it.box.height(), it.box.width()))
+        if abs(w - round(f["w_um"] * 1000)) > 1 or abs(l - round(f["l_um"] * 1000)) > 1:
+            bad.append(f"{f['id']} is {w / 1000:g} x {l / 1000:g} um, the record says "
+                       f"{f['w_um']:g} x {f['l_um']:g}")
+        elif found.get(id(it), "dummy") != f["device"]:
+            bad.append(f"{f['id']} is {found.get(id(it), 'dummy')} in the GDS, the record says "
+                       f"{f['device']}")
+    if bad:
+        more = f" and {len(bad) - 3} more" if len(bad) > 3 else ""
+        return Line(name, "fingers", False, f"{len(bad)} of {len(rec_items)} {noun}: "
+                                            + "; ".join(bad[:3]) + more)
+    return Line(name, "fingers", True, f"{len(rec_items)} {noun} where the record says")
+
+
+def check_group(view: View, rec: dict, group: dict) -> list[Line]:
+    """Every check of one group."""
+    name = group["name"]
+    kind = group["kind"]
+    if kind in MOS_KINDS:
+        members = group_fingers(view, group)
+        items = [g for fs in members.values() for g in fs]
+        rec_items = [f for f in rec["fingers"] if f.get("group", name) == name]
+        missing = [d for d, fs in members.items() if not fs]
+    else:
+        members, dummies = group_units(view, group)
+        items = [u for us in members.values() for u in us]
+        rec_items = [u for u in rec.get("units", []) if u.get("group", name) == name]
+        missing = [d for d, us in members.items() if not us]
+    if missing:
+        return [Line(name, "group", False, f"no finger or unit of {', '.join(missing)} in the "
+                                           f"GDS (nets {group['devices'][missing[0]]})")]
+    lines = []
+    core = db.Box()
+    for it in items:
+        core += it.box
+    ring, inner, ring_net = check_ring(name, view, core)
+    rail = ring_net if ring_net and not ring_net.startswith("$") else group["ring"]["net"]
+    # the group's area, the record's hole where the ring is open, so that the other checks
+    # keep to this group
+    if inner is None:
+        inner = db.Box(*(round(v * 1000) for v in group["ring"].get("hole_um",
+                                                                    group["ring"]["box_um"])))
+    area = inner
+    if kind in MOS_KINDS:
+        gates = [g for g in view.gates if area.contains(db.Point(g.x, g.y))]
+        found = {id(g): d for d, fs in members.items() for g in fs}
+        lines.append(check_fingers(name, rec_items, found, gates, "fingers"))
+    else:
+        units = view.segments if kind == "resistor" else view.mims
+        found = {id(u): d for d, us in members.items() for u in us}
+        lines.append(check_fingers(name, rec_items, found, units,
+                                   "segments" if kind == "resistor" else "units"))
+    lines.append(check_centroid(name, group, members))
+    if kind in MOS_KINDS:
+        # a lone device has end dummies but no dummy rows (doc/guide.md §4)
+        lines.append(check_dummies_mos(name, gates, members, rail, view,
+                                       dummy_rows=kind != "mos"))
+    else:
+        lines.append(check_dummies_units(name, group, members,
+                                         [u for u in dummies if area.contains(db.Point(u.x, u.y))]))
+    lines.append(ring)
+    if kind in MOS_KINDS:
+        lines.append(check_direction(name, group, gates, members))
+    else:
+        units = [u for us in members.values() for u in us]
+        ways = {u.vertical for u in units}
+        if kind == "resistor":
+            lines.append(Line(name, "direction", len(ways) == 1,
+                              f"{len(units)} segments, "
+                              + ("all one way" if len(ways) == 1 else "some turned")))
+        else:
+            lines.append(Line(name, "direction", True, "capacitor units carry no current "
+                                                       "direction", applies=False))
+    return lines
+
+
+def check_labels(view: View, rec: dict) -> Line:
+    """Every port, labelled inner net and device net of the record has a text label."""
+    nets = list(rec["ports"]) + list(rec.get("labelled", []))
+    for g in rec["groups"]:
+        for nets_of in g["devices"].values():
+            nets += [v for k, v in nets_of.items() if k != "body"]
+    want = list(dict.fromkeys(nets))
+    missing = [n for n in want if n not in view.labels]
+    if missing:
+        return Line("", "labels", False, f"{len(missing)} of {len(want)} nets without a "
+                                                  f"label: {', '.join(missing)}")
+    return Line("", "labels", True, f"{len(want)} nets labelled")
+
+
+def check(gds: str | Path, record: str | Path) -> list[Line]:
+    """All verdicts for one cell; CheckError where it cannot be judged."""
+    view = read_gds(gds)
+    try:
+        rec = read_record(record)
+    except RecordError as e:
+        raise CheckError(str(e)) from None
+    if view.cell != rec["cell"]:
+        raise CheckError(f"{gds}: top cell {view.cell!r}, the record is of {rec['cell']!r}")
+    if any(g["kind"] in MOS_KINDS for g in rec["groups"]) and not view.gates:
+        raise CheckError(f"{gds}: no gate (poly over diffusion) in the GDS, the record lists "
+                         f"MOS groups")
+    lines = [check_labels(view, rec)]
+    for g in rec["groups"]:
+        lines += check_group(view, rec, g)
+    return lines
+
+
+def main(argv: list[str] | None = None) -> int:
+    p = argparse.ArgumentParser(prog="cielo-match check",
+                                description="check matched groups in a GDS against its record")
+    p.add_argument("gds")
+    p.add_argument("--record", help="placement record (default: GDS with .place.json)")
+    p.add_argument("--expect-fail", default="", metavar="CHECKS",
+                   help="comma-separated checks that must fail, as in a reference cell drawn "
+                        "without a common centroid; every other check must pass")
+    args = p.parse_args(argv)
+    record = args.record or str(Path(args.gds).with_suffix("")) + ".place.json"
+    try:
+        lines = check(args.gds, record)
+    except CheckError as e:
+        print(f"cielo-match check: error: {e}", file=sys.stderr)
+        return 2
+    cell = Path(args.gds).stem
+    for ln in lines:
+        print(f"{cell} {ln}")
+    failed = [ln for ln in lines if ln.applies and not ln.ok]
+    expect = {c for c in args.expect_fail.split(",") if c}
+    total = sum(ln.applies for ln in lines)
+    if not expect:
+        print(f"{cell}: {'FAIL' if failed else 'PASS'}, {len(failed)} of {total} checks failed")
+        return 1 if failed else 0
+    # a reference cell passes when exactly the expected checks fail
+    got = {ln.check for ln in failed}
+    ok = got == expect
+    print(f"{cell}: {'PASS' if ok else 'FAIL'}, failed {', '.join(sorted(got)) or 'none'} where "
+          f"{', '.join(sorted(expect))} must fail and nothing else")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

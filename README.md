@@ -11,11 +11,14 @@ primitive, and doc/primitives.md reports the sample cells and what the sign-off 
 ## On a fresh machine
 
     make          # main job: draws every sample cell into build/cells (GDS, record, subcircuit)
-    make test     # the tests: pytest, signoff of both configurations, the pending list
+                  # and runs the layout checker on each
+    make test     # the tests: pytest, the layout checker, signoff of both configurations,
+                  # the pending list
 
 Both make a Python environment in `.venv` from `pyproject.toml` on first use (klayout, numpy,
 pytest from PyPI). `make bench` prints drawing time and peak memory of the cc2d pair and the
-mirror array, and routing time and peak memory of the stage and of a synthetic problem.
+mirror array, routing time and peak memory of the stage and of a synthetic problem, and the
+layout checker's time on every sample cell and two larger groups.
 When you change a layout on purpose, `make digest` rewrites the geometry digest that the tests
 compare every sample cell with.
 
@@ -32,6 +35,7 @@ compare every sample cell with.
 
     cielo-match gds pair --device nfet_01v8 --w-um 2 --l-um 1 --units 4 --out DIR
     cielo-match gds pair --style interdigitated --device nfet_01v8 --w-um 2 --l-um 1 --units 4 --out DIR
+    cielo-match gds pair --style aabb --device nfet_01v8 --w-um 2 --l-um 1 --units 4 --out DIR
     cielo-match gds mos  --device pfet_01v8 --w-um 2 --l-um 0.5 --units 1 --out DIR
     cielo-match gds mirror --ratios 1,2,4 --device nfet_01v8 --w-um 2 --l-um 1 --out DIR
     cielo-match gds cascode --branches 1,1 --mirror-device pfet_01v8 --mirror-w-um 2 --mirror-l-um 1 \
@@ -46,16 +50,24 @@ A unit is two fingers (source, gate, drain, gate, source). Sizes are checked bef
 and a bad value prints the parameter, the value and the rule and writes nothing. doc/guide.md
 §2 and §3 give every parameter and its limit.
 
+    cielo-match check DIR/NAME.gds --record DIR/NAME.place.json
+
+The checker judges every matched group of a GDS (centroids, dummies, closed guard ring,
+finger direction, labels, fingers where the record says) and exits non-zero on any failure
+(doc/guide.md §15).
+
 ## Layout of the repository
 
     src/cielo_match/   tech.py (kit numbers), shapes.py, devices.py, primitives/, record.py,
                        spice.py, route.py (router), assembly.py (placed and routed cells),
-                       stage.py (the routed stage cm_stage), check/ (balance bench), cli.py
+                       stage.py (the routed stage cm_stage), check/ (layout checker, balance
+                       and gradient benches), cli.py
     benches/           ngspice decks of the primitives' sample cells
     signoff/           primitives.toml, sweep.toml (drc/lvs of sweep cells, run by the tests),
                        fdota.toml, fdota.limits.toml (locked copy), pending
     tests/             pytest, with tests/cases/ (inputs written for the tests) and tests/faults/
-                       (planted faults that signoff's [[fault]] entries apply to a copy)
+                       (planted faults that signoff's [[fault]] entries apply to a copy);
+                       tests/random_faults.py scores the checker on random faults, outside CI
     doc/               guide.md (user guide), primitives.md (sample cells and their runs),
                        design_review.rst (review findings and what covers each)
     benchmarks/        `make bench`

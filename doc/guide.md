@@ -10,7 +10,7 @@ with the test or run that covers each.
 
 | primitive | Python | command | what you get |
 |---|---|---|---|
-| matched pair | `DiffPair(device, w_um, l_um, units, style, name)` | `gds pair` | devices A and B with one source net, 2-D common centroid (`cc2d`) or `interdigitated` rows |
+| matched pair | `DiffPair(device, w_um, l_um, units, style, name)` | `gds pair` | devices A and B with one source net, 2-D common centroid (`cc2d`) or `interdigitated` rows, or `aabb` rows as a reference without a common centroid |
 | lone device | `Mos(device, w_um, l_um, units, name)` | `gds mos` | one device M of two-finger units in one or more rows |
 | ratioed mirror | `MirrorArray(ratios, Unit(device, w_um, l_um), units_per_ratio, name)` | `gds mirror` | a reference and up to seven outputs in a computed common-centroid array |
 | cascode stack | `CascodeStack(branches, mirror_unit, cascode_unit, units_per_ratio, name)` | `gds cascode` | matched branches of a cascode device over a mirror device |
@@ -75,7 +75,7 @@ is checked before drawing.
 | `w_um` (finger width) | pair, mos, mirror, cascode | 0.42 to 100, and no wider than tap strips can serve (§6) | diff/tap.2 and the model bins' wmin 0.42 µm; 100 µm is the library's own cap; LU.2 and LU.3 |
 | `l_um` (gate length) | nfet_01v8, pfet_01v8 | 0.15 to 20 | lmin and lmax of the model bins in libs.tech/combined/continuous/models_fet.spice |
 | `l_um` | pfet_01v8_lvt | 0.35 to 20 | the model bins' lmin 0.35 µm and poly.1b |
-| `units` | pair `cc2d` | 2 to 1024, even | each device's units are placed in mirror-image pairs; 1024 is the library's cap |
+| `units` | pair `cc2d`, pair `aabb` | 2 to 1024, even | each device's units are placed in mirror-image pairs; 1024 is the library's cap |
 | `units` | pair `interdigitated` | 2 to 1024, even | each row reads the same from both ends; 1024 is the library's cap |
 | `units` | mos | 1 to 1024 | one unit is two fingers |
 | `ratios` | mirror | 2 to 8 entries, each 1 to 16 | a reference and at least one output; the array's limits |
@@ -151,6 +151,7 @@ dummy rows, only the segment-end dummies.
 | primitive | arrangement |
 |---|---|
 | pair `cc2d` | row pairs of a pattern "ABBA…" over its complement "BAAB…", as many as make the group nearest to square by an estimate of its size. Every row and every column of a row pair holds as many A as B, so each row pair has both centroids on its centre. Where the units do not divide, the shorter row pairs are centred with a dummy unit at each end |
+| pair `aabb` | the rows of `cc2d` with A's units on the left half of every row and B's on the right. It is the reference of the gradient bench (§16) and has no common centroid |
 | pair `interdigitated` | rows ABAB…BABA that read the same from both ends, the fewest that keep the group at most three times as wide as tall. Every second row is the complement, so A and B own as many row ends |
 | mos | the fewest rows that keep the device at most three times as wide as tall |
 | mirror | R rows of C units, at most 16 a row. Cells are handed out in point-symmetric pairs from the centre outwards, each to the device with the largest share of its pairs still to place (ties go to the device with fewer units beside the pair, then to the lower index). A device with an odd count takes the centre unit. Left-over cells are dummy units. Of the shapes at most three times as wide as tall, the one whose row ends are shared most evenly among the devices is taken, then the squarest (§5) |
@@ -604,3 +605,78 @@ with an error naming the file and line, never a zero.
 The route_long fault (tests/faults/route_long.patch) makes OUTP's route take a detour while
 OUTN keeps the mirror image of the route without it, and the `[[fault]]` entry asks that
 stage_balance fail on the patched copy. doc/primitives.md gives what the runs read.
+
+## 15. Layout checker
+
+    cielo-match check build/cells/cm_pair_n.gds --record build/cells/cm_pair_n.place.json
+
+The checker (`cielo_match.check.layout`) reads every shape from the GDS. It traces nets
+through diffusion, poly, the contacts and met1 to met4 with KLayout's netlist extractor, and
+names a net by its label. The record tells it only which groups, devices and nets to judge and
+where each finger should be. A finger belongs to a device when its poly carries the device's
+gate net and the diffusion on its two sides carries the drain and source nets. A resistor
+segment belongs to the resistor whose series chain of heads reaches its ports, and a MIM unit
+to the capacitor whose top and bottom plate nets it carries. Without `--record` it takes the
+GDS's name with `.place.json`.
+
+It prints one line for each group and check and a summary line, and exits 1 when a check
+fails and 2 when the GDS or the record cannot be read.
+
+| check | passes when |
+|---|---|
+| labels | every port, every labelled inner net and every net a device names has a text label |
+| fingers | every finger or unit of the record lies in the GDS within 5 nm of where the record says, with its W, L and device |
+| centroid | the W·L weighted mean gate centre of each device lies within 5 nm in x and y of the reference's. A pair compares B with A, a mirror each output with the reference, a cascode stack each branch's mirror and cascode device with branch 1's, and passives their units by area |
+| dummies | both ends of every diffusion strip that holds an active finger carry a dummy of the actives' L, with its gate on the ring's net and both sides on one net, and the nearest rows above and below the active rows hold only dummies on the rail across the active fingers' span. A resistor pair needs a dummy segment at both ends and a MIM array dummy units at both ends of every row and a row of them above and below |
+| ring | a tap polygon has holes that together hold every finger of the group. An open ring names its open side and where the tap stops |
+| direction | every gate of the group runs one way, a pair's devices have as many fingers each way as each other, and a mirror's or cascode stack's devices have them in the reference's proportion |
+
+A dummy tied one side to a net and one side to the rail, or with its gate off the rail, fails
+the dummies check. A lone device (`mos`) and a lone resistor print `n/a` for the centroid, and
+a lone device needs its end dummies but no dummy rows. Where a ring is open, the other checks
+of its group keep to the hole that the record gives, so they do not judge a neighbouring group.
+
+`make` and `make test` run the checker on every sample cell (`make check`). The AABB reference
+pair cm_pairaabb_n is drawn without a common centroid, so `make check` runs it with
+`--expect-fail centroid`, which passes only when the centroid check fails and every other
+check passes. The size sweeps of the tests run the checker on every cell they draw.
+
+## 16. Gradient bench
+
+    signoff run signoff/primitives.toml        # bench gradient, row pair_gradient
+
+The gradient bench (`python -m cielo_match.check.gradient --pair GDS --reference GDS`, a
+command bench) compares a common-centroid pair with the AABB pair of the same units under one
+linear VT gradient. It takes every finger's position from the two GDS files through the
+checker's reader (§15) and writes one ngspice deck with one kit transistor a finger. Each
+finger's `delvto` is raised by g times its distance from the cell's mean finger position,
+first along x and then along y, with g = 1 mV/µm. Each device is diode-connected at 10 µA, and
+the offset is V(gate A) − V(gate B).
+
+| figure | what |
+|---|---|
+| `offset_pair_x_uv`, `offset_pair_y_uv` | the pair's offset under the gradient along x and along y |
+| `offset_ref_x_uv`, `offset_ref_y_uv` | the AABB reference's offsets |
+| `hand_ref_x_uv`, `hand_ref_y_uv` | g times the distance between the reference's A and B centroids |
+| `ratio` | the reference's larger offset over the pair's, the pair's floored at 1 nV |
+
+The shift is added to the kit's own `delvto`, which is not zero at every corner, and the deck
+reads every finger's `delvto` back after the operating point and stops if one differs from
+what it asked. signoff runs a command bench only when it reads `$SIGNOFF_NETLIST`, so the bench
+also compares the pair's transistors in that netlist (count, W, L and model on each device's
+nets) with the GDS's fingers and stops on any difference. A missing GDS, record or header, a
+header that draws mismatch, an ngspice error (ngspice can exit 0 after one) and a missing
+figure each stop it with a message, and it never prints `ratio`.
+
+A perfect common centroid leaves the pair's offset far below 1 nV, so `ratio` then reads as the
+reference's offset over 1 nV and mostly reflects g. Read it as "the pair's offset is below
+1 nV". Row `pair_gradient` of signoff/primitives.toml asks for a ratio of at least 10, the
+specification's gradient limit, and doc/primitives.md gives what the run read.
+
+Three planted faults on cm_pair_n check the checker through signoff's `[[fault]]` entries.
+
+| fault | patch | caught by |
+|---|---|---|
+| aabb | tests/faults/aabb.patch turns every cc2d row into AABB | the checker's centroid line, and the row pair_gradient |
+| dummy_column | tests/faults/dummy_column.patch leaves out the gate of the left end dummy of the first active row | the checker's dummies line |
+| ring_cut | tests/faults/ring_cut.patch cuts 0.5 µm out of the right side of every guard ring | the checker's ring line |
