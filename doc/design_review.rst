@@ -29,12 +29,12 @@ with its reason, the fix taken and the test or run that covers it in this reposi
      - under a layout fault signoff keeps only labelled nets, so route_long's copy crashes the balance bench
      - medium, a crash would pass as a catch
      - label every inner net a bench reads; the layout checker fails on one without a label
-     - ports (tests/test_groups.py and tests/test_layout.py hold every subcircuit port equal to a GDS label); the routed stage labels its inner net ``tail`` on its route (tests/test_stage.py), and its route_long fault is caught by stage_balance at 9.43 %, a figure and not a crash (``signoff run signoff/primitives.toml`` at commit 4609e3a, doc/primitives.md); the checker's case of a missing label and fdota's own route_long are not built (pending ``cielo:checker``, ``cielo:fault:route_long``)
+     - ports (tests/test_groups.py and tests/test_layout.py hold every subcircuit port equal to a GDS label); the routed stage labels its inner net ``tail`` on its route (tests/test_stage.py), and its route_long fault is caught by stage_balance at 9.43 %, a figure and not a crash (``signoff run signoff/primitives.toml`` at commit 4609e3a, doc/primitives.md); the layout checker's labels line fails on a removed port label of cm_pair_n and on the removed ``tail`` label of cm_stage (tests/test_layout_check.py ``test_label_removed_fails``), and ``make check`` runs it on every sample cell; fdota's own route_long is not built (pending ``cielo:fault:route_long``)
    * - DR-4 dummy ties against shared diffusion
      - an end dummy tied wholly to the rail shorts tail or fold, one tied on one side is an extra device
      - medium, lvs fails or a net shorts
      - gate on the rail with source and drain on the shared net (listed), or every terminal on the rail behind a break (omitted); doc/guide.md §9
-     - lvs of ``signoff run signoff/primitives.toml`` on the nine MOS sample cells (doc/primitives.md); tests/test_groups.py ``test_subckt_one_line_a_finger`` and ``test_dummies_every_side``; ``pytest -m signoff`` on signoff/sweep.toml; checker cases for wrong ties none yet, come with the layout checker
+     - lvs of ``signoff run signoff/primitives.toml`` on the nine MOS sample cells (doc/primitives.md); tests/test_groups.py ``test_subckt_one_line_a_finger`` and ``test_dummies_every_side``; ``pytest -m signoff`` on signoff/sweep.toml; the layout checker's dummies line accepts exactly these two ties and fails an end dummy tied one side to the net and one to the rail, and one whose gate is off the rail, each in a synthetic group and in an edited GDS of cm_pair_n (tests/test_layout_check.py ``test_dummy_tied_net_and_rail_fails``, ``test_dummy_gate_off_rail_fails``, ``test_dummy_in_dummy_row_off_rail_fails``, ``test_end_dummy_tied_to_rail_on_one_side_fails``, ``test_end_dummy_gate_floating_fails``)
    * - DR-5 mismatch only at the typical corner
      - a sample row without ``corners`` is drawn at one typical corner only
      - high, offset judged at tt only

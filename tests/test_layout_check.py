@@ -533,7 +533,9 @@ def test_missing_record_is_an_error(cells, tmp_path, capsys):
 
 # ---- labels ----
 
-def test_port_label_removed_fails(cells, tmp_path, capsys):
+# a port of cm_pair_n, and the inner net tail that cm_stage labels on its route
+@pytest.mark.parametrize("cell,net", [(PAIR, "GA"), ("cm_stage", "tail")])
+def test_label_removed_fails(cells, tmp_path, capsys, cell, net):
     def edit(ly, top):
         removed = 0
         for ld in LABELS.values():
@@ -541,16 +543,16 @@ def test_port_label_removed_fails(cells, tmp_path, capsys):
             if index is None:
                 continue
             for s in list(top.shapes(index).each()):
-                if s.is_text() and s.text_string == "GA":
+                if s.is_text() and s.text_string == net:
                     top.shapes(index).erase(s)
                     removed += 1
-        assert removed, "no GA label to remove"
+        assert removed, f"no {net} label to remove"
 
-    gds = edited(cells / f"{PAIR}.gds", tmp_path, edit)
+    gds = edited(cells / f"{cell}.gds", tmp_path, edit)
     rc, out, _ = run(capsys, gds)
     assert rc == 1
     text = failed(out, "labels", group=None)
-    assert text.endswith(": GA"), text
+    assert text.endswith(f": {net}"), text
 
 
 # ---- fingers against the record ----
@@ -613,3 +615,16 @@ def test_cli_check_exit_codes(cells):
                            capture_output=True, text=True, cwd=ROOT)
         print(f"cli check {name} {' '.join(argv)}: exit {p.returncode}")
         assert p.returncode == want, p.stdout + p.stderr
+
+
+def test_aabb_centroid_against_hand(cells, capsys):
+    # Hand figure: A holds the left four fingers of each row and B the right four, so their
+    # centroids stand four gate pitches apart, pitch L + 0.28 um (doc/guide.md §4).
+    rec = json.loads((cells / "cm_pairaabb_n.place.json").read_text())
+    l_nm = round(rec["fingers"][0]["l_um"] * 1000)
+    hand_nm = 4 * (l_nm + 280)
+    rc, out, _ = run(capsys, cells / "cm_pairaabb_n.gds")
+    text = failed(out, "centroid")
+    print(f"aabb centroid: hand {hand_nm} nm, checker '{text}'")
+    assert rc == 1
+    assert f"dx {hand_nm:.1f} nm dy 0.0 nm" in text

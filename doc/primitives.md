@@ -2,9 +2,10 @@
 
 What the library draws so far, and what the sign-off runs printed. Unless a line says
 otherwise, figures come from `signoff run signoff/primitives.toml` (signoff 1.6c) on 2026-12-25
-at commit 4609e3a with cells from `make cells`, verdict `SIGNOFF PASS primitives` with the
-route_long fault caught, and from `make bench` on 2026-12-25 at the same commit (8-core
-machine, other jobs running beside it).
+at commit 8a8a6e9 with cells from `make cells`, verdict `SIGNOFF PASS primitives` with all five
+faults caught, and from `make bench` on 2026-12-25 at the same commit (8-core machine, other
+jobs running beside it). Every row that the run at commit 4609e3a had read the same figure at
+8a8a6e9.
 
 ## What is drawn
 
@@ -20,6 +21,7 @@ their runs printed.
 | cm_pair_n | nfet_01v8 cc2d pair, 4 units of w 2 µm, l 1 µm a device, one row pair | 282.43 | 46.47 |
 | cm_pair_p | pfet_01v8 cc2d pair, same sizes | 286.14 | 82.81 |
 | cm_pairid_n | nfet_01v8 interdigitated pair, same sizes, one row | 292.87 | 30.20 |
+| cm_pairaabb_n | nfet_01v8 AABB pair, same sizes and rows as cm_pair_n, A's units left and B's right, the gradient bench's reference | 282.43 | 46.30 |
 | cm_mos_n | nfet_01v8, 1 unit of w 2 µm, l 0.5 µm | 27.94 | 4.94 |
 | cm_mos_p | pfet_01v8, same sizes | 29.12 | 10.00 |
 | cm_mirror_n | nfet_01v8 mirror 1:2:4, unit w 2 µm, l 1 µm, one row of 7 | 262.89 | 27.01 |
@@ -70,6 +72,7 @@ body near the device table's 0.5 µm minimum; at 1.41 µm the head is 221 Ω, 15
 | stage_branch_match: input pair branches, outputs at 0.9 V | ±0.5 % | −0.00002 % | ff_cold |
 | stage_load_match: current sources, VBP at 0.7 V | ±0.5 % | −0.00002 % | ss_hot |
 | stage_tail: tail current from IBIAS = 10 µA | 18 to 22 µA | 19.43 µA | tt |
+| pair_gradient: AABB offset over cm_pair_n's under 1 mV/µm | ≥ 10 | 5.05 × 10⁶ | ff_cold |
 
 ## Cascode branch match
 
@@ -148,40 +151,93 @@ the shielding of other wiring) and 10.0 fF is coupling to INN, tail, OUTN and OU
 hand figure leaves out. The test holds the substrate part within 0.6 to 1.2 of the hand figure
 and the whole within 1.6 to 3.5, so a factor of 2 either way fails it.
 
+## Layout checker and gradient
+
+`make check` at commit 8a8a6e9 passed every sample cell, and cm_pairaabb_n failed only its
+centroid check, B 5120 nm from A in x, as its `--expect-fail centroid` asks. That is four
+gate pitches of 1.28 µm, the hand figure of tests/test_layout_check.py
+(`test_aabb_centroid_against_hand`). The size sweeps of tests/test_sweep.py and
+tests/test_group_sweep.py and the fifteen cells of signoff/sweep.toml passed the checker too.
+
+The gradient bench read these offsets, in µV, with g = 1 mV/µm.
+
+| corner | cm_pair_n along x | cm_pair_n along y | cm_pairaabb_n along x | cm_pairaabb_n along y | ratio |
+|---|---|---|---|---|---|
+| tt | −1.8 × 10⁻⁷ | −1.1 × 10⁻⁷ | −5061.11 | 5.3 × 10⁻⁸ | 5.06 × 10⁶ |
+| ss_hot | 1.6 × 10⁻⁷ | −3.7 × 10⁻⁸ | −5076.87 | 2.9 × 10⁻⁷ | 5.08 × 10⁶ |
+| ff_cold | −9.6 × 10⁻⁸ | 1.3 × 10⁻⁷ | −5049.92 | −7.4 × 10⁻⁸ | 5.05 × 10⁶ |
+
+The hand figure, g times the 5.12 µm between the reference's centroids, is −5120 µV, and the
+simulation lies 1.15 % below it at tt (0.8 % at ss_hot, 1.4 % at ff_cold). A lone transistor
+shows the same shortfall, since 10 mV of `delvto` moved its VGS by 9.927 mV.
+tests/test_gradient.py holds the reference within 5 % of the hand figure, and two pairs derived
+from the AABB cell (mirrored about the y axis, and turned by 90° so that the gradient along y
+does the work) within 5 % of theirs. Both derived pairs give a ratio of 1.0. cm_pair_n's
+offsets lie below the 1 nV floor, so its ratio is the reference's offset over 1 nV.
+
+The faults of signoff/primitives.toml were each caught in that run.
+
+| fault | result |
+|---|---|
+| aabb | the checker exited with 1 and printed `g0 centroid FAIL` |
+| aabb_gradient | pair_gradient read 1.0 at every corner, against at least 10 |
+| dummy_column | the checker exited with 1 and printed `g0 dummies FAIL` |
+| ring_cut | the checker exited with 1 and printed `g0 ring FAIL` |
+| route_long | stage_balance read 9.43 % against at most 2 % |
+
+`python tests/random_faults.py --seed 1` at commit 8a8a6e9 made 40 random faults on the sample
+cells (unit swaps drawn through the library, deleted dummies, ring gaps of 5 to 500 nm, finger
+shifts of 5 to 200 nm) and the checker caught all 40. Before the lone devices' rings were
+checked, seeds 2 and 3 with 200 faults each caught 186 and 188. With that mended, seed 2 caught
+199 of 200 at commit 8a8a6e9. The survivor was a finger shifted by 5 nm, one grid step, which the
+checker allows by design.
+
 ## Subcircuit form
 
 Every device is written one line a finger, never with `m`. doc/guide.md §12 gives the reasons
 and the two runs that decided it, the lvs probe of tests/cases/lvs_forms/make_forms.py and
 the mirror's corner run.
 
-## Benchmark (`make bench`, commit 4609e3a)
+## Benchmark (`make bench`, commit 8a8a6e9)
 
 | primitive | units | fingers | time s | Python peak MiB | RSS peak MiB |
 |---|---|---|---|---|---|
-| cc2d pair, units a device | 4 | 40 | 0.017 | 0.2 | 78.0 |
-| | 16 | 108 | 0.027 | 0.3 | 78.1 |
-| | 64 | 340 | 0.067 | 1.0 | 79.0 |
-| | 256 | 1188 | 0.288 | 3.1 | 85.9 |
-| mirror array, units in all | 8 | 36 | 0.017 | 0.2 | 85.9 |
-| | 32 | 120 | 0.039 | 0.4 | 85.9 |
-| | 128 | 352 | 0.128 | 1.2 | 85.9 |
+| cc2d pair, units a device | 4 | 40 | 0.012 | 0.2 | 78.3 |
+| | 16 | 108 | 0.025 | 0.3 | 78.5 |
+| | 64 | 340 | 0.061 | 1.0 | 79.3 |
+| | 256 | 1188 | 0.218 | 3.1 | 86.3 |
+| mirror array, units in all | 8 | 36 | 0.011 | 0.2 | 86.3 |
+| | 32 | 120 | 0.025 | 0.4 | 86.3 |
+| | 128 | 352 | 0.115 | 1.2 | 86.3 |
 
 The budget is 30 s for all sample cells on one core, and the aim for 256 units is 2 s, which
 that run met.
 
 | routing problem | grid | nets | time s | router s | Python peak MiB |
 |---|---|---|---|---|---|
-| cm_stage, drawn, placed, routed and labelled | 55 × 144 | 8, two pairs, four symmetric | 0.150 | 0.097 | 0.7 |
-| synthetic, seed 20240611, on an empty grid | 83 × 41 | 40, 8 pairs, 4 symmetric, 114 pins | 0.053 | | 0.4 |
+| cm_stage, drawn, placed, routed and labelled | 55 × 144 | 8, two pairs, four symmetric | 0.150 | 0.080 | 0.7 |
+| synthetic, seed 20240611, on an empty grid | 83 × 41 | 40, 8 pairs, 4 symmetric, 114 pins | 0.071 | | 0.4 |
 
 The router's budget on fdota is 10 s, and both problems took 1 % of it or less. RSS peaked at
 85.8 MiB, klayout's own heap included.
 
+| layout checker on | time s |
+|---|---|
+| each MOS sample cell | 0.004 to 0.014 |
+| cm_caparray | 0.052 |
+| cm_stage, three groups | 0.027 |
+| a cc2d pair of 64 units a device | 0.109 |
+| a mirror of eight devices of 16 units | 0.094 |
+
+The checker's budget on fdota is 10 s. RSS peaked at 87.8 MiB.
+
 ## Not done here
 
-No layout checker (`cielo-match check`, pending `cielo:checker`) runs on these cells yet. The
-tests compare the record with the GDS's gates and labels, and the passives' records with their
-GDS's POLYRES and capm shapes. Only the fifteen sweep cells of signoff/sweep.toml (sweep_b and
+The layout checker and the tests compare the record with the GDS's gates and labels, and the
+passives' records with their GDS's POLYRES and capm shapes. The checker does not judge where a
+group's nets leave it or the router's symmetry, and a finger shifted by more than 55 nm onto
+its contact column shorts its gate, which the checker reports only as a device it cannot find.
+Only the fifteen sweep cells of signoff/sweep.toml (sweep_b and
 sweep_i to sweep_m with tap strips, sweep_n and sweep_o routed stages) and six MIM arrays go
 through signoff's drc and lvs in CI. The MIM arrays of 2 units of 2 µm, 6 of 3.5 µm, 10 of 2.005 µm, 8 of 5 µm, 2 of 30 µm and
 14 of 4 µm a capacitor passed both (tests/test_caparray.py::test_caparray_drc_lvs,
