@@ -257,6 +257,16 @@ def test_dummies_synthetic_group_passes():
     assert line.ok, str(line)
 
 
+def test_dummies_without_active_finger_in_hole_fail():
+    # the group's fingers lie outside the hole the check was given, as where an open ring
+    # leaves only the record's hole
+    gates, members = pair_group()
+    inside = [g for g in gates if not any(g is m for fs in members.values() for m in fs)]
+    line = check_dummies(inside, members)
+    print(f"dummies: {line}")
+    assert not line.ok and "no active finger" in line.text
+
+
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_dummy_tied_net_and_rail_fails(side):
     gates, members = pair_group()

@@ -34,7 +34,7 @@ class CheckError(ValueError):
 
 @dataclass
 class Gate:
-    """One MOS finger: poly over diffusion."""
+    """One MOS finger, poly over diffusion."""
     x: int
     y: int
     box: db.Box
@@ -408,6 +408,8 @@ def check_dummies_mos(name: str, gates: list[Gate], members: dict, rail: str,
     rows = _rows(gates, lambda g: g.y)
     act_rows = [i for i, r in enumerate(rows) if any(id(g) in active for g in r)]
     act = [g for r in rows for g in r if id(g) in active]
+    if not act:
+        return Line(name, "dummies", False, "no active finger inside the group's ring hole")
     span = (min(g.x for g in act), max(g.x for g in act))
 
     def rail_dummy(g: Gate) -> bool:
