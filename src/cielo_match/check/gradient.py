@@ -14,7 +14,7 @@ from ..record import RecordError
 from ..record import read as read_record
 from ..tech import DEVICES
 from .balance import NetlistError, circuit_cards, spice_cards, base_net, fmt, spice_number
-from .layout import CheckError, Gate, group_fingers, read_gds
+from .layout import CheckError, Gate, centroid, group_fingers, read_gds
 
 # A command bench of signoff (`signoff help spec`, Scripts). signoff runs it once a corner
 # from the project's root, with the corner's model includes in $SIGNOFF_HEADER and its work
@@ -80,13 +80,6 @@ class Cell:
     fingers: tuple[list[Gate], list[Gate]]
     device_type: str
     nets: dict[str, dict[str, str]]
-
-
-def centroid(gates: list[Gate]) -> tuple[float, float]:
-    """W*L weighted mean gate centre, nm."""
-    area = sum(g.w * g.l for g in gates)
-    return (sum(g.x * g.w * g.l for g in gates) / area,
-            sum(g.y * g.w * g.l for g in gates) / area)
 
 
 def read_cell(gds: Path, role: str) -> Cell:

@@ -304,7 +304,7 @@ class Line:
         return " ".join(w for w in (self.group, self.check, verdict, self.text) if w)
 
 
-def _centroid(items) -> tuple[float, float]:
+def centroid(items) -> tuple[float, float]:
     """W*L weighted mean centre of gates, or area weighted of units."""
     wsum = xs = ys = 0.0
     for it in items:
@@ -333,9 +333,9 @@ def check_centroid(name: str, group: dict, members: dict) -> Line:
         return Line(name, "centroid", True, "one device, not a matched group", applies=False)
     worst = (-1.0, "", 0.0, 0.0)
     for s in sets:
-        ref = _centroid(members[s[0]])
+        ref = centroid(members[s[0]])
         for d in s[1:]:
-            c = _centroid(members[d])
+            c = centroid(members[d])
             dx, dy = c[0] - ref[0], c[1] - ref[1]
             off = max(abs(dx), abs(dy))
             if off > worst[0]:
@@ -399,10 +399,10 @@ def check_dummies_mos(name: str, gates: list[Gate], members: dict, rail: str,
             elif g.l not in l_active:
                 problems.append(f"{side}: dummy at the {where} has L {g.l} nm, not "
                                 f"{'/'.join(str(v) for v in sorted(l_active))}")
-    # wrong ties inside the group
+    # wrong ties inside the group, strip ends judged above
+    ends = {id(fs[k]) for fs in by_strip.values() for k in (0, -1)}
     for g in gates:
-        if id(g) not in active and tie(g) and g not in (fs[0] for fs in by_strip.values()) \
-                and g not in (fs[-1] for fs in by_strip.values()):
+        if id(g) not in active and id(g) not in ends and tie(g):
             problems.append(f"extra device at x {g.x / 1000:.3f} y {g.y / 1000:.3f} um: {tie(g)}")
     # dummy rows above and below
     rows = _rows(gates, lambda g: g.y)
@@ -480,22 +480,17 @@ def _ring_of(view: View, core: db.Box) -> tuple[int | None, list[db.Box]]:
 
 def _gap(view: View, core: db.Box) -> str:
     """Where the nearest tap around the core is open."""
+    # the smallest tap shape around the core, or every tap within 20 um of it
     around = [t for t in view.taps if t.bbox().contains(core.p1) and t.bbox().contains(core.p2)]
-    if not around:
-        cover = [t for t in view.taps if t.bbox().overlaps(core.enlarged(20000, 20000))]
-        if not cover:
-            return "no tap shape near the group"
-        frame = db.Box()
-        for t in cover:
-            frame += t.bbox()
-        pieces = db.Region()
-        for t in cover:
-            pieces.insert(t)
-    else:
-        ring = min(around, key=lambda t: t.bbox().area())
-        frame = ring.bbox()
-        pieces = db.Region(ring)
-    if frame.contains(core.p1) and frame.contains(core.p2) and not pieces.is_empty():
+    chosen = [min(around, key=lambda t: t.bbox().area())] if around else \
+        [t for t in view.taps if t.bbox().overlaps(core.enlarged(20000, 20000))]
+    if not chosen:
+        return "no tap shape near the group"
+    pieces = db.Region()
+    for t in chosen:
+        pieces.insert(t)
+    frame = pieces.bbox()
+    if frame.contains(core.p1) and frame.contains(core.p2):
         # walk the four sides of the frame inside the tap band
         open_sides = []
         band = max(1, min((frame.width() - core.width()) // 2, (frame.height() - core.height()) // 2))
