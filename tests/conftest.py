@@ -346,3 +346,41 @@ def check_layout(paths: dict) -> None:
     failed = [str(ln) for ln in lines if ln.applies and not ln.ok]
     print(f"layout check: {Path(paths['gds']).stem}, {len(lines)} lines, {len(failed)} failed")
     assert not failed, "\n".join(failed)
+
+
+# ---- GDS edits ----
+class EditError(ValueError):
+    """A GDS edit that changes nothing."""
+
+
+def flat_gds(path: Path) -> tuple[db.Layout, db.Cell]:
+    """A GDS's layout and its top cell, flattened."""
+    ly, top = read_gds(path)
+    top.flatten(-1, True)
+    return ly, top
+
+
+def layer_index(ly: db.Layout, name: str) -> int:
+    """Index of a drawing layer, made where the GDS lacks it."""
+    return ly.layer(*LAYERS[name])
+
+
+def layer_region(ly: db.Layout, top: db.Cell, name: str) -> db.Region:
+    return db.Region(top.shapes(layer_index(ly, name)))
+
+
+def replace_layer(ly: db.Layout, top: db.Cell, name: str, reg: db.Region) -> None:
+    """Put a region in place of a drawing layer's shapes."""
+    shapes = top.shapes(layer_index(ly, name))
+    shapes.clear()
+    shapes.insert(reg.merged())
+
+
+def cut_layer(ly: db.Layout, top: db.Cell, name: str, shape) -> None:
+    """Remove a box or polygon from a drawing layer, EditError where nothing is removed."""
+    before = layer_region(ly, top, name)
+    after = before - db.Region(shape)
+    if (before ^ after).area() == 0:
+        raise EditError(f"nothing of {name} under {shape} to cut")
+    replace_layer(ly, top, name, after)
+

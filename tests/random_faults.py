@@ -18,13 +18,15 @@ ROOT = Path(__file__).resolve().parents[1]
 # use the working tree's package, installed or not
 sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(ROOT / "tests" / "cases" / "digest"))
+sys.path.insert(0, str(ROOT / "tests"))
 import klayout.db as db  # noqa: E402
 import make_digest as md  # noqa: E402
+from conftest import EditError, cut_layer, flat_gds, layer_index  # noqa: E402
 
 from cielo_match import cli  # noqa: E402
 from cielo_match.check import layout as checker  # noqa: E402
 from cielo_match.primitives import caparray, cascode, mirror, pair, resistor  # noqa: E402
-from cielo_match.tech import GRID, LAYERS  # noqa: E402
+from cielo_match.tech import GRID  # noqa: E402
 
 CELLS = ROOT / "build" / "cells"
 KINDS = ("swap", "dummy", "ring", "shift")
@@ -36,7 +38,7 @@ NO_SWAP = ("cm_pairaabb_n",)
 SWAP_TRIES = 5
 
 
-class FaultError(Exception):
+class FaultError(EditError):
     """A fault that cannot be made on a cell."""
 
 
@@ -59,31 +61,12 @@ class Fault:
 
 def load(cell: str) -> tuple[db.Layout, db.Cell]:
     """A sample cell, flattened."""
-    ly = db.Layout()
-    ly.read(str(CELLS / f"{cell}.gds"))
-    top = ly.top_cells()[0]
-    top.flatten(-1, True)
-    return ly, top
-
-
-def layer(ly: db.Layout, name: str) -> int:
-    return ly.layer(*LAYERS[name])
-
-
-def cut(ly: db.Layout, top: db.Cell, name: str, shape) -> None:
-    """Remove a box or polygon from a drawing layer, failing where nothing is removed."""
-    shapes = top.shapes(layer(ly, name))
-    before = db.Region(shapes)
-    after = before - db.Region(shape)
-    if (before ^ after).is_empty():
-        raise FaultError(f"nothing of {name} under {shape} to cut")
-    shapes.clear()
-    shapes.insert(after.merged())
+    return flat_gds(CELLS / f"{cell}.gds")
 
 
 def shapes_at(ly: db.Layout, top: db.Cell, name: str, pt: db.Point) -> list[db.Shape]:
     """Shapes of a layer whose box holds a point."""
-    return [s for s in top.shapes(layer(ly, name)).each_overlapping(db.Box(pt, pt))
+    return [s for s in top.shapes(layer_index(ly, name)).each_overlapping(db.Box(pt, pt))
             if s.bbox().contains(pt)]
 
 
@@ -101,7 +84,7 @@ def point(item: dict) -> db.Point:
 
 def gate_at(ly: db.Layout, top: db.Cell, pt: db.Point) -> db.Polygon:
     """The gate, poly over diffusion, under a finger's centre."""
-    gates = db.Region(top.shapes(layer(ly, "poly"))) & db.Region(top.shapes(layer(ly, "diff")))
+    gates = db.Region(top.shapes(layer_index(ly, "poly"))) & db.Region(top.shapes(layer_index(ly, "diff")))
     hits = [g for g in gates.merged().each() if g.inside(pt)]
     if len(hits) != 1:
         raise FaultError(f"{len(hits)} gates at {pt}")
@@ -110,8 +93,8 @@ def gate_at(ly: db.Layout, top: db.Cell, pt: db.Point) -> db.Polygon:
 
 def body_at(ly: db.Layout, top: db.Cell, pt: db.Point) -> db.Polygon:
     """The resistor body, poly under POLYRES, at a segment's centre."""
-    bodies = db.Region(top.shapes(layer(ly, "poly"))) & \
-        db.Region(top.shapes(layer(ly, "poly_rs")))
+    bodies = db.Region(top.shapes(layer_index(ly, "poly"))) & \
+        db.Region(top.shapes(layer_index(ly, "poly_rs")))
     hits = [b for b in bodies.merged().each() if b.inside(pt)]
     if len(hits) != 1:
         raise FaultError(f"{len(hits)} resistor bodies at {pt}")
@@ -132,16 +115,16 @@ def delete_dummy(rng: random.Random, cell: str, rec: dict, ly, top) -> str:
     f = rng.choice(dummies)
     pt = point(f)
     if what == "fingers":
-        cut(ly, top, "poly", gate_at(ly, top, pt))
+        cut_layer(ly, top, "poly", gate_at(ly, top, pt))
         part = "gate poly"
     elif rec["groups"][0]["kind"] == "resistor":
-        cut(ly, top, "poly", body_at(ly, top, pt))
+        cut_layer(ly, top, "poly", body_at(ly, top, pt))
         part = "body poly"
     else:
         plates = shapes_at(ly, top, "capm", pt)
         if len(plates) != 1:
             raise FaultError(f"{len(plates)} capm shapes at {pt}")
-        cut(ly, top, "capm", plates[0].polygon)
+        cut_layer(ly, top, "capm", plates[0].polygon)
         part = "capm"
     return f"dummy {f['id']} at {f['x_um']:.3f}, {f['y_um']:.3f} um, {part} removed"
 
@@ -164,7 +147,7 @@ def ring_gap(rng: random.Random, cell: str, rec: dict, ly, top) -> str:
         y0, y1 = (outer.bottom, hole.bottom) if side == "bottom" else (hole.top, outer.top)
         box = db.Box(at, y0 - 10, at + gap, y1 + 10)
         where = f"x {at / 1000:.3f} um"
-    cut(ly, top, "tap", box)
+    cut_layer(ly, top, "tap", box)
     return f"{group['name']} ring cut {gap} nm on the {side} side at {where}"
 
 
@@ -184,8 +167,8 @@ def shift_finger(rng: random.Random, cell: str, rec: dict, ly, top) -> str:
         part = "gate poly"
     elif rec["groups"][0]["kind"] == "resistor":
         body = body_at(ly, top, pt).bbox()
-        poly = [s for s in top.shapes(layer(ly, "poly")).each_overlapping(body)]
-        marks = [s for s in top.shapes(layer(ly, "poly_rs")).each_overlapping(body)]
+        poly = [s for s in top.shapes(layer_index(ly, "poly")).each_overlapping(body)]
+        marks = [s for s in top.shapes(layer_index(ly, "poly_rs")).each_overlapping(body)]
         move(ly, top, "poly", poly, dx)
         move(ly, top, "poly_rs", marks, dx)
         part = "segment poly and POLYRES"
@@ -407,7 +390,7 @@ def campaign(rng: random.Random, args, samples: dict[str, list[str]], swappable:
                 f.params, gds = swap_fault(rng, cell, samples[cell], folder)
             else:
                 f.params, gds = edit_fault(rng, kind, cell, folder)
-        except FaultError as e:
+        except EditError as e:
             errors.append(f"{kind} {cell}: {e}")
             print(f"[{i + 1:3d}/{args.count}] {kind:5s} {cell:14s} not made: {e}")
             continue

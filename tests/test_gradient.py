@@ -17,7 +17,7 @@ import pytest
 
 from cielo_match.check import gradient
 
-from conftest import ROOT
+from conftest import ROOT, centroid
 
 CELLS = ROOT / "build" / "cells"
 PAIR = CELLS / "cm_pair_n.gds"
@@ -124,13 +124,8 @@ def copy_cell(src, tmp_path, stem: str, rec: dict | None = None):
 
 def record_centroids(rec: dict) -> dict[str, tuple[float, float]]:
     """W*L weighted centroid of each device from the record, um."""
-    out = {}
-    for d in rec["groups"][0]["devices"]:
-        fs = [f for f in rec["fingers"] if f["device"] == d]
-        a = sum(f["w_um"] * f["l_um"] for f in fs)
-        out[d] = (sum(f["x_um"] * f["w_um"] * f["l_um"] for f in fs) / a,
-                  sum(f["y_um"] * f["w_um"] * f["l_um"] for f in fs) / a)
-    return out
+    return {d: centroid([f for f in rec["fingers"] if f["device"] == d])
+            for d in rec["groups"][0]["devices"]}
 
 
 # ---- ratio ----

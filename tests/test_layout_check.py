@@ -11,7 +11,9 @@ import klayout.db as db
 import pytest
 
 from cielo_match.check import layout as lc
-from cielo_match.tech import LABELS, LAYERS
+from cielo_match.tech import LABELS
+
+from conftest import cut_layer, flat_gds, layer_index, layer_region, replace_layer
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "digest"))
 import make_digest as md  # noqa: E402
@@ -77,31 +79,9 @@ def failed(out: str, check: str, group: str | None = "g0") -> str:
 
 # ---- GDS edits ----
 
-def layer(ly: db.Layout, name: str) -> int:
-    return ly.layer(*LAYERS[name])
-
-
-def region(ly: db.Layout, top: db.Cell, name: str) -> db.Region:
-    return db.Region(top.shapes(layer(ly, name)))
-
-
-def replace(ly: db.Layout, top: db.Cell, name: str, reg: db.Region) -> None:
-    """Put a region in place of a drawing layer's shapes."""
-    top.shapes(layer(ly, name)).clear()
-    top.shapes(layer(ly, name)).insert(reg.merged())
-
-
-def cut(ly: db.Layout, top: db.Cell, name: str, box: db.Box) -> None:
-    """Remove a box from a drawing layer, failing where nothing is removed."""
-    before = region(ly, top, name)
-    after = before - db.Region(box)
-    assert (before ^ after).area() > 0, f"nothing of {name} in {box} to cut"
-    replace(ly, top, name, after)
-
-
 def gate_boxes(ly: db.Layout, top: db.Cell) -> list[db.Box]:
     """Poly over diffusion, bottom up and left to right."""
-    gates = (region(ly, top, "poly") & region(ly, top, "diff")).merged()
+    gates = (layer_region(ly, top, "poly") & layer_region(ly, top, "diff")).merged()
     return sorted((p.bbox() for p in gates.each()), key=lambda b: (b.bottom, b.left))
 
 
@@ -115,10 +95,7 @@ def rows_of(boxes: list[db.Box]) -> list[list[db.Box]]:
 
 def edited(gds: Path, tmp_path: Path, edit) -> Path:
     """A flattened copy of a sample cell with one edit, its record beside it."""
-    ly = db.Layout()
-    ly.read(str(gds))
-    top = ly.top_cells()[0]
-    top.flatten(-1, True)
+    ly, top = flat_gds(gds)
     edit(ly, top)
     out = tmp_path / f"{top.name}.gds"
     ly.write(str(out))
@@ -308,7 +285,7 @@ def test_dummy_in_dummy_row_off_rail_fails():
 def test_end_dummy_deleted_fails(cells, tmp_path, capsys, side):
     def edit(ly, top):
         active = rows_of(gate_boxes(ly, top))[1]
-        cut(ly, top, "poly", active[0] if side == "left" else active[-1])
+        cut_layer(ly, top, "poly", active[0] if side == "left" else active[-1])
 
     gds = edited(cells / f"{PAIR}.gds", tmp_path, edit)
     rc, out, _ = run(capsys, gds)
@@ -325,7 +302,7 @@ def test_dummy_row_deleted_fails(cells, tmp_path, capsys, side):
         rows = rows_of(gate_boxes(ly, top))
         row = rows[0] if side == "bottom" else rows[-1]
         for b in row:
-            cut(ly, top, "poly", b)
+            cut_layer(ly, top, "poly", b)
 
     gds = edited(cells / f"{PAIR}.gds", tmp_path, edit)
     rc, out, _ = run(capsys, gds)
@@ -341,12 +318,12 @@ def test_end_dummy_tied_to_rail_on_one_side_fails(cells, tmp_path, capsys):
     def edit(ly, top):
         g = rows_of(gate_boxes(ly, top))[1][0]
         outer = db.Box(g.left - 400, g.bottom, g.left - 1, g.top)
-        mcon = region(ly, top, "mcon")
+        mcon = layer_region(ly, top, "mcon")
         assert not (mcon & db.Region(outer)).is_empty(), "no mcon on the outer column"
-        cut(ly, top, "mcon", outer)
+        cut_layer(ly, top, "mcon", outer)
         hole = ring_box(cells / f"{PAIR}.place.json")[1]
         y = g.center().y
-        top.shapes(layer(ly, "li")).insert(db.Box(hole.left - 100, y - 85, g.left - 55, y + 85))
+        top.shapes(layer_index(ly, "li")).insert(db.Box(hole.left - 100, y - 85, g.left - 55, y + 85))
 
     gds = edited(cells / f"{PAIR}.gds", tmp_path, edit)
     rc, out, _ = run(capsys, gds)
@@ -360,9 +337,9 @@ def test_end_dummy_gate_floating_fails(cells, tmp_path, capsys):
     def edit(ly, top):
         g = rows_of(gate_boxes(ly, top))[1][0]
         strap = db.Box(g.left, g.top, g.right, g.top + 1000)
-        contacts = region(ly, top, "licon") & region(ly, top, "poly") & db.Region(strap)
+        contacts = layer_region(ly, top, "licon") & layer_region(ly, top, "poly") & db.Region(strap)
         assert contacts.count() == 1, f"{contacts.count()} poly contacts on the strap"
-        cut(ly, top, "licon", contacts.bbox())
+        cut_layer(ly, top, "licon", contacts.bbox())
 
     gds = edited(cells / f"{PAIR}.gds", tmp_path, edit)
     rc, out, _ = run(capsys, gds)
@@ -381,7 +358,7 @@ def test_ring_gap_of_one_step_fails(cells, tmp_path, capsys, side):
            "right": db.Box(hole.right - 10, c.y, outer.right + 10, c.y + 5),
            "bottom": db.Box(c.x, outer.bottom - 10, c.x + 5, hole.bottom + 10),
            "top": db.Box(c.x, hole.top - 10, c.x + 5, outer.top + 10)}[side]
-    gds = edited(cells / f"{PAIR}.gds", tmp_path, lambda ly, top: cut(ly, top, "tap", gap))
+    gds = edited(cells / f"{PAIR}.gds", tmp_path, lambda ly, top: cut_layer(ly, top, "tap", gap))
     rc, out, _ = run(capsys, gds)
     assert rc == 1
     text = failed(out, "ring")
@@ -399,7 +376,7 @@ def side_gap(outer: db.Box, hole: db.Box) -> db.Box:
 @pytest.mark.parametrize("name", ["cm_mos_n", "cm_rz"])
 def test_ring_gap_of_lone_device_fails(cells, tmp_path, capsys, name):
     gap = side_gap(*ring_box(cells / f"{name}.place.json"))
-    gds = edited(cells / f"{name}.gds", tmp_path, lambda ly, top: cut(ly, top, "tap", gap))
+    gds = edited(cells / f"{name}.gds", tmp_path, lambda ly, top: cut_layer(ly, top, "tap", gap))
     rc, out, _ = run(capsys, gds)
     assert rc == 1
     assert "left side open" in failed(out, "ring")
@@ -407,7 +384,7 @@ def test_ring_gap_of_lone_device_fails(cells, tmp_path, capsys, name):
 
 def test_ring_gap_in_one_group_fails_that_ring_only(cells, tmp_path, capsys):
     gap = side_gap(*ring_box(cells / "cm_stage.place.json", group=1))
-    gds = edited(cells / "cm_stage.gds", tmp_path, lambda ly, top: cut(ly, top, "tap", gap))
+    gds = edited(cells / "cm_stage.gds", tmp_path, lambda ly, top: cut_layer(ly, top, "tap", gap))
     rc, out, _ = run(capsys, gds)
     assert rc == 1
     assert "left side open" in failed(out, "ring", group="pair.g0")
@@ -425,7 +402,7 @@ def test_ring_hole_short_of_group_fails(cells, tmp_path, capsys):
         band = outer.top - hole.top
         small = db.Region(db.Box(outer.left, outer.bottom, outer.right, y_top)) - \
             db.Region(db.Box(hole.left, hole.bottom, hole.right, y_top - band))
-        replace(ly, top, "tap", small)
+        replace_layer(ly, top, "tap", small)
 
     gds = edited(cells / f"{PAIR}.gds", tmp_path, edit)
     rc, out, _ = run(capsys, gds)
@@ -516,7 +493,7 @@ def test_record_nets_absent_from_gds_fail(cells, tmp_path, capsys):
 def test_gds_without_gates_is_an_error(cells, tmp_path, capsys):
     # Keep only the ring's tap of cm_pair_n.
     def edit(ly, top):
-        keep = layer(ly, "tap")
+        keep = layer_index(ly, "tap")
         for li in ly.layer_indexes():
             if li != keep:
                 top.shapes(li).clear()
@@ -579,8 +556,8 @@ def test_one_finger_moved_fails(cells, tmp_path, capsys):
     # Move A's first finger 10 nm right, the poly reaching into its column above.
     def edit(ly, top):
         g = rows_of(gate_boxes(ly, top))[1][1]
-        cut(ly, top, "poly", g)
-        top.shapes(layer(ly, "poly")).insert(db.Box(g.left + 10, g.bottom, g.right + 10,
+        cut_layer(ly, top, "poly", g)
+        top.shapes(layer_index(ly, "poly")).insert(db.Box(g.left + 10, g.bottom, g.right + 10,
                                                      g.top + 100))
 
     gds = edited(cells / f"{PAIR}.gds", tmp_path, edit)
