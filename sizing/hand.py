@@ -449,7 +449,8 @@ class Device:
 
     @property
     def even(self) -> bool:
-        return self.count == 2 or self.mirror
+        # every device, since the layout's matched groups draw a unit as two fingers
+        return True
 
     def table(self) -> dict:
         n, wf = self.split or fingers(self.w_um, self.even)
@@ -867,8 +868,10 @@ class Sizing:
             vgs = target + self.op(casc, self.typ, vsb=target).vgs
             for l_um in sorted(self.kit.lengths(kind)):
                 w = IBIAS_A / self.kit.col(kind, self.typ.key, l_um, "id_w_a_per_um", vgs)
-                if w >= W_MIN_UM:
+                if w >= 2 * W_MIN_UM:
                     break
+            # two fingers of at least W_MIN at the longest table length
+            w = max(w, 2 * W_MIN_UM)
             vt = self.kit.p(kind, self.typ.key, l_um)["vt_v"]
             dev[name] = Device(name, kind, l_um, w, IBIAS_A, 1, role, False, round(vgs - vt, 4))
         # each bias branch fed by a mirror of IBIAS or of the PMOS reference
