@@ -7,6 +7,7 @@ from pathlib import Path
 
 from cielo_match.check.layout import check
 from cielo_match.primitives import DiffPair, MirrorArray, Unit
+from cielo_match.stage import Stage
 
 OUT = "build/bench"
 CELLS = Path("build/cells")
@@ -30,7 +31,10 @@ def main() -> None:
                         lambda: DiffPair("nfet_01v8", 2.0, 1.0, 64, name="bench_check_pair_u64")),
                        ("bench_check_mirror_u128",
                         lambda: MirrorArray((16,) * 8, Unit("nfet_01v8", 2.0, 1.0),
-                                            name="bench_check_mirror_u128"))):
+                                            name="bench_check_mirror_u128")),
+                       # a routed stage of 836 fingers, its two pairs on the mirror line
+                       ("bench_check_stage_u72",
+                        lambda: Stage("bench_check_stage_u72", 2.0, 1.0, 72))):
         paths = make().write(OUT)
         cases.append((Path(paths["gds"]), Path(paths["record"])))
     print(f"{'cell':<26} {'lines':>6} {'time_s':>8} {'rss_peak_mib':>13}", flush=True)

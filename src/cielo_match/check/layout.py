@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -30,6 +31,8 @@ BUCKET = 20000
 SIDES = {"left": (-1, 0), "right": (1, 0), "bottom": (0, -1), "top": (0, 1)}
 # depth past a body's side where its heads are looked for, nm
 HEAD_PROBE = 2
+# routed metal the mirror line compares, with the kit's names
+MIRROR_LAYERS = {"m1": "met1", "via": "via1", "m2": "met2"}
 
 
 class CheckError(ValueError):
@@ -77,6 +80,7 @@ class View:
     strips: list[db.Box] = field(default_factory=list)
     # resistor bodies without heads on exactly two opposite sides, each with its position
     unread_segments: list[str] = field(default_factory=list)
+    traced: Traced | None = None
 
 
 def _net_name(net) -> str:
@@ -305,6 +309,7 @@ def read_gds(path: str | Path) -> View:
     layout, top = _open_gds(path)
     view = View(str(Path(path)), top.name)
     traced = trace_nets(layout, top)
+    view.traced = traced
     view.labels = read_labels(layout, top)
     strips = Strips(traced.lay["diff"])
     view.strips = strips.boxes
@@ -776,6 +781,106 @@ def check_segments(view: View) -> Line | None:
                                       f"opposite sides")
 
 
+# ---- mirror-image routes ----
+
+def _pair_list(rec: dict) -> list[tuple[str, str]]:
+    """The record's P/N pairs, CheckError on an entry without two net names."""
+    pairs = rec["pairs"]
+    if not isinstance(pairs, list):
+        raise CheckError(f"record.pairs: expected a list, found {type(pairs).__name__}")
+    out = []
+    for i, p in enumerate(pairs):
+        if not isinstance(p, dict):
+            raise CheckError(f"record.pairs[{i}]: expected an object, found {type(p).__name__}")
+        for k in ("p", "n"):
+            if k not in p:
+                raise CheckError(f"record.pairs[{i}]: missing key '{k}'")
+            if not isinstance(p[k], str) or not p[k]:
+                raise CheckError(f"record.pairs[{i}].{k}: {p[k]!r} is not a net name")
+        out.append((p["p"], p["n"]))
+    return out
+
+
+def _net_metal(view: View, net: str) -> tuple[dict[str, db.Region], str]:
+    """Met1, via1 and met2 of the net under each of its labels, or why there is none."""
+    if net not in view.labels:
+        return {}, f"{net} has no label in the GDS"
+    t = view.traced
+    found = {}
+    for lay, x, y in view.labels[net]:
+        n = t.l2n.probe_net(t.lay[lay], db.Point(x, y))
+        if n is not None:
+            found[n.cluster_id] = n
+    if not found:
+        where = ", ".join(f"{lay} {x / 1000:.3f}, {y / 1000:.3f} um"
+                          for lay, x, y in view.labels[net])
+        return {}, f"{net}'s label ({where}) sits on no conductor"
+    metal = {}
+    for lay in MIRROR_LAYERS:
+        metal[lay] = db.Region()
+        for n in found.values():
+            metal[lay] += t.l2n.shapes_of_net(n, t.lay[lay], True)
+    if all(r.is_empty() for r in metal.values()):
+        return {}, f"{net} has no met1, via1 or met2 on its net"
+    return metal, ""
+
+
+def check_mirror(view: View, rec: dict) -> Line | None:
+    """Each pair's N metal outside the rings the mirror image of P's; None without pairs."""
+    if "pairs" not in rec:
+        return None
+    pairs = _pair_list(rec)
+    if not pairs:
+        return Line("", "mirror", True, "the record names no P/N pair", applies=False)
+    axis = rec.get("axis_x_um")
+    if isinstance(axis, bool) or not isinstance(axis, (int, float)) or not math.isfinite(axis):
+        return Line("", "mirror", False, f"record.axis_x_um is {axis!r}, not a number, so no "
+                                         f"pair can be mirrored")
+    # The image of the 1 nm database grid is itself only about an axis on a 0.5 nm step.
+    twice = axis * 2000
+    if abs(twice - round(twice)) > 1e-6:
+        return Line("", "mirror", False, f"record.axis_x_um {axis} is not on a 0.0005 um step, "
+                                         f"so the image of the 1 nm database grid is off it")
+    if view.traced is None:
+        return Line("", "mirror", False, "no traced nets in the view, so no pair can be judged")
+    image = db.Trans(db.Trans.M90, db.Vector(round(twice), 0))
+    # Cut both nets by the same ring boxes in N's frame, which cuts P by their images.
+    rings = db.Region()
+    for g in rec["groups"]:
+        rings.insert(db.Box(*(round(v * 1000) for v in g["ring"]["box_um"])))
+    problems, figures = [], []
+    worst = None
+    for p, n in pairs:
+        (mp, why_p), (mn, why_n) = _net_metal(view, p), _net_metal(view, n)
+        if why_p or why_n:
+            problems += [w for w in (why_p, why_n) if w]
+            continue
+        xor, compared = {}, 0
+        for lay in MIRROR_LAYERS:
+            mine, want = mn[lay] - rings, mp[lay].transformed(image) - rings
+            compared += mine.area() + want.area()
+            xor[lay] = mine ^ want
+        if not compared:
+            problems.append(f"{p}/{n} have no met1, via1 or met2 outside the rings to compare")
+            continue
+        area = sum(r.area() for r in xor.values())
+        figures.append(f"{p}/{n} {area / 1e6:.6f}")
+        if worst is None or area > worst[0]:
+            worst = (area, f"{p}/{n}", xor)
+    if worst is None:
+        return Line("", "mirror", False, "; ".join(problems))
+    area, which, xor = worst
+    text = f"worst {which} XOR {area / 1e6:.6f} um^2 (limit 0)"
+    if area:
+        lay = max(xor, key=lambda k: xor[k].area())
+        b = xor[lay].bbox()
+        text += (f", most on {MIRROR_LAYERS[lay]} within {b.left / 1000:.3f}, "
+                 f"{b.bottom / 1000:.3f} to {b.right / 1000:.3f}, {b.top / 1000:.3f} um")
+    text += (f"; each pair {', '.join(figures)} um^2 outside the rings, mirrored about x "
+             f"{axis:.4f} um")
+    return Line("", "mirror", not area and not problems, "; ".join(problems + [text]))
+
+
 def check(gds: str | Path, record: str | Path) -> list[Line]:
     """All verdicts for one cell; CheckError where it cannot be judged."""
     view = read_gds(gds)
@@ -794,6 +899,9 @@ def check(gds: str | Path, record: str | Path) -> list[Line]:
         lines.append(segments)
     for g in rec["groups"]:
         lines += check_group(view, rec, g)
+    mirror = check_mirror(view, rec)
+    if mirror is not None:
+        lines.append(mirror)
     return lines
 
 

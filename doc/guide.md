@@ -648,11 +648,22 @@ fails and 2 when the GDS or the record cannot be read.
 | dummies | both ends of every diffusion strip that holds an active finger carry a dummy of the actives' L, with its gate on the ring's net and both sides on one net, and the nearest rows above and below the active rows hold only dummies on the rail across the active fingers' span. A resistor pair needs a dummy segment at both ends and a MIM array dummy units at both ends of every row and a row of them above and below |
 | ring | a tap polygon has holes that together hold every finger of the group. An open ring names its open side and where the tap stops |
 | direction | every gate of the group runs one way, a pair's devices have as many fingers each way as each other, and a mirror's or cascode stack's devices have them in the reference's proportion |
+| mirror | in a routed cell, for each P/N pair of the record, N's met1, via1 and met2 outside every group's ring box are the mirror image of P's about the record's axis, so their XOR area is 0. It prints each pair's XOR area in µm² and names the worst pair. A cell whose record has no pairs prints no such line |
 
 A dummy tied one side to a net and one side to the rail, or with its gate off the rail, fails
 the dummies check. A lone device (`mos`) and a lone resistor print `n/a` for the centroid, and
 a lone device needs its end dummies but no dummy rows. Where a ring is open, the other checks
 of its group keep to the hole that the record gives, so they do not judge a neighbouring group.
+
+The mirror line takes each net's metal as the extractor traces it from the net's label, so a
+piece of route cut off from its net counts as missing and a short to another net counts that
+net's metal too. It mirrors P's metal into N's half and cuts both by the same ring boxes, the
+outer boxes that the record gives. A stub that crosses a ring is then compared up to the same
+edge on both sides, even where a ring box is not centred on the axis. Inside the rings the
+common-centroid placement is not mirror-symmetric, and the centroid line judges it instead. A
+pair's net with no label in the GDS, or whose label sits on no met1, via1 or met2, fails the
+line with the net named. A pair entry without both net names makes the record unreadable
+(exit 2). On cm_stage both pairs, OUTP/OUTN and INP/INN, have an XOR area of 0 (`make check`).
 
 `make` and `make test` run the checker on every sample cell (`make check`). The AABB reference
 pair cm_pairaabb_n is drawn without a common centroid, so `make check` runs it with
