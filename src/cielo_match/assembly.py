@@ -330,12 +330,8 @@ class Assembly:
                 if not t or not t[0].upper().startswith("X"):
                     continue
                 k = next(i for i, w in enumerate(t) if w.startswith("sky130_fd_pr__"))
-                nodes = []
-                for n in t[1:k]:
-                    if n not in inst.nets:
-                        raise ValueError(f"instance {inst.name}: net {n} of {inst.block.name} "
-                                         f"is no port, so the cell cannot join it")
-                    nodes.append(inst.nets[n])
+                # a node inside the block, such as a resistor chain's, is the instance's own
+                nodes = [inst.nets.get(n, f"{inst.name}_{n}") for n in t[1:k]]
                 lines.append(" ".join([f"X{inst.name}_{t[0][1:]}"] + nodes + t[k:]))
         return spice.subckt(self.name, list(self.ports), lines, self.about)
 

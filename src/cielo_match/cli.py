@@ -22,7 +22,8 @@ def _parser() -> argparse.ArgumentParser:
     sub.add_parser("size", help="fdota's hand sizing, from the project's root", add_help=False)
     sub.add_parser("netlist", help="`netlist fdota`: views/fdota.spice from the size table, "
                    "from the project's root", add_help=False)
-    g = sub.add_parser("gds", help="draw a primitive: GDS, placement record and subcircuit")
+    g = sub.add_parser("gds", help="draw a primitive: GDS, placement record and subcircuit; "
+                                   "`gds fdota` places fdota and fdota_cmx")
     gs = g.add_subparsers(dest="prim", required=True)
     # pair and mos
     for name, helptext in (("pair", "a matched pair (DiffPair)"), ("mos", "one device (Mos)")):
@@ -117,8 +118,18 @@ def _netlist(argv: list[str]) -> int:
     return netlist_main(argv)
 
 
+def _gds_fdota(argv: list[str]) -> int:
+    """`cielo-match gds fdota`: fdota/layout.py of the project in the working folder."""
+    if not _project("gds fdota", "fdota/layout.py"):
+        return 2
+    from fdota.layout import main as layout_main
+    return layout_main(argv)
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:2] == ["gds", "fdota"]:
+        return _gds_fdota(argv[2:])
     if argv[:1] == ["check"]:
         from .check.layout import main as check_main
         return check_main(argv[1:])
