@@ -29,15 +29,18 @@ def Stage(name: str = "cm_stage", w_um: float = 2.0, l_um: float = 1.0, units: i
     """
     params.check_name(name)
     # blocks, their cells named apart from the stage since only the flat cell is written
+    # Keep each block's side pins in one band, since a pair of two rows whose pins fill both
+    # bands has no free band for the stubs' balancing copies.
     try:
-        pair = DiffPair("nfet_01v8", w_um, l_um, units, name="stage_pair",
+        pair = DiffPair("nfet_01v8", w_um, l_um, units, name="stage_pair", side_bands=1,
                         side_pins={"DA": ("left", 0), "DB": ("right", 0), "GA": ("left", 1),
                                    "GB": ("right", 1), "S": ("both", 2)})
         load = DiffPair("pfet_01v8", w_um, l_um, units, name="stage_load", tie_source=True,
+                        side_bands=1,
                         side_pins={"DA": ("left", 0), "DB": ("right", 0), "GA": ("left", 1),
                                    "GB": ("right", 1)})
         tail = MirrorArray((1, 2), Unit("nfet_01v8", w_um, l_um), name="stage_tail",
-                           tie_source=True,
+                           tie_source=True, side_bands=1,
                            side_pins={"D1": ("both", 0), "DREF": ("both", 1), "G": ("both", 2)})
     except ValueError as e:
         if not str(e).startswith("side_pins"):

@@ -467,39 +467,98 @@ def _wire_spines(cv: Canvas, spine_x: dict, track_ys: dict[str, list[int]],
             via_landing(cv, xc, yt)
 
 
-def _lanes(plan: list[_Row], side_pins: dict[str, tuple[str, int]],
-           lane_pitch: int) -> list[dict[tuple[str, str], int]]:
-    """y of each side pin's lane, lane k at k pitches above the lowest, in the middle row's band,
-    and the same lanes in the band of the row above it where there is one.
+def _band(p: _Row) -> tuple[int, int]:
+    """Lowest and highest lane centre of a row's band."""
+    return p.y + max(p.sd_y.values()) + TRACK_PITCH, p.y + min(p.g_y.values()) - TRACK_PITCH
+
+
+def _lanes(name: str, plan: list[_Row], side_pins: dict[str, tuple[str, int]],
+           lane_pitch: int, side_bands: int | None = None) -> list[dict[tuple[str, str], int]]:
+    """y of each side pin's lane, and of each stub's copy, as the pins' map first and one map
+    of copies a band after it.
 
     A row's band lies between its source and drain tracks below and its gate tracks above,
-    where only met1 runs, so a met2 stub leaves the group there clear of every track. The band's
-    nearest tracks are those of the device that comes first in its row, A's in one row and B's in
-    the next for a pair. A stub in one band only would lie beside A's drain track on both sides,
-    so that DB's stub couples to DA where DA's meets its own net, and an extraction of the stage
-    read DB's capacitance 1.1 % above DA's. Each stub is therefore drawn in both bands, the one in
-    the middle row's band being the pin.
+    where only met1 runs, so a met2 stub leaves the group there clear of every track. Lane k
+    lies k pitches above the lowest lane of the middle row's band while that band has room.
+    The lanes it cannot hold go on into the bands of the rows above it, then of the rows below
+    it, side_bands bands at most (every active row's by default). Each further band starts at
+    the lowest y in it that lies on the first band's lane grid, so every pin's centre is equal
+    modulo lane_pitch, and a band holds the lanes from there up to its gate tracks. A lane
+    number maps to one height whatever the side, so pins of a P and an N net at one lane face
+    each other.
+
+    The band's nearest tracks are those of the device that comes first in its row, A's in one
+    row and B's in the next for a pair. A stub in one band only would lie beside A's drain track
+    on both sides, so that DB's stub couples to DA where DA's meets its own net, and an
+    extraction of the stage read DB's capacitance 1.1 % above DA's. The stubs of each band that
+    holds pins are therefore drawn again, as copies that are no pins, in the band of the row just
+    above, else of the row just below. That band must hold no pins and no other band's copies,
+    and must have room for every copy at the pin's height over its own band's lowest lane. Where
+    neither row qualifies, that band's stubs have no copy and are unbalanced. This happens when
+    the pins fill the bands of two adjacent rows with no free row next to them, as in a pair of
+    two rows.
     """
     active = [p for p in plan if p.active]
     m = (len(active) - 1) // 2
+    order = list(range(m, len(active))) + list(range(m - 1, -1, -1))
+    if side_bands is not None:
+        order = order[:side_bands]
     n = max(k for _side, k in side_pins.values()) + 1
-    out = []
-    for p in active[m:m + 2]:
-        lo = p.y + max(p.sd_y.values()) + TRACK_PITCH
-        hi = p.y + min(p.g_y.values()) - TRACK_PITCH
-        if lo + (n - 1) * lane_pitch > hi:
-            fit = max(0, (hi - lo) // lane_pitch + 1)
-            raise ValueError(f"side_pins: {n} lanes at {lane_pitch / 1000:g} um need "
-                             f"{(n - 1) * lane_pitch / 1000:g} um of a row's band, "
-                             f"{p.spec.param}={p.spec.w / 1000:g} leaves "
-                             f"{max(0, hi - lo) / 1000:g} um, room for {fit}")
-        base = snap_up(lo)
-        lanes = {}
-        for net, (side, k) in side_pins.items():
-            for sd in (("left", "right") if side == "both" else (side,)):
-                lanes[(sd, net)] = base + k * lane_pitch
-        out.append(lanes)
-    return out
+    # bands on the first band's lane grid, each with its first lane and lane count
+    grid0 = snap_up(_band(active[order[0]])[0])
+    bands = []
+    first = 0
+    for r in order:
+        lo, hi = _band(active[r])
+        base = grid0 + -(-(lo - grid0) // lane_pitch) * lane_pitch
+        count = max(0, (hi - base) // lane_pitch + 1)
+        bands.append((r, base, first, count))
+        first += count
+    if first < n:
+        _refuse_lanes(name, active, side_pins, lane_pitch, bands, n)
+    # pins
+    pins: dict[tuple[str, str], int] = {}
+    held: dict[int, list[tuple[str, str]]] = {}
+    for net, (side, k) in side_pins.items():
+        r, base, start, _count = next(b for b in bands if b[2] <= k < b[2] + b[3])
+        for sd in (("left", "right") if side == "both" else (side,)):
+            pins[(sd, net)] = base + (k - start) * lane_pitch
+            held.setdefault(r, []).append((sd, net))
+    # copies, a band of pins at a time in the order the bands fill
+    copies = []
+    taken = set(held)
+    for r, _base, _start, _count in bands:
+        if r not in held:
+            continue
+        for c in (r + 1, r - 1):
+            if not 0 <= c < len(active) or c in taken:
+                continue
+            lo_c, hi_c = _band(active[c])
+            shift = snap_up(lo_c) - snap_up(_band(active[r])[0])
+            if all(pins[key] + shift <= hi_c for key in held[r]):
+                copies.append({key: pins[key] + shift for key in held[r]})
+                taken.add(c)
+                break
+    return [pins] + copies
+
+
+def _refuse_lanes(name: str, active: list[_Row], side_pins: dict[str, tuple[str, int]],
+                  lane_pitch: int, bands: list[tuple[int, int, int, int]], n: int) -> None:
+    """Raise the error for side pins that no band holds, naming the group, nets and rule."""
+    total = sum(b[3] for b in bands)
+    p = active[bands[0][0]]
+    lo, hi = _band(p)
+    out = ", ".join(f"{net} (lane {k})" for net, (_side, k) in side_pins.items() if k >= total)
+    counts = " + ".join(str(b[3]) for b in bands)
+    verb = "does" if "," not in out else "do"
+    raise ValueError(f"side_pins: {n} lanes at {lane_pitch / 1000:g} um need "
+                     f"{(n - 1) * lane_pitch / 1000:g} um of a row's band, "
+                     f"{p.spec.param}={p.spec.w / 1000:g} leaves {max(0, hi - lo) / 1000:g} um, "
+                     f"room for {bands[0][3]}; {name} has {len(bands)} "
+                     f"band{'s' if len(bands) > 1 else ''} for side pins, holding {counts} = "
+                     f"{total} lanes (a band holds its lanes from the lowest y on the middle "
+                     f"row's lane grid up to its gate tracks, the middle row's band first, then "
+                     f"those above, then those below), so {out} {verb} not fit")
 
 
 def _side_pins(cv: Canvas, spine_x: dict, lanes: dict[tuple[str, str], int],
@@ -652,14 +711,16 @@ def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dumm
                 spine_sides: dict[str, str] | None = None, bands: int = 1,
                 centre_pins: tuple[str, ...] = (),
                 side_pins: dict[str, tuple[str, int]] | None = None,
-                lane_pitch: int = ROUTE_PITCH) -> Block:
+                lane_pitch: int = ROUTE_PITCH, side_bands: int | None = None) -> Block:
     """Draw a MOS group with its ring, tracks, pins, record and subcircuit.
 
     spine_sides puts a net's spine left, right or on both sides (nets alternate by default),
     bands active rows stand together between tap strips, and centre_pins are labelled where
     they feed the group symmetrically. side_pins gives a net (side, lane): a met2 stub leaves
-    its spine on that side (or both) in lane k of the middle row's band, k lane pitches up, so
-    that pins of a P and an N net face each other at one height.
+    its spine on that side (or both) in lane k, k lane pitches up from the lowest lane of the
+    middle row's band, so that pins of a P and an N net face each other at one height. Lanes
+    that band cannot hold go on into the bands of further rows, side_bands bands at most
+    (every active row's when None), all on one lane grid (_lanes).
     """
     polarity = {r.kind.polarity for r in rows}
     assert len(polarity) == 1, "one group holds devices of one polarity"
@@ -667,6 +728,10 @@ def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dumm
 
     # plan rows, strips and ring
     side_pins = _check_side_pins(side_pins or {}, ports, body, spine_sides or {})
+    if side_bands is not None and (isinstance(side_bands, bool) or not isinstance(side_bands, int)
+                                   or side_bands < 1):
+        raise ValueError(f"side_bands={side_bands!r}: a whole number of bands from 1, or None "
+                         f"for every active row's")
     sides = dict(spine_sides or {})
     sides.update({n: sd for n, (sd, _k) in side_pins.items()})
 
@@ -682,7 +747,7 @@ def build_group(name: str, rows: list[RowSpec], devs: list[Dev], body: str, dumm
         plan, width, spine_x, ix1, ix2, strips = planned(rows)
     except LatchupError as e:
         raise LatchupError(f"{e}; {_widest(planned, rows, e.param)}", e.param) from None
-    lanes, *copies = _lanes(plan, side_pins, lane_pitch) if side_pins else [{}]
+    lanes, *copies = _lanes(name, plan, side_pins, lane_pitch, side_bands) if side_pins else [{}]
 
     # draw
     cv = new_canvas(name)

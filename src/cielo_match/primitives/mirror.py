@@ -194,11 +194,12 @@ def placed(ratios: list[int], m: int | None, what: str, size=None) -> tuple[int,
 
 def MirrorArray(ratios=(1, 2, 4), unit: Unit = Unit(), units_per_ratio: int | None = None,
                 name: str | None = None, tie_source: bool = False,
-                side_pins: dict[str, tuple[str, int]] | None = None) -> Block:
+                side_pins: dict[str, tuple[str, int]] | None = None,
+                side_bands: int | None = None) -> Block:
     """A reference and ratioed outputs on one gate G and source S, in common centroid.
 
-    tie_source puts S on the body, and side_pins brings nets out at one height on the sides
-    (build_group).
+    tie_source puts S on the body, and side_pins brings nets out at one height on the sides, in
+    side_bands row bands at most (build_group).
     """
     # check sizes and place the units
     ratios = check_ratios(ratios)
@@ -221,6 +222,7 @@ def MirrorArray(ratios=(1, 2, 4), unit: Unit = Unit(), units_per_ratio: int | No
                            group_kind="mirror", ports=ports,
                            spine_sides={} if tie_source else {"S": "both"},
                            centre_pins=("S",), side_pins=side_pins,
+                           side_bands=side_bands,
                            about=f"{kind.short} mirror array, ratios {':'.join(map(str, ratios))} "
                                  f"as {':'.join(map(str, counts))} units of w={unit.w_um:g} "
                                  f"l={unit.l_um:g} um (2 fingers each)")

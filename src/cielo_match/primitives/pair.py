@@ -89,11 +89,12 @@ def interdigitated_rows(units: int, w: int = 2000, l: int = 1000) -> list[list[s
 
 def DiffPair(device: str = "nfet_01v8", w_um: float = 2.0, l_um: float = 1.0, units: int = 4,
              style: str = "cc2d", name: str | None = None, tie_source: bool = False,
-             side_pins: dict[str, tuple[str, int]] | None = None) -> Block:
+             side_pins: dict[str, tuple[str, int]] | None = None,
+             side_bands: int | None = None) -> Block:
     """Matched pair A and B on one source net.
 
     tie_source puts the source on the body (a pair of current sources), and side_pins brings
-    nets out at one height on the sides (build_group).
+    nets out at one height on the sides, in side_bands row bands at most (build_group).
     """
     # check sizes
     if style not in STYLES:
@@ -117,6 +118,6 @@ def DiffPair(device: str = "nfet_01v8", w_um: float = 2.0, l_um: float = 1.0, un
     tied = ", sources on the body" if tie_source else ""
     return build_group(name, rows, devs, body, dummy_rows=True, style=style,
                        group_kind="diffpair", ports=ports, centre_pins=("S",),
-                       spine_sides=sides, side_pins=side_pins,
+                       spine_sides=sides, side_pins=side_pins, side_bands=side_bands,
                        about=f"{kind.short} pair, {style}, {units} units of w={w_um:g} l={l_um:g} um "
                              f"(2 fingers each) per device{tied}")

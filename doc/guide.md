@@ -346,10 +346,27 @@ there is one, as a copy that is no pin. A band's nearest tracks belong to the de
 first in its row, A in one row and B in the next, so with a stub in one band only DB's stub would
 lie beside DA's drain track and load DA more than DA's stub loads DB. A side pin's net gets a
 spine on its side even when it is met in one row only, and the spine must be on that side if
-`spine_sides` names it. The group refuses a net that is no port or is the body, a side other
-than left, right or both, a negative lane, a lane taken twice on one side, and more lanes than
-either band holds (a row of `w_um=0.42` holds one, a row of 2 µm five). `DiffPair` and
-`MirrorArray` take `side_pins` and pass it on.
+`spine_sides` names it.
+
+A row of 2 µm holds five lanes in its band and a row of `w_um=0.42` one. When you ask for more
+lanes than the middle row's band holds, the lanes past its room go into the band of the row
+above, then the next row up, and then the rows below the middle one. Every further band starts
+at its lowest height on the middle band's lane grid, so all pins stay equal modulo the router
+pitch and `Assembly.lane_y` places the block as before. The snap can cost a band a lane. The
+second row of a four-unit 2 µm pair then holds four, so the pair holds nine lanes in all, and of
+the four rows of a `w_um=0.42` pair the lowest holds none. A lane maps to one height on both
+sides, so a P and an N net at one lane still face each other. The copies of each band's stubs go
+into the band of the row just above, else of the row just below, when that band holds no pins
+and no other copies and has room for them. Otherwise that band's stubs have no copy and lose
+the balance above. This is the case for a pair of two rows whose pins fill both bands.
+`side_bands` caps the number of bands the pins may take. The sample stage keeps each block's
+pins in one band for this reason.
+
+The group refuses a net that is no port or is the body, a side other than left, right or both, a
+negative lane, a lane taken twice on one side and a `side_bands` that is no whole number from 1.
+It also refuses lanes past the room of all its
+bands, naming the cell, the nets that do not fit and the lanes each band holds. `DiffPair` and
+`MirrorArray` take `side_pins` and `side_bands` and pass them on.
 
 `tie_source=True` puts the sources of a pair or a mirror on the body. The S port is gone, the
 source tracks land on the ring like the rail's, and a segment-end dummy then has every terminal
