@@ -202,8 +202,21 @@ class Assembly:
             sides.setdefault(t.split("@")[0], set()).add(side)
         return any({"left", "right"} <= s for s in sides.values())
 
+    def _reached(self) -> None:
+        """Every block port on a routed net has a stub or ring pin, else the net would be
+        routed without it."""
+        routed = {n for pr in self.pairs for n in pr} | set(self.symmetric) | set(self.plain)
+        for inst in self.instances:
+            kinds = {p.net for p in inst.block.pins if p.kind in ("stub", "ring")}
+            for port in inst.block.ports:
+                if inst.nets[port] in routed and port not in kinds:
+                    raise RoutingError(f"net {inst.nets[port]}: port {port} of instance "
+                                       f"{inst.name} ({inst.block.name}) has no stub or ring "
+                                       f"pin for the router (draw the block with side pins)")
+
     def build(self) -> Block:
         """Flatten, route, label; the cell's GDS shapes, record and subcircuit as a Block."""
+        self._reached()
         cv = new_canvas(self.name)
         metal = self._flatten(cv)
         router = Router(self._grid(), metal)
@@ -322,8 +335,10 @@ class Assembly:
         return out
 
     def _subckt(self) -> str:
-        """One flat subcircuit, each block's lines on the cell's nets."""
+        """One flat subcircuit, each block's lines on the cell's nets and its inner nodes (a
+        resistor's nodes between segments) named by instance."""
         lines = []
+        cell_nets = {n for inst in self.instances for n in inst.nets.values()}
         for inst in self.instances:
             for raw in inst.block.subckt.splitlines():
                 t = raw.split()
@@ -332,10 +347,15 @@ class Assembly:
                 k = next(i for i, w in enumerate(t) if w.startswith("sky130_fd_pr__"))
                 nodes = []
                 for n in t[1:k]:
-                    if n not in inst.nets:
-                        raise ValueError(f"instance {inst.name}: net {n} of {inst.block.name} "
-                                         f"is no port, so the cell cannot join it")
-                    nodes.append(inst.nets[n])
+                    if n in inst.nets:
+                        nodes.append(inst.nets[n])
+                        continue
+                    inner = f"{inst.name}_{n}"
+                    if inner in cell_nets:
+                        raise ValueError(f"instance {inst.name}: inner node {n} of "
+                                         f"{inst.block.name} would be named {inner}, a net of "
+                                         f"the cell")
+                    nodes.append(inner)
                 lines.append(" ".join([f"X{inst.name}_{t[0][1:]}"] + nodes + t[k:]))
         return spice.subckt(self.name, list(self.ports), lines, self.about)
 

@@ -6,9 +6,9 @@ from dataclasses import dataclass
 
 from .. import record as recordmod
 from .. import spice
-from ..block import Block
-from ..shapes import Canvas, cut_positions, new_canvas
-from ..tech import GRID, MIM, rule
+from ..block import Block, Pin
+from ..shapes import ROUTE_PITCH, TRACK_W, Canvas, cut_positions, new_canvas
+from ..tech import GRID, MIM, rule, snap_down
 from . import params
 from .mirror import cc_order
 from .ring import RING_CLEAR, GuardRing, ring_width
@@ -320,8 +320,9 @@ def draw_bottom_buses(cv: Canvas, f: Frame, tracks: dict[str, list[tuple[int, in
 
 
 # ---- top plates ----
-def draw_top_buses(cv: Canvas, g: Grid, f: Frame) -> None:
-    """met4 straps of the top plates, TA up to a bus above and TB down to one below."""
+def draw_top_buses(cv: Canvas, g: Grid, f: Frame) -> dict[str, tuple[int, int]]:
+    """met4 straps of the top plates, TA up to a bus above and TB down to one below; returns
+    each bus's x span."""
     straps: dict[str, list[tuple[int, int]]] = {"TA": [], "TB": []}
     for k in range(1, g.all_cols):
         sx = (k - 1) * g.pitch_x + g.side + (GAP_X - STRAP_W) // 2
@@ -332,6 +333,7 @@ def draw_top_buses(cv: Canvas, g: Grid, f: Frame) -> None:
         else:
             cv.box("m4", sx, f.tb_bus[0], sx + STRAP_W, f.y_top)
     # buses, via3 down to the met3 pins
+    spans = {}
     for net, (ylo, yhi) in (("TA", f.ta_bus), ("TB", f.tb_bus)):
         bx1 = min(a for a, _b in straps[net])
         bx2 = max(b for _a, b in straps[net])
@@ -340,6 +342,65 @@ def draw_top_buses(cv: Canvas, g: Grid, f: Frame) -> None:
         cv.box("m3", bx1, ylo, bx1 + PAD, yhi)
         _array(cv, "via3", V3, V3S, rule("via3.5"), (bx1, ylo, bx1 + PAD, yhi))
         cv.label("m3", net, (bx1 + PAD // 2) // GRID * GRID, (ylo + yhi) // 2 // GRID * GRID)
+        spans[net] = (bx1, bx2)
+    return spans
+
+
+# ---- side pins ----
+def draw_side_pins(cv: Canvas, f: Frame, ring: GuardRing,
+                   tracks: dict[str, list[tuple[int, int]]],
+                   top_spans: dict[str, tuple[int, int]]) -> list[Pin]:
+    """met2 stubs of TA and BA out over the ring's left side and of TB and BB over its right
+    side, B's the mirror images of A's at the ring's edges, all on one lane grid.
+
+    BA and BB leave their buses on a lane near the middle of both, each bus lengthened to the
+    stub where it falls short. TA and TB leave on the lane nearest the middle of TA's bus. Each
+    runs on met4 from its bus out to a strap over the ring's side, TA's over the left and TB's
+    over the right, both the full height of the array, so that A's and B's top plates carry the
+    same strap. A met3 pad with via3 and via2 on the strap at the lane takes the net down to
+    the stub. Over the ring no met3 lies within capm.11 of a capm.
+    """
+    ox1, _oy1, ox2, _oy2 = ring.outer
+    ix1, _iy1, ix2, _iy2 = ring.inner
+    half = TRACK_W // 2
+    # lanes, TA's middle first
+    y_t = snap_down((f.ta_bus[0] + f.ta_bus[1]) // 2)
+    spans = {net: (min(t[0] for t in tracks[net]), max(t[1] for t in tracks[net]))
+             for net in ("BA", "BB")}
+    lo = max(s[0] for s in spans.values())
+    hi = min(s[1] for s in spans.values())
+    y_b = y_t - round((y_t - (lo + hi) // 2) / ROUTE_PITCH) * ROUTE_PITCH
+    pins = []
+    # bottom plates, each bus lengthened over the stub
+    for net, bus, side in (("BA", f.ba_bus, "left"), ("BB", f.bb_bus, "right")):
+        ylo, yhi = spans[net]
+        if y_b - half < ylo or y_b + half > yhi:
+            cv.box("m2", bus[0], min(ylo, y_b - half), bus[1], max(yhi, y_b + half))
+        mid = snap_down((bus[0] + bus[1]) // 2)
+        if side == "left":
+            cv.box("m2", ox1, y_b - half, bus[0], y_b + half)
+            box = (ox1, y_b - half, mid, y_b + half)
+        else:
+            cv.box("m2", bus[1], y_b - half, ox2, y_b + half)
+            box = (mid, y_b - half, ox2, y_b + half)
+        pins.append(Pin(net, "m2", box, side))
+    # top plates, a met4 strap over each ring side
+    h3, h2 = PAD // 2 // GRID * GRID, (2 * V2 + V2S + 2 * rule("via2.5")) // 2
+    for net, (x1, x2), side in (("TA", (ox1, ix1), "left"), ("TB", (ix2, ox2), "right")):
+        cv.box("m4", x1, f.tb_bus[0], x2, f.ta_bus[1])
+        if net == "TA":
+            cv.box("m4", ox1, f.ta_bus[0], top_spans["TA"][0], f.ta_bus[1])
+        else:
+            cv.box("m4", top_spans["TB"][1], f.tb_bus[0], ox2, f.tb_bus[1])
+        # met3 pad, via3 and via2 down to the stub
+        pad3 = (x1, y_t - h3, x2, y_t + h3)
+        cv.box("m3", *pad3)
+        _array(cv, "via3", V3, V3S, rule("via3.5"), pad3)
+        pad2 = (x1, y_t - h2, x2, y_t + h2)
+        cv.box("m2", *pad2)
+        _array(cv, "via2", V2, V2S, rule("via2.5"), pad2)
+        pins.append(Pin(net, "m2", (x1, y_t - half, x2, y_t + half), side))
+    return pins
 
 
 # ---- subcircuit and record ----
@@ -377,8 +438,14 @@ def array_record(name: str, pattern: str, g: Grid, ring: GuardRing, units: list[
 
 
 def CapArray(units: int, pattern: str = "cc", side_um: float = 5.0,
-             name: str | None = None) -> Block:
-    """Two matched MIM capacitors A and B of `units` units each, in common centroid."""
+             name: str | None = None, side_pins: bool = False) -> Block:
+    """Two matched MIM capacitors A and B of `units` units each, in common centroid.
+
+    The router reaches only the ring (VSS) unless side_pins=True, which draws TA and BA as met2
+    stub pins over the ring's left side and TB and BB as their mirror images over its right.
+    """
+    if not isinstance(side_pins, bool):
+        raise ValueError(f"side_pins={side_pins!r}: must be True or False")
     n, s, pattern = check_inputs(units, pattern, side_um, name)
     name = params.cell_name(name, "caparray", n, ("s", side_um))
     g = array_grid(n, s)
@@ -387,8 +454,11 @@ def CapArray(units: int, pattern: str = "cc", side_um: float = 5.0,
     ring, ring_mid = draw_ring(cv, f.inner)
     units_rec, tracks = draw_units(cv, g, ring_mid)
     draw_bottom_buses(cv, f, tracks)
-    draw_top_buses(cv, g, f)
+    top_spans = draw_top_buses(cv, g, f)
+    pins = draw_side_pins(cv, f, ring, tracks, top_spans) if side_pins else []
+    pins.append(Pin("VSS", "m1", ring.outer, "ring", "ring"))
     ports = ["TA", "BA", "TB", "BB", "VSS"]
     subckt = array_subckt(name, ports, g)
     record = array_record(name, pattern, g, ring, units_rec, ports)
-    return Block(name, cv.layout, cv.cell, ports, subckt, record)
+    record["pins"] = [p.record() for p in pins]
+    return Block(name, cv.layout, cv.cell, ports, subckt, record, pins)

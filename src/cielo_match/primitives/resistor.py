@@ -5,8 +5,9 @@ from dataclasses import dataclass
 
 from .. import record as recordmod
 from .. import spice
-from ..block import Block
-from ..shapes import TRACK_PITCH, TRACK_W, Canvas, cut_positions, new_canvas, via_landing
+from ..block import Block, Pin
+from ..shapes import (LANDING_H, ROUTE_PITCH, TRACK_PITCH, TRACK_W, Canvas, cut_positions,
+                      new_canvas, via_landing)
 from ..tech import GRID, RES_HIGH_PO, RES_MIN_BODY, RES_SOURCE, rule, snap_down, snap_up
 from . import params
 from .ring import GuardRing, ring_width
@@ -20,6 +21,12 @@ MAX_BODY = 200000       # nm, the library's segment cap
 MAX_SEGMENTS = 64       # segments a resistor, the library's limit
 
 LANE_START = TRACK_PITCH    # first met2 lane above a head's lower edge, its via landing inside
+# Pin lanes of side_pins, above both chain lanes by a track pitch, so that a pin's stub crosses
+# the other heads clear of every jumper.  Two pin lanes a router pitch apart and a top head's
+# lane shifted by up to a pitch onto the bottom lanes' grid keep their landings in the head.
+PIN_LANE = LANE_START + 2 * TRACK_PITCH
+assert PIN_LANE - TRACK_W // 2 - (LANE_START + TRACK_PITCH + TRACK_W // 2) >= rule("m2.2")
+assert PIN_LANE + ROUTE_PITCH + LANDING_H // 2 <= rule("licon.1c+li.5")
 
 # Widen the ring's hole beyond poly.9 by the library's margin, since poly.9 alone would bring
 # the ring's psdm, which reaches nsd.5a into the hole, within psdm.1 of the resistors' psdm.
@@ -206,10 +213,17 @@ def series_lines(row: Row, rname: str, model: str) -> list[str]:
             f"l={spice.fmt_um(row.polyres)}" for j in range(count)]
 
 
-def draw_chain(cv: Canvas, row: Row, heads, ring: GuardRing, k: int, rname: str) -> list[str]:
-    """Join one resistor's segments on its own met2 lane and run its ends to the ring's
-    outer edges; returns its two pins."""
-    idx = row.segments_of(rname)
+def draw_chain(cv: Canvas, row: Row, heads, ring: GuardRing, k: int, rname: str,
+               idx: list[int] | None = None,
+               pin_lanes: tuple[int, int] | None = None) -> list[Pin]:
+    """Join one resistor's segments on its own met2 lane and run its ends to the ring's outer
+    edges; returns its two pins, the first end's then the last's.
+
+    idx gives the segments in chain order, left to right unless given, and the first end leaves
+    on the side it starts from. pin_lanes gives the y of the first and the last end's stub;
+    without it both ends leave on the chain's own lane.
+    """
+    idx = idx if idx is not None else row.segments_of(rname)
     half_t = TRACK_W // 2
     # jumpers
     for j in range(len(idx) - 1):
@@ -218,21 +232,45 @@ def draw_chain(cv: Canvas, row: Row, heads, ring: GuardRing, k: int, rname: str)
         cv.box("m2", xc - half_t, y - half_t, xn + half_t, y + half_t)
         via_landing(cv, xc, y)
         via_landing(cv, xn, y)
-    # pins
+    # ends, the stub from each end segment over the ring
     ox1, _oy1, ox2, _oy2 = ring.outer
     half_ring = ring_width() // 2 // GRID * GRID
-    first, last = f"{rname}1", f"{rname}2"
-    xc = row.centre(idx[0])
-    y = lane_y(heads[idx[0]][0], k)
-    cv.box("m2", ox1, y - half_t, xc + half_t, y + half_t)
-    cv.label("m2", first, ox1 + half_ring, y)
-    via_landing(cv, xc, y)
-    xc = row.centre(idx[-1])
-    y = lane_y(far_head(heads[idx[-1]], len(idx) - 1), k)
-    cv.box("m2", xc - half_t, y - half_t, ox2, y + half_t)
-    cv.label("m2", last, ox2 - half_ring, y)
-    via_landing(cv, xc, y)
-    return [first, last]
+    ends = [(f"{rname}1", idx[0], lane_y(heads[idx[0]][0], k)),
+            (f"{rname}2", idx[-1], lane_y(far_head(heads[idx[-1]], len(idx) - 1), k))]
+    sides = ("left", "right") if idx[0] <= idx[-1] else ("right", "left")
+    pins = []
+    for end, (net, i, y) in enumerate(ends):
+        xc = row.centre(i)
+        if pin_lanes is not None:
+            y = pin_lanes[end]
+        if sides[end] == "left":
+            box = (ox1, y - half_t, xc + half_t, y + half_t)
+            cv.box("m2", *box)
+            cv.label("m2", net, ox1 + half_ring, y)
+        else:
+            box = (xc - half_t, y - half_t, ox2, y + half_t)
+            cv.box("m2", *box)
+            cv.label("m2", net, ox2 - half_ring, y)
+        via_landing(cv, xc, y)
+        pins.append(Pin(net, "m2", box, sides[end]))
+    return pins
+
+
+def pin_lanes(row: Row, heads, n: int, pair: bool) -> list[tuple[int, int]]:
+    """y of the first and last ends' stubs of each resistor, all on one router lane grid.
+
+    Each first end lies in a bottom head and each last end in the bottom head for an even
+    count, in the top head for an odd one. In a pair, A's first end leaves left and B's right on
+    one lane and their last ends on a second lane, so that B's stubs are A's mirror images at
+    the ring's edges; the two ends on one side of a bottom head take lanes a pitch apart.
+    """
+    bottom = heads[0][0][0] + PIN_LANE
+    if n % 2:
+        top_head = heads[0][1][0]
+        last = top_head + PIN_LANE + (bottom - top_head - PIN_LANE) % ROUTE_PITCH
+    else:
+        last = bottom + ROUTE_PITCH if pair else bottom
+    return [(bottom, last)] * (2 if pair else 1)
 
 
 # ---- record ----
@@ -253,7 +291,8 @@ def row_record(name: str, model: str, row: Row, res: list[str], n: int, ring: Gu
             "fingers": [], "units": row_units(row), "ports": ports}
 
 
-def _build(name: str, w: int, body: int, n: int, res: list[str], about: str) -> Block:
+def _build(name: str, w: int, body: int, n: int, res: list[str], about: str,
+           side_pins: bool) -> Block:
     model = RES_HIGH_PO[w].name
     cv = new_canvas(name)
     row = Row(w, body, ["dummy"] + _order(res, n) + ["dummy"])
@@ -261,17 +300,29 @@ def _build(name: str, w: int, body: int, n: int, res: list[str], about: str) -> 
     rpm = draw_implants(cv, row)
     ring = draw_ring(cv, rpm)
     tie_dummies(cv, row, heads, ring)
-    lines, ports = [], []
+    lanes = pin_lanes(row, heads, n, len(res) > 1) if side_pins else [None] * len(res)
+    lines, stubs = [], []
     for k, rname in enumerate(res):
         lines += series_lines(row, rname, model)
-        ports += draw_chain(cv, row, heads, ring, k, rname)
-    ports = sorted(ports) + ["VSS"]
+        idx = row.segments_of(rname)
+        # Run B's chain right to left, so that its first end faces A's across the axis.
+        if side_pins and k == 1:
+            idx = idx[::-1]
+        stubs += draw_chain(cv, row, heads, ring, k, rname, idx, lanes[k])
+    ports = sorted(p.net for p in stubs) + ["VSS"]
+    # Keep the drawn ends as stub pins only where they lie on one lane grid.
+    if len({(p.box[1] + p.box[3]) // 2 % ROUTE_PITCH for p in stubs}) > 1:
+        stubs = []
+    pins = stubs + [Pin("VSS", "m1", ring.outer, "ring", "ring")]
     subckt = spice.subckt(name, ports, lines, about)
-    return Block(name, cv.layout, cv.cell, ports, subckt,
-                 row_record(name, model, row, res, n, ring, ports))
+    record = row_record(name, model, row, res, n, ring, ports)
+    record["pins"] = [p.record() for p in pins]
+    return Block(name, cv.layout, cv.cell, ports, subckt, record, pins)
 
 
-def _sizes(w_um, l_um, segments) -> tuple[int, int, int]:
+def _sizes(w_um, l_um, segments, side_pins) -> tuple[int, int, int]:
+    if not isinstance(side_pins, bool):
+        raise ValueError(f"side_pins={side_pins!r}: must be True or False")
     w = _check_width(w_um)
     body = params.length_nm("l_um", l_um, RES_MIN_BODY, MAX_BODY,
                             "the kit's device table lmin 0.5 um (libs.tech/magic/sky130A.tcl)",
@@ -282,19 +333,29 @@ def _sizes(w_um, l_um, segments) -> tuple[int, int, int]:
 
 
 def HighPoResistor(w_um: float = 1.41, l_um: float = 5.0, segments: int = 1,
-                   name: str | None = None) -> Block:
-    """One res_high_po resistor of `segments` segments of body length l_um in series."""
-    w, body, n = _sizes(w_um, l_um, segments)
+                   name: str | None = None, side_pins: bool = False) -> Block:
+    """One res_high_po resistor of `segments` segments of body length l_um in series.
+
+    Its ends R1 (left) and R2 (right) are stub pins of the router where the drawn ends lie on
+    one lane grid (an even count); side_pins=True draws them on a common grid for any count.
+    """
+    w, body, n = _sizes(w_um, l_um, segments, side_pins)
     name = params.cell_name(name, "res", ("w", w_um), ("l", l_um), ("s", n))
     return _build(name, w, body, n, ["R"],
-                  f"res_high_po, {n} segment(s) of w={w_um:g} um, body l={l_um:g} um, in series")
+                  f"res_high_po, {n} segment(s) of w={w_um:g} um, body l={l_um:g} um, in series",
+                  side_pins)
 
 
 def ResistorPair(w_um: float = 0.35, l_um: float = 24.0, segments: int = 20,
-                 name: str | None = None) -> Block:
+                 name: str | None = None, side_pins: bool = False) -> Block:
     """Two matched res_high_po resistors A and B, `segments` segments each, interleaved in
-    common centroid, with a dummy in the centre where the count is odd."""
-    w, body, n = _sizes(w_um, l_um, segments)
+    common centroid, with a dummy in the centre where the count is odd.
+
+    The drawn ends lie on two lane grids, so the router reaches only the ring. side_pins=True
+    draws the ends as stub pins of the router instead: A1 left and B1 right on one lane, A2 and
+    B2 on another, A2 right and B2 left, B's chain running from right to left.
+    """
+    w, body, n = _sizes(w_um, l_um, segments, side_pins)
     if n < 2:
         raise ValueError(f"segments={n}: a matched pair needs at least 2 segments each, since "
                          f"one segment of A beside one of B cannot share a centroid (draw 2 "
@@ -302,4 +363,4 @@ def ResistorPair(w_um: float = 0.35, l_um: float = 24.0, segments: int = 20,
     name = params.cell_name(name, "respair", ("w", w_um), ("l", l_um), ("s", n))
     return _build(name, w, body, n, ["A", "B"],
                   f"matched res_high_po pair, {n} segments each of w={w_um:g} um, body "
-                  f"l={l_um:g} um, interleaved")
+                  f"l={l_um:g} um, interleaved", side_pins)

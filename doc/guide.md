@@ -361,6 +361,20 @@ layer, box, side and kind. A `stub` is a side pin, a `track` is one end of a tra
 ring's left or right side, and the `ring` pin is the body's ring. A router reaches stubs and
 rings, and tests/test_side_pins.py holds every label inside its net's pin.
 
+The passive blocks take `side_pins=True` as well, and then every port but VSS is a met2 stub
+on one lane grid of the router and VSS is the ring. `CapArray` brings BA out of its bus over the
+ring's left side and BB out of its bus over the right side at one height, lengthening a bus
+where it falls short of the lane. TA and TB each run on met4 from their bus to a strap over the
+ring's left and right side, and a met3 pad with via3 and via2 takes them down to a stub at the
+middle of TA's bus. A's stubs and B's are mirror images at the ring's edges. `ResistorPair`
+draws its ends on pin lanes above both chain lanes, A1 left and B1 right on one lane and A2
+right and B2 left on the next (in the top heads for an odd count), running B's chain from right
+to left. `HighPoResistor` puts R1 left and R2 right on one lane grid. Without `side_pins` the
+drawing is unchanged, a `CapArray` or `ResistorPair` has the ring pin alone, and a
+`HighPoResistor` of an even count keeps its drawn ends as stubs, since they share a lane.
+Centring a `CapArray` on the axis needs its ring's centre on the 5 nm grid, which an odd count
+of columns of a side of an odd count of grid steps misses by 2.5 nm (7 columns of 2.005 µm).
+
 | device | drain | gate | source |
 |---|---|---|---|
 | pair A, B | DA, DB | GA, GB | S |
@@ -560,7 +574,9 @@ pair, `symmetric` lists nets that are their own mirror image, `plain` the rest,
 bottom row (met2), and `ring_pins` the ports labelled on a block's ring. `build()` copies every
 block's shapes but its labels into one flat cell, routes, labels, and returns a `Block` whose
 subcircuit is flat (each block's lines on the cell's nets, devices named
-`X<instance>_<device>`), so LVS compares the whole cell at once.
+`X<instance>_<device>`, a block's inner nodes such as a resistor's between segments named
+`<instance>_<node>`), so LVS compares the whole cell at once. `build()` refuses a block port on
+a routed net that has no stub or ring pin, since the router would leave it out.
 
 The record of a routed cell holds every group (named `<instance>.g0`, devices
 `<instance>.<device>`, rings and tap strips moved) and every finger in the cell's coordinates,
