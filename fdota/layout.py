@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cielo_match.assembly import Assembly
+from cielo_match.assembly import Assembly, EdgePin
 from cielo_match.block import Block
 from cielo_match.primitives import DiffPair, MirrorArray, Mos, Unit, params
 from cielo_match.primitives.caparray import CapArray
@@ -30,7 +30,7 @@ class Tier:
     halves marks the sides as mirror images, each left block's image on the right; otherwise
     the sides are blocks that merely share the band.
     """
-    centre: tuple[str, Block, dict[str, str]]
+    centre: tuple[str, Block, dict[str, str]] | None
     left: list[tuple[str, Block, dict[str, str]]] = field(default_factory=list)
     right: list[tuple[str, Block, dict[str, str]]] = field(default_factory=list)
     halves: bool = False
@@ -52,7 +52,8 @@ def _kind(d: dict):
     return params.mos_size(d["device"], d["finger_w_um"], d["l_um"])
 
 
-def two_device(name: str, da: dict, db: dict, a: Dev, b: Dev, body: str, about: str) -> Block:
+def two_device(name: str, da: dict, db: dict, a: Dev, b: Dev, body: str, about: str,
+               side_pins: dict[str, tuple[str, int]] | None = None) -> Block:
     """Two devices of one finger size in rows crossed in pairs, A then B and B then A.
 
     Devices on two sources take a diffusion break between them; devices on one source share
@@ -79,22 +80,45 @@ def two_device(name: str, da: dict, db: dict, a: Dev, b: Dev, body: str, about: 
                     else tuple(units))
     ports = sorted({a.drain, a.gate, a.source, b.drain, b.gate, b.source} - {body}) + [body]
     return build_group(name, [RowSpec(kind, w, l, r) for r in rows], [a, b], body,
-                       dummy_rows=True, style="cc", group_kind="diffpair", ports=ports,
-                       about=about)
+                       dummy_rows=True, style="cc",
+                       group_kind="diffpair" if na == nb else "mirror", ports=ports,
+                       about=about, side_pins=side_pins or _sides(a, b, body))
+
+
+def _sides(a: Dev, b: Dev, body: str) -> dict[str, tuple[str, int]]:
+    """A's own nets out on the left and B's on the right, lane by lane in the order drain,
+    source, gate; a net of both out on both sides above them."""
+    own_a = [n for n in (a.drain, a.source, a.gate) if n != body]
+    own_b = [n for n in (b.drain, b.source, b.gate) if n != body]
+    shared = [n for n in own_a if n in own_b]
+    pins = {}
+    for k, n in enumerate(x for x in own_a if x not in shared):
+        pins[n] = ("left", k)
+    for k, n in enumerate(x for x in own_b if x not in shared):
+        pins[n] = ("right", k)
+    top = max([k for _s, k in pins.values()], default=-1) + 1
+    for k, n in enumerate(dict.fromkeys(shared)):
+        pins[n] = ("both", top + k)
+    return pins
 
 
 def single(name: str, d: dict, drain: str, gate: str, source: str, body: str,
-           about: str) -> Block:
-    """One device in rows of at most ten units."""
+           about: str, side: str = "right") -> Block:
+    """One device in rows of at most ten units, its nets out on one side or both.
+
+    A half of a pair takes its pins on the right, toward the axis on the left half and, as
+    the mirror image, on the right half too.
+    """
     kind, w, l = _kind(d)
     n = _units(d)
     rows_n = max(1, -(-n // 10))
     base, rem = divmod(n, rows_n)
     rows = [RowSpec(kind, w, l, (("M",) * (base + (k < rem)),)) for k in range(rows_n)]
     ports = sorted({drain, gate, source} - {body}) + [body]
+    pins = {n: (side, k) for k, n in enumerate(p for p in ports if p != body)}
     return build_group(name, rows, [Dev("M", drain, gate, source)], body,
                        dummy_rows=rows_n > 1, style="single", group_kind="mos", ports=ports,
-                       about=about)
+                       about=about, side_pins=pins)
 
 
 def mirror(name: str, devs: list[dict]) -> Block:
@@ -105,7 +129,9 @@ def mirror(name: str, devs: list[dict]) -> Block:
     ref = devs[0]
     return MirrorArray(tuple(c // m for c in counts),
                        Unit(ref["device"], ref["finger_w_um"], ref["l_um"]),
-                       units_per_ratio=m, name=name, tie_source=True)
+                       units_per_ratio=m, name=name, tie_source=True,
+                       side_pins={"DREF": ("left", 0), "G": ("right", 0),
+                                  **{f"D{k}": ("both", k) for k in range(1, len(devs))}})
 
 
 def blocks(table: dict) -> dict[str, Block]:
@@ -115,26 +141,25 @@ def blocks(table: dict) -> dict[str, Block]:
     # input pair, 2-D common centroid
     p = d("in")
     out["pair"] = DiffPair(p["device"], p["finger_w_um"], p["l_um"], _units(p),
-                           name="fdota_pair")
+                           name="fdota_pair",
+                           side_pins={"DA": ("left", 0), "DB": ("right", 0), "GA": ("left", 1),
+                                      "GB": ("right", 1), "S": ("both", 2)})
     # PMOS folding sources
     p = d("fold")
     out["fold"] = DiffPair(p["device"], p["finger_w_um"], p["l_um"], _units(p),
-                           name="fdota_fold", tie_source=True)
-    # PMOS and NMOS cascodes
-    out["casc_p"] = two_device("fdota_casc_p", d("casc_p"), d("casc_p"), Dev("A", "x1_p", "pcasc", "fold_p"),
-                               Dev("B", "x1_n", "pcasc", "fold_n"), "VDD",
-                               "PMOS cascodes of the folding nodes")
-    out["casc_n"] = two_device("fdota_casc_n", d("casc_n"), d("casc_n"), Dev("A", "x1_p", "ncasc", "sink_p"),
-                               Dev("B", "x1_n", "ncasc", "sink_n"), "VSS",
-                               "NMOS cascodes over the bottom sources")
-    # CMFB-driven bottom sources
-    out["sink_cm"] = two_device("fdota_sink_cm", d("sink_cm"), d("sink_cm"), Dev("A", "sink_p", "CMI", "VSS"),
-                                Dev("B", "sink_n", "CMI", "VSS"), "VSS",
-                                "bottom sources driven by the CMFB")
-    # fixed bottom sources
-    out["sink"] = two_device("fdota_sink", d("sink"), d("sink"), Dev("A", "sink_p", "IBIAS", "VSS"),
-                             Dev("B", "sink_n", "IBIAS", "VSS"), "VSS",
-                             "fixed bottom sources, mirrors of IBIAS")
+                           name="fdota_fold", tie_source=True,
+                           side_pins={"DA": ("left", 0), "DB": ("right", 0), "GA": ("left", 1),
+                                      "GB": ("right", 1)})
+    # Draw cascodes and bottom sources as mirror-image halves, since an odd count of units
+    # a side has no common centroid in two rows.
+    out["casc_p"] = single("fdota_casc_p", d("casc_p"), "D", "G", "S", "VDD",
+                           "PMOS cascode of a folding node, one side")
+    out["casc_n"] = single("fdota_casc_n", d("casc_n"), "D", "G", "S", "VSS",
+                           "NMOS cascode over a bottom source, one side")
+    out["sink_cm"] = single("fdota_sink_cm", d("sink_cm"), "D", "G", "VSS", "VSS",
+                            "bottom source driven by the CMFB, one side")
+    out["sink"] = single("fdota_sink", d("sink"), "D", "G", "VSS", "VSS",
+                         "fixed bottom source, a mirror of IBIAS, one side")
     # mirrors of IBIAS and of the PMOS reference
     out["nmirror"] = mirror("fdota_nmirror", [d(k) for k in
                                               ("bias_n", "tail", "bias_pref", "bias_cp_src")])
@@ -156,24 +181,27 @@ def blocks(table: dict) -> dict[str, Block]:
                                   "CMFB diode loads")
     # cascode bias diodes
     out["bias_cn"] = single("fdota_bias_cn", d("bias_cn"), "ncasc", "ncasc", "VSS", "VSS",
-                            "NMOS cascode bias diode")
+                            "NMOS cascode bias diode", side="both")
     out["bias_cp"] = single("fdota_bias_cp", d("bias_cp"), "pcasc", "pcasc", "VDD", "VDD",
-                            "PMOS cascode bias diode")
+                            "PMOS cascode bias diode", side="both")
     # Miller and sense capacitors
-    out["cc"] = CapArray(table["cc"]["units"], side_um=table["cc"]["side_um"], name="fdota_cc")
+    out["cc"] = CapArray(table["cc"]["units"], side_um=table["cc"]["side_um"], name="fdota_cc", side_pins=True)
     out["cs"] = CapArray(table["sense_cap"]["units"], side_um=table["sense_cap"]["side_um"],
-                         name="fdota_cs")
+                         name="fdota_cs", side_pins=True)
     out["cs_bottom"] = CapArray(table["sense_bottom_cap"]["units"] // 2,
                                 side_um=table["sense_bottom_cap"]["side_um"],
-                                name="fdota_cs_bottom")
+                                name="fdota_cs_bottom", side_pins=True)
     # resistors
     r = table["rz"]
-    out["rz"] = HighPoResistor(r["w_um"], r["l_um"], r["segments"], name="fdota_rz")
+    out["rz"] = HighPoResistor(r["w_um"], r["l_um"], r["segments"], name="fdota_rz",
+                              side_pins=True)
     r = table["sense"]
-    out["sense"] = ResistorPair(r["w_um"], r["l_um"], r["segments"], name="fdota_sense")
+    out["sense"] = ResistorPair(r["w_um"], r["l_um"], r["segments"], name="fdota_sense",
+                                side_pins=True)
     for key in ("sense_bottom", "ref_top", "ref_bottom"):
         r = table[key]
-        out[key] = HighPoResistor(r["w_um"], r["l_um"], r["segments"], name=f"fdota_{key}")
+        out[key] = HighPoResistor(r["w_um"], r["l_um"], r["segments"], name=f"fdota_{key}",
+                                  side_pins=True)
     return out
 
 
@@ -190,7 +218,11 @@ def tiers(b: dict[str, Block], cmx: bool) -> list[Tier]:
         blk = b[key]
         named = {"load": {"OUT": f"OUT{s.upper()}"},
                  "amp": {"OUT": f"OUT{s.upper()}", "x1": f"x1_{s}"},
-                 "rz": {"R1": f"x1_{s}", "R2": f"miller_{s}"}}[key]
+                 "rz": {"R1": f"x1_{s}", "R2": f"miller_{s}"},
+                 "casc_p": {"D": f"x1_{s}", "G": "pcasc", "S": f"fold_{s}"},
+                 "casc_n": {"D": f"x1_{s}", "G": "ncasc", "S": f"sink_{s}"},
+                 "sink_cm": {"D": f"sink_{s}", "G": cmi},
+                 "sink": {"D": f"sink_{s}", "G": "IBIAS"}}[key]
         return (f"{key}_{s}", blk, _nets(blk, **named))
 
     def one(key, name=None, **nets):
@@ -199,22 +231,23 @@ def tiers(b: dict[str, Block], cmx: bool) -> list[Tier]:
     return [
         Tier(one("fold", DA="fold_p", DB="fold_n", GA="pbias", GB="pbias"),
              [side("load", "p")], [side("load", "n")], True),
-        Tier(one("casc_p"), [side("amp", "p"), side("rz", "p")],
-             [side("amp", "n"), side("rz", "n")], True),
-        Tier(one("casc_n")),
-        Tier(one("sink_cm", CMI=cmi)),
-        Tier(one("sink")),
+        Tier(None, [side("casc_p", "p"), side("amp", "p"), side("rz", "p")],
+             [side("casc_p", "n"), side("amp", "n"), side("rz", "n")], True),
+        Tier(None, [side("casc_n", "p")], [side("casc_n", "n")], True),
+        Tier(None, [side("sink_cm", "p")], [side("sink_cm", "n")], True),
+        Tier(None, [side("sink", "p")], [side("sink", "n")], True),
         Tier(one("pair", DA="fold_p", DB="fold_n", GA="INP", GB="INN", S="tail")),
-        Tier(one("nmirror", DREF="IBIAS", G="IBIAS", D1="tail", D2="pbias", D3="pcasc"),
-             [one("cs", TA="cm_sense", BA="OUTP", TB="cm_sense", BB="OUTN")],
-             [one("cs_bottom", TA="cm_sense", BA="VSS", TB="cm_sense", BB="VSS")]),
+        Tier(one("nmirror", DREF="IBIAS", G="IBIAS", D1="tail", D2="pbias", D3="pcasc")),
+        Tier(one("cs", TA="cm_sense", BA="OUTP", TB="cm_sense", BB="OUTN")),
+        Tier(one("cs_bottom", TA="cm_sense", BA="VSS", TB="cm_sense", BB="VSS")),
         Tier(one("cc", TA="miller_p", BA="OUTP", TB="miller_n", BB="OUTN")),
         Tier(one("sense", A1="OUTP", A2="cm_sense", B1="OUTN", B2="cm_sense"),
              [one("sense_bottom", R1="cm_sense", R2="VSS")],
              [one("ref_bottom", R1="cm_ref", R2="VSS"), one("ref_top", R1="VCM", R2="cm_ref")]),
-        Tier(one("cmfb_pair", CMO=cmo), [one("cmfb_load", CMO=cmo)],
-             [one("bias_cn"), one("bias_cp")]),
+        Tier(one("cmfb_pair", CMO=cmo), [one("cmfb_load", CMO=cmo)]),
         Tier(one("pmirror", DREF="pbias", G="pbias", D1="cm_tail", D2="ncasc")),
+        Tier(one("bias_cn")),
+        Tier(one("bias_cp")),
     ]
 
 
@@ -233,7 +266,8 @@ def floorplan(table: dict, cmx: bool = False) -> Assembly:
     asm = Assembly(name, about, ports=list(CMX_PORTS if cmx else PORTS))
     y_top = 0
     for t in tiers(b, cmx):
-        height = max(_ring(x[1])[3] - _ring(x[1])[1] for x in [t.centre] + t.left + t.right)
+        height = max(_ring(x[1])[3] - _ring(x[1])[1]
+                     for x in ([t.centre] if t.centre else []) + t.left + t.right)
         y_mid = y_top - height // 2
 
         def put(inst, blk, nets, x, mirror=False):
@@ -242,10 +276,12 @@ def floorplan(table: dict, cmx: bool = False) -> Assembly:
             asm.place(inst, blk, snap_down(x), y, nets, mirror)
 
         # centre block, its ring centred on the axis
-        inst, blk, nets = t.centre
-        x1, _y1, x2, _y2 = _ring(blk)
-        put(inst, blk, nets, -((x1 + x2) // 2))
-        reach = snap_up((x2 - x1) // 2) + GAP
+        reach = GAP // 2
+        if t.centre:
+            inst, blk, nets = t.centre
+            x1, _y1, x2, _y2 = _ring(blk)
+            put(inst, blk, nets, -((x1 + x2) // 2))
+            reach = snap_up((x2 - x1) // 2) + GAP
         # sides outward, each left block's right edge at -reach
         xl = xr = reach
         for k, (inst, blk, nets) in enumerate(t.left):
@@ -261,7 +297,44 @@ def floorplan(table: dict, cmx: bool = False) -> Assembly:
                 put(inst, blk, nets, xr - x1)
                 xr += (x2 - x1) + GAP
         y_top -= height + GAP
+    wire(asm, cmx)
     return asm
+
+
+# differential nets, P first; nets that are their own mirror image
+PAIRS = (("INP", "INN"), ("fold_p", "fold_n"), ("x1_p", "x1_n"), ("sink_p", "sink_n"),
+         ("miller_p", "miller_n"), ("OUTP", "OUTN"))
+SYMMETRIC = ("ncasc", "pcasc", "tail", "IBIAS", "pbias")
+
+
+def wire(asm: Assembly, cmx: bool) -> None:
+    """The cell's pins and the router's nets: pairs, symmetric nets, then the rest."""
+    pins: dict[str, list] = {}
+    for inst in asm.instances:
+        for p in inst.pins():
+            if p.kind in ("stub", "ring"):
+                pins.setdefault(p.net, []).append((inst.name, p))
+
+    def lane(net, side):
+        return min((p.box[1] + p.box[3]) // 2 for _i, p in pins[net] if p.side == side)
+
+    # inputs and outputs as mirror images at the edges, IBIAS on the axis at the top
+    asm.edge_pins += [EdgePin("INP", "left", lane("INP", "left")),
+                      EdgePin("INN", "right", lane("INP", "left")),
+                      EdgePin("OUTP", "left", lane("OUTP", "left")),
+                      EdgePin("OUTN", "right", lane("OUTP", "left")),
+                      EdgePin("IBIAS", "top"), EdgePin("VCM", "bottom")]
+    if cmx:
+        asm.edge_pins += [EdgePin("CMO", "right", lane("CMO", "right")),
+                          EdgePin("CMI", "left", lane("CMI", "left"))]
+    asm.ring_pins += [("VDD", "fold"), ("VSS", "pair")]
+    routed = {e.net for e in asm.edge_pins}
+    for p, n in PAIRS:
+        if p in pins and n in pins:
+            asm.pair(p, n)
+    asm.symmetric += [n for n in SYMMETRIC if n in pins]
+    done = {n for pr in asm.pairs for n in pr} | set(asm.symmetric)
+    asm.plain += sorted(n for n in set(pins) | routed if n not in done)
 
 
 # plan's goal for the block's area, printed beside the drawn one

@@ -80,7 +80,8 @@ def test_halves_are_mirror_images(built):
     inst = {i["name"]: i for i in rec["instances"]}
     tiers = layout.tiers(layout.blocks(design.read_sizes()), False)
     halves = [(a[0], b[0]) for t in tiers if t.halves for a, b in zip(t.left, t.right)]
-    assert sorted(halves) == [("amp_p", "amp_n"), ("load_p", "load_n"), ("rz_p", "rz_n")]
+    assert sorted(halves) == sorted((f"{k}_p", f"{k}_n") for k in
+                                    ("amp", "casc_n", "casc_p", "load", "rz", "sink", "sink_cm"))
     for h_p, h_n in halves:
         p, n = inst[h_p], inst[h_n]
         print(f"{h_p}: x {p['x_um']} um, {h_n}: x {n['x_um']} um", flush=True)
@@ -94,7 +95,8 @@ def test_halves_are_mirror_images(built):
 def test_centre_blocks_on_axis(built):
     """Each block of a tier's centre has its ring centred on x = 0 within a grid step."""
     rec = built[False].record
-    centres = [t.centre[0] for t in layout.tiers(layout.blocks(design.read_sizes()), False)]
+    centres = [t.centre[0] for t in layout.tiers(layout.blocks(design.read_sizes()), False)
+               if t.centre]
     rings = {g["name"].split(".")[0]: g["ring"]["box_um"] for g in rec["groups"]}
     for name in centres:
         x1, _y1, x2, _y2 = rings[name]
@@ -141,3 +143,36 @@ def test_missing_size_table_fails(tmp_path, capsys):
     assert layout.main(["--sizes", str(tmp_path / "none.json"), "--out", str(out)]) == 2
     assert "none.json" in capsys.readouterr().err
     assert not out.exists()
+
+
+@pytest.mark.parametrize("cmx", [False, True])
+def test_checker_passes_on_the_routed_cell(built, tmp_path, cmx):
+    from cielo_match.check.layout import check
+    blk = built[cmx]
+    paths = blk.write(tmp_path)
+    lines = check(paths["gds"], paths["record"])
+    failed = [str(ln) for ln in lines if ln.applies and not ln.ok]
+    print(f"{blk.name}: {len(lines)} checker lines, {len(failed)} failed", flush=True)
+    assert not failed
+    # the mirror line judged every pair of the record
+    mirror = next(ln for ln in lines if ln.check == "mirror")
+    for p, n in layout.PAIRS:
+        assert f"{p}/{n} 0.000000" in mirror.text
+
+
+class _Seg:
+    def __init__(self, a, b):
+        self.ends = (a, b)
+
+
+def test_series_chains_stop_at_terminals():
+    """Two chains joined at a terminal net stay apart; a chain through inner nets is one."""
+    from cielo_match.check.layout import _series
+    segs = [_Seg("OUTP", "a1"), _Seg("a1", "cm_sense"), _Seg("cm_sense", "b1"),
+            _Seg("b1", "VSS"), _Seg("VSS", "VSS")]
+    got = [sorted(t) for _s, t in _series(segs, {"OUTP", "cm_sense", "VSS"})]
+    assert got == [["OUTP", "cm_sense"], ["OUTP", "cm_sense"], ["VSS", "cm_sense"],
+                   ["VSS", "cm_sense"], ["VSS"]]
+    # the same segments in the other order give the same chains
+    back = [sorted(t) for _s, t in _series(segs[::-1], {"OUTP", "cm_sense", "VSS"})]
+    assert back == got[::-1]

@@ -312,7 +312,8 @@ class Assembly:
             for u in rec.get("units", []):
                 x, y = pt(u["x_um"], u["y_um"])
                 units.append(dict(u, id=f"{inst.name}.{u['id']}", device=dev(u["device"]),
-                                  x_um=x, y_um=y))
+                                  x_um=x, y_um=y,
+                                  group=f"{inst.name}.{rec['groups'][0]['name']}"))
         out = {
             **recordmod.header(self.name),
             "groups": groups,

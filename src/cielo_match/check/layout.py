@@ -359,26 +359,47 @@ def _chains(view: View) -> dict[str, int]:
     return {n: roots.index(root(n)) for n in parent}
 
 
+def _series(segments: list[Unit], terminals: set[str]) -> list[tuple[Unit, set[str]]]:
+    """Each segment with the terminal nets of the series chain it lies in, chains joined only
+    through nets that are no terminal."""
+    parent: dict[object, object] = {}
+
+    def root(n):
+        parent.setdefault(n, n)
+        while parent[n] != n:
+            parent[n] = parent[parent[n]]
+            n = parent[n]
+        return n
+
+    for k, s in enumerate(segments):
+        for e in s.ends:
+            if e not in terminals:
+                parent[root(("seg", k))] = root(("net", e))
+        root(("seg", k))
+    touched: dict[object, set[str]] = {}
+    for k, s in enumerate(segments):
+        touched.setdefault(root(("seg", k)), set()).update(e for e in s.ends if e in terminals)
+    return [(s, touched[root(("seg", k))]) for k, s in enumerate(segments)]
+
+
 def group_units(view: View, group: dict) -> tuple[dict[str, list[Unit]], list[Unit]]:
     """Each device's resistor segments or MIM units found by their nets, and the dummies."""
     rail = group["ring"]["net"]
     devices = group["devices"]
     out: dict[str, list[Unit]] = {d: [] for d in devices}
     dummies: list[Unit] = []
+    # only the units inside the group's ring, since a cell may hold several groups
+    box = db.Box(*(round(v * 1000) for v in group["ring"]["box_um"]))
     if group["kind"] == "resistor":
-        chain = _chains(view)
-        owner = {}
-        for d, nets in devices.items():
-            for k in ("r0", "r1"):
-                if nets[k] in chain:
-                    owner[chain[nets[k]]] = d
-        for s in view.segments:
+        segments = [u for u in view.segments if box.contains(db.Point(u.x, u.y))]
+        ends = {frozenset((nets["r0"], nets["r1"])): d for d, nets in devices.items()}
+        for s, touched in _series(segments, {n for e in ends for n in e} | {rail}):
             if s.ends[0] == s.ends[1] == rail:
                 dummies.append(s)
-            elif chain.get(s.ends[0]) in owner:
-                out[owner[chain[s.ends[0]]]].append(s)
+            elif frozenset(touched) in ends:
+                out[ends[frozenset(touched)]].append(s)
     else:
-        for u in view.mims:
+        for u in (u for u in view.mims if box.contains(db.Point(u.x, u.y))):
             if u.ends[0] == u.ends[1] == rail:
                 dummies.append(u)
                 continue
@@ -703,9 +724,16 @@ def check_group(view: View, rec: dict, group: dict) -> list[Line]:
         rec_items = [f for f in rec["fingers"] if f.get("group", name) == name]
         missing = [d for d, fs in members.items() if not fs]
     else:
+        # Judge passive devices on one pair of nets as one, since the GDS cannot tell apart
+        # two capacitors or resistors that share both nets.
+        alias: dict[str, str] = {}
+        for d, nets in group["devices"].items():
+            alias[d] = next(a for a, n in group["devices"].items() if n == nets)
+        group = dict(group, devices={d: n for d, n in group["devices"].items() if alias[d] == d})
         members, dummies = group_units(view, group)
         items = [u for us in members.values() for u in us]
-        rec_items = [u for u in rec.get("units", []) if u.get("group", name) == name]
+        rec_items = [dict(u, device=alias.get(u["device"], u["device"]))
+                     for u in rec.get("units", []) if u.get("group", name) == name]
         missing = [d for d, us in members.items() if not us]
     if missing:
         return [Line(name, "group", False, f"no finger or unit of {', '.join(missing)} in the "
@@ -727,7 +755,8 @@ def check_group(view: View, rec: dict, group: dict) -> list[Line]:
         found = {id(g): d for d, fs in members.items() for g in fs}
         lines.append(check_fingers(name, rec_items, found, gates, "fingers"))
     else:
-        units = view.segments if kind == "resistor" else view.mims
+        units = [u for u in (view.segments if kind == "resistor" else view.mims)
+                 if area.contains(db.Point(u.x, u.y))]
         found = {id(u): d for d, us in members.items() for u in us}
         lines.append(check_fingers(name, rec_items, found, units,
                                    "segments" if kind == "resistor" else "units"))
