@@ -33,7 +33,7 @@ cm_stage_ARGS    := stage --w-um 2 --l-um 1 --units 4
 # the AABB reference pair, drawn without a common centroid, must fail the centroid check alone
 REFERENCE := cm_pairaabb_n
 
-.PHONY: all cells check test pytest signoff pending bench digest kit avt size compare views mc crossings clean
+.PHONY: all cells check test pytest signoff pending bench digest kit avt size compare views mc crossings picture clean
 all: cells check
 
 .venv/stamp: pyproject.toml
@@ -101,6 +101,17 @@ compare: $(if $(filter .venv/bin/python,$(PY)),.venv/stamp)
 # and doc/mc/ (2100 ngspice runs, outside make test)
 mc: $(if $(filter .venv/bin/python,$(PY)),.venv/stamp)
 	SIGNOFF=$(SIGNOFF) $(PY) -m fdota.mc --samples 300
+
+# fdota and fdota_cmx placed from the size table, remade when a drawing source changes
+$(CELLS)/fdota.gds: fdota/layout.py fdota/design.py sizing/fdota_sizes.json \
+                    $(wildcard src/cielo_match/*.py src/cielo_match/primitives/*.py) \
+                    $(if $(filter .venv/bin/python,$(PY)),.venv/stamp)
+	$(PY) -m cielo_match.cli gds fdota --out $(CELLS)
+
+# a PNG of fdota's layout with its layer legend, net and group names, size and scale bar,
+# outside make test
+picture: $(CELLS)/fdota.gds
+	$(PY) -m fdota.picture $(CELLS)/fdota.gds --out build/fdota.png
 
 # fdota and fdota_cmx into views/fdota.spice from the size table
 views: $(if $(filter .venv/bin/python,$(PY)),.venv/stamp)

@@ -67,6 +67,23 @@ The checker judges every matched group of a GDS (centroids, dummies, closed guar
 finger direction, labels, fingers where the record says) and exits non-zero on any failure
 (doc/guide.md §15).
 
+## A picture of fdota
+
+    make picture
+
+draws fdota (`cielo-match gds fdota`) when its sources are newer than build/cells/fdota.gds and
+renders it into build/fdota.png, 1400 x 2000 pixels. The picture shows well, diffusion, poly,
+res, li, met1 to met4 and capm with a legend, the net names of the GDS labels and of the
+record's pins where they sit, each matched group's name at its ring, the cell's size in the title
+and a scale bar in um. Contacts, vias and implants are left out. You can draw any cell the same
+way.
+
+    python -m fdota.picture DIR/NAME.gds --out NAME.png --width 800 --height 600
+
+The record `NAME.place.json` beside the GDS is read when it is there, or the one you give with
+`--record`. A missing or unreadable GDS or record, a record of another cell, or a side outside
+300 to 8000 pixels exits 2 with the file or parameter named and leaves the old picture in place.
+
 ## Layout of the repository
 
     src/cielo_match/   tech.py (kit numbers), shapes.py, devices.py, primitives/, record.py,
@@ -85,7 +102,8 @@ finger direction, labels, fingers where the record says) and exits non-zero on a
                        (fdota's hand sizing), hand-vs-sim.md (its device and block check,
                        generated), fdota.md (the block, its benches and results),
                        crossings.md (fdota at nine more corners)
-    fdota/             design.py, the netlist writer of fdota and fdota_cmx
+    fdota/             design.py, the netlist writer of fdota and fdota_cmx, layout.py, its
+                       floorplan, mc.py (`make mc`), picture.py (`make picture`)
     views/             fdota.spice (generated)
     benchmarks/        `make bench`
     sizing/            fdota's hand sizing: kit.py, avt.py and hand.py with the tables they write,
