@@ -44,14 +44,14 @@ all: cells check
 
 $(if $(filter .venv/bin/python,$(PY)),$(PY): .venv/stamp)
 
-cells: $(if $(filter .venv/bin/python,$(PY)),.venv/stamp)
+cells: $(if $(filter .venv/bin/python,$(PY)),.venv/stamp) $(CELLS)/fdota.gds
 	@echo "== sample cells into $(CELLS) =="
 	@mkdir -p $(CELLS)
 	@$(foreach c,$(SAMPLES),$(PY) -m cielo_match.cli gds $($(c)_ARGS) --name $(c) --out $(CELLS) || exit 1;)
 
 check: cells
-	@echo "== layout checker on every sample cell =="
-	@fail=0; for c in $(filter-out $(REFERENCE),$(SAMPLES)); do \
+	@echo "== layout checker on every sample cell, fdota and fdota_cmx =="
+	@fail=0; for c in $(filter-out $(REFERENCE),$(SAMPLES)) fdota fdota_cmx; do \
 	  $(PY) -m cielo_match.check.layout $(CELLS)/$$c.gds || fail=1; \
 	done; \
 	$(PY) -m cielo_match.check.layout $(CELLS)/$(REFERENCE).gds --expect-fail centroid \
@@ -106,6 +106,7 @@ mc: $(if $(filter .venv/bin/python,$(PY)),.venv/stamp)
 $(CELLS)/fdota.gds: fdota/layout.py fdota/design.py sizing/fdota_sizes.json \
                     $(wildcard src/cielo_match/*.py src/cielo_match/primitives/*.py) \
                     $(if $(filter .venv/bin/python,$(PY)),.venv/stamp)
+	@echo "== fdota and fdota_cmx into $(CELLS) =="
 	$(PY) -m cielo_match.cli gds fdota --out $(CELLS)
 
 # a PNG of fdota's layout with its layer legend, net and group names, size and scale bar,

@@ -177,7 +177,15 @@ def body(table: dict, strap: bool) -> list[str]:
     if strap:
         join = {"CMO": "cm_ctrl", "CMI": "cm_ctrl"}
         lines = [" ".join(join.get(t, t) for t in ln.split(" ")) for ln in lines]
-    return lines
+    return lines + dummy_lines(table, strap)
+
+
+def dummy_lines(table: dict, strap: bool) -> list[str]:
+    """The MOS dummies the layout draws, from the groups' own subcircuit forms, so that the
+    netlist simulated is the one LVS compares (fdota/layout.py)."""
+    from .layout import floorplan
+    text = floorplan(table, cmx=not strap).subckt()
+    return [ln for ln in text.splitlines() if ln.split()[:1] and "_DUM" in ln.split()[0]]
 
 
 def netlist(table: dict, source: str) -> str:

@@ -335,6 +335,10 @@ class Assembly:
             out["units"] = units
         return out
 
+    def subckt(self) -> str:
+        """The cell's flat subcircuit from its placed blocks, before any route."""
+        return self._subckt()
+
     def _subckt(self) -> str:
         """One flat subcircuit, each block's lines on the cell's nets and its inner nodes (a
         resistor's nodes between segments) named by instance."""
