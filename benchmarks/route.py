@@ -10,6 +10,8 @@ from typing import Callable
 from cielo_match.route import Access, Grid, Net, Router, RoutingError, Terminal, mirror
 from cielo_match.shapes import new_canvas
 from cielo_match.stage import Stage
+from fdota.design import read_sizes
+from fdota.layout import AREA_GOAL_UM2, floorplan
 
 # router time for the full OTA, printed beside the figures; nothing gates on it
 BUDGET_S = 10.0
@@ -155,6 +157,23 @@ def main() -> None:
     print(f"stage_router_s = {router_s:.3f}", flush=True)
     print(f"stage_py_peak_mib = {peak:.1f}", flush=True)
     print(f"stage_rss_peak_mib = {rss_mib():.1f}", flush=True)
+    # fdota, the router's share of its placement and routing
+    table = read_sizes()
+    spent, undo = timed_router()
+    try:
+        blk, dt = timed(lambda: floorplan(table).build())
+    finally:
+        undo()
+    fdota_router_s = spent[0]
+    rec = blk.record
+    bb = blk.cell.dbbox()
+    print(f"fdota_grid = {rec['grid']['columns']} x {rec['grid']['rows']}", flush=True)
+    print(f"fdota_nets = {len(rec['routes'])}", flush=True)
+    print(f"fdota_area_um2 = {bb.width() * bb.height():.0f}", flush=True)
+    print(f"fdota_area_goal_um2 = {AREA_GOAL_UM2}", flush=True)
+    print(f"fdota_time_s = {dt:.3f}", flush=True)
+    print(f"fdota_router_s = {fdota_router_s:.3f}", flush=True)
+    print(f"fdota_rss_peak_mib = {rss_mib():.1f}", flush=True)
     # synthetic nets on an empty grid
     syn, dt = timed(route_synthetic)
     peak = traced(route_synthetic)
@@ -175,6 +194,7 @@ def main() -> None:
     print(f"router_budget_s = {BUDGET_S:g}", flush=True)
     print(f"stage_router_of_budget_pct = {100 * router_s / BUDGET_S:.1f}", flush=True)
     print(f"synthetic_of_budget_pct = {100 * dt / BUDGET_S:.1f}", flush=True)
+    print(f"fdota_router_of_budget_pct = {100 * fdota_router_s / BUDGET_S:.1f}", flush=True)
 
 
 if __name__ == "__main__":

@@ -446,6 +446,8 @@ class Device:
     mirror: bool = False
     vov_plan: float = 0.2
     split: tuple[int, float] | None = None
+    # drawn length where it differs from l_um, the two fingers at twice the length that keep W/L
+    drawn_l_um: float | None = None
 
     @property
     def even(self) -> bool:
@@ -455,7 +457,8 @@ class Device:
     def table(self) -> dict:
         n, wf = self.split or fingers(self.w_um, self.even)
         return {"name": self.name, "device": self.device, "role": self.role,
-                "count": self.count, "w_um": round(n * wf, 3), "l_um": self.l_um,
+                "count": self.count, "w_um": round(n * wf, 3),
+                "l_um": self.drawn_l_um or self.l_um,
                 "fingers": n, "finger_w_um": wf, "id_ua": round(self.i_a * 1e6, 3),
                 "vov_plan_v": round(self.vov_plan, 4), "mirror": self.mirror}
 
@@ -870,10 +873,15 @@ class Sizing:
                 w = IBIAS_A / self.kit.col(kind, self.typ.key, l_um, "id_w_a_per_um", vgs)
                 if w >= 2 * W_MIN_UM:
                     break
-            # two fingers of at least W_MIN at the longest table length
-            w = max(w, 2 * W_MIN_UM)
             vt = self.kit.p(kind, self.typ.key, l_um)["vt_v"]
             dev[name] = Device(name, kind, l_um, w, IBIAS_A, 1, role, False, round(vgs - vt, 4))
+            # Draw a diode too narrow for two fingers at the longest table length as two
+            # fingers of its width at twice that length, which keeps W/L and so its VGS; two
+            # fingers of W_MIN at that length lowered ncasc and left ff_hot's op to ngspice's
+            # transient fallback.
+            if w < 2 * W_MIN_UM:
+                dev[name].split = (2, round(w / 0.005) * 0.005)
+                dev[name].drawn_l_um = 2 * l_um
         # each bias branch fed by a mirror of IBIAS or of the PMOS reference
         bias_n, bias_p = dev["bias_n"], dev["bias_p"]
         for name, ref, role in (("bias_pref", bias_n, "sink of the PMOS reference"),
