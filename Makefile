@@ -30,8 +30,9 @@ cm_caparray_ARGS := caparray --units 8 --side-um 5
 # routed differential stage: nfet pair, pfet current sources, tail mirror 1:2, all 2 x 1 um
 cm_stage_ARGS    := stage --w-um 2 --l-um 1 --units 4
 
-# the AABB reference pair, drawn without a common centroid, must fail the centroid check alone
-REFERENCE := cm_pairaabb_n
+# the AABB reference pairs, drawn without a common centroid, must fail the centroid check alone;
+# cielo-match gds fdota draws fdota_pairaabb, the reference of fdota's input pair
+REFERENCE := cm_pairaabb_n fdota_pairaabb
 
 .PHONY: all cells check test pytest signoff pending bench digest kit avt size compare views mc crossings picture clean
 all: cells check
@@ -54,8 +55,9 @@ check: cells
 	@fail=0; for c in $(filter-out $(REFERENCE),$(SAMPLES)) fdota fdota_cmx; do \
 	  $(PY) -m cielo_match.check.layout $(CELLS)/$$c.gds || fail=1; \
 	done; \
-	$(PY) -m cielo_match.check.layout $(CELLS)/$(REFERENCE).gds --expect-fail centroid \
-	  || fail=1; \
+	for c in $(REFERENCE); do \
+	  $(PY) -m cielo_match.check.layout $(CELLS)/$$c.gds --expect-fail centroid || fail=1; \
+	done; \
 	exit $$fail
 
 pytest: cells

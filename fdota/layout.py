@@ -21,6 +21,8 @@ GAP = 4000
 OUT = Path("build/cells")
 # units of one device a row in a two-device group
 MAX_ROW = 5
+# the AABB reference of the input pair
+REFERENCE = "fdota_pairaabb"
 
 
 @dataclass
@@ -132,6 +134,14 @@ def mirror(name: str, devs: list[dict]) -> Block:
                        units_per_ratio=m, name=name, tie_source=True,
                        side_pins={"DREF": ("left", 0), "G": ("right", 0),
                                   **{f"D{k}": ("both", k) for k in range(1, len(devs))}})
+
+
+def reference_pair(table: dict) -> Block:
+    """The input pair's device, finger size and unit count drawn AABB, the gradient bench's
+    reference (cielo_match.check.gradient)."""
+    p = _dev(table, "in")
+    return DiffPair(p["device"], p["finger_w_um"], p["l_um"], _units(p), style="aabb",
+                    name=REFERENCE)
 
 
 def blocks(table: dict) -> dict[str, Block]:
@@ -343,13 +353,15 @@ AREA_GOAL_UM2 = 40000
 
 def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="cielo-match gds fdota",
-                                description="fdota and fdota_cmx placed from the size table")
+                                description="fdota and fdota_cmx placed from the size table, "
+                                            "with the AABB reference of the input pair")
     p.add_argument("--sizes", type=Path, default=SIZES, help="size table (sizing/fdota_sizes.json)")
     p.add_argument("--out", type=Path, default=OUT, help="folder for the cells (build/cells)")
     args = p.parse_args(argv)
     try:
         table = read_sizes(args.sizes)
         built = [floorplan(table, cmx).build() for cmx in (False, True)]
+        reference = reference_pair(table)
     except ValueError as e:
         # nothing written, DesignError and RoutingError too
         print(f"cielo-match gds fdota: error: {e}", file=sys.stderr)
@@ -361,6 +373,10 @@ def main(argv: list[str] | None = None) -> int:
               f"{len(blk.record['instances'])} blocks, {bb.width():.1f} x {bb.height():.1f} um, "
               f"area {bb.width() * bb.height():.0f} um2 against the goal of {AREA_GOAL_UM2} um2 "
               f"-> {paths['gds']}")
+    paths = reference.write(args.out)
+    bb = reference.cell.dbbox()
+    print(f"{reference.name}: {len(reference.record['fingers'])} fingers, AABB reference of "
+          f"the input pair, {bb.width():.1f} x {bb.height():.1f} um -> {paths['gds']}")
     return 0
 
 

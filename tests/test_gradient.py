@@ -40,17 +40,18 @@ KIT_FILES = [
     "rescap/res_typical__cap_typical__lin.spice"]
 
 
-def spec_min(name: str) -> float:
-    """The min of a spec row of signoff/primitives.toml."""
-    rows = [r for r in tomllib.loads(CONFIG.read_text())["spec"] if r["name"] == name]
-    assert len(rows) == 1, f"{CONFIG}: {len(rows)} rows named {name}"
+def spec_min(name: str, config=CONFIG) -> float:
+    """The min of a spec row of signoff/primitives.toml or another file."""
+    rows = [r for r in tomllib.loads(config.read_text())["spec"] if r["name"] == name]
+    assert len(rows) == 1, f"{config}: {len(rows)} rows named {name}"
     return rows[0]["min"]
 
 
-def bench_command() -> list[str]:
-    """The gradient bench's command of signoff/primitives.toml, on this interpreter."""
-    rows = [b for b in tomllib.loads(CONFIG.read_text())["bench"] if b["name"] == "gradient"]
-    assert len(rows) == 1, f"{CONFIG}: {len(rows)} benches named gradient"
+def bench_command(config=CONFIG) -> list[str]:
+    """The gradient bench's command of signoff/primitives.toml or another file, on this
+    interpreter."""
+    rows = [b for b in tomllib.loads(config.read_text())["bench"] if b["name"] == "gradient"]
+    assert len(rows) == 1, f"{config}: {len(rows)} benches named gradient"
     words = shlex.split(rows[0]["command"])
     assert words[0] == ".venv/bin/python", words
     return [sys.executable, *words[1:]]
@@ -211,14 +212,16 @@ def test_deck_form(cells, header):
 
 # ---- the pair's netlist against its GDS ----
 def extracted_form(text: str) -> str:
-    """The schematic in the form Magic extracts it: nets in pieces, no nf, a line folded."""
+    """The schematic's transistors in the form Magic extracts them: nets in pieces, no nf, a
+    line folded."""
     out, k = [], 0
     for line in text.splitlines():
         w = line.split()
-        if w and w[0].startswith("X"):
+        if len(w) > 5 and w[0].startswith("X") and "fet_" in w[5]:
             k += 1
             nets = [f"{n}__label{k}xt{i}" for i, n in enumerate(w[1:5])]
-            line = f"X{k} {' '.join(nets)} {w[5]} ad=0.28 pd=2.28\n+ as=0.28 ps=2.28 w=2 l=1"
+            size = " ".join(x for x in w[6:] if x.split("=")[0] in ("w", "l"))
+            line = f"X{k} {' '.join(nets)} {w[5]} ad=0.28 pd=2.28\n+ as=0.28 ps=2.28 {size}"
         out.append(line)
     return "\n".join(out) + "\n"
 
@@ -388,3 +391,172 @@ def test_alter_misses(cells, header, tmp_path, monkeypatch):
     monkeypatch.setattr(gradient, "delvto", lambda inst, model: f"@m.{inst}.mnone[delvto]")
     refused(["--pair", str(PAIR), "--reference", str(REF), "--header", str(header),
              "--dir", str(tmp_path)], ["ngspice failed", "no such device"])
+
+
+# ---- fdota's input pair ----
+FDOTA = CELLS / "fdota.gds"
+FDOTA_REF = CELLS / "fdota_pairaabb.gds"
+FDOTA_VIEW = ROOT / "views" / "fdota.spice"
+FDOTA_CONFIG = ROOT / "signoff" / "fdota.toml"
+FDOTA_LIMITS = ROOT / "signoff" / "fdota.limits.toml"
+SIZES = ROOT / "sizing" / "fdota_sizes.json"
+GROUP = "pair.g0"
+
+
+@pytest.fixture(scope="session")
+def fdota_cells():
+    """fdota and its AABB reference, drawn once with cielo-match gds fdota where absent."""
+    need = [FDOTA, FDOTA_REF, FDOTA.with_suffix("").with_suffix(".place.json"),
+            FDOTA_REF.with_suffix("").with_suffix(".place.json")]
+    if not all(p.is_file() for p in need):
+        print("gradient: fdota's cells incomplete, running cielo-match gds fdota")
+        env = dict(os.environ, PYTHONPATH=f"{ROOT / 'src'}{os.pathsep}{ROOT}")
+        p = subprocess.run([sys.executable, "-m", "cielo_match.cli", "gds", "fdota", "--out",
+                            str(CELLS)], cwd=ROOT, env=env, capture_output=True, text=True,
+                           timeout=1200)
+        assert p.returncode == 0, f"cielo-match gds fdota failed:\n{p.stdout}\n{p.stderr}"
+    missing = [str(p) for p in need if not p.is_file()]
+    assert not missing, f"cielo-match gds fdota left out {', '.join(missing)}"
+    return CELLS
+
+
+def fdota_args(header, work, netlist=None, group=GROUP, pair=FDOTA, ref=FDOTA_REF):
+    """The bench's arguments on fdota's input pair."""
+    argv = ["--pair", str(pair), "--reference", str(ref), "--header", str(header),
+            "--dir", str(work)]
+    if group is not None:
+        argv += ["--group", group]
+    return argv + (["--netlist", str(netlist)] if netlist else [])
+
+
+def test_fdota_reference_size(fdota_cells):
+    # the reference holds the size table's input device, finger size and count
+    table = json.loads(SIZES.read_text())
+    dev = next(d for d in table["devices"] if d["name"] == "in")
+    pair = gradient.read_cell(FDOTA, "pair", GROUP)
+    ref = gradient.read_cell(FDOTA_REF, "ref")
+    want = (dev["fingers"], {(round(dev["finger_w_um"] * 1000), round(dev["l_um"] * 1000)):
+                             dev["fingers"]})
+    print(f"gradient: size table {dev['device']} {dev['fingers']} fingers of "
+          f"{dev['finger_w_um']} x {dev['l_um']} um; pair {gradient.sizes(pair)}, "
+          f"reference {gradient.sizes(ref)}")
+    assert pair.group == GROUP and pair.devices == ("pair.A", "pair.B")
+    assert pair.device_type == ref.device_type == dev["device"]
+    assert gradient.sizes(pair) == gradient.sizes(ref) == [want, want]
+    gradient.check_reference(pair, ref)
+    # the reference is AABB, its centroids apart along x only
+    (ax, ay), (bx, by) = gradient.centroid(ref.fingers[0]), gradient.centroid(ref.fingers[1])
+    assert abs(ax - bx) > 1000 and ay == by
+
+
+@pytest.mark.parametrize("group,words", [
+    (None, ["2 diffpair groups (fold.g0, pair.g0)", "name one with --group"]),
+    ("pair.g9", ["no group 'pair.g9' (--group)", "fold.g0, pair.g0"]),
+    ("nmirror.g0", ["group nmirror.g0 (--group) is a mirror", "needs a diffpair"]),
+], ids=["no_group", "group_absent", "group_not_pair"])
+def test_fdota_group_refused(fdota_cells, header, tmp_path, group, words):
+    record = FDOTA.with_suffix("").with_suffix(".place.json")
+    refused(fdota_args(header, tmp_path, group=group), [str(record), *words])
+    assert not (tmp_path / "gradient.sp").exists()
+
+
+@pytest.mark.parametrize("form", ["schematic", "extracted"])
+def test_fdota_netlist_matches(fdota_cells, tmp_path, form):
+    # views/fdota.spice holds every device of fdota; only the pair's 40 are counted
+    text = FDOTA_VIEW.read_text()
+    path = tmp_path / "fdota.spice"
+    path.write_text(text if form == "schematic" else extracted_form(text))
+    n = gradient.check_netlist(gradient.read_cell(FDOTA, "pair", GROUP), path)
+    print(f"gradient: fdota {form} netlist, {n} fingers as the GDS")
+    assert n == 40
+
+
+@pytest.mark.parametrize("change,words", [
+    (lambda t: t.replace("XIN_N_20 fold_n INN tail VSS sky130_fd_pr__nfet_01v8 w=3.83 l=1 "
+                         "nf=1\n", ""),
+     ["19 fingers of pair.B (gate INN)", "has 20"]),
+    (lambda t: t.replace("XIN_P_1 fold_p INP tail VSS sky130_fd_pr__nfet_01v8 w=3.83 l=1 "
+                         "nf=1\n", ""),
+     ["19 fingers of pair.A (gate INP)", "has 20"]),
+    # a finger moved from the pair's drain to the other side's
+    (lambda t: t.replace("XIN_P_5 fold_p INP tail", "XIN_P_5 fold_n INP tail"),
+     ["19 fingers of pair.A (gate INP)", "has 20"]),
+    # one grid step wider
+    (lambda t: t.replace("XIN_N_3 fold_n INN tail VSS sky130_fd_pr__nfet_01v8 w=3.83",
+                         "XIN_N_3 fold_n INN tail VSS sky130_fd_pr__nfet_01v8 w=3.835"),
+     ["a finger of pair.B of 3.835 x 1 um", "3.83 x 1 um"]),
+    (lambda t: t.replace(".subckt fdota ", ".subckt fdota_other "), ["no .subckt fdota"]),
+], ids=["finger_missing_b", "finger_missing_a", "finger_on_other_drain", "finger_wider",
+        "no_subckt"])
+def test_fdota_netlist_differs(fdota_cells, header, tmp_path, change, words):
+    text = FDOTA_VIEW.read_text()
+    changed = change(text)
+    assert changed != text, "the change found nothing to change in views/fdota.spice"
+    path = tmp_path / "fdota.spice"
+    path.write_text(changed)
+    refused(fdota_args(header, tmp_path, path), [str(path), *words])
+    assert not (tmp_path / "gradient.sp").exists()
+
+
+@pytest.mark.parametrize("what,draw", [
+    ("units", dict(units=12)),
+    ("width", dict(w_um=3.835)),
+    ("length", dict(l_um=1.005)),
+    ("device", dict(device="pfet_01v8")),
+], ids=["units", "width", "length", "device"])
+def test_fdota_reference_other_size(fdota_cells, header, tmp_path, what, draw):
+    # an AABB pair one step off the size table's input device in one way
+    from cielo_match.primitives import DiffPair
+    args = dict(device="nfet_01v8", w_um=3.83, l_um=1.0, units=10) | draw
+    other = DiffPair(args["device"], args["w_um"], args["l_um"], args["units"], style="aabb",
+                     name="other_aabb")
+    gds = other.write(tmp_path / "cells")["gds"]
+    work = tmp_path / "work"
+    refused(fdota_args(header, work, ref=gds),
+            [str(gds), "the reference other_aabb is", "the pair pair.g0", "must hold the pair's"])
+    assert not (work / "gradient.sp").exists()
+
+
+@pytest.mark.parametrize("order", ["fdota_against_cm", "cm_against_fdota"])
+def test_reference_of_other_pair(fdota_cells, cells, header, tmp_path, order):
+    # each sample's reference against the other's pair, 40 against 16 fingers and back
+    pair, ref, group = ((FDOTA, REF, GROUP) if order == "fdota_against_cm"
+                        else (PAIR, FDOTA_REF, None))
+    refused(fdota_args(header, tmp_path, group=group, pair=pair, ref=ref),
+            [str(ref), "must hold the pair's"])
+
+
+@pytest.fixture(scope="session")
+def fdota_built(fdota_cells, header, tmp_path_factory):
+    """The bench's figures on fdota at tt, run with the command of signoff/fdota.toml as
+    signoff runs it, views/fdota.spice standing in for the extraction."""
+    work = tmp_path_factory.mktemp("gradient_fdota_tt")
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(work),
+               SIGNOFF_NETLIST=str(FDOTA_VIEW), SIGNOFF_CORNER="tt",
+               PYTHONPATH=str(ROOT / "src"))
+    p = subprocess.run(bench_command(FDOTA_CONFIG), cwd=ROOT, env=env, capture_output=True,
+                       text=True, timeout=600)
+    print(p.stderr)
+    assert p.returncode == 0, p.stderr
+    assert f"{FDOTA_VIEW} holds the 40 fingers of fdota {GROUP}" in p.stderr
+    lines = [l for l in p.stdout.splitlines() if l.strip()]
+    assert all(LINE.match(l) for l in lines), p.stdout
+    figures = {m[1]: float(m[2]) for m in map(LINE.match, lines)}
+    assert list(figures) == FIGURES
+    return figures
+
+
+def test_fdota_bench(fdota_built):
+    f = fdota_built
+    rec = json.loads(FDOTA_REF.with_suffix("").with_suffix(".place.json").read_text())
+    c = record_centroids(rec)
+    want_x = gradient.G_V_PER_UM * (c["A"][0] - c["B"][0]) * 1e6
+    limit = spec_min("gradient", FDOTA_LIMITS)
+    pair = max(abs(f["offset_pair_x_uv"]), abs(f["offset_pair_y_uv"]))
+    print(f"gradient: fdota pair {f['offset_pair_x_uv']:.3g}, {f['offset_pair_y_uv']:.3g} uV; "
+          f"reference x {f['offset_ref_x_uv']:.2f} uV, hand {want_x:.2f} uV; "
+          f"ratio {f['ratio']:.0f}, min {limit}")
+    assert f["hand_ref_x_uv"] == pytest.approx(want_x, abs=0.01)
+    assert f["offset_ref_x_uv"] == pytest.approx(f["hand_ref_x_uv"], rel=HAND_TOL)
+    assert pair < gradient.FLOOR_UV
+    assert f["ratio"] >= limit

@@ -25,11 +25,17 @@ from .layout import CheckError, Gate, centroid, group_fingers, read_gds
 #     command = ".venv/bin/python -m cielo_match.check.gradient --pair build/cells/cm_pair_n.gds
 #                --reference build/cells/cm_pairaabb_n.gds"
 #
+# On a cell with more than one pair, such as fdota, --group names the pair's group of the
+# record (pair.g0, fdota's input pair); cielo-match gds fdota draws its reference
+# fdota_pairaabb from the same line of the size table.
+#
 # Finger positions come from the GDS through the layout checker's reader, and the placement
-# record next to each GDS only names the pair's devices and nets. signoff refuses a command
-# bench that never opens $SIGNOFF_NETLIST, so the bench compares the pair's transistors in that
-# netlist (count, W, L and model on each device's nets) with the GDS's fingers and stops on a
-# difference. Each finger becomes one kit
+# record next to each GDS only names the pair's devices and nets. The reference must hold the
+# pair's device, finger size and finger count, or the ratio compares two different pairs.
+# signoff refuses a command bench that never opens $SIGNOFF_NETLIST, so the bench compares the
+# pair's transistors in that netlist (count, W, L and model on each device's nets) with the
+# GDS's fingers and stops on a difference. Transistors on other nets, the rest of a block's
+# extraction, are left out. Each finger becomes one kit
 # transistor whose VT is shifted by G times its distance from the cell's mean finger position,
 # first along x, then along y. The offset is V(gate A) - V(gate B), each device diode-connected
 # at equal drain current.
@@ -62,14 +68,16 @@ class Cell:
     role: str
     gds: Path
     name: str
+    group: str
     devices: tuple[str, str]
     fingers: tuple[list[Gate], list[Gate]]
     device_type: str
     nets: dict[str, dict[str, str]]
 
 
-def read_cell(gds: Path, role: str) -> Cell:
-    """The pair of a GDS, with the placement record next to it."""
+def read_cell(gds: Path, role: str, group_name: str | None = None) -> Cell:
+    """The pair of a GDS, with the placement record next to it: the record's one diffpair
+    group, or the group named."""
     try:
         view = read_gds(gds)
     except CheckError as e:
@@ -84,9 +92,21 @@ def read_cell(gds: Path, role: str) -> Cell:
         raise GradientError(f"{gds}: top cell {view.cell!r}, its record {record} is of "
                             f"{rec['cell']!r}")
     pairs = [g for g in rec["groups"] if g["kind"] == "diffpair"]
-    if len(pairs) != 1:
-        raise GradientError(f"{record}: {len(pairs)} diffpair groups, the bench needs one")
-    group = pairs[0]
+    if group_name is not None:
+        named = [g for g in rec["groups"] if g["name"] == group_name]
+        if not named:
+            raise GradientError(f"{record}: no group {group_name!r} (--group); its diffpair "
+                                f"groups are {', '.join(g['name'] for g in pairs) or 'none'}")
+        group = named[0]
+        if group["kind"] != "diffpair":
+            raise GradientError(f"{record}: group {group_name} (--group) is a {group['kind']}, "
+                                f"the bench needs a diffpair")
+    elif len(pairs) != 1:
+        names = f" ({', '.join(g['name'] for g in pairs)}), name one with --group" if pairs else ""
+        raise GradientError(f"{record}: {len(pairs)} diffpair groups{names}, the bench "
+                            f"needs one")
+    else:
+        group = pairs[0]
     if len(group["devices"]) != 2:
         raise GradientError(f"{record}: group {group['name']} has {len(group['devices'])} "
                             f"devices ({', '.join(group['devices'])}), a pair has two")
@@ -102,7 +122,35 @@ def read_cell(gds: Path, role: str) -> Cell:
                             f"bench needs one of {', '.join(sorted(DEVICES))}")
     # fixed order, bottom row first
     fingers = tuple(sorted(members[d], key=lambda g: (g.y, g.x)) for d in names)
-    return Cell(role, gds, view.cell, names, fingers, types.pop(), group["devices"])
+    return Cell(role, gds, view.cell, group["name"], names, fingers, types.pop(),
+                group["devices"])
+
+
+def sizes(cell: Cell) -> list[tuple[int, dict[tuple[int, int], int]]]:
+    """Each device's finger count and its count of each finger size (W, L in nm)."""
+    out = []
+    for fs in cell.fingers:
+        by_size: dict[tuple[int, int], int] = {}
+        for f in fs:
+            by_size[(f.w, f.l)] = by_size.get((f.w, f.l), 0) + 1
+        out.append((len(fs), by_size))
+    return out
+
+
+def check_reference(pair: Cell, ref: Cell) -> None:
+    """GradientError unless the reference holds the pair's device, finger sizes and counts."""
+    def text(c: Cell) -> str:
+        devs = []
+        for d, (n, by_size) in zip(c.devices, sizes(c)):
+            each = ", ".join(f"{k} of {w / 1000:g} x {l / 1000:g} um"
+                             for (w, l), k in sorted(by_size.items()))
+            devs.append(f"{d} {n} fingers ({each})")
+        return f"{c.device_type}, {'; '.join(devs)}"
+
+    if pair.device_type != ref.device_type or sizes(pair) != sizes(ref):
+        raise GradientError(f"{ref.gds}: the reference {ref.name} is {text(ref)}, the pair "
+                            f"{pair.group} of {pair.gds} is {text(pair)}; the reference must "
+                            f"hold the pair's device, finger size and count")
 
 
 def check_netlist(cell: Cell, path: Path) -> int:
@@ -228,7 +276,7 @@ def ngspice(deck_path: Path, work: Path) -> str:
 
 
 def bench(pair: Path, reference: Path, header: Path, work: Path,
-          netlist: Path | None = None) -> dict[str, float]:
+          netlist: Path | None = None, group: str | None = None) -> dict[str, float]:
     """Every figure of the bench, or GradientError."""
     try:
         head = header.read_text()
@@ -238,10 +286,11 @@ def bench(pair: Path, reference: Path, header: Path, work: Path,
     if MISMATCH.search(head):
         raise GradientError(f"{header}: sets MC_MM_SWITCH=1, the bench needs a header "
                             f"without mismatch")
-    cells = [read_cell(pair, "pair"), read_cell(reference, "ref")]
+    cells = [read_cell(pair, "pair", group), read_cell(reference, "ref")]
+    check_reference(*cells)
     for c in cells:
         dx, dy = (a - b for a, b in zip(centroid(c.fingers[0]), centroid(c.fingers[1])))
-        print(f"gradient: {c.name} ({c.gds}), {len(c.fingers[0])} fingers of "
+        print(f"gradient: {c.name} {c.group} ({c.gds}), {len(c.fingers[0])} fingers of "
               f"{c.devices[0]} and {len(c.fingers[1])} of {c.devices[1]}, {c.device_type}, "
               f"centroids {c.devices[0]} - {c.devices[1]} dx {dx:.1f} nm dy {dy:.1f} nm",
               file=sys.stderr)
@@ -250,8 +299,8 @@ def bench(pair: Path, reference: Path, header: Path, work: Path,
               file=sys.stderr)
     else:
         n = check_netlist(cells[0], netlist)
-        print(f"gradient: {netlist} holds the {n} fingers of {cells[0].name} as its GDS",
-              file=sys.stderr)
+        print(f"gradient: {netlist} holds the {n} fingers of {cells[0].name} "
+              f"{cells[0].group} as its GDS", file=sys.stderr)
     try:
         work.mkdir(parents=True, exist_ok=True)
     except OSError as e:
@@ -283,7 +332,10 @@ def main(argv: list[str] | None = None) -> int:
                                 description="Offset of a matched pair and of its AABB "
                                             "reference under a linear VT gradient.")
     p.add_argument("--pair", required=True, help="GDS of the pair, its record beside it")
-    p.add_argument("--reference", required=True, help="GDS of the AABB reference pair")
+    p.add_argument("--group", help="the pair's group in the record, where it has more than "
+                                   "one diffpair (fdota: pair.g0)")
+    p.add_argument("--reference", required=True, help="GDS of the AABB reference pair, of the "
+                                                      "pair's device, size and finger count")
     p.add_argument("--header", help="ngspice header with the kit's models, .temp and vdd "
                                     "(default: $SIGNOFF_HEADER)")
     p.add_argument("--netlist", help="netlist holding the pair's .subckt, compared with its GDS "
@@ -298,7 +350,7 @@ def main(argv: list[str] | None = None) -> int:
         work = Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/gradient")
         netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
         figures = bench(Path(args.pair), Path(args.reference), Path(header), work,
-                        Path(netlist) if netlist else None)
+                        Path(netlist) if netlist else None, args.group)
     except GradientError as e:
         print(f"gradient: error: {e}", file=sys.stderr)
         return 1

@@ -699,13 +699,14 @@ line with the net named. A pair entry without both net names makes the record un
 (exit 2). On cm_stage both pairs, OUTP/OUTN and INP/INN, have an XOR area of 0 (`make check`).
 
 `make` and `make test` run the checker on every sample cell (`make check`). The AABB reference
-pair cm_pairaabb_n is drawn without a common centroid, so `make check` runs it with
-`--expect-fail centroid`, which passes only when the centroid check fails and every other
-check passes. The size sweeps of the tests run the checker on every cell they draw.
+pairs cm_pairaabb_n and fdota_pairaabb are drawn without a common centroid, so `make check`
+runs them with `--expect-fail centroid`, which passes only when the centroid check fails and
+every other check passes. The size sweeps of the tests run the checker on every cell they draw.
 
 ## 16. Gradient bench
 
     signoff run signoff/primitives.toml        # bench gradient, row pair_gradient
+    signoff run signoff/fdota.toml             # bench gradient, row gradient
 
 The gradient bench (`python -m cielo_match.check.gradient --pair GDS --reference GDS`, a
 command bench) compares a common-centroid pair with the AABB pair of the same units under one
@@ -722,11 +723,20 @@ the offset is V(gate A) − V(gate B).
 | `hand_ref_x_uv`, `hand_ref_y_uv` | g times the distance between the reference's A and B centroids |
 | `ratio` | the reference's larger offset over the pair's, the pair's floored at 1 nV |
 
+The bench takes the record's one diffpair group as the pair. In a cell with more than one, such
+as fdota with its input pair and its folding sources, you name the pair's group with `--group`
+(fdota's input pair is `pair.g0`). A group the record lacks, or one that is not a diffpair,
+stops the bench with the record's diffpair groups named. The reference must hold the pair's
+device, finger width, length and finger count on each side, or the bench stops naming both, so
+a ratio always compares two pairs of the same devices. `cielo-match gds fdota` draws
+fdota_pairaabb, the AABB pair of the size table's input device, beside fdota for this reason.
+
 The shift is added to the kit's own `delvto`, which is not zero at every corner, and the deck
 reads every finger's `delvto` back after the operating point and stops if one differs from
 what it asked. signoff runs a command bench only when it reads `$SIGNOFF_NETLIST`, so the bench
 also compares the pair's transistors in that netlist (count, W, L and model on each device's
-nets) with the GDS's fingers and stops on any difference. A missing GDS, record or header, a
+nets) with the GDS's fingers and stops on any difference. It counts only the transistors on a
+pair device's gate, drain and source, so a whole block's extraction, such as fdota's, may serve. A missing GDS, record or header, a
 header that draws mismatch, an ngspice error (ngspice can exit 0 after one) and a missing
 figure each stop it with a message, and it never prints `ratio`.
 
