@@ -166,6 +166,32 @@ confidence interval, the mean and a histogram for each. Its run on commit 4e8061
 doc/crossings.md gives the same rows at nine more corners, with the passives against the
 transistors, the skewed processes and ff at 85 °C on 1.71 V.
 
+## Gradient on the input pair
+
+Row `gradient` compares the input pair with an AABB pair of the same device, finger size and
+unit count under one linear VT gradient of 1 mV/µm (doc/guide.md, §16). `cielo-match gds
+fdota` draws that reference, fdota_pairaabb, from the size table's input device beside fdota,
+and signoff/fdota.toml runs the bench on the group pair.g0 of fdota's GDS. The bench first
+counts the pair's fingers in fdota's extracted netlist by their nets and size.
+
+The bench was run by hand at commit fb2d353 at each corner of the specification, as signoff
+runs its command. The netlist was the one `signoff extract signoff/fdota.toml fdota` wrote, and
+each header held the kit's files for its corner in the form tests/test_gradient.py writes for
+tt, not a header that signoff wrote. The pair's offsets stayed below 1.6 × 10⁻⁶ µV along both
+axes at every corner, under the 1 nV floor, so the ratio is the reference's offset over 1 nV.
+
+| corner | reference along x, µV | ratio |
+|---|---|---|
+| tt | −12645.8 | 1.26 × 10⁷ |
+| tt_cold | −12630.7 | 1.26 × 10⁷ |
+| tt_hot | −12683.2 | 1.27 × 10⁷ |
+| ss_cold | −12648.9 | 1.26 × 10⁷ |
+| ss_hot | −12696.5 | 1.27 × 10⁷ |
+| ff_cold | −12611.9 | 1.26 × 10⁷ |
+| ff_hot | −12669.5 | 1.27 × 10⁷ |
+
+The hand figure, g times the 12.8 µm between the reference's centroids, is −12800 µV.
+
 ## Planted faults
 
 tests/faults/cmfb_half.patch makes the netlist writer draw OUTP's sense resistor with half its
@@ -178,3 +204,8 @@ tests/faults/input_half.patch makes the netlist writer draw INP's input transist
 fingers. The fault run of `signoff run` read an offset mean plus and minus 3σ between −40.3 mV
 (ss_hot) and −28.5 mV over the 30 samples of each corner, every value outside ±4.5 mV, and
 offset_3sigma caught it.
+
+tests/faults/aabb.patch turns every cc2d row into AABB, fdota's input pair among them. With the
+patch applied to commit 19cb770, `cielo-match gds fdota` drew and routed fdota, and the bench
+run by hand at tt on that GDS against fdota_pairaabb read a ratio of 1.00, against at least 10.
+`signoff run` has not run this fault.
