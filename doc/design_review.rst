@@ -25,12 +25,12 @@ it in this repository now.
      - ``@m...[vth]`` in the op deck fails on the renumbered extracted devices and voids the run
      - high, voids supply_current and ocm_error
      - signoff decks print port quantities and labelled nets only; per-device VDS and Vov go to the sizing report through ``--schematic``
-     - in part: benches/\*.sp print only port voltages and source currents and run on the extracted netlists in ``signoff run signoff/primitives.toml``; fdota's decks none yet
+     - in part: benches/\*.sp print only port voltages and source currents and run on the extracted netlists in ``signoff run signoff/primitives.toml``; fdota's decks ran on the extracted netlists of fdota and fdota_cmx in ``signoff run signoff/fdota.toml`` on commit 2b6a8ff (C extraction) and gave every row at every corner
    * - DR-3 inner nets lose names in fault copies
      - under a layout fault signoff keeps only labelled nets, so route_long's copy crashes the balance bench
      - medium, a crash would pass as a catch
      - label every inner net a bench reads; the layout checker fails on one without a label
-     - ports (tests/test_groups.py and tests/test_layout.py hold every subcircuit port equal to a GDS label); the routed stage labels its inner net ``tail`` on its route (tests/test_stage.py), and its route_long fault is caught by stage_balance at 9.43 %, a figure and not a crash (``signoff run signoff/primitives.toml`` at commit 4609e3a, doc/primitives.md); the layout checker's labels line fails on a removed port label of cm_pair_n and on the removed ``tail`` label of cm_stage (tests/test_layout_check.py ``test_label_removed_fails``), and ``make check`` runs it on every sample cell; fdota's own route_long is not built (pending ``cielo:fault:route_long``)
+     - ports (tests/test_groups.py and tests/test_layout.py hold every subcircuit port equal to a GDS label); the routed stage labels its inner net ``tail`` on its route (tests/test_stage.py), and its route_long fault is caught by stage_balance at 9.43 %, a figure and not a crash (``signoff run signoff/primitives.toml`` at commit 4609e3a, doc/primitives.md); the layout checker's labels line fails on a removed port label of cm_pair_n and on the removed ``tail`` label of cm_stage (tests/test_layout_check.py ``test_label_removed_fails``), and ``make check`` runs it on every sample cell; fdota labels each of its 25 nets on its routes or pins and ``make check`` runs the labels line on fdota and fdota_cmx; fdota's own route_long is not built (pending ``cielo:fault:route_long``)
    * - DR-4 dummy ties against shared diffusion
      - an end dummy tied wholly to the rail shorts tail or fold, one tied on one side is an extra device
      - medium, lvs fails or a net shorts

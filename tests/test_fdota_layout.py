@@ -58,10 +58,9 @@ def view() -> str:
 @pytest.mark.parametrize("cmx", [False, True])
 def test_every_device_of_the_netlist_drawn(built, view, cmx):
     cell = "fdota_cmx" if cmx else "fdota"
-    drawn = [t for t in _lines(built[cmx].subckt, cell) if "_DUM" not in t[0]]
     want = _kinds(_lines(view, cell))
-    got = _kinds(drawn)
-    # MOS by their nets and size, capacitors by plates, resistor segments by length
+    got = _kinds(_lines(built[cmx].subckt, cell))
+    # MOS by their nets and size, dummies too, capacitors by plates, resistor segments by length
     assert got["mos"] == want["mos"]
     assert got["cap"] == want["cap"]
     assert got["res"] == want["res"]

@@ -5,22 +5,23 @@ layer map. It draws common-centroid and interdigitated pairs, ratioed common-cen
 cascode stacks, MIM capacitor arrays, res_high_po resistors and guard rings, and joins them into
 one cell with its own met1/met2 router, which runs P and N nets as mirror images. `fdota`, a fully
 differential folded-cascode OTA drawn with it, is sized by hand from the kit's curves
-(doc/sizing.md) and signed off on its schematic views/fdota.spice (doc/fdota.md); its layout
-comes in later steps, and what is not built yet is listed in `signoff/pending`. doc/guide.md
+(doc/sizing.md), laid out whole from the primitives and routed by the router, and signed off on
+its extracted netlist (doc/fdota.md). What is not built or not met yet is listed in
+`signoff/pending`. doc/guide.md
 tells you how to draw and sign off each primitive, and doc/primitives.md reports the sample
 cells and what the sign-off printed.
 
 ## On a fresh machine
 
-    make          # main job: draws every sample cell into build/cells (GDS, record, subcircuit)
-                  # and runs the layout checker on each
+    make          # main job: draws every sample cell, fdota and fdota_cmx into build/cells
+                  # (GDS, record, subcircuit) and runs the layout checker on each
     make test     # the tests: pytest, the layout checker, signoff of both configurations,
                   # the pending list
 
 Both make a Python environment in `.venv` from `pyproject.toml` on first use (klayout, numpy,
 pytest from PyPI). `make bench` prints drawing time and peak memory of the cc2d pair and the
-mirror array, routing time and peak memory of the stage and of a synthetic problem, and the
-layout checker's time on every sample cell and two larger groups.
+mirror array, routing time and peak memory of the stage, of fdota and of a synthetic problem,
+and the layout checker's time on every sample cell, fdota and two larger groups.
 When you change a layout on purpose, `make digest` rewrites the geometry digest that the tests
 compare every sample cell with.
 fdota's hand sizing runs from three commands. `make kit`

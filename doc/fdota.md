@@ -29,11 +29,53 @@ there. Only the cmloop bench uses it.
 
 `make views` (`cielo-match netlist fdota`) writes views/fdota.spice, both subcircuits, from
 sizing/fdota_sizes.json. Every device is a kit device in the primitives' form, one line a finger
-with nf=1 and no multiplier. The writer refuses a size table that is missing or garbled, names
+with nf=1 and no multiplier, in whole units of two fingers. The MOS dummies that the layout
+draws on a signal net (at the ends of the input pair's rows and of the cascodes' rows) are
+listed too, taken from the groups' own subcircuits. The writer refuses a size table that is missing or garbled, names
 a device or resistor width the kit lacks, or gives a size outside the kit's model bins, and then
 writes nothing. The nets that benches read have plain names: fold_p and fold_n (folding nodes),
 x1_p and x1_n (first-stage outputs), sink_p and sink_n, tail, miller_p and miller_n, cm_sense,
 cm_ref, cm_ctrl (the CMFB strap), pbias, ncasc and pcasc.
+
+## Layout
+
+`make` (`cielo-match gds fdota`) draws fdota and fdota_cmx into build/cells from the same size
+table as the netlist, each with its placement record and subcircuit. Every device is drawn by a
+primitive in a matched group with its dummies and guard ring, and the netlist writer adds the
+MOS dummies that sit on a signal net, so views/fdota.spice is the netlist that LVS compares.
+The block is mirror-symmetric about x = 0, the P side on the left. From the VDD side down the
+tiers are these.
+
+| tier | on the axis | at each side, mirror images |
+|---|---|---|
+| 1 | folding sources, a cc2d pfet pair | second-stage loads |
+| 2 | | PMOS cascodes, second-stage devices, Rz |
+| 3 | | NMOS cascodes |
+| 4 | | CMFB-driven bottom sources |
+| 5 | | fixed bottom sources |
+| 6 | input pair, a cc2d nfet pair | |
+| 7 | NMOS mirror of IBIAS (reference, tail, two bias branches) | |
+| 8 | sense capacitors CS_P and CS_N | |
+| 9 | sense capacitor to VSS | |
+| 10 | Miller capacitors Cc, one common-centroid MIM array | |
+| 11 | sense resistors, one interleaved pair | sense resistor to VSS left, VCM divider right |
+| 12 | CMFB pair, its n-well on cm_tail | CMFB diode loads left |
+| 13 | PMOS mirror of the reference (CMFB tail, NMOS cascode bias source) | |
+| 14, 15 | cascode bias diodes | |
+
+A pair whose unit count a side is odd (the cascodes and bottom sources) has no common centroid
+in two rows, so it is drawn as two mirror-image halves. The router joins the blocks on met1 and
+met2. It routes INP/INN, fold_p/fold_n, x1_p/x1_n, sink_p/sink_n, miller_p/miller_n and
+OUTP/OUTN as mirror images, ncasc, pcasc, tail, IBIAS and pbias each as its own image, and the
+CMFB's nets, VCM and the rails as plain nets. INP and INN sit on met1 at the left and right
+edges at one height, and so do OUTP and OUTN. IBIAS is on met2 on the axis at the top, VCM on
+the axis at the bottom, and VDD and VSS are labelled on the folding sources' and the input
+pair's rings. fdota_cmx pins CMO at the right edge and CMI at the left.
+
+`make check` runs the layout checker on both cells, its mirror line included, which compares
+each pair's met1, met2 and via1 outside the rings with its image. The cell measures 291.9 by
+544.9 µm, 159,056 µm², against the plan's goal of 40,000 µm² (`cielo-match gds fdota` at commit
+2b6a8ff). `make picture` draws it into build/fdota.png.
 
 ## Benches
 
@@ -133,38 +175,49 @@ the margin where |T| = 1 as 180° plus the phase there.
 signoff/fdota.toml sets ngspice's rshunt to 1 TΩ on every node, which lets the kit's
 res_high_po chains find their operating point. It moves the outputs by 0.1 mV at tt.
 
-## Results on the schematic
+## Results after extraction
 
-fdota has no layout yet, so `signoff run signoff/fdota.toml` holds every row on
-views/fdota.spice at the seven corners of the specification, and each row stands in
-signoff/pending until the extracted netlist meets it. Its run on the netlist with the 35 µA
-tail read the following, offset and offset_3sigma from 30 mismatch samples a corner and CMRR
-and PSRR as the worst of those samples.
+`signoff run signoff/fdota.toml` checks DRC and LVS of fdota and fdota_cmx, extracts both with
+Magic and runs every row on the extracted netlists at the seven corners of the specification.
+Its run on commit 2b6a8ff passed DRC, LVS and the extraction and read the following, offset and
+offset_3sigma from 30 mismatch samples a corner and CMRR and PSRR as the worst of those samples.
+The extraction holds the wiring's capacitance only (`parasitics = "c"`), since the R+C netlist
+of 143,012 resistors runs too slowly for the Monte Carlo rows (signoff/pending).
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| dc_gain | ≥ 66 dB | 94.8 dB | ss_hot |
-| gbw | ≥ 25 MHz | 44.3 MHz | ff_hot |
-| pm | ≥ 60° | 73.8° | ff_hot |
-| cm_pm | ≥ 45° | 63.2° | ff_hot |
-| offset | σ ≤ 1.5 mV | 0.981 mV | ff_hot |
-| offset_3sigma | within ±4.5 mV | 3.17 mV | ff_hot |
+| dc_gain | ≥ 66 dB | 95.0 dB | ss_hot |
+| gbw | ≥ 25 MHz | 35.1 MHz | ff_hot |
+| pm | ≥ 60° | 53.2°, missed | ff_hot |
+| cm_pm | ≥ 45° | 54.1° | ff_hot |
+| offset | σ ≤ 1.5 mV | 0.744 mV | ff_hot |
 | supply_current | ≤ 400 µA | 260.2 µA | ff_hot |
-| ocm_error | within ±20 mV | −4.3 mV | ff_hot |
-| startup_ocm | within ±20 mV | −4.3 mV | ff_hot |
+| ocm_error | within ±20 mV | −4.5 mV | ff_cold |
+| startup_ocm | within ±20 mV | −4.5 mV | ff_cold |
+| cap_balance | ≤ 2 % | 2.96 %, missed | OUTP/OUTN |
 | noise, stretch | ≤ 30 nV/√Hz | 26.4 nV/√Hz | ss_hot |
-| cmrr, stretch | ≥ 70 dB | 78.1 dB | ss_hot |
-| psrr, stretch | ≥ 70 dB | 76.2 dB | ff_hot |
-| slew, stretch | ≥ 20 V/µs | 20.9 V/µs | ss_hot |
-| settling, stretch | ≤ 100 ns | 64.4 ns | ss_hot |
+| cmrr, stretch | ≥ 70 dB | 77.6 dB | ff_hot |
+| psrr, stretch | ≥ 70 dB | 77.7 dB | ff_hot |
+| slew, stretch | ≥ 20 V/µs | 20.8 V/µs | ss_hot |
+| settling, stretch | ≤ 100 ns | 64.3 ns | ss_hot |
 | swing, stretch | ≥ 2 V | 2.20 V | ss_hot |
 
-`make mc` runs the mc bench on 300 samples at every corner, and doc/mc.md gives σ with its
-confidence interval, the mean and a histogram for each. Its run on commit 4e80619 read σ from
+offset_3sigma was met at every corner. pm is below 60° at ff_hot, ff_cold (56.1°) and tt_hot
+(59.5°). On the schematic the loop bench reads 73.6° at ff_hot (`signoff sim loop --schematic`
+at commit d271e3c). The extraction puts 287 fF of wiring on each folding node and 413 and 401 fF
+on OUTP and OUTN. A schematic run with 287 fF added on each folding node read 62.2° at ff_hot
+and one with the outputs' capacitance added read 68.7°, so the folding nodes' wiring, most of
+it inside the folding sources' large group, costs most of the margin. The balance bench reads
+OUTP/OUTN 2.96 % and sink_p/sink_n 2.80 % apart against 2 %, while the other pairs stay within
+0.63 %. Both misses stand in signoff/pending.
+
+`make mc` runs the mc bench on 300 samples at every corner of the schematic, and doc/mc.md
+gives σ with its confidence interval, the mean and a histogram for each. Its run on commit
+4e80619, before every device was drawn in units of two fingers, read σ from
 0.821 mV (ss_cold) to 0.835 mV (ff_hot), where the hand sizing gives 0.857 to 0.870 mV.
 
-doc/crossings.md gives the same rows at nine more corners, with the passives against the
-transistors, the skewed processes and ff at 85 °C on 1.71 V.
+doc/crossings.md gives the same rows on the schematic at nine more corners (commit 4e80619), with
+the passives against the transistors, the skewed processes and ff at 85 °C on 1.71 V.
 
 ## Gradient on the input pair
 
@@ -195,17 +248,15 @@ The hand figure, g times the 12.8 µm between the reference's centroids, is −1
 ## Planted faults
 
 tests/faults/cmfb_half.patch makes the netlist writer draw OUTP's sense resistor with half its
-segments, so the sensed common mode leans to OUTP. In the fault runs of `signoff run` ocm_error
-read −273.6 mV (ss_cold) to −275.0 mV (ff_hot) on the schematic, and the row caught it. cm_pm
-stayed met with the fault, 59.9° at worst (ff_hot), since the fault moves the common mode and
-not the loop's margin.
+segments, so the sensed common mode leans to OUTP. In the fault runs of `signoff run` on the
+schematic (commit 4e80619) ocm_error read −273.6 mV (ss_cold) to −275.0 mV (ff_hot), and the
+row caught it. cm_pm stayed met with the fault, 59.9° at worst (ff_hot), since the fault moves
+the common mode and not the loop's margin. The patch does not touch the layout, which draws the
+two sense resistors as one interleaved pair of equal chains, so the extracted netlist keeps
+them equal, ocm_error stayed met in the fault's run on commit d271e3c, and both faults stand in
+signoff/pending.
 
-tests/faults/input_half.patch makes the netlist writer draw INP's input transistor with half its
-fingers. The fault run of `signoff run` read an offset mean plus and minus 3σ between −40.3 mV
-(ss_hot) and −28.5 mV over the 30 samples of each corner, every value outside ±4.5 mV, and
-offset_3sigma caught it.
-
-tests/faults/aabb.patch turns every cc2d row into AABB, fdota's input pair among them. With the
-patch applied to commit 19cb770, `cielo-match gds fdota` drew and routed fdota, and the bench
-run by hand at tt on that GDS against fdota_pairaabb read a ratio of 1.00, against at least 10.
-`signoff run` has not run this fault.
+tests/faults/input_half.patch makes the netlist writer and the layout draw INP's input
+transistor with half its fingers. On the schematic (commit 4e80619) the fault run of `signoff
+run` read an offset mean plus and minus 3σ between −40.3 mV (ss_hot) and −28.5 mV over the 30
+samples of each corner, every value outside ±4.5 mV, and offset_3sigma caught it.

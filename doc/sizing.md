@@ -98,6 +98,15 @@ its sense and reference nodes at tt, and the op bench read ocm_error up to 10.4 
 An op run at tt on the same netlist with the reference side redrawn as 9 fingers of 3.38 µm
 put the two nodes within 0.01 mV.
 
+Every device takes an even finger count, since the layout's matched groups draw a unit as two
+fingers. The CMFB pair's sides are 4 and 12 fingers of 2.535 µm, the same widths as 3 and 9 of
+3.38 µm. A cascode generator's diode that is narrower than two fingers of 0.42 µm at the
+longest length of the kit table (4 µm) is drawn as two fingers of its own width at twice that
+length, which keeps its W/L and so its VGS. bias_cn is two fingers of 0.535 µm at 8 µm for this
+reason. Drawn as two fingers of 0.42 µm at 4 µm instead, it lowered ncasc, and the loop bench's
+op at ff_hot converged only through ngspice's transient fallback (`signoff sim loop
+--schematic` at commit c825f5a, against the same run with the one-finger diode).
+
 The tail carries the larger of the current that gm1 asks (32.5 µA) and 1.1 times the slew
 row's 20 V/µs into Cc at cap high (35 µA). With the pair fully steered each Miller capacitor
 takes half the tail current, so the differential output slews at I_tail/Cc. The step bench read
@@ -201,12 +210,12 @@ The same page sets the block on the schematic against the hand at tt, ss_hot, ff
 ff_hot, from signoff sim of the loop and op benches and an op point deck. gm1 lands within 6 %
 of the hand, p2 within 2 %, and the supply current, each mirror's current and the folding
 ratio within 1 %. At ff 85 °C the hand's phase sum of 16.6° leaves a pm of 73.3°, and the loop
-bench reads 74.0° at VICM 1.3 V and 73.8° at worst. Elsewhere the loop's pm lies 4.2 to 7.9°
+bench reads 73.8° at VICM 1.3 V and 73.6° at worst. Elsewhere the loop's pm lies 4.1 to 7.6°
 above the hand's and its gbw 14 to 63 % above gm1 / (2 pi Cc), while its DC gain lies 3.3 to
-15.4 dB under, the most at ss_hot. ocm_error reads −1.3 to −2.9 mV at VICM 1.3 V and −2.7 to
-−4.3 mV at worst. At VICM 1.3 V it lies 1.1 to 3.0 mV nearer zero than the hand's residual and
+15.2 dB under, the most at ss_hot. ocm_error reads −1.2 to −3.1 mV at VICM 1.3 V and −2.6 to
+−4.5 mV at worst. At VICM 1.3 V it lies 0.9 to 3.1 mV nearer zero than the hand's residual and
 pin terms. The page's Rz sweep runs at ff_hot and ff_cold, the corners of least pm. There pm
-climbs from 34 and 37° at 1/gm2 through 61 and 66° at the cancelling value to 73.8 and 77.3° at
+climbs from 34 and 37° at 1/gm2 through 61 and 66° at the cancelling value to 73.6 and 77.1° at
 the drawn 2.94/gm2, and peaks near 78° at 3.5/gm2. The Monte Carlo σ of `make mc` lies at 0.95
 to 0.96 times the hand's, the noise bench reads 1.57 to 1.61 times the hand's 8kTγ/gm1 figure,
 and the step bench's slew 0.91 to 0.95 times I_tail/Cc.
