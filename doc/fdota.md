@@ -181,8 +181,9 @@ res_high_po chains find their operating point. It moves the outputs by 0.1 mV at
 Magic and runs every row on the extracted netlists at the seven corners of the specification.
 Its run on commit 2b6a8ff passed DRC, LVS and the extraction and read the following, offset and
 offset_3sigma from 30 mismatch samples a corner and CMRR and PSRR as the worst of those samples.
-The extraction holds the wiring's capacitance only (`parasitics = "c"`), since the R+C netlist
-of 143,012 resistors runs too slowly for the Monte Carlo rows (signoff/pending).
+The extraction holds the wiring's capacitance only (`parasitics = "c"`), since on the R+C
+netlist of 143,012 resistors one loop run at tt had not finished after 30 minutes
+(signoff/pending).
 
 | row | limit | worst | corner |
 |---|---|---|---|
