@@ -8,7 +8,7 @@ from pathlib import Path
 
 from cielo_match.assembly import Assembly, EdgePin
 from cielo_match.block import Block
-from cielo_match.primitives import DiffPair, MirrorArray, Mos, Unit, params
+from cielo_match.primitives import DiffPair, MirrorArray, Unit, params
 from cielo_match.primitives.caparray import CapArray
 from cielo_match.primitives.group import Dev, RowSpec, build_group
 from cielo_match.primitives.resistor import HighPoResistor, ResistorPair
@@ -195,7 +195,8 @@ def blocks(table: dict) -> dict[str, Block]:
     out["bias_cp"] = single("fdota_bias_cp", d("bias_cp"), "pcasc", "pcasc", "VDD", "VDD",
                             "PMOS cascode bias diode", side="both")
     # Miller and sense capacitors
-    out["cc"] = CapArray(table["cc"]["units"], side_um=table["cc"]["side_um"], name="fdota_cc", side_pins=True)
+    out["cc"] = CapArray(table["cc"]["units"], side_um=table["cc"]["side_um"], name="fdota_cc",
+                         side_pins=True)
     out["cs"] = CapArray(table["sense_cap"]["units"], side_um=table["sense_cap"]["side_um"],
                          name="fdota_cs", side_pins=True)
     out["cs_bottom"] = CapArray(table["sense_bottom_cap"]["units"] // 2,
@@ -267,9 +268,10 @@ def _ring(block: Block) -> tuple[int, int, int, int]:
     return tuple(round(v * 1000) for v in box)
 
 
-def floorplan(table: dict, cmx: bool = False) -> Assembly:
-    """fdota's blocks placed tier by tier from the top, mirror-symmetric about x = 0."""
-    b = blocks(table)
+def floorplan(table: dict, cmx: bool = False, b: dict[str, Block] | None = None) -> Assembly:
+    """fdota's blocks placed tier by tier from the top, mirror-symmetric about x = 0; b, the
+    blocks of the same table, where the caller has drawn them already."""
+    b = b or blocks(table)
     name = "fdota_cmx" if cmx else "fdota"
     about = ("fdota, the CMFB strap from CMO to CMI opened" if cmx
              else "fdota, the CMFB strap closed")
@@ -360,7 +362,8 @@ def main(argv: list[str] | None = None) -> int:
     args = p.parse_args(argv)
     try:
         table = read_sizes(args.sizes)
-        built = [floorplan(table, cmx).build() for cmx in (False, True)]
+        b = blocks(table)
+        built = [floorplan(table, cmx, b).build() for cmx in (False, True)]
         reference = reference_pair(table)
     except ValueError as e:
         # nothing written, DesignError and RoutingError too

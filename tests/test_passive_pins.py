@@ -270,5 +270,5 @@ def test_inner_node_on_a_cell_net_refused():
                                      "VSS": "VSS"})
     with pytest.raises(ValueError, match="inner node A_1 of pp_res_in would be named res_A_1, a "
                                          "net of the cell"):
-        asm._subckt()
+        asm.subckt()
     print("passive pins: an inner node named as a cell net refused")

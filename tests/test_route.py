@@ -356,7 +356,7 @@ def test_assembly_symmetric_net_joined():
     asm.place("load", blk, -ring_centre(blk), asm.lane_y(blk, 0),
               {"DA": "OUTN", "DB": "OUTP", "GA": "bias", "GB": "bias", "VDD": "VDD"})
     asm.symmetric.append("bias")
-    assert "Xload_A_1 OUTN bias" in asm._subckt()
+    assert "Xload_A_1 OUTN bias" in asm.subckt()
     try:
         cell = asm.build()
     except RoutingError as err:

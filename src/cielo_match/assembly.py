@@ -261,7 +261,7 @@ class Assembly:
                 cv.label(LAYERS[lay], r.net, g.x(ix), g.y(iy))
                 inner.append(r.net)
         record = self._record(routes, pins, g, sorted(set(inner)))
-        return Block(self.name, cv.layout, cv.cell, list(self.ports), self._subckt(), record,
+        return Block(self.name, cv.layout, cv.cell, list(self.ports), self.subckt(), record,
                      pins)
 
     # record and subcircuit
@@ -336,12 +336,9 @@ class Assembly:
         return out
 
     def subckt(self) -> str:
-        """The cell's flat subcircuit from its placed blocks, before any route."""
-        return self._subckt()
-
-    def _subckt(self) -> str:
-        """One flat subcircuit, each block's lines on the cell's nets and its inner nodes (a
-        resistor's nodes between segments) named by instance."""
+        """One flat subcircuit from the placed blocks, before any route, each block's lines on
+        the cell's nets and its inner nodes (a resistor's nodes between segments) named by
+        instance."""
         lines = []
         cell_nets = {n for inst in self.instances for n in inst.nets.values()}
         for inst in self.instances:

@@ -340,25 +340,6 @@ def group_fingers(view: View, group: dict) -> dict[str, list[Gate]]:
     return out
 
 
-def _chains(view: View) -> dict[str, int]:
-    """Head nets joined through resistor bodies into series chains, each chain's id by net."""
-    parent: dict[str, str] = {}
-
-    def root(n: str) -> str:
-        parent.setdefault(n, n)
-        while parent[n] != n:
-            parent[n] = parent[parent[n]]
-            n = parent[n]
-        return n
-
-    for s in view.segments:
-        a, b = (root(e) for e in s.ends)
-        if a != b:
-            parent[a] = b
-    roots = sorted({root(n) for n in list(parent)})
-    return {n: roots.index(root(n)) for n in parent}
-
-
 def _series(segments: list[Unit], terminals: set[str]) -> list[tuple[Unit, set[str]]]:
     """Each segment with the terminal nets of the series chain it lies in, chains joined only
     through nets that are no terminal."""
