@@ -130,7 +130,7 @@ it in this repository now.
      - ss at 0 °C with 1.2 V and ff at 85 °C with 1.5 V are already among the seven corners and three VICM
      - low, no row at stake
      - the crossings are passives against transistors at both temperatures and the skewed sf and fs processes
-     - the nine crossings in signoff/fdota_crossings.toml, op, loop and cmloop on the schematic at each (``make crossings``); every binding row met, the table in doc/crossings.md
+     - the nine crossings in signoff/fdota_crossings.toml, op, loop and cmloop on the schematic at each (``make crossings``), the table in doc/crossings.md; every binding row met on the schematic; after extraction pm misses at most crossings (pending fdota:spec:pm)
    * - R3-1 the start-up ramp could not see the latch
      - with the outputs held 1.0 V apart one input sits at 0.82 V and carries 29 µA, within a balanced CMFB pair's 40 µA, so a design that latches with both outputs at 0.02 V would pass
      - high, a latching block could sign off

@@ -5,8 +5,8 @@ layer map. It draws common-centroid and interdigitated pairs, ratioed common-cen
 cascode stacks, MIM capacitor arrays, res_high_po resistors and guard rings, and joins them into
 one cell with its own met1/met2 router, which runs P and N nets as mirror images. `fdota`, a fully
 differential folded-cascode OTA drawn with it, is sized by hand from the kit's curves
-(doc/sizing.md), laid out whole from the primitives and routed by the router, and signed off on
-its extracted netlist (doc/fdota.md). What is not built or not met yet is listed in
+(doc/sizing.md), laid out whole from the primitives and routed by the router, and run through
+sign-off on its extracted netlist, where pm and cap_balance still miss (doc/fdota.md). What is not built or not met yet is listed in
 `signoff/pending`. doc/guide.md
 tells you how to draw and sign off each primitive, and doc/primitives.md reports the sample
 cells and what the sign-off printed.

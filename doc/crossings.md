@@ -53,7 +53,8 @@ supply holds.
 
 ## Results
 
-Every binding row is met at every crossing. The run was `make crossings` with signoff 1.6c on
+On the schematic every binding row is met at every crossing. After extraction pm misses at most
+crossings, and most at ss with res and cap low at 85 °C. The schematic run was `make crossings` with signoff 1.6c on
 2026-12-25, on views/fdota.spice as of commit 4e80619 (the 35 µA tail). Each figure is the worst
 of the three VICM as the bench prints it. The VCM pin's current has no row and is printed for
 the datasheet.
@@ -74,7 +75,7 @@ the datasheet.
 ss with res and cap low at 85 °C is the crossings' worst for dc_gain, gbw, pm and cm_pm, and
 fs at 85 °C for ocm_error and startup_ocm. Each of these six lies beyond the worst of the seven
 corners in doc/fdota.md, dc_gain by 0.13 dB against loop at ss_hot, and each still clears its
-limit. supply_current is worst at ff_rc_high_hot, level with ff_hot. The VCM pin draws most at
+limit on the schematic. supply_current is worst at ff_rc_high_hot, level with ff_hot. The VCM pin draws most at
 ss_rc_low_cold, 0.23 µA against 0.21 µA at most at the seven corners (ff_cold).
 
 The same configuration at ff_hot, one of the seven, read the gbw, pm, supply_current,
