@@ -13,18 +13,24 @@
 * over the three VICM of benches/conditions.spice, cmrr_1khz and psrr_1khz the least, each
 * VICM's own beside it.  A sample whose differential gain at 1 kHz is under 10 has no loop
 * to judge and prints nothing.
-* Each op starts from the nodesets below, the bias point of one ff_hot sample with the tail
-* 0.63 V under VICM.  From all nodes at 0 V some samples failed gmin and source stepping and
-* ngspice fell back to a transient start that the bench's slow elements leave far from DC
-* (ff_hot sample 4 of signoff sim mc read -988 mV at VICM 1.3 V so).  At a true DC point each
-* low pass carries no current, so a sample where either filter's output lies more than 1 uV
-* from its output prints nothing.  The ac runs solve the same DC circuit, since the sources
-* they change carry no DC.  reltol is 1e-6 because at the default 1e-3 Newton stopped up to
-* 0.09 mV short in vos (ff_hot sample 3).
+* The first op starts from the nodesets below, the bias point of one ff_hot sample with the
+* tail 0.63 V under VICM.  From all nodes at 0 V some samples failed gmin and source stepping
+* and ngspice fell back to a transient start that the bench's slow elements leave far from DC
+* (ff_hot sample 4 of signoff sim mc read -988 mV at VICM 1.3 V so).  Every later solve
+* starts from the sample's own first bias point.  From the ff_hot point each solve at the tt,
+* ss and cold corners went through gmin stepping (mc runs of the CI run on commit 97b34bd),
+* and from the sample's own point Newton converges at once, 17 s in place of 44 s for tt
+* sample 5 of that run alone.  At a true DC point each low pass carries no current, so
+* a sample where either filter's output lies more than 1 uV from its output prints nothing.
+* Each VICM takes one reset and three ac runs, which read their DC point from the operating
+* point that keepopinfo keeps.  The ac runs set their sources by alter, since the sources
+* carry no DC and each reset reloads the kit's models.  reltol is 1e-6 because at the default
+* 1e-3 Newton stopped up to 0.09 mV short in vos (ff_hot sample 3).  Two starts still differ
+* by up to 0.7 uV in vos at 1e-6 (tt_cold sample 15 on the extracted netlist).
 .include $ROOT/benches/conditions.spice
-.param vicm=vicm1 vtest=0 dm=0 cm=0 ps=0
+.param vicm=vicm1 vtest=0
 Xdut inp inn outp outn vcm ibias vdd 0 fdota
-Vdd vdd 0 dc {vdd} ac {ps}
+Vdd vdd 0 dc {vdd} ac 0
 Iref vdd ibias {ibias}
 Vvcm vcm_source 0 {vcm}
 Rvcm vcm_source vcm {rvcm}
@@ -42,15 +48,19 @@ Esensen sensen 0 slown 0 1
 Vshiftp shiftp sensep {vicm - vcm}
 Vshiftn shiftn sensen {vicm - vcm + vtest}
 * AC drive in series
-Vacp inp shiftn dc 0 ac {cm + dm / 2}
-Vacn inn shiftp dc 0 ac {cm - dm / 2}
-* start of each op
-.nodeset v(outp)={vcm} v(outn)={vcm} v(inp)={vicm} v(inn)={vicm} v(xdut.tail)={vicm - 0.63}
-+ v(xdut.fold_p)=1.15 v(xdut.fold_n)=1.15 v(xdut.x1_p)=0.76 v(xdut.x1_n)=0.76
-+ v(xdut.sink_p)=0.62 v(xdut.sink_n)=0.62 v(xdut.pbias)=0.75 v(xdut.pcasc)=0.73
-+ v(xdut.ncasc)=1.47 v(xdut.cm_tail)=1.03 v(xdut.cm_ctrl)=0.64 v(xdut.cm_load)=0.65
-+ v(xdut.cm_ref)=0.60 v(xdut.cm_sense)=0.61
-.option reltol=1e-6
+Vacp inp shiftn dc 0 ac 0
+Vacn inn shiftp dc 0 ac 0
+* start of each op, first the bias point of one ff_hot sample
+.param ns_drop=0.63 ns_fold_p=1.15 ns_fold_n=1.15 ns_x1_p=0.76 ns_x1_n=0.76 ns_sink_p=0.62
++ ns_sink_n=0.62 ns_pbias=0.75 ns_pcasc=0.73 ns_ncasc=1.47 ns_cm_tail=1.03 ns_cm_ctrl=0.64
++ ns_cm_load=0.65 ns_cm_ref=0.60 ns_cm_sense=0.61
+.nodeset v(outp)={vcm} v(outn)={vcm} v(inp)={vicm} v(inn)={vicm} v(xdut.tail)={vicm - ns_drop}
++ v(xdut.fold_p)={ns_fold_p} v(xdut.fold_n)={ns_fold_n} v(xdut.x1_p)={ns_x1_p}
++ v(xdut.x1_n)={ns_x1_n} v(xdut.sink_p)={ns_sink_p} v(xdut.sink_n)={ns_sink_n}
++ v(xdut.pbias)={ns_pbias} v(xdut.pcasc)={ns_pcasc} v(xdut.ncasc)={ns_ncasc}
++ v(xdut.cm_tail)={ns_cm_tail} v(xdut.cm_ctrl)={ns_cm_ctrl} v(xdut.cm_load)={ns_cm_load}
++ v(xdut.cm_ref)={ns_cm_ref} v(xdut.cm_sense)={ns_cm_sense}
+.option reltol=1e-6 keepopinfo
 .control
 setplot const
 let vos_all = vector(3)
@@ -59,14 +69,26 @@ let cmrr_all = vector(3)
 let psrr_all = vector(3)
 let psse_all = vector(3)
 let lv_all = vector(3)
+* bias point at the first VICM
+op
+let drop = (v(inp) + v(inn)) / 2 - v(xdut.tail)
+alterparam ns_drop = $&drop
+foreach node fold_p fold_n x1_p x1_n sink_p sink_n pbias pcasc ncasc cm_tail cm_ctrl cm_load cm_ref cm_sense
+  let bias = v(xdut.$node)
+  alterparam ns_$node = $&bias
+end
 foreach k 1 2 3
+  setplot const
   let idx = $k - 1
   alterparam vicm = vicm$k
-  alterparam dm = 0
-  alterparam cm = 0
-  alterparam ps = 0
   reset
-  op
+  * differential input
+  alter vacp acmag = 0.5
+  alter vacn acmag = -0.5
+  ac lin 1 1k 1k
+  let adm_all[idx] = mag(v(outp) - v(outn))
+  * DC point of that run
+  setplot previous
   let lvp = abs(v(outp) - v(slowp))
   let lvn = abs(v(outn) - v(slown))
   let lv_all[idx] = lvp
@@ -74,22 +96,16 @@ foreach k 1 2 3
     let lv_all[idx] = lvn
   end
   let vos_all[idx] = (v(outp) - v(outn)) * 1000
-  * differential input
-  alterparam dm = 1
-  reset
-  ac lin 1 1k 1k
-  let adm_all[idx] = mag(v(outp) - v(outn))
   * common-mode input
-  alterparam dm = 0
-  alterparam cm = 1
-  reset
+  alter vacp acmag = 1
+  alter vacn acmag = 1
   ac lin 1 1k 1k
   let acm = mag(v(outp) - v(outn))
   let cmrr_all[idx] = db(adm_all[idx] / (acm + 1e-30))
   * supply
-  alterparam cm = 0
-  alterparam ps = 1
-  reset
+  alter vacp acmag = 0
+  alter vacn acmag = 0
+  alter vdd acmag = 1
   ac lin 1 1k 1k
   let aps = mag(v(outp) - v(outn))
   let apse = mag(v(outp))
