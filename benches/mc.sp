@@ -16,17 +16,21 @@
 * The first op starts from the nodesets below, the bias point of one ff_hot sample with the
 * tail 0.63 V under VICM.  From all nodes at 0 V some samples failed gmin and source stepping
 * and ngspice fell back to a transient start that the bench's slow elements leave far from DC
-* (ff_hot sample 4 of signoff sim mc read -988 mV at VICM 1.3 V so).  Every later solve
-* starts from the sample's own first bias point.  From the ff_hot point each solve at the tt,
-* ss and cold corners went through gmin stepping (mc runs of the CI run on commit 97b34bd),
-* and from the sample's own point Newton converges at once, 17 s in place of 44 s for tt
-* sample 5 of that run alone.  At a true DC point each low pass carries no current, so
-* a sample where either filter's output lies more than 1 uV from its output prints nothing.
-* Each VICM takes one reset and three ac runs, which read their DC point from the operating
-* point that keepopinfo keeps.  The ac runs set their sources by alter, since the sources
-* carry no DC and each reset reloads the kit's models.  reltol is 1e-6 because at the default
-* 1e-3 Newton stopped up to 0.09 mV short in vos (ff_hot sample 3).  Two starts still differ
-* by up to 0.7 uV in vos at 1e-6 (tt_cold sample 15 on the extracted netlist).
+* (ff_hot sample 4 of signoff sim mc read -988 mV at VICM 1.3 V so).  Every later solve starts
+* from the sample's own first bias point, since from the ff_hot point each solve at the tt, ss
+* and cold corners went through gmin stepping (12 a sample in the mc runs of the CI run on
+* commit 97b34bd).  At a true DC point each low pass carries no current, so a sample where
+* either filter's output lies more than 1 uV from its output prints nothing.  Each VICM takes
+* one reset and three ac runs, which read their DC point from the operating point that
+* keepopinfo keeps.  The ac runs set their sources by alter, since the sources carry no DC
+* and each reset reloads the kit's models.
+* The first op runs at reltol 1e-6, since at the default 1e-3 Newton stopped up to 0.09 mV
+* short in vos (ff_hot sample 3), and at 1e-8 every stepping failed and ss_hot sample 75 on
+* the schematic printed nothing.  The later solves start so close that Newton's first step
+* passes a loose test, so they run at reltol 1e-8 and vntol 1e-10.  At 1e-6 they stood up to
+* 3.4 uV off a run at reltol 1e-9 (ss_hot sample 249 on the schematic), and at the tight
+* setting within 1 nV of such a run in the three samples so compared (ss_hot sample 249,
+* tt_hot samples 122 and 272).
 .include $ROOT/benches/conditions.spice
 .param vicm=vicm1 vtest=0
 Xdut inp inn outp outn vcm ibias vdd 0 fdota
@@ -60,7 +64,7 @@ Vacn inn shiftp dc 0 ac 0
 + v(xdut.pbias)={ns_pbias} v(xdut.pcasc)={ns_pcasc} v(xdut.ncasc)={ns_ncasc}
 + v(xdut.cm_tail)={ns_cm_tail} v(xdut.cm_ctrl)={ns_cm_ctrl} v(xdut.cm_load)={ns_cm_load}
 + v(xdut.cm_ref)={ns_cm_ref} v(xdut.cm_sense)={ns_cm_sense}
-.option reltol=1e-6 keepopinfo
+.option reltol=1e-8 vntol=1e-10 keepopinfo
 .control
 setplot const
 let vos_all = vector(3)
@@ -69,7 +73,8 @@ let cmrr_all = vector(3)
 let psrr_all = vector(3)
 let psse_all = vector(3)
 let lv_all = vector(3)
-* bias point at the first VICM
+* bias point at the first VICM, at reltol 1e-6
+option reltol=1e-6 vntol=1e-6
 op
 let drop = (v(inp) + v(inn)) / 2 - v(xdut.tail)
 alterparam ns_drop = $&drop

@@ -120,7 +120,7 @@ it in this repository now.
      - three VICM in every binding deck would take about 80 min on a 2-core machine
      - medium, CI limit
      - CI at most 60 min on 2 cores and signoff's CPU total at most 90 min; one extracted loop run and one mc sample timed first
-     - none yet; comes with the extracted fdota netlist (no pending row of its own)
+     - open, pending cielo:ci_time; 61.5 min on 8 cores and 263 CPU minutes (.ci/run on commit bb12650), where fdota's faults took 1524 s against 3669 s on commit 97b34bd once the mc bench started each solve from the sample's own bias point
    * - R2-9 VCM pin current at res low
      - a 2 MΩ divider is 1.70 MΩ at 277 Ω/□ and draws 0.53 µA
      - low, a few mV of ocm_error
