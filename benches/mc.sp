@@ -17,16 +17,17 @@
 * tail 0.63 V under VICM.  From all nodes at 0 V some samples failed gmin and source stepping
 * and ngspice fell back to a transient start that the bench's slow elements leave far from DC
 * (ff_hot sample 4 of signoff sim mc read -988 mV at VICM 1.3 V so).  Every later solve starts
-* from the sample's own first bias point, since from the ff_hot point each solve at the tt, ss
-* and cold corners went through gmin stepping (12 a sample in the mc runs of the CI run on
-* commit 97b34bd).  At a true DC point each low pass carries no current, so a sample where
-* either filter's output lies more than 1 uV from its output prints nothing.  Each VICM takes
+* from the sample's own first bias point, since from the ff_hot point most solves at the tt,
+* ss and cold corners went through gmin stepping (12 a sample at tt, tt_cold and ss_cold, 9
+* and 8 on average at ss_hot and ff_cold, in the mc runs of the CI run on commit 97b34bd).
+* At a true DC point each low pass carries no current, so a sample where either filter's
+* output lies more than 1 uV from its output prints nothing.  Each VICM takes
 * one reset and three ac runs, which read their DC point from the operating point that
 * keepopinfo keeps.  The ac runs set their sources by alter, since the sources carry no DC
 * and each reset reloads the kit's models.
 * The first op runs at reltol 1e-6, since at the default 1e-3 Newton stopped up to 0.09 mV
-* short in vos (ff_hot sample 3), and at 1e-8 every stepping failed and ss_hot sample 75 on
-* the schematic printed nothing.  The later solves start so close that Newton's first step
+* short in vos (ff_hot sample 3), and at 1e-8 ss_hot sample 75 on the schematic failed every
+* stepping and printed nothing.  The later solves start so close that Newton's first step
 * passes a loose test, so they run at reltol 1e-8 and vntol 1e-10.  At 1e-6 they stood up to
 * 3.4 uV off a run at reltol 1e-9 (ss_hot sample 249 on the schematic), and at the tight
 * setting within 1 nV of such a run in the three samples so compared (ss_hot sample 249,
